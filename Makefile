@@ -1,0 +1,36 @@
+PYTHON ?= python3
+JELCAL := $(PYTHON) -m jelcal
+CELLS := $(shell $(JELCAL) list)
+SOURCES := cells.toml $(wildcard jelcal/*.py jelcal/layout/*.py)
+
+GDS := $(CELLS:%=build/gds/%.gds)
+SPICE := $(CELLS:%=build/spice/%.spice)
+SYM := $(CELLS:%=build/sym/%.sym)
+EXT := $(CELLS:%=build/ext/%.spice)
+
+.PHONY: all views test clean
+all: $(GDS) $(SPICE) $(SYM) $(EXT)
+
+build/gds/%.gds: $(SOURCES)
+	$(JELCAL) gds $*
+
+build/spice/%.spice: $(SOURCES)
+	$(JELCAL) spice $*
+
+build/sym/%.sym: $(SOURCES)
+	$(JELCAL) sym $*
+
+build/ext/%.spice: build/gds/%.gds
+	$(JELCAL) ext $*
+
+# copies under views/ are held to the built ones by signoff's rebuilt check
+views: $(SPICE) $(SYM)
+	mkdir -p views
+	cp $(SPICE) $(SYM) views/
+
+test:
+	$(PYTHON) -m pytest -q
+	signoff run signoff/primitives.toml
+
+clean:
+	rm -rf build

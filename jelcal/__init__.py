@@ -1,0 +1,3 @@
+"""SKY130 thick-oxide layout primitives."""
+
+__version__ = "0.1.0"

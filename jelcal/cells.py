@@ -1,0 +1,251 @@
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+
+class ParameterError(Exception):
+    pass
+
+
+DEVICES = {
+    "nfet": "sky130_fd_pr__nfet_g5v0d10v5",
+    "pfet": "sky130_fd_pr__pfet_g5v0d10v5",
+}
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+
+# kit limits, um
+MOS_W = (0.42, 100.0)
+MOS_L = (0.5, 20.0)
+MIM_SIDE = (2.0, 30.0)
+RING_WIDTH_MIN = 0.41
+RESERVED_PORTS = {"top", "vss", "vdd", "gate", "bot"}
+
+
+def number_tag(value: float) -> str:
+    text = f"{value:.3f}".rstrip("0").rstrip(".")
+    return text.replace(".", "p")
+
+
+def _number(params: dict, key: str, where: str) -> float:
+    if key not in params:
+        raise ParameterError(f"{where}: missing parameter {key!r}")
+    value = params[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ParameterError(f"{where}: {key} must be a number, not {value!r}")
+    return float(value)
+
+
+def _count(params: dict, key: str, where: str) -> int:
+    value = params.get(key)
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise ParameterError(f"{where}: {key} must be a whole number of at least 1, not {value!r}")
+    return value
+
+
+def _within(value: float, bounds: tuple[float, float], what: str, where: str) -> None:
+    low, high = bounds
+    if value < low - 1e-9:
+        raise ParameterError(f"{where}: {what} = {value:g} um is under the kit's minimum of {low:g} um")
+    if value > high + 1e-9:
+        raise ParameterError(f"{where}: {what} = {value:g} um is over the kit's maximum of {high:g} um")
+
+
+def _known_keys(params: dict, allowed: set[str], where: str) -> None:
+    unknown = sorted(set(params) - allowed)
+    if unknown:
+        raise ParameterError(f"{where}: unknown parameter {', '.join(unknown)}")
+
+
+@dataclass(frozen=True)
+class Group:
+    name: str
+    units: int
+
+
+@dataclass(frozen=True)
+class MimArray:
+    unit_w: float
+    unit_l: float
+    rows: int
+    columns: int
+    groups: tuple[Group, ...]
+    top_coverage: int = 30
+    primitive: str = field(default="mimarray", init=False)
+
+    @property
+    def name(self) -> str:
+        tag = f"jc_mimarray_u{number_tag(self.unit_w)}x{number_tag(self.unit_l)}_r{self.rows}c{self.columns}_cc"
+        if len(self.groups) > 1:
+            tag += "_" + "".join(f"{g.name}{g.units}" for g in self.groups)
+        if self.top_coverage != 30:
+            tag += f"_cv{self.top_coverage}"
+        return tag
+
+    @property
+    def ports(self) -> list[str]:
+        return ["top"] + [g.name for g in self.groups] + ["vss"]
+
+    @property
+    def dummies(self) -> int:
+        return 2 * (self.rows + self.columns) + 4
+
+
+@dataclass(frozen=True)
+class MosArray:
+    device: str
+    w: float
+    l: float
+    rows: int
+    columns: int
+    primitive: str = field(default="mosarray", init=False)
+
+    @property
+    def model(self) -> str:
+        return DEVICES[self.device]
+
+    @property
+    def name(self) -> str:
+        return f"jc_mosarray_{self.device[0]}_w{number_tag(self.w)}l{number_tag(self.l)}_r{self.rows}c{self.columns}"
+
+    @property
+    def ports(self) -> list[str]:
+        return ["gate", "bot"]
+
+    @property
+    def dummies(self) -> int:
+        return 2 * (self.rows + self.columns) + 4
+
+
+@dataclass(frozen=True)
+class GuardRing:
+    type: str
+    inner_w: float
+    inner_h: float
+    ring_w: float
+    primitive: str = field(default="guardring", init=False)
+
+    @property
+    def net(self) -> str:
+        return "vss" if self.type == "ptap" else "vdd"
+
+    @property
+    def name(self) -> str:
+        return (f"jc_guardring_{self.type}_w{number_tag(self.inner_w)}h{number_tag(self.inner_h)}"
+                f"_r{number_tag(self.ring_w)}")
+
+    @property
+    def ports(self) -> list[str]:
+        return [self.net]
+
+
+def centroid_feasible(groups: tuple[Group, ...], rows: int, columns: int) -> None:
+    where = "mimarray"
+    total = sum(g.units for g in groups)
+    if total != rows * columns:
+        raise ParameterError(f"{where}: groups hold {total} units but the grid has {rows} x {columns} = {rows * columns}")
+    odd = [g.name for g in groups if g.units % 2]
+    allowed = (rows * columns) % 2
+    if len(odd) > allowed:
+        raise ParameterError(
+            f"{where}: groups {', '.join(odd)} have odd unit counts and cannot be placed common-centroid "
+            f"on a {rows} x {columns} grid")
+
+
+def _mimarray(params: dict) -> MimArray:
+    where = "mimarray"
+    _known_keys(params, {"primitive", "unit", "rows", "columns", "groups", "pattern", "top_coverage", "about"}, where)
+    unit = params.get("unit")
+    if not (isinstance(unit, list) and len(unit) == 2):
+        raise ParameterError(f"{where}: unit must be [w, l] in um")
+    unit_w = _number({"w": unit[0]}, "w", where)
+    unit_l = _number({"l": unit[1]}, "l", where)
+    _within(unit_w, MIM_SIDE, "unit w", where)
+    _within(unit_l, MIM_SIDE, "unit l", where)
+    rows = _count(params, "rows", where)
+    columns = _count(params, "columns", where)
+    pattern = params.get("pattern", "common-centroid")
+    if pattern != "common-centroid":
+        raise ParameterError(f"{where}: unknown pattern {pattern!r}; mimarray draws common-centroid only")
+    raw_groups = params.get("groups")
+    if not isinstance(raw_groups, list) or not raw_groups:
+        raise ParameterError(f"{where}: groups must list at least one {{name, units}}")
+    groups = []
+    for raw in raw_groups:
+        name = raw.get("name") if isinstance(raw, dict) else None
+        if not isinstance(name, str) or not re.fullmatch(r"[a-z][a-z0-9]*", name):
+            raise ParameterError(f"{where}: group name {name!r} must be lower-case letters and digits")
+        if name in {"top", "vss"} or name in {g.name for g in groups}:
+            raise ParameterError(f"{where}: group name {name!r} is taken")
+        groups.append(Group(name, _count(raw, "units", f"{where} group {name}")))
+    groups = tuple(groups)
+    centroid_feasible(groups, rows, columns)
+    coverage = params.get("top_coverage", 30)
+    if isinstance(coverage, bool) or not isinstance(coverage, int) or not 10 <= coverage <= 100:
+        raise ParameterError(f"{where}: top_coverage must be a whole percentage from 10 to 100")
+    return MimArray(unit_w, unit_l, rows, columns, groups, coverage)
+
+
+def _mosarray(params: dict) -> MosArray:
+    where = "mosarray"
+    _known_keys(params, {"primitive", "device", "w", "l", "rows", "columns", "ring", "about"}, where)
+    device = params.get("device")
+    if device not in DEVICES:
+        raise ParameterError(f"{where}: unknown device {device!r}; known: {', '.join(DEVICES)}")
+    if device != "nfet":
+        raise ParameterError(f"{where}: device {device!r} is not drawn as a capacitor; use nfet")
+    if params.get("ring", "ptap") != "ptap":
+        raise ParameterError(f"{where}: an nfet array takes a ptap ring")
+    w = _number(params, "w", where)
+    l = _number(params, "l", where)
+    _within(w, MOS_W, "w", where)
+    _within(l, MOS_L, "l", where)
+    return MosArray(device, w, l, _count(params, "rows", where), _count(params, "columns", where))
+
+
+def _guardring(params: dict) -> GuardRing:
+    where = "guardring"
+    _known_keys(params, {"primitive", "type", "inner", "ring_width", "about"}, where)
+    kind = params.get("type")
+    if kind not in ("ptap", "ntap"):
+        raise ParameterError(f"{where}: unknown type {kind!r}; known: ptap, ntap")
+    inner = params.get("inner")
+    if not (isinstance(inner, list) and len(inner) == 2):
+        raise ParameterError(f"{where}: inner must be [width, height] in um")
+    inner_w = _number({"w": inner[0]}, "w", where)
+    inner_h = _number({"h": inner[1]}, "h", where)
+    if inner_w <= 0 or inner_h <= 0:
+        raise ParameterError(f"{where}: inner width and height must be positive")
+    ring_w = _number(params, "ring_width", where)
+    if ring_w < RING_WIDTH_MIN - 1e-9:
+        raise ParameterError(f"{where}: ring_width = {ring_w:g} um is under the minimum of {RING_WIDTH_MIN} um")
+    return GuardRing(kind, inner_w, inner_h, ring_w)
+
+
+BUILDERS = {"mimarray": _mimarray, "mosarray": _mosarray, "guardring": _guardring}
+
+
+def make_cell(params: dict):
+    primitive = params.get("primitive")
+    if primitive not in BUILDERS:
+        raise ParameterError(f"unknown primitive {primitive!r}; known: {', '.join(BUILDERS)}")
+    return BUILDERS[primitive](params)
+
+
+def load_cells(path: str | Path = "cells.toml") -> dict:
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise ParameterError(f"{path}: no such file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise ParameterError(f"{path}: {error}") from None
+    cells = {}
+    for params in data.get("cell", []):
+        cell = make_cell(params)
+        if cell.name in cells:
+            raise ParameterError(f"{path}: cell {cell.name} is listed twice")
+        cells[cell.name] = cell
+    if not cells:
+        raise ParameterError(f"{path}: no [[cell]] entries")
+    return cells

@@ -1,0 +1,61 @@
+import argparse
+import sys
+import tomllib
+from pathlib import Path
+
+from .cells import ParameterError, load_cells
+from .kit import KitError, find_kit
+
+VIEWS = ("gds", "spice", "sym", "ext")
+
+
+def _kit_name(cells_file: Path, override: str | None) -> str | None:
+    if override:
+        return override
+    try:
+        return tomllib.loads(cells_file.read_text()).get("kit")
+    except (OSError, tomllib.TOMLDecodeError):
+        return None
+
+
+def _build(view: str, cell, kit, build: Path) -> Path:
+    if view == "gds":
+        from .layout import build_gds
+        return build_gds(cell, kit, build)
+    if view == "spice":
+        from .spice import write_spice
+        return write_spice(cell, build / "spice" / f"{cell.name}.spice")
+    if view == "sym":
+        from .symbol import write_symbol
+        return write_symbol(cell, build / "sym" / f"{cell.name}.sym")
+    from .extract import extract
+    return extract(cell, kit, build)
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="jelcal")
+    parser.add_argument("--cells", default="cells.toml", type=Path)
+    parser.add_argument("--kit", help="kit name (default: the one cells.toml names)")
+    parser.add_argument("--build", default="build", type=Path)
+    sub = parser.add_subparsers(dest="command", required=True)
+    sub.add_parser("list", help="print the name of every cell")
+    for view in VIEWS:
+        one = sub.add_parser(view, help=f"build the {view} view of cells")
+        one.add_argument("names", nargs="*", help="cells (default: all)")
+    args = parser.parse_args(argv)
+
+    try:
+        cells = load_cells(args.cells)
+        if args.command == "list":
+            print("\n".join(cells))
+            return 0
+        kit = find_kit(_kit_name(args.cells, args.kit))
+        unknown = [name for name in args.names if name not in cells]
+        if unknown:
+            raise ParameterError(f"not in {args.cells}: {', '.join(unknown)}")
+        for name in args.names or list(cells):
+            print(_build(args.command, cells[name], kit, args.build))
+    except (ParameterError, KitError) as error:
+        print(f"jelcal: {error}", file=sys.stderr)
+        return 2
+    return 0

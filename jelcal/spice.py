@@ -1,0 +1,45 @@
+from pathlib import Path
+
+from .cells import MIM, GuardRing, MimArray, MosArray, number_tag
+
+
+def _um(value: float) -> str:
+    return number_tag(value).replace("p", ".")
+
+
+def _mimarray(cell: MimArray) -> list[str]:
+    size = f"W={_um(cell.unit_w)} L={_um(cell.unit_l)} MF=1"
+    lines = []
+    for group in cell.groups:
+        for index in range(group.units):
+            lines.append(f"XC{group.name}{index} top {group.name} {MIM} {size}")
+    for index in range(cell.dummies):
+        lines.append(f"XD{index} vss vss {MIM} {size}")
+    return lines
+
+
+def _mosarray(cell: MosArray) -> list[str]:
+    size = f"W={_um(cell.w)} L={_um(cell.l)} nf=1"
+    lines = [f"XM{index} bot gate bot bot {cell.model} {size}" for index in range(cell.rows * cell.columns)]
+    lines += [f"XD{index} bot bot bot bot {cell.model} {size}" for index in range(cell.dummies)]
+    return lines
+
+
+def subckt(cell) -> str:
+    if isinstance(cell, MimArray):
+        body = _mimarray(cell)
+    elif isinstance(cell, MosArray):
+        body = _mosarray(cell)
+    elif isinstance(cell, GuardRing):
+        body = []
+    else:
+        raise TypeError(f"no SPICE writer for {type(cell).__name__}")
+    lines = [f"* {cell.name}, written by jelcal.spice from cells.toml",
+             f".subckt {cell.name} {' '.join(cell.ports)}", *body, f".ends {cell.name}", ""]
+    return "\n".join(lines)
+
+
+def write_spice(cell, path: Path) -> Path:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(subckt(cell))
+    return path
