@@ -5,6 +5,7 @@ from pathlib import Path
 
 from .cells import ParameterError, load_cells
 from .kit import KitError, find_kit
+from .magic import MagicError
 
 VIEWS = ("gds", "spice", "sym", "ext")
 
@@ -55,7 +56,7 @@ def main(argv: list[str] | None = None) -> int:
             raise ParameterError(f"not in {args.cells}: {', '.join(unknown)}")
         for name in args.names or list(cells):
             print(_build(args.command, cells[name], kit, args.build))
-    except (ParameterError, KitError) as error:
+    except (ParameterError, KitError, MagicError) as error:
         print(f"jelcal: {error}", file=sys.stderr)
         return 2
     return 0
