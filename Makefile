@@ -1,6 +1,9 @@
 PYTHON ?= python3
 JELCAL := $(PYTHON) -m jelcal
 CELLS := $(shell $(JELCAL) list)
+ifneq ($(.SHELLSTATUS),0)
+$(error jelcal list failed: cells.toml cannot be read)
+endif
 SOURCES := cells.toml $(wildcard jelcal/*.py jelcal/layout/*.py)
 
 GDS := $(CELLS:%=build/gds/%.gds)

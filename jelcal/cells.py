@@ -45,6 +45,8 @@ def _count(params: dict, key: str, where: str) -> int:
 
 def _within(value: float, bounds: tuple[float, float], what: str, where: str) -> None:
     low, high = bounds
+    if abs(value * 200 - round(value * 200)) > 1e-6:
+        raise ParameterError(f"{where}: {what} = {value:g} um is off the kit's 5 nm grid")
     if value < low - 1e-9:
         raise ParameterError(f"{where}: {what} = {value:g} um is under the kit's minimum of {low:g} um")
     if value > high + 1e-9:
@@ -216,7 +218,10 @@ def _guardring(params: dict) -> GuardRing:
     inner_h = _number({"h": inner[1]}, "h", where)
     if inner_w <= 0 or inner_h <= 0:
         raise ParameterError(f"{where}: inner width and height must be positive")
+    _within(inner_w, (0.0, 1000.0), "inner width", where)
+    _within(inner_h, (0.0, 1000.0), "inner height", where)
     ring_w = _number(params, "ring_width", where)
+    _within(ring_w, (RING_WIDTH_MIN, 100.0), "ring_width", where)
     if ring_w < RING_WIDTH_MIN - 1e-9:
         raise ParameterError(f"{where}: ring_width = {ring_w:g} um is under the minimum of {RING_WIDTH_MIN} um")
     return GuardRing(kind, inner_w, inner_h, ring_w)

@@ -8,11 +8,11 @@ def _um(value: float) -> str:
 
 
 def _mimarray(cell: MimArray) -> list[str]:
-    size = f"W={_um(cell.unit_w)} L={_um(cell.unit_l)} MF=1"
+    size = f"W={_um(cell.unit_w)} L={_um(cell.unit_l)}"
     lines = []
     for group in cell.groups:
         for index in range(group.units):
-            lines.append(f"XC{group.name}{index} top {group.name} {MIM} {size}")
+            lines.append(f"XC{group.name}_{index} top {group.name} {MIM} {size}")
     for index in range(cell.dummies):
         lines.append(f"XD{index} vss vss {MIM} {size}")
     return lines

@@ -1,0 +1,116 @@
+# Jelcal
+
+Jelcal is a Python library of SKY130 thick-oxide layout primitives (5 V devices, sky130A). A primitive is named in `cells.toml` with its parameters, and make turns it into a layout, a SPICE subcircuit, an xschem symbol and an extracted netlist. Two blocks are built from the library: a MIM calibration oscillator, which measures the MIM capacitance against a MOS reference capacitor, and the capacitor DAC of a 6-bit SAR converter.
+
+Every layout is judged by `signoff` against the specification tables in `signoff/*.limits.toml`.
+
+## Primitives
+
+Only mimarray, mosarray and guardring exist so far. The other primitives and both blocks are planned.
+
+| Primitive | Parameters | Ports | State |
+|---|---|---|---|
+| mirror | device, w, l, fingers per unit, units, pattern, ring | in, out, s, b | planned |
+| pair | device, w, l, fingers, pattern, ring | da, db, ga, gb, s, b | planned |
+| mimarray | unit (w, l), rows, columns, groups (name, units), top_coverage | top, one port for each group, vss | in cells.toml |
+| mosarray | device (nfet), w, l, rows, columns | gate, bot | in cells.toml |
+| capswitch | w, l, fingers, pull-up w and l | d, s, ctl, vdd, vss | planned |
+| guardring | type (ptap or ntap), inner (width, height), ring_width | vss (ptap) or vdd (ntap) | in cells.toml |
+
+| Block | Content | State |
+|---|---|---|
+| calosc | MIM calibration oscillator | planned |
+| sardac | 6-bit SAR capacitor DAC | planned |
+
+The devices are sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__cap_mim_m3_1. Each array is surrounded by a ring of dummy units one unit wide, so an array of R rows and C columns has 2 (R + C) + 4 dummies. MIM dummies have both plates on `vss`, and MOS dummies have every terminal on `bot`.
+
+### Parameter limits
+
+A cell outside these limits is refused.
+
+| Parameter | Minimum | Maximum |
+|---|---|---|
+| mosarray w | 0.42 µm | 100 µm |
+| mosarray l | 0.5 µm | 20 µm |
+| mimarray unit side | 2 µm | 30 µm |
+| guardring ring_width | 0.41 µm | |
+| mimarray top_coverage | 10 % | 100 % |
+
+The units of every group of a mimarray fill the grid exactly and are placed common-centroid. A group with an odd unit count needs the centre position, so at most one group may be odd, and only on a grid whose rows and columns are both odd.
+
+### Cell names
+
+A cell name encodes the primitive and its parameters. A decimal point is written as `p`, so 0.5 µm becomes `0p5`.
+
+| Primitive | Pattern | Example |
+|---|---|---|
+| mimarray | jc_mimarray_uWxL_rRcC_cc[_GROUPUNITS...][_cvN] | jc_mimarray_u5x5_r4c4_cc_a4b12 |
+| mosarray | jc_mosarray_n_wWlL_rRcC | jc_mosarray_n_w10l10_r5c7 |
+| guardring | jc_guardring_TYPE_wWhH_rWIDTH | jc_guardring_ptap_w20h10_r0p5 |
+
+The group suffix appears only for more than one group, and `_cvN` only when top_coverage is not 30.
+
+## Requirements
+
+| Requirement | Use | Package |
+|---|---|---|
+| Python 3.11 or newer | the library | |
+| sky130A under `$PDK_ROOT` | device models, Magic and xschem set-up | not packaged; ciel (PyPI) installs open_pdks kits |
+| Magic 8.3 | device generation, extraction | not packaged in Debian 13 or PyPI |
+| KLayout Python module `klayout` | placement and layout checks | klayout (PyPI), installed by pip with Jelcal |
+| ngspice | simulation | ngspice (Debian) |
+| xschem | symbols and schematics | xschem (Debian) |
+| netgen | LVS | netgen-lvs (Debian); Debian's netgen is a mesh generator |
+| signoff | sign-off against signoff/*.limits.toml | the project's sign-off tool, on PATH |
+| GNU make | builds | make (Debian) |
+| pytest | tests | pytest (PyPI), the `test` extra |
+
+`PDK_ROOT` must be set. The kit is taken from `--kit`, else from `kit` in cells.toml, else from `$PDK`.
+
+## Set-up
+
+Install the package with its test extra:
+
+    pip install -e '.[test]'
+
+`pip install -e .` alone installs the library without pytest. Then two commands build and test everything:
+
+    make
+    make test
+
+`make` builds every view of every cell in cells.toml (`make -j2` runs two jobs). `make test` runs `python3 -m pytest -q` and then `signoff run signoff/primitives.toml`.
+
+The last line that `signoff` prints is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` also exits 0, and means that everything that failed is listed in `signoff/pending`, a row for each open item with its reason.
+
+## Views
+
+| View | File | Written by |
+|---|---|---|
+| layout | build/gds/CELL.gds | Magic device generators, placed with klayout.db |
+| schematic | build/spice/CELL.spice | jelcal.spice, from the cell parameters alone |
+| symbol | build/sym/CELL.sym | jelcal |
+| extracted netlist | build/ext/CELL.spice | Magic extraction of build/gds/CELL.gds |
+| committed copies | views/CELL.spice, views/CELL.sym | `make views` |
+
+Files under `build/` are never committed. The copies under `views/` are held equal to the built ones by signoff's rebuilt check, so `make views` must be run and its result committed after a change to a cell.
+
+## Command line
+
+    python3 -m jelcal [--cells FILE] [--kit NAME] [--build DIR] COMMAND [CELL ...]
+
+| Command | Result |
+|---|---|
+| list | prints the name of every cell |
+| gds, spice, sym, ext | builds that view of the named cells, or of every cell, and prints each file written |
+
+| Option | Default |
+|---|---|
+| --cells | cells.toml |
+| --kit | `kit` in cells.toml |
+| --build | build |
+
+A missing or unreadable cells.toml, an unknown primitive, device or cell, a parameter outside its limits, a group count that cannot be placed common-centroid and a kit that is not installed all stop the command with exit status 2 and a one-line message on stderr. Every cell and the kit are checked before any file is written.
+
+## CI
+
+`.ci/run` installs the packages that it uses, installs Jelcal into a virtual environment, and runs `make -j2` and `make test`. It prints the time of each stage and, at the end, `signoff/pending`, and it fails when any stage fails or when the whole run passes 60 minutes.
