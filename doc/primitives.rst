@@ -1,0 +1,234 @@
+Primitive library
+=================
+
+Every primitive is built in three steps. Python writes a Tcl script that calls
+Magic's sky130 device generators, and Magic writes one GDS for each distinct
+device, tap ring and tap strip into the cell's own run folder under
+``build/run/``. Python then reads those cells with ``klayout.db``, places them on
+the primitive's grid, draws the wiring and pin labels and writes
+``build/gds/CELL.gds``. The SPICE subcircuit (``jelcal.spice``) and the xschem
+symbol (``jelcal.symbol``) are written from the cell parameters alone, apart
+from the layout code, so that LVS compares two independent descriptions.
+Magic's extraction of the GDS gives ``build/ext/CELL.spice``.
+
+Only sky130A under ``$PDK_ROOT`` is used. The devices are
+sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__cap_mim_m3_1. The mirror, pair
+and capacitor switch are not built yet.
+
+MIM array
+---------
+
+A ``mimarray`` is a grid of equal MIM units, each drawn by Magic's
+sky130_fd_pr__cap_mim_m3_1 generator with its top-contact coverage reduced to
+30 %, surrounded by a ring of dummy units one unit pitch wide and by a ptap
+guard ring. The units of every group are placed in point-symmetric pairs about
+the grid centre (``jelcal.pattern``), so every group's centroid is the grid
+centre. Dummies have their top plate tied to their bottom plate in met4 and
+both on ``vss``.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Description
+   * - top
+     - met4
+     - common top plate of the active units
+   * - one for each group
+     - met3
+     - bottom plate of that group's units
+   * - vss
+     - met1
+     - guard ring, dummy plates
+
+Design decisions:
+
+* Bottom plates are routed in met2 under the plates. Each plate is widened in
+  met3 on its right side over one met2 line for each group and one for ``vss``,
+  and drops a via2 onto its own line. A met3 tab or bridge in the gap between
+  plates was tried first and failed the kit's rules capm.2b_a (bottom plate to
+  met3, 1.2 µm) and capm.11 (capm to unrelated met3, 1.34 µm), so no met3 lies
+  between plates.
+* The top plates are joined by a 1 µm met4 strap down the contact column of
+  each active column and a met4 bus in the gap row above the last active row.
+  With the bus in the first gap row instead, it crossed every group line and
+  the extracted ratio error of jc_mimarray_u5x5_r4c4_cc_a4b12 was 0.20 % at tt;
+  above the array, where only the ``vss`` lines reach, it is 0.11 %.
+* Group lines stop at the highest unit of their group in each column, so no
+  group line runs under the top bus.
+* Plates are 1.4 µm apart in x and 2.0 µm in y, and every pitch is a multiple
+  of 10 nm, which keeps every shape on the 5 nm grid and every group centroid
+  on a whole nanometre.
+
+MOS capacitor array
+-------------------
+
+A ``mosarray`` is a grid of single-finger nfet_g5v0d10v5 units with source,
+drain and bulk on ``bot`` and the gate on ``gate``, drawn by Magic's generator
+with a poly contact at the top only and no device ring. A ring of dummy units
+one pitch wide has gate, source and drain on ``bot``. Source and drain straps
+run down in met1 onto a contacted ptap strip under every row, and the strips
+join the guard ring. The strips keep every diffusion within the 15 µm of a tap
+that rule LU.2 asks for; without them Magic's DRC flagged 72 places in
+jc_mosarray_n_w10l10_r5c7. Gates are joined by met2 buses over the active rows
+and a met2 spine outside the ring. The nsdm and hvntm layers are drawn as one
+piece for each row and the thick-oxide marker as one piece over the whole cell.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Description
+   * - gate
+     - met2
+     - top plate (gates of the active units)
+   * - bot
+     - met1
+     - source, drain and bulk, guard ring and dummies
+
+Guard ring
+----------
+
+A ``guardring`` is a closed loop of mvpsubdiff (ptap) or mvnsubdiff in an nwell
+ring (ntap), drawn by Magic so that the medium-voltage tap layers and the
+thick-oxide marker come from its own rules. li1 and met1 run the whole loop,
+and licon and mcon arrays run along each side, stopping 0.3 µm short of the
+corner squares so that the arrays of two sides never meet. The port is ``vss``
+for a ptap ring and ``vdd`` for an ntap ring, on met1. Array primitives place
+the same ring around their units.
+
+Cells
+-----
+
+Areas are signoff's ``CELL.area_um2`` figures from ``signoff run
+signoff/primitives.toml`` on commit a1ea107 (2026-12-22), which passed drc,
+pex and rebuilt on every cell and lvs on every cell but the two guard rings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Content
+     - Area (µm²)
+   * - jc_mimarray_u9x9_r6c10_cc
+     - oscillator MIM capacitor, 60 units of 9 µm × 9 µm
+     - 14,639
+   * - jc_mimarray_u5x5_r4c4_cc_a4b12
+     - groups a and b, 1:3, 5 µm units
+     - 2,967.1
+   * - jc_mimarray_u4x4_r4c8_cc_a8b24
+     - groups a and b, 1:3, 4 µm units
+     - 3,829.7
+   * - jc_mosarray_n_w10l10_r5c7
+     - oscillator MOS reference, 35 units of W = 10 µm, L = 10 µm
+     - 9,735.9
+   * - jc_mosarray_n_w5l4_r4c4
+     - 16 units of W = 5 µm, L = 4 µm
+     - 1,786.9
+   * - jc_guardring_ptap_w20h10_r0p5
+     - ptap ring, 20 µm × 10 µm inside, 0.5 µm wide
+     - 242.98
+   * - jc_guardring_ntap_w20h10_r0p5
+     - ntap ring, 20 µm × 10 µm inside, 0.5 µm wide
+     - 270.84
+
+Results
+-------
+
+All figures below are from the same run, on Magic's extracted netlists with
+wiring capacitance, read from the benches' ``post.log`` files.
+
+``mimarray`` drives each top plate at 1 MHz and takes each group's capacitance
+from the current into its bottom plate. The ratio error is
+100 · abs((C_b / C_a) / (n_b / n_a) - 1). Row mim_ratio allows 0.5 %.
+
+.. list-table:: MIM group ratio error (%)
+   :header-rows: 1
+
+   * - Corner
+     - u5x5 a4b12
+     - u4x4 a8b24
+     - oscillator array (pF)
+   * - tt
+     - 0.1119
+     - 0.0867
+     - 10.267
+   * - ss_cold_3v0_high
+     - 0.0971
+     - 0.0747
+     - 11.656
+   * - ff_hot_3v6_low
+     - 0.1298
+     - 0.1014
+     - 8.977
+
+The error comes from wiring capacitance that does not scale with the unit
+count. At tt the u5x5 array has 6.64 fF between ``top`` and ``a`` and 19.19 fF
+between ``top`` and ``b`` beside 212.2 fF and 636.5 fF of devices
+(``build/ext``, ``python3 -m jelcal ext``), which gives 0.11 % by hand and
+agrees with the bench.
+
+The oscillator array's schematic value at tt is 10.047 pF (the kit's
+2.0 fF/µm² with 0.15 µm edge growth, 167.4 fF a unit). Extracted it is
+10.267 pF, so the wiring and the met4-over-met3 overlap inside the MIM area add
+3.7 fF a unit (2.2 %), more than the 1.6 % that the plan budgets for 30 %
+coverage alone, because the 1 µm strap also crosses each plate's edge.
+
+``moscap`` sweeps the gate over 41 evenly spaced biases from 0.545 · vdd to
+0.606 · vdd, takes the small-signal capacitance at 1 MHz at each, and reports
+the error of equations (24) to (26) of the reference paper: the period from the
+mean of the end-point capacitances against the integral of C(v) (Simpson's
+rule). Row moscap_nonlinearity allows 1 %.
+
+.. list-table:: MOS capacitor nonlinearity (%) and capacitance at the window's middle
+   :header-rows: 1
+
+   * - Corner
+     - w10l10 r5c7
+     - pF
+     - w5l4 r4c4
+     - pF
+   * - tt
+     - 0.004058
+     - 10.324
+     - 0.003871
+     - 0.9843
+   * - ss_cold_3v0_high
+     - 0.004627
+     - 10.326
+     - 0.004443
+     - 0.9832
+   * - ff_hot_3v6_low
+     - 0.003756
+     - 10.311
+     - 0.003565
+     - 0.9846
+
+The schematic of jc_mosarray_n_w10l10_r5c7 gives 10.096 pF at tt, so the
+extracted gate net carries 0.23 pF (2.2 %) of wiring, mostly the met2 gate
+buses over the met1 source and drain straps. The oscillator's MOS reference is
+sized against the extracted MIM value in the oscillator's own work.
+
+A whole run of the configuration takes about 8 s on this machine.
+
+Open items
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - State
+   * - lvs of the two guard-ring cells
+     - signoff refuses a schematic that holds no device. tests/test_extract.py
+       stands in: Magic's extraction of each ring gives its one port and no
+       device. Listed in signoff/pending with a reason that starts with
+       'tool:'.
+   * - mirror_ratio, mirror_ratio_mc, pair_offset_mc
+     - no mirror or pair primitive yet; listed in signoff/pending
+   * - switch_q, switch_off_error
+     - stretch rows, not measured; no capacitor switch yet
+   * - centroid, dummy-ring and guard-ring checks
+     - not built yet; listed in signoff/pending

@@ -55,7 +55,7 @@ The group suffix appears only for more than one group, and `_cvN` only when top_
 | Requirement | Use | Package |
 |---|---|---|
 | Python 3.11 or newer | the library | |
-| sky130A under `$PDK_ROOT` | device models, Magic and xschem set-up | not packaged; ciel (PyPI) installs open_pdks kits |
+| sky130A under `$PDK_ROOT` | device models, Magic and xschem set-up | open_pdks, installed under `$PDK_ROOT`; not served by PyPI or Debian |
 | Magic 8.3 | device generation, extraction | not packaged in Debian 13 or PyPI |
 | KLayout Python module `klayout` | placement and layout checks | klayout (PyPI), installed by pip with Jelcal |
 | ngspice | simulation | ngspice (Debian) |
