@@ -167,7 +167,7 @@ from the current into its bottom plate. The ratio error is
 The error comes from wiring capacitance that does not scale with the unit
 count. At tt the u5x5 array has 6.64 fF between ``top`` and ``a`` and 19.19 fF
 between ``top`` and ``b`` beside 212.2 fF and 636.5 fF of devices
-(``build/ext``, ``python3 -m jelcal ext``), which gives 0.11 % by hand and
+(``build/ext``, ``python3 -m jelcal ext``). The ratio error formula applied to those values gives 0.11 %, which
 agrees with the bench.
 
 The oscillator array's schematic value at tt is 10.047 pF (the kit's

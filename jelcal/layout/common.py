@@ -26,6 +26,11 @@ VIAS = {
 }
 
 
+def grid(value: int) -> int:
+    """Round a length in nm up to a multiple of 10 nm, so that half of it stays on the 5 nm grid."""
+    return -(-value // 10) * 10
+
+
 def nm(value: float) -> int:
     return int(round(value / DBU))
 

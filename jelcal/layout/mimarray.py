@@ -5,7 +5,7 @@ import klayout.db as db
 from ..cells import MimArray
 from ..kit import Kit
 from ..pattern import centroid_pattern
-from .common import Canvas, make_device, make_ring, nm, shapes_of
+from .common import Canvas, grid, make_device, make_ring, shapes_of
 
 LINE = 400
 SPACE = 400
@@ -17,10 +17,6 @@ STRAP = 1000
 BUS = 1000
 RING = 500
 RING_CLEAR = 1000
-
-
-def _grid(value: int) -> int:
-    return -(-value // 10) * 10
 
 
 def build(cell: MimArray, kit: Kit, run: Path, out: Path) -> Path:
@@ -38,8 +34,8 @@ def build(cell: MimArray, kit: Kit, run: Path, out: Path) -> Path:
     nets = [g.name for g in cell.groups] + ["vss"]
     line_offset = {net: capm.right + CLEAR + k * (LINE + SPACE) - plate.left for k, net in enumerate(nets)}
     plate_w = max(plate.width(), line_offset["vss"] + LINE + CLEAR)
-    pitch_x = _grid(plate_w + GAP_X)
-    pitch_y = _grid(plate.height() + GAP_Y)
+    pitch_x = grid(plate_w + GAP_X)
+    pitch_y = grid(plate.height() + GAP_Y)
     columns, rows = cell.columns + 2, cell.rows + 2
     pattern = centroid_pattern(cell.rows, cell.columns, cell.groups)
 

@@ -5,7 +5,7 @@ import klayout.db as db
 from ..cells import MosArray
 from ..kit import Kit
 from ..magic import MagicError
-from .common import Canvas, make_device, make_ring, make_tap, shapes_of
+from .common import Canvas, grid, make_device, make_ring, make_tap, shapes_of
 
 GAP_X = 1000
 BUS = 500
@@ -14,10 +14,6 @@ GATE_PAD = 400
 RING = 500
 RING_CLEAR = 1000
 SPINE = 600
-
-
-def _grid(value: int) -> int:
-    return -(-value // 10) * 10
 
 
 def build(cell: MosArray, kit: Kit, run: Path, out: Path) -> Path:
@@ -36,8 +32,8 @@ def build(cell: MosArray, kit: Kit, run: Path, out: Path) -> Path:
     pad = db.Box(gate.left, gate.bottom, gate.right, gate.bottom + GATE_PAD)
 
     top = max(frame.top, pad.top)
-    pitch_x = _grid(frame.width() + GAP_X)
-    pitch_y = _grid(top - frame.bottom + BUS + 2 * BUS_SPACE)
+    pitch_x = grid(frame.width() + GAP_X)
+    pitch_y = grid(top - frame.bottom + BUS + 2 * BUS_SPACE)
     columns, rows = cell.columns + 2, cell.rows + 2
 
     def origin(i: int, j: int) -> db.Vector:
