@@ -222,8 +222,6 @@ def _guardring(params: dict) -> GuardRing:
     _within(inner_h, (0.0, 1000.0), "inner height", where)
     ring_w = _number(params, "ring_width", where)
     _within(ring_w, (RING_WIDTH_MIN, 100.0), "ring_width", where)
-    if ring_w < RING_WIDTH_MIN - 1e-9:
-        raise ParameterError(f"{where}: ring_width = {ring_w:g} um is under the minimum of {RING_WIDTH_MIN} um")
     return GuardRing(kind, inner_w, inner_h, ring_w)
 
 

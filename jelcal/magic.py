@@ -26,9 +26,13 @@ def device_tcl(cell: str, generator: str, values: dict) -> str:
     ])
 
 
+def _tap_types(kind: str) -> tuple[str, str]:
+    return ("mvpsubdiff", "mvpsubdiffcont") if kind == "ptap" else ("mvnsubdiff", "mvnsubdiffcont")
+
+
 def ring_tcl(cell: str, kind: str, outer_w: float, outer_h: float, width: float) -> str:
     """A closed tap ring with its lower left corner at the origin, in um."""
-    diff, contact = ("mvpsubdiff", "mvpsubdiffcont") if kind == "ptap" else ("mvnsubdiff", "mvnsubdiffcont")
+    diff, contact = _tap_types(kind)
     sides = [(0, 0, outer_w, width), (0, outer_h - width, outer_w, outer_h),
              (0, 0, width, outer_h), (outer_w - width, 0, outer_w, outer_h)]
     lines = [f"load {cell}", "snap internal"]
@@ -54,7 +58,7 @@ def ring_tcl(cell: str, kind: str, outer_w: float, outer_h: float, width: float)
 
 def tap_tcl(cell: str, kind: str, length: float, width: float) -> str:
     """A contacted tap strip with its lower left corner at the origin, in um."""
-    diff, contact = ("mvpsubdiff", "mvpsubdiffcont") if kind == "ptap" else ("mvnsubdiff", "mvnsubdiffcont")
+    diff, contact = _tap_types(kind)
     inset = 0.06
     return "\n".join([
         f"load {cell}", "snap internal",
@@ -76,5 +80,5 @@ def run_magic(kit: Kit, folder: Path, script: str, log_name: str = "magic") -> N
     if result.returncode != 0:
         raise MagicError(f"magic failed in {folder} (exit {result.returncode}); see {log_name}.out")
     for line in (result.stdout + result.stderr).splitlines():
-        if line.startswith(("Error", "error:")) or "couldn't" in line.lower() and "couldn't be read" not in line:
+        if line.startswith(("Error", "error:")) or ("couldn't" in line.lower() and "couldn't be read" not in line):
             raise MagicError(f"magic reported in {folder}: {line}")

@@ -5,7 +5,7 @@ import klayout.db as db
 from ..cells import MimArray
 from ..kit import Kit
 from ..pattern import centroid_pattern
-from .common import Canvas, grid, make_device, make_ring, shapes_of
+from .common import Canvas, bbox_of, grid, make_device, make_ring, shapes_of
 
 LINE = 400
 SPACE = 400
@@ -25,8 +25,8 @@ def build(cell: MimArray, kit: Kit, run: Path, out: Path) -> Path:
         "w": cell.unit_w, "l": cell.unit_l, "nx": 1, "ny": 1, "ccov": cell.top_coverage,
         "bconnect": 0, "tconnect": 0})
     layout = canvas.layout
-    plate = unit.bbox(layout.find_layer(70, 20))
-    capm = unit.bbox(layout.find_layer(89, 44))
+    plate = bbox_of(unit, layout, "met3")
+    capm = bbox_of(unit, layout, "capm")
     m4 = shapes_of(unit, layout, "met4")
     contact = next(box for box in m4 if box.overlaps(capm))
     pad = next(box for box in m4 if not box.overlaps(capm))

@@ -5,7 +5,7 @@ import klayout.db as db
 from ..cells import MosArray
 from ..kit import Kit
 from ..magic import MagicError
-from .common import Canvas, grid, make_device, make_ring, make_tap, shapes_of
+from .common import Canvas, bbox_of, grid, make_device, make_ring, make_tap, shapes_of
 
 GAP_X = 1000
 BUS = 500
@@ -21,7 +21,7 @@ def build(cell: MosArray, kit: Kit, run: Path, out: Path) -> Path:
     unit = make_device(kit, run, canvas, f"{cell.name}_unit", "sky130_fd_pr__nfet_g5v0d10v5", {
         "w": cell.w, "l": cell.l, "nf": 1, "guard": 0, "topc": 1, "botc": 0})
     layout = canvas.layout
-    diff = unit.bbox(layout.find_layer(65, 20))
+    diff = bbox_of(unit, layout, "diff")
     frame = unit.bbox()
     metal = shapes_of(unit, layout, "met1")
     gate = [box for box in metal if box.bottom >= diff.top]
