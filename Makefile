@@ -11,7 +11,7 @@ SPICE := $(CELLS:%=build/spice/%.spice)
 SYM := $(CELLS:%=build/sym/%.sym)
 EXT := $(CELLS:%=build/ext/%.spice)
 
-.PHONY: all views test clean
+.PHONY: all views check test clean
 all: $(GDS) $(SPICE) $(SYM) $(EXT)
 
 build/gds/%.gds: $(SOURCES)
@@ -31,7 +31,11 @@ views: $(SPICE) $(SYM)
 	mkdir -p views
 	cp $(SPICE) $(SYM) views/
 
-test:
+# centroid, dummy ring and guard ring of every built cell
+check: $(GDS)
+	$(JELCAL) check
+
+test: check
 	$(PYTHON) -m pytest -q
 	signoff run signoff/primitives.toml
 

@@ -1,12 +1,180 @@
 Design review
 =============
 
-The table of findings R1 to R12 from the first review of the plan is not
-written yet and stands in signoff/pending (jelcal:design_review). The cases
-below came from a second review of the plan, which read the plan and the
-specification and simulated nothing. Both concern the count logic, which is
-not built yet, so neither has been simulated here. Their rules are part of the
-count logic's pending row (jelcal:count_logic) and must be met when it is built.
+The plan was reviewed twice before design work began. The first review had
+three reviewers, who hunted faults of ordinary operation, of limits and mode
+changes, and of budgets. Their findings are R1 to R11, and R12 was found
+afterwards by a trial extraction. The second review read the plan and the
+specification only, and found S1 and S2 in the count logic. No requirement was
+eased for any finding.
+
+Each row below names the test or run that must show the fix, and where that
+test stands. A test that is not built yet is named with the row of
+``signoff/pending`` that holds it open, so no finding is closed by this table
+alone.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - R1
+     - The loop delay t_d acts at both thresholds, so a half period is
+       C · (V2 - V1) / I_B + 2 · t_d. With t_d at 5 % of the ramp time the
+       ratio error at k = 0.742 is 3.2 %, not the 1.7 % of the first formula.
+       A 10 µA-tail comparator gave 16 ns to 19 ns of delay at
+       ff_hot_3v0_low, a 6.7 % error before parasitics.
+     - high
+     - Period and error formulas carry 2 · t_d. The loop delay is held to
+       1.25 ns per threshold at the fastest corner, and the ratio-error budget
+       sums delay, MOS window drift, parasitics, mismatch, quantization and
+       offset to 4.5 %.
+     - A comparator-delay bench at the fastest corner with the MIM and the MOS
+       slope, and the ``osc`` bench at all 27 points (row ratio_error). Not
+       built: the oscillator stands in ``calosc:*`` and the period formula in
+       ``jelcal:calibration``.
+   * - R2
+     - Doubling the charging mirror halves the ramp time but not the loop
+       delay. A design whose fastest point is 8.5 MHz faults only to 15.5 MHz,
+       under the 16 MHz bar, so the fault escapes the frequency row.
+     - high
+     - The fastest point is placed at 11 MHz to 14 MHz, and the doubled-mirror
+       frequency must reach at least 17.6 MHz with the measured delay. Corner
+       ff_cold_3v0_low is added.
+     - The doubled-mirror patch run with ``signoff sim`` on the schematic at
+       every corner, then its ``[[fault]]`` entry against spec:max_frequency.
+       Not built: ``jelcal:fault_doubled_mirror``.
+   * - R3
+     - Holding the idle capacitor at the comparators' V1 dumps about 2 pC onto
+       V1 at a mode change. V1 rises above V2, both comparators assert, and a
+       NAND latch sits in its forbidden state for 0.7 µs to 2.8 µs.
+     - medium
+     - A separate hold tap of V1 that no comparator uses, break-before-make
+       select gates, a reset-dominant latch, and a 64-cycle wait in the count
+       logic after every change of ``sel_mim`` or ``en``.
+     - The ``osc`` bench changes mode just after an upper crossing at every
+       point, and a count-logic test checks the wait. Not built:
+       ``calosc:*`` and ``jelcal:count_logic``.
+   * - R4
+     - The ratio figure was taken from three analog periods and could not see
+       count quantization, which reaches 2.7 % at 2.3 MHz with a 1,024-cycle
+       window.
+     - medium
+     - An 8,192-cycle window in each mode, and ratio_error_pct includes
+       100 · (1 / N_MIM + 1 / N_MOS).
+     - A unit test of the quantization term against a hand count, and Icarus
+       vectors at each threshold ± one count. Not built:
+       ``jelcal:calibration`` and ``jelcal:count_logic``.
+   * - R5
+     - Under a layout fault signoff probes only nets labelled in the top cell,
+       so a bench that probes an inner capacitor node crashes, and a crash is
+       no catch.
+     - medium
+     - The pump and Kelvin sense nodes are labelled in the oscillator's top
+       cell, and every bench exits non-zero naming a missing net.
+     - Both oscillator ``[[fault]]`` entries run in CI and must fail a row,
+       not crash. Not built: ``jelcal:fault_doubled_mirror`` and
+       ``jelcal:fault_short_mos_reference``.
+   * - R6
+     - The centroid and dummy-ring checks as first written passed when they
+       found no units, for example with devices in instances or capm on the
+       wrong datatype, and a single-group array always passed the centroid
+       rule.
+     - medium
+     - The checks flatten the whole hierarchy, fail unless the unit and dummy
+       counts equal cells.toml, fail on a unit terminal that reaches no port,
+       hold every group, a single one too, to the grid centre, and count
+       diagonal neighbours. The off-centroid fault goes into a multi-group
+       array.
+     - Built: ``python3 -m jelcal check`` runs on every built cell in
+       ``make test``. tests/test_check.py holds the empty layout, capm, poly,
+       label and tap on wrong datatypes, a missing and a garbled file, a
+       single-group MIM and MOS array each with one unit moved 1 nm, and a
+       missing corner dummy. The ``off_centroid`` ``[[fault]]`` of the
+       primitives configuration moves one unit of
+       jc_mimarray_u5x5_r4c4_cc_a4b12 and is caught (run listed in the
+       primitive library document, Layout checks).
+   * - R7
+     - Three thresholds of equation (3) cannot drive a 3-bit bank. At
+       k = 1.00 the code picks C2 alone and leaves a 3.9 % error, and C1 + C2
+       is never reached. RTL and vectors written from the same equation would
+       share the mistake.
+     - medium
+     - Seven thresholds k = (1 - ε) / T(s - 1), checked against the bank error
+       abs(k · T(s) - 1) ≤ ε and saturating outside the range.
+     - A Python test of the bank error over k, and Icarus vectors at each
+       threshold ± one count and at k = 0.742 and 1.306. Not built:
+       ``jelcal:calibration`` and ``jelcal:count_logic``.
+   * - R8
+     - An inverter-type DAC driver always has one device on, so while ``vin``
+       samples at 1.0 V the bottom plate settles near 2.15 V, an error of
+       22 LSB.
+     - medium
+     - Separately gated PMOS and NMOS reference devices, both off while
+       sampling, break-before-make against the ``vin`` gate.
+     - The DAC's major-carry transistor-level bench, which samples before it
+       drives. Not built: ``sardac:*``.
+   * - R9
+     - The supply budget scaled every branch by 1.4. An inverter second stage
+       resting at the first stage's level draws 2 µA at tt but 31 µA at ff,
+       125 °C and 3.6 V, which brings the total to about 262 µA.
+     - high
+     - A current-bounded comparator second stage, and a branch-by-branch
+       budget of 220 µA at ff_hot_3v6_high.
+     - Row supply_current at every point, and the branch table with simulated
+       values in the oscillator's design document. Not built: ``calosc:*``
+       and ``jelcal:datasheets``.
+   * - R10
+     - The ratio budget left out the MOS reference's capacitance drift as the
+       window follows the supply (-0.9 % to +0.7 %) and the parasitic
+       capacitance on the shared pump and sense nodes (+0.35 % for each
+       0.1 pF).
+     - high
+     - Both are lines of the ratio-error budget. The MIM top plate is the
+       switched node, and the shared-node parasitics are held to 0.15 pF.
+     - The ``osc`` bench's nonlinearity and ratio figures at every point, and
+       the extracted shared-node capacitance in the oscillator's design
+       document. Not built: ``calosc:*`` and ``jelcal:datasheets``.
+   * - R11
+     - 112 oscillator runs of 28 s each and three extractions take about
+       30 minutes on two cores, against a 25-minute slice of CI.
+     - medium
+     - The oscillator bench is split. ``osc`` starts inside the window and runs
+       in under 8 s, and ``startup`` serves the start-up row alone, which
+       brings the slice to about 18 minutes.
+     - The measured time of one extracted run of each bench in the
+       oscillator's design document, and CI's own duration. Not built:
+       ``calosc:*``. CI without the oscillator took 49 s on two cores at
+       e687db8.
+   * - R12
+     - Magic's extraction counts 0.084 fF/µm² of met4-over-met3 overlap inside
+       the MIM area as top-to-bottom capacitance beside the device: 35.8 fF on
+       a 20 µm unit (4.4 %). It does not follow the MIM point, so at
+       k = 0.742 it adds 1.5 % of ratio error that the budget lacked.
+     - high
+     - Oscillator MIM units are drawn with 30 % top-contact coverage and a
+       narrow met4 strap, and what remains is a line of the ratio budget.
+       The ideal ratio stays the device capacitance.
+     - Partly run: the primitives configuration extracted the oscillator's
+       array at 10.267 pF against 10.047 pF on its schematic at tt, +2.2 %
+       (3.7 fF a unit), above the 1.6 % first budgeted; the budget now carries
+       0.75 % for it (primitive library document, Results). The single-unit
+       figure in the oscillator's design document and row ratio_error at
+       every point are not built: ``calosc:*`` and ``jelcal:datasheets``.
+
+Second review
+-------------
+
+Both cases concern the count logic, which is not built yet, so neither has
+been simulated here. Their rules are part of the count logic's pending row
+(``jelcal:count_logic``) and must be met when it is built.
 
 .. list-table::
    :header-rows: 1

@@ -92,6 +92,14 @@ class MimArray:
     def dummies(self) -> int:
         return 2 * (self.rows + self.columns) + 4
 
+    @property
+    def unit_groups(self) -> dict[str, int]:
+        return {g.name: g.units for g in self.groups}
+
+    @property
+    def dummy_net(self) -> str:
+        return "vss"
+
 
 @dataclass(frozen=True)
 class MosArray:
@@ -117,6 +125,14 @@ class MosArray:
     @property
     def dummies(self) -> int:
         return 2 * (self.rows + self.columns) + 4
+
+    @property
+    def unit_groups(self) -> dict[str, int]:
+        return {"gate": self.rows * self.columns}
+
+    @property
+    def dummy_net(self) -> str:
+        return "bot"
 
 
 @dataclass(frozen=True)

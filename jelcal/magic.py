@@ -56,14 +56,16 @@ def ring_tcl(cell: str, kind: str, outer_w: float, outer_h: float, width: float)
     return "\n".join(lines)
 
 
-def tap_tcl(cell: str, kind: str, length: float, width: float) -> str:
-    """A contacted tap strip with its lower left corner at the origin, in um."""
+def tap_tcl(cell: str, kind: str, length: float, width: float, reach: float = 0.0) -> str:
+    """A contacted tap strip with its lower left corner at the origin, in um, whose li1 and met1 run on by reach at each end."""
     diff, contact = _tap_types(kind)
     inset = 0.06
     return "\n".join([
         f"load {cell}", "snap internal",
-        f"box 0um 0um {length}um {width}um", f"paint {diff}", "paint locali", "paint metal1",
-        f"box {inset}um {inset}um {length - inset:.3f}um {width - inset:.3f}um", f"paint {contact}", "paint viali",
+        f"box 0um 0um {length}um {width}um", "paint locali", "paint metal1",
+        f"box {reach:.3f}um 0um {length - reach:.3f}um {width}um", f"paint {diff}",
+        f"box {reach + inset:.3f}um {inset}um {length - reach - inset:.3f}um {width - inset:.3f}um",
+        f"paint {contact}", "paint viali",
         f"save {cell}", f"gds write {cell}.gds", ""])
 
 

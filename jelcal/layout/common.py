@@ -137,6 +137,7 @@ def make_ring(kit: Kit, run: Path, canvas: Canvas, name: str, kind: str, inner: 
     return cell, outer
 
 
-def make_tap(kit: Kit, run: Path, canvas: Canvas, name: str, kind: str, length: int, width: int) -> db.Cell:
-    run_magic(kit, run, tap_tcl(name, kind, length * DBU, width * DBU), log_name=name)
+def make_tap(kit: Kit, run: Path, canvas: Canvas, name: str, kind: str, length: int, width: int,
+             reach: int = 0) -> db.Cell:
+    run_magic(kit, run, tap_tcl(name, kind, length * DBU, width * DBU, reach * DBU), log_name=name)
     return canvas.import_gds(run / f"{name}.gds", name)

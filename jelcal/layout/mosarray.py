@@ -14,6 +14,7 @@ GATE_PAD = 400
 RING = 500
 RING_CLEAR = 1000
 SPINE = 600
+TAP_GAP = 700
 
 
 def build(cell: MosArray, kit: Kit, run: Path, out: Path) -> Path:
@@ -63,8 +64,9 @@ def build(cell: MosArray, kit: Kit, run: Path, out: Path) -> Path:
                     side = shifted(strap, i, j)
                     canvas.box("met1", min(side.left, here.left), side.top - 10, max(side.right, here.right), here.top)
 
-    # bot buses under every row, each on a tap strip that keeps the units close to a tap
-    tap = make_tap(kit, run, canvas, f"{cell.name}_tap", "ptap", inner.width() + 20, BUS)
+    # bot buses under every row, each on a tap strip that keeps the units close to a tap; the strips'
+    # diffusion stops short of the ring so that the ring stays one tap loop with one hole
+    tap = make_tap(kit, run, canvas, f"{cell.name}_tap", "ptap", inner.width() + 20, BUS, TAP_GAP + 10)
     for j in range(rows):
         canvas.place(tap, inner.left - 10, j * pitch_y + BUS_SPACE)
 

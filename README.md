@@ -78,7 +78,7 @@ Install the package with its test extra:
     make
     make test
 
-`make` builds every view of every cell in cells.toml (`make -j2` runs two jobs). `make test` runs `python3 -m pytest -q` and then `signoff run signoff/primitives.toml`.
+`make` builds every view of every cell in cells.toml (`make -j2` runs two jobs). `make test` runs the layout checks on every built cell (`make check`), then `python3 -m pytest -q`, then `signoff run signoff/primitives.toml`.
 
 The last line that `signoff` prints is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` also exits 0, and means that everything that failed is listed in `signoff/pending`, a row for each open item with its reason.
 
@@ -102,6 +102,12 @@ Files under `build/` are never committed. The copies under `views/` are held equ
 |---|---|
 | list | prints the name of every cell |
 | gds, spice, sym, ext | builds that view of the named cells, or of every cell, and prints each file written |
+| check | runs the layout checks on the built layouts of the named cells, or of every cell |
+
+| check option | Default |
+|---|---|
+| --rules | centroid,dummy_ring,guard_ring |
+| --gds | build/gds/CELL.gds (one cell only) |
 
 | Option | Default |
 |---|---|
@@ -110,6 +116,20 @@ Files under `build/` are never committed. The copies under `views/` are held equ
 | --build | build |
 
 A missing or unreadable cells.toml, an unknown primitive, device or cell, a parameter outside its limits, a group count that cannot be placed common-centroid and a kit that is not installed all stop the command with exit status 2 and a one-line message on stderr. Every cell and the kit are checked before any file is written.
+
+## Layout checks
+
+Three invariants of the library are outside what `signoff` judges, so `python3 -m jelcal check` reads each built GDS with klayout.db, flattened through the whole hierarchy, and holds it to them. Array cells take all three rules and a guardring cell takes the guard-ring rule.
+
+| Rule | A cell passes when |
+|---|---|
+| centroid | every group's mean unit centre equals the centre of the whole unit grid, dummies included, exactly in 1 nm database units, and every group holds the unit count of cells.toml |
+| dummy_ring | every grid place beside an active unit, diagonals included, that is not itself active holds a dummy, no dummy stands elsewhere, and the dummy count is 2 (R + C) + 4 |
+| guard_ring | the tap shapes hold exactly one closed loop with one hole, every diffusion, gate and capm shape lies in the hole, licon and mcon cuts run along each side of the ring with no gap over 2 µm, and li1 and met1 also close a loop over it |
+
+A unit is a merged capm shape (MIM) or a merged poly-over-diffusion shape (MOS). Its group is the port that its terminals reach through the extracted connectivity: the bottom plate for MIM units, the gate for MOS units. A dummy has every terminal on `vss` (MIM) or `bot` (MOS). A unit terminal that reaches no labelled port, or reaches two, is a miss.
+
+Each miss is printed as `CELL RULE: miss at (X, Y) um: WHAT`, after one summary line for each cell and rule, and the command exits 1. A layout that is missing or cannot be read, that holds no units or no tap shapes, or whose top cell has another name stops the command with exit status 2, so a wrong input is never a pass.
 
 ## CI
 
