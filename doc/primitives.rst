@@ -68,10 +68,14 @@ A ``mosarray`` is a grid of single-finger nfet_g5v0d10v5 units with source,
 drain and bulk on ``bot`` and the gate on ``gate``, drawn by Magic's generator
 with a poly contact at the top only and no device ring. A ring of dummy units
 one pitch wide has gate, source and drain on ``bot``. Source and drain straps
-run down in met1 onto a contacted ptap strip under every row, and the strips
-join the guard ring. The strips keep every diffusion within the 15 µm of a tap
-that rule LU.2 asks for; without them Magic's DRC flagged 72 places in
-jc_mosarray_n_w10l10_r5c7. Gates are joined by met2 buses over the active rows
+run down in met1 onto a contacted ptap strip under every row. The strips keep
+every diffusion within the 15 µm of a tap that rule LU.2 asks for; without them
+Magic's DRC flagged 72 places in jc_mosarray_n_w10l10_r5c7. A strip's li1 and
+met1 run on into the guard ring, but its tap diffusion stops 0.7 µm short of
+the ring, so that the ring stays one tap loop with one hole for the guard-ring
+check. With the strips' diffusion merged into the ring, the check found 8 holes
+in jc_mosarray_n_w10l10_r5c7, and with a 0.4 µm gap the implants of strip and
+ring came 0.15 µm apart and KLayout's deck flagged psdm.1 (0.38 µm) 14 times. Gates are joined by met2 buses over the active rows
 and a met2 spine outside the ring. The nsdm and hvntm layers are drawn as one
 piece for each row and the thick-oxide marker as one piece over the whole cell.
 
@@ -103,8 +107,11 @@ Cells
 -----
 
 Areas are signoff's ``CELL.area_um2`` figures from ``signoff run
-signoff/primitives.toml`` on commit a1ea107 (2026-12-22), which passed drc,
-pex and rebuilt on every cell and lvs on every cell but the two guard rings.
+signoff/primitives.toml`` on commit 264cb5e (2026-12-22), which passed drc,
+pex and rebuilt on every cell, lvs on every cell but the two guard rings, and
+both planted faults. The run on a1ea107, before the MOS arrays' tap strips were
+moved off the ring, gave the same areas and the same bench figures to the last
+printed digit.
 
 .. list-table::
    :header-rows: 1
@@ -213,6 +220,118 @@ sized against the extracted MIM value in the oscillator's own work.
 
 A whole run of the configuration takes about 8 s on this machine.
 
+Layout checks
+-------------
+
+``python3 -m jelcal check`` holds every built GDS to the three rules of the
+library (centroid, dummy ring and guard ring) that ``signoff`` does not judge,
+and ``make test`` runs it on every cell before pytest. The command reads the
+GDS with ``klayout.db``, flattens it, and finds units as merged capm shapes
+(MIM) or merged poly-over-diffusion shapes (MOS). A unit's group is the labelled
+port that its bottom plate (MIM) or gate (MOS) reaches through klayout's
+connectivity extraction over the whole stack from diffusion and poly to met5.
+In that extraction via3 over capm joins capm to met4, and via3 elsewhere joins
+met3 to met4. Unit centres are held as doubled nanometres and group means as
+exact fractions, so the centroid rule holds to the database unit with no
+rounding.
+
+.. list-table:: Rules
+   :header-rows: 1
+
+   * - Rule
+     - A cell passes when
+   * - centroid
+     - every group's mean unit centre equals the centre of the whole unit grid,
+       dummies included, exactly, and every group holds its unit count from
+       cells.toml; a unit terminal that reaches no port, or two, is a miss
+   * - dummy_ring
+     - every grid place beside an active unit, diagonals included, that is not
+       itself active holds a dummy, no dummy stands elsewhere, every unit lies
+       on the grid, and there are 2 (R + C) + 4 dummies
+   * - guard_ring
+     - the tap shapes hold exactly one closed loop, with one hole, that holds
+       every diffusion, gate and capm shape; licon and mcon run along each side
+       with no gap over 2 µm; li1 and met1 close a loop over the ring
+
+The array's grid is found from the unit centres themselves, as the pitch and
+origin that most units share, so a moved unit is reported as off the grid
+rather than shifting the grid. An empty GDS, a missing or unreadable file, a
+device layer on another datatype (no units), no tap shapes, or a top cell of
+another name stop the command with exit status 2.
+
+.. list-table:: Results on the built cells (``python3 -m jelcal check``, commit 264cb5e)
+   :header-rows: 1
+
+   * - Cell
+     - Groups and units
+     - Worst centroid offset (nm)
+     - Dummies
+     - Largest contact gap (µm)
+   * - jc_mimarray_u9x9_r6c10_cc
+     - bot 60
+     - 0
+     - 36
+     - 0.590
+   * - jc_mimarray_u5x5_r4c4_cc_a4b12
+     - a 4, b 12
+     - 0
+     - 20
+     - 0.500
+   * - jc_mimarray_u4x4_r4c8_cc_a8b24
+     - a 8, b 24
+     - 0
+     - 28
+     - 0.560
+   * - jc_mosarray_n_w10l10_r5c7
+     - gate 35
+     - 0
+     - 28
+     - 0.595
+   * - jc_mosarray_n_w5l4_r4c4
+     - gate 16
+     - 0
+     - 20
+     - 0.630
+   * - jc_guardring_ptap_w20h10_r0p5
+     - (ring only)
+     -
+     -
+     - 0.580
+   * - jc_guardring_ntap_w20h10_r0p5
+     - (ring only)
+     -
+     -
+     - 0.580
+
+Two faults of the specification are planted by the primitives configuration's
+``[[fault]]`` entries and were caught in the run on 264cb5e.
+
+.. list-table:: Planted faults
+   :header-rows: 1
+
+   * - Fault
+     - Planted as
+     - Caught by
+   * - ring_segment
+     - tests/faults/delete_ring_segment.py cuts 2 µm out of the right side of
+       the ring of jc_mosarray_n_w10l10_r5c7 in the built GDS, in tap, contacts,
+       li1, met1 and implants
+     - the guard-ring rule (``no closed tap ring``). Magic's extraction of a
+       cut copy (``python3 -m jelcal --build DIR ext`` on 264cb5e) still gives
+       ports gate and bot with all 63 devices on the same nets as the intact
+       cell, because ``bot`` stays connected around the break
+   * - off_centroid
+     - tests/faults/off_centroid.patch moves the unit in column 1, row 1 of
+       every multi-group MIM array 1 µm to the right, and the build remakes
+       jc_mimarray_u5x5_r4c4_cc_a4b12
+     - the centroid rule: group b is 83.333 nm off the grid centre
+       (1,000 nm / 12 units)
+
+The centroid figure was compared with a hand calculation at two points in
+tests/test_check.py: one unit of group a (4 units) moved 8 nm in x gives
+(2.000, 0.000) nm, and one unit of group b (12 units) moved 36 nm in y gives
+(0.000, 3.000) nm, so a factor of two or a swapped axis would fail.
+
 Open items
 ----------
 
@@ -230,5 +349,7 @@ Open items
      - no mirror or pair primitive yet; listed in signoff/pending
    * - switch_q, switch_off_error
      - stretch rows, not measured; no capacitor switch yet
-   * - centroid, dummy-ring and guard-ring checks
-     - not built yet; listed in signoff/pending
+   * - layout checks of mirror and pair arrays
+     - the unit finder takes one merged gate shape as one unit, so a
+       multi-finger unit would count as several units; to be extended with
+       the mirror and pair

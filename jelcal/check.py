@@ -227,7 +227,8 @@ def check_centroid(layout: Layout, cell) -> tuple[list[Miss], str]:
                                f"group {offset.group} is off the grid centre by "
                                f"({float(offset.dx):.3f}, {float(offset.dy):.3f}) nm"))
     top = worst(offsets)
-    summary = f"{len(groups)} groups, {sum(map(len, groups.values()))} units"
+    plural = "group" if len(groups) == 1 else "groups"
+    summary = f"{len(groups)} {plural}, {sum(map(len, groups.values()))} units"
     if top is not None:
         summary += f", worst offset {float(top.size):.3f} nm (group {top.group})"
     return misses, summary
