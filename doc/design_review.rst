@@ -151,8 +151,8 @@ First review
        brings the slice to about 18 minutes.
      - The measured time of one extracted run of each bench in the
        oscillator's design document, and CI's own duration. Not built:
-       ``calosc:*``. CI without the oscillator took 49 s on two cores at
-       e687db8.
+       ``calosc:*``. CI without the oscillator took 1 min 8 s on two cores
+       (``.ci/run`` on a clean clone of 7099939).
    * - R12
      - Magic's extraction counts 0.084 fF/µm² of met4-over-met3 overlap inside
        the MIM area as top-to-bottom capacitance beside the device: 35.8 fF on
