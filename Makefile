@@ -11,7 +11,7 @@ SPICE := $(CELLS:%=build/spice/%.spice)
 SYM := $(CELLS:%=build/sym/%.sym)
 EXT := $(CELLS:%=build/ext/%.spice)
 
-.PHONY: all views check test clean
+.PHONY: all views check calibration test clean
 all: $(GDS) $(SPICE) $(SYM) $(EXT)
 
 build/gds/%.gds: $(SOURCES)
@@ -35,7 +35,11 @@ views: $(SPICE) $(SYM)
 check: $(GDS)
 	$(JELCAL) check
 
-test: check
+# C-V fits, window, bank and switch constants at every oscillator corner; fails if the window moved
+calibration: views/jc_mosarray_n_w10l10_r5c7.spice
+	$(PYTHON) -m jelcal.calibration_report run -j 2 --out build/calibration/report.txt
+
+test: check calibration
 	$(PYTHON) -m pytest -q
 	signoff run signoff/primitives.toml
 

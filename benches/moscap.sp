@@ -1,5 +1,5 @@
 moscap gate capacitance over the MOS reference window
-* small-signal gate capacitance at 1 MHz, at evenly spaced gate biases from 0.545 vdd to 0.606 vdd
+* small-signal gate capacitance at 1 MHz, at evenly spaced gate biases from 0.595 vdd to (0.595 + 0.2/3.3) vdd
 xbig gate1 0 jc_mosarray_n_w10l10_r5c7
 xsmall gate2 0 jc_mosarray_n_w5l4_r4c4
 
@@ -20,8 +20,8 @@ let bias = vector(41)
 let jc_mosarray_n_w10l10_r5c7 = vector(41)
 let jc_mosarray_n_w5l4_r4c4 = vector(41)
 let points = length(bias)
-let v1 = 0.545*{$operating}.supply
-let v2 = 0.606*{$operating}.supply
+let v1 = 0.595*{$operating}.supply
+let v2 = (0.595 + 0.2/3.3)*{$operating}.supply
 
 let k = 0
 while k < points

@@ -4,10 +4,9 @@ import os
 import sys
 from pathlib import Path
 
+from .calibration import WINDOW
 from .cells import MimArray, MosArray, ParameterError, load_cells
 
-# MOS reference window, as fractions of vdd
-WINDOW = (0.545, 0.606)
 BIAS_TOLERANCE = 1e-6
 
 
