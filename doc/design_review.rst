@@ -36,10 +36,12 @@ First review
        1.25 ns per threshold at the fastest corner, and the ratio-error budget
        sums delay, MOS window drift, parasitics, mismatch, quantization and
        offset to 4.5 %.
-     - A comparator-delay bench at the fastest corner with the MIM and the MOS
-       slope, and the ``osc`` bench at all 27 points (row ratio_error). Not
-       built: the oscillator stands in ``calosc:*`` and the period formula in
-       ``jelcal:calibration``.
+     - Built: the period with 2 · t_d and the delay's ratio error in
+       ``jelcal.calibration``, held to an ngspice transient of an ideal
+       current and delay line (calibration arithmetic, Period and loop delay).
+       Not built: a comparator-delay bench at the fastest corner with the MIM
+       and the MOS slope, and the ``osc`` bench at all 27 points (row
+       ratio_error), both in ``calosc:*``.
    * - R2
      - Doubling the charging mirror halves the ramp time but not the loop
        delay. A design whose fastest point is 8.5 MHz faults only to 15.5 MHz,
@@ -69,9 +71,11 @@ First review
      - medium
      - An 8,192-cycle window in each mode, and ratio_error_pct includes
        100 · (1 / N_MIM + 1 / N_MOS).
-     - A unit test of the quantization term against a hand count, and Icarus
-       vectors at each threshold ± one count. Not built:
-       ``jelcal:calibration`` and ``jelcal:count_logic``.
+     - Built: the 8,192-cycle window and the quantization term in
+       ``jelcal.calibration``, with test_quantization_by_hand. Not built: the
+       same term inside the ``osc`` bench's ratio_error_pct (``calosc:*``) and
+       Icarus vectors at each threshold ± one count
+       (``jelcal:count_logic``).
    * - R5
      - Under a layout fault signoff probes only nets labelled in the top cell,
        so a bench that probes an inner capacitor node crashes, and a crash is
@@ -109,9 +113,11 @@ First review
      - medium
      - Seven thresholds k = (1 - ε) / T(s - 1), checked against the bank error
        abs(k · T(s) - 1) ≤ ε and saturating outside the range.
-     - A Python test of the bank error over k, and Icarus vectors at each
-       threshold ± one count and at k = 0.742 and 1.306. Not built:
-       ``jelcal:calibration`` and ``jelcal:count_logic``.
+     - Built: the seven thresholds, test_bank_error_over_the_range over
+       30,001 values of k, the integer compare at each threshold ± one count
+       and the codes at k = 0.742 and 1.306 in Python, and the generated
+       header rtl/cal_thresholds.vh. Not built: the Icarus vectors
+       (``jelcal:count_logic``).
    * - R8
      - An inverter-type DAC driver always has one device on, so while ``vin``
        samples at 1.0 V the bottom plate settles near 2.15 V, an error of

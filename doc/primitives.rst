@@ -144,8 +144,10 @@ printed digit.
 Results
 -------
 
-All figures below are from the same run, on Magic's extracted netlists with
-wiring capacitance, read from the benches' ``post.log`` files.
+The MIM figures below are from the run on 264cb5e and did not change in the
+run on 9138718. The MOS figures are from the run on 9138718, after the
+calibration arithmetic moved the window. All are on Magic's extracted netlists
+with wiring capacitance, read from the benches' ``post.log`` files.
 
 ``mimarray`` drives each top plate at 1 MHz and takes each group's capacitance
 from the current into its bottom plate. The ratio error is
@@ -183,8 +185,9 @@ The oscillator array's schematic value at tt is 10.047 pF (the kit's
 3.7 fF a unit (2.2 %), more than the 1.6 % that the plan budgets for 30 %
 coverage alone, because the 1 µm strap also crosses each plate's edge.
 
-``moscap`` sweeps the gate over 41 evenly spaced biases from 0.545 · vdd to
-0.606 · vdd, takes the small-signal capacitance at 1 MHz at each, and reports
+``moscap`` sweeps the gate over 41 evenly spaced biases from 0.595 · vdd to
+(0.595 + 0.2 / 3.3) · vdd, the window that the calibration arithmetic chooses,
+takes the small-signal capacitance at 1 MHz at each, and reports
 the error of equations (24) to (26) of the reference paper: the period from the
 mean of the end-point capacitances against the integral of C(v) (Simpson's
 rule). Row moscap_nonlinearity allows 1 %.
@@ -198,24 +201,26 @@ rule). Row moscap_nonlinearity allows 1 %.
      - w5l4 r4c4
      - pF
    * - tt
-     - 0.004058
-     - 10.324
-     - 0.003871
-     - 0.9843
+     - 0.003124
+     - 10.345
+     - 0.002977
+     - 0.9863
    * - ss_cold_3v0_high
-     - 0.004627
-     - 10.326
-     - 0.004443
-     - 0.9832
+     - 0.003441
+     - 10.347
+     - 0.003299
+     - 0.9852
    * - ff_hot_3v6_low
-     - 0.003756
-     - 10.311
-     - 0.003565
-     - 0.9846
+     - 0.002959
+     - 10.333
+     - 0.002809
+     - 0.9866
 
-The schematic of jc_mosarray_n_w10l10_r5c7 gives 10.096 pF at tt, so the
-extracted gate net carries 0.23 pF (2.2 %) of wiring, mostly the met2 gate
-buses over the met1 source and drain straps. The oscillator's MOS reference is
+The schematic of jc_mosarray_n_w10l10_r5c7 gives 10.117 pF over the same
+window at tt (calibration arithmetic, Window), so the extracted gate net carries
+0.23 pF (2.3 %) of wiring, mostly the met2 gate buses over the met1 source and
+drain straps. With the first window (0.545 · vdd to 0.606 · vdd) the figures
+were 0.004058 % and 10.324 pF at tt. The oscillator's MOS reference is
 sized against the extracted MIM value in the oscillator's own work.
 
 A whole run of the configuration takes about 8 s on this machine.

@@ -58,6 +58,8 @@ The group suffix appears only for more than one group, and `_cvN` only when top_
 | sky130A under `$PDK_ROOT` | device models, Magic and xschem set-up | open_pdks, installed under `$PDK_ROOT`; not served by PyPI or Debian |
 | Magic 8.3 | device generation, extraction | not packaged in Debian 13 or PyPI |
 | KLayout Python module `klayout` | placement and layout checks | klayout (PyPI), installed by pip with Jelcal |
+| NumPy | calibration arithmetic | numpy (PyPI), installed by pip with Jelcal |
+| Matplotlib | the calibration document's figure only | matplotlib (PyPI), the `doc` extra |
 | ngspice | simulation | ngspice (Debian) |
 | xschem | symbols and schematics | xschem (Debian) |
 | netgen | LVS | netgen-lvs (Debian); Debian's netgen is a mesh generator |
@@ -78,7 +80,7 @@ Install the package with its test extra:
     make
     make test
 
-`make` builds every view of every cell in cells.toml (`make -j2` runs two jobs). `make test` runs the layout checks on every built cell (`make check`), then `python3 -m pytest -q`, then `signoff run signoff/primitives.toml`.
+`make` builds every view of every cell in cells.toml (`make -j2` runs two jobs). `make test` runs the layout checks on every built cell (`make check`), the calibration arithmetic at every oscillator corner (`make calibration`), then `python3 -m pytest -q`, then `signoff run signoff/primitives.toml`.
 
 The last line that `signoff` prints is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` also exits 0, and means that everything that failed is listed in `signoff/pending`, a row for each open item with its reason.
 
@@ -116,6 +118,15 @@ Files under `build/` are never committed. The copies under `views/` are held equ
 | --build | build |
 
 A missing or unreadable cells.toml, an unknown primitive, device or cell, a parameter outside its limits, a group count that cannot be placed common-centroid and a kit that is not installed all stop the command with exit status 2 and a one-line message on stderr. Every cell and the kit are checked before any file is written.
+
+## Calibration arithmetic
+
+`jelcal.calibration` holds the oscillator's period with its loop delay, the count ratio and its quantization, the ACM fit of the MOS reference's C-V curve, the window error of the reference paper's equations (24) to (26), the compensation bank with its seven thresholds, and the switch sizing. `jelcal.calibration_report` runs the ngspice sweeps behind them.
+
+    python3 -m jelcal.calibration_report run [-j JOBS] [--out FILE] [--plot PNG]
+    python3 -m jelcal.calibration_report header rtl/cal_thresholds.vh
+
+`run` simulates the MOS reference and a switch device at every corner of `signoff/calosc.limits.toml`, one ngspice thread for each run and one folder for each run under `build/calibration/`, prints every table of the calibration document, and exits 2 if a run fails, an output is missing or garbled, or the window it chooses differs from `jelcal.calibration.WINDOW`. `header` writes the thresholds and the window length as Verilog localparams; the committed header is held equal to a fresh one by the tests. `--plot` needs the `doc` extra.
 
 ## Layout checks
 
