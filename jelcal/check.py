@@ -154,7 +154,7 @@ def _doubled(box: db.Box) -> tuple[int, int]:
     return box.left + box.right, box.bottom + box.top
 
 
-def classify(cell, units: list[Unit]) -> tuple[dict[str, list[Unit]], list[Unit], list[Miss]]:
+def classify(cell, units: list[Unit], rule: str) -> tuple[dict[str, list[Unit]], list[Unit], list[Miss]]:
     """Sort units into their groups and the dummies by the ports that their terminals reach."""
     expected = cell.unit_groups
     groups = {name: [] for name in expected}
@@ -162,11 +162,11 @@ def classify(cell, units: list[Unit]) -> tuple[dict[str, list[Unit]], list[Unit]
     for unit in units:
         names = set(unit.terminals)
         if None in names or "" in names:
-            misses.append(Miss(cell.name, "centroid", unit.place, "a unit terminal reaches no port"))
+            misses.append(Miss(cell.name, rule, unit.place, "a unit terminal reaches no port"))
             continue
         joined = {part for name in names for part in name.split(",")}
         if any("," in name for name in names):
-            misses.append(Miss(cell.name, "centroid", unit.place,
+            misses.append(Miss(cell.name, rule, unit.place,
                                f"a unit terminal reaches several ports ({', '.join(sorted(names))})"))
             continue
         owners = joined & set(expected)
@@ -175,11 +175,11 @@ def classify(cell, units: list[Unit]) -> tuple[dict[str, list[Unit]], list[Unit]
         elif joined == {cell.dummy_net}:
             dummies.append(unit)
         else:
-            misses.append(Miss(cell.name, "centroid", unit.place,
+            misses.append(Miss(cell.name, rule, unit.place,
                                f"a unit belongs to no one group (its terminals reach {', '.join(sorted(joined))})"))
     for name, count in expected.items():
         if len(groups[name]) != count:
-            misses.append(Miss(cell.name, "centroid", (0.0, 0.0),
+            misses.append(Miss(cell.name, rule, (0.0, 0.0),
                                f"group {name} has {len(groups[name])} units, cells.toml gives {count}"))
     return groups, dummies, misses
 
@@ -216,7 +216,7 @@ def worst(offsets: list[Offset]) -> Offset | None:
 
 def check_centroid(layout: Layout, cell) -> tuple[list[Miss], str]:
     units = find_units(layout, cell)
-    groups, dummies, misses = classify(cell, units)
+    groups, dummies, misses = classify(cell, units, "centroid")
     offsets = centroid_offsets(groups, units)
     for offset in offsets:
         if offset.dx or offset.dy:
@@ -248,13 +248,12 @@ def lattice(values: list[int]) -> tuple[int, int]:
 
 def check_dummy_ring(layout: Layout, cell) -> tuple[list[Miss], str]:
     units = find_units(layout, cell)
-    groups, dummies, _ = classify(cell, units)
+    groups, dummies, misses = classify(cell, units, "dummy_ring")
     active_units = [unit for members in groups.values() for unit in members]
     if not active_units:
         raise CheckError(f"{cell.name}: no unit reaches a group port")
     pitch_x, origin_x = lattice([unit.centre[0] for unit in units])
     pitch_y, origin_y = lattice([unit.centre[1] for unit in units])
-    misses = []
 
     def index(unit: Unit) -> tuple[int, int] | None:
         dx, dy = unit.centre[0] - origin_x, unit.centre[1] - origin_y

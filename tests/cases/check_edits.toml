@@ -109,7 +109,7 @@ name = "active_unit_missing_leaves_a_hole"
 cell = "jc_mimarray_u5x5_r4c4_cc_a4b12"
 rules = ["dummy_ring"]
 delete = [{unit = "b", nth = 4}]
-misses = ["dummy_ring: no dummy beside an active unit"]
+misses = ["dummy_ring: no dummy beside an active unit", "dummy_ring: group b has 11 units, cells.toml gives 12"]
 
 [[case]]
 name = "unit_reaches_no_port"
@@ -207,5 +207,5 @@ misses = ["dummy_ring: a unit is off the array grid", "dummy_ring: no dummy besi
 name = "dummy_moved_off_its_strap"
 cell = "jc_mimarray_u5x5_r4c4_cc_a4b12"
 move = [{unit = "dummy", nth = 3, by = [1000, 0]}]
-misses = ["centroid: a unit terminal reaches no port", "dummy_ring: no dummy beside an active unit",
-          "dummy_ring: 19 dummies, cells.toml implies 20"]
+misses = ["centroid: a unit terminal reaches no port", "dummy_ring: a unit terminal reaches no port",
+          "dummy_ring: no dummy beside an active unit", "dummy_ring: 19 dummies, cells.toml implies 20"]

@@ -138,7 +138,7 @@ Three invariants of the library are outside what `signoff` judges, so `python3 -
 | dummy_ring | every grid place beside an active unit, diagonals included, that is not itself active holds a dummy, no dummy stands elsewhere, and the dummy count is 2 (R + C) + 4 |
 | guard_ring | the tap shapes hold exactly one closed loop with one hole, every diffusion, gate and capm shape lies in the hole, licon and mcon cuts run along each side of the ring with no gap over 2 µm, and li1 and met1 also close a loop over it |
 
-A unit is a merged capm shape (MIM) or a merged poly-over-diffusion shape (MOS). Its group is the port that its terminals reach through the extracted connectivity: the bottom plate for MIM units, the gate for MOS units. A dummy has every terminal on `vss` (MIM) or `bot` (MOS). A unit terminal that reaches no labelled port, or reaches two, is a miss.
+A unit is a merged capm shape (MIM) or a merged poly-over-diffusion shape (MOS). Its group is the port that its terminals reach through the extracted connectivity: the bottom plate for MIM units, the gate for MOS units. A dummy has every terminal on `vss` (MIM) or `bot` (MOS). A unit terminal that reaches no labelled port, or reaches two, and a group whose unit count differs from cells.toml are misses of both array rules.
 
 Each miss is printed as `CELL RULE: miss at (X, Y) um: WHAT`, after one summary line for each cell and rule, and the command exits 1. A layout that is missing or cannot be read, that holds no units or no tap shapes, or whose top cell has another name stops the command with exit status 2, so a wrong input is never a pass.
 
