@@ -29,6 +29,7 @@ build/ext/%.spice: build/gds/%.gds
 # copies under views/ are held to the built ones by signoff's rebuilt check
 views: $(SPICE) $(SYM)
 	mkdir -p views
+	rm -f views/*.spice views/*.sym
 	cp $(SPICE) $(SYM) views/
 
 # centroid, dummy ring and guard ring of every built cell

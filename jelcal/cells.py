@@ -100,6 +100,14 @@ class MimArray:
     def dummy_net(self) -> str:
         return "vss"
 
+    @property
+    def group_terminal(self) -> str:
+        return "bottom"
+
+    @property
+    def common_centroid(self) -> bool:
+        return True
+
 
 @dataclass(frozen=True)
 class MosArray:
@@ -133,6 +141,168 @@ class MosArray:
     @property
     def dummy_net(self) -> str:
         return "bot"
+
+    @property
+    def group_terminal(self) -> str:
+        return "gate"
+
+    @property
+    def common_centroid(self) -> bool:
+        return True
+
+
+def interleave(total: int, groups: tuple[Group, ...]) -> list[str]:
+    """One row of units, each group spread evenly along it by error diffusion."""
+    placed = {g.name: 0 for g in groups}
+    order = []
+    for step in range(total):
+        due = {g.name: (step + 1) * g.units / total - placed[g.name] for g in groups}
+        choice = max((g.name for g in groups if placed[g.name] < g.units),
+                     key=lambda name: (due[name], -[g.name for g in groups].index(name)))
+        order.append(choice)
+        placed[choice] += 1
+    return order
+
+
+@dataclass(frozen=True)
+class Mirror:
+    device: str
+    w: float
+    l: float
+    fingers: int
+    ref: int
+    out: int
+    pattern: str
+    rows: int
+    primitive: str = field(default="mirror", init=False)
+
+    @property
+    def model(self) -> str:
+        return DEVICES[self.device]
+
+    @property
+    def groups(self) -> tuple[Group, ...]:
+        return (Group("in", self.ref), Group("out", self.out))
+
+    @property
+    def columns(self) -> int:
+        return (self.ref + self.out) // self.rows
+
+    @property
+    def common_centroid(self) -> bool:
+        return self.pattern == "common-centroid"
+
+    @property
+    def name(self) -> str:
+        tag = "cc" if self.common_centroid else "id"
+        if self.common_centroid and self.rows > 1:
+            tag += f"_r{self.rows}"
+        return (f"jc_mirror_{self.device[0]}_w{number_tag(self.w)}l{number_tag(self.l)}_f{self.fingers}"
+                f"_{self.ref}to{self.out}_{tag}")
+
+    @property
+    def ports(self) -> list[str]:
+        return ["in", "out", "s", "b"]
+
+    @property
+    def dummies(self) -> int:
+        return 2 * (self.rows + self.columns) + 4
+
+    @property
+    def unit_groups(self) -> dict[str, int]:
+        return {"in": self.ref, "out": self.out}
+
+    @property
+    def dummy_net(self) -> str:
+        return "s"
+
+    @property
+    def group_terminal(self) -> str:
+        return "drain"
+
+    def placement(self) -> dict[tuple[int, int], str]:
+        """Group of every active unit by (column, row)."""
+        if self.common_centroid:
+            from .pattern import centroid_pattern
+            return centroid_pattern(self.rows, self.columns, self.groups)
+        return {(index, 0): name for index, name in enumerate(interleave(self.columns, self.groups))}
+
+
+PAIR_PATTERNS = {"abba": ((0, 0, "da"), (1, 0, "db"), (2, 0, "db"), (3, 0, "da")),
+                 "cross-quad": ((0, 0, "da"), (1, 0, "db"), (0, 1, "db"), (1, 1, "da"))}
+
+
+@dataclass(frozen=True)
+class Pair:
+    device: str
+    w: float
+    l: float
+    fingers: int
+    pattern: str
+    primitive: str = field(default="pair", init=False)
+
+    @property
+    def model(self) -> str:
+        return DEVICES[self.device]
+
+    @property
+    def rows(self) -> int:
+        return 1 if self.pattern == "abba" else 2
+
+    @property
+    def columns(self) -> int:
+        return 4 // self.rows
+
+    @property
+    def common_centroid(self) -> bool:
+        return True
+
+    @property
+    def name(self) -> str:
+        tag = "abba" if self.pattern == "abba" else "xq"
+        return f"jc_pair_{self.device[0]}_w{number_tag(self.w)}l{number_tag(self.l)}_f{self.fingers}_{tag}"
+
+    @property
+    def ports(self) -> list[str]:
+        return ["da", "db", "ga", "gb", "s", "b"]
+
+    @property
+    def dummies(self) -> int:
+        return 2 * (self.rows + self.columns) + 4
+
+    @property
+    def unit_groups(self) -> dict[str, int]:
+        return {"da": 2, "db": 2}
+
+    @property
+    def dummy_net(self) -> str:
+        return "s"
+
+    @property
+    def group_terminal(self) -> str:
+        return "drain"
+
+    def placement(self) -> dict[tuple[int, int], str]:
+        return {(column, row): name for column, row, name in PAIR_PATTERNS[self.pattern]}
+
+
+@dataclass(frozen=True)
+class CapSwitch:
+    w: float
+    l: float
+    fingers: int
+    pull_w: float
+    pull_l: float
+    primitive: str = field(default="capswitch", init=False)
+
+    @property
+    def name(self) -> str:
+        return (f"jc_capswitch_w{number_tag(self.w)}l{number_tag(self.l)}_f{self.fingers}"
+                f"_p{number_tag(self.pull_w)}l{number_tag(self.pull_l)}")
+
+    @property
+    def ports(self) -> list[str]:
+        return ["d", "s", "ctl", "vdd", "vss"]
 
 
 @dataclass(frozen=True)
@@ -241,7 +411,85 @@ def _guardring(params: dict) -> GuardRing:
     return GuardRing(kind, inner_w, inner_h, ring_w)
 
 
-BUILDERS = {"mimarray": _mimarray, "mosarray": _mosarray, "guardring": _guardring}
+# the kit's model stops ngspice (Pclm below zero) for nf > 1 at L = 0.5 um with fingers of 5 um or less;
+# nf > 1 ran at L = 1 um with 1 um fingers
+FINGER_MODEL = (1.0, 5.0)
+
+
+def _fingers(params: dict, w: float, l: float, where: str) -> int:
+    fingers = _count(params, "fingers", where)
+    if fingers > 1 and l < FINGER_MODEL[0] and w <= FINGER_MODEL[1]:
+        raise ParameterError(f"{where}: {fingers} fingers of w = {w:g} um at l = {l:g} um stop the kit's model in "
+                             f"ngspice; use l >= {FINGER_MODEL[0]:g} um or fingers wider than {FINGER_MODEL[1]:g} um")
+    return fingers
+
+
+def _device(params: dict, where: str) -> tuple[str, float, float]:
+    device = params.get("device")
+    if device not in DEVICES:
+        raise ParameterError(f"{where}: unknown device {device!r}; known: {', '.join(DEVICES)}")
+    w = _number(params, "w", where)
+    l = _number(params, "l", where)
+    _within(w, MOS_W, "w", where)
+    _within(l, MOS_L, "l", where)
+    return device, w, l
+
+
+def _mirror(params: dict) -> Mirror:
+    where = "mirror"
+    _known_keys(params, {"primitive", "device", "w", "l", "fingers", "units", "pattern", "rows", "about"}, where)
+    device, w, l = _device(params, where)
+    fingers = _fingers(params, w, l, where)
+    units = params.get("units")
+    if not (isinstance(units, list) and len(units) == 2):
+        raise ParameterError(f"{where}: units must be [reference, output] unit counts")
+    ref = _count({"units": units[0]}, "units", where)
+    out = _count({"units": units[1]}, "units", where)
+    pattern = params.get("pattern")
+    if pattern not in ("interdigitated", "common-centroid"):
+        raise ParameterError(f"{where}: pattern must be interdigitated or common-centroid, not {pattern!r}")
+    rows = params.get("rows", 1)
+    if pattern == "interdigitated" and rows != 1:
+        raise ParameterError(f"{where}: an interdigitated mirror has one row")
+    rows = _count({"rows": rows}, "rows", where)
+    if (ref + out) % rows:
+        raise ParameterError(f"{where}: {ref + out} units do not fill {rows} rows")
+    if pattern == "common-centroid":
+        centroid_feasible((Group("in", ref), Group("out", out)), rows, (ref + out) // rows)
+    return Mirror(device, w, l, fingers, ref, out, pattern, rows)
+
+
+def _pair(params: dict) -> Pair:
+    where = "pair"
+    _known_keys(params, {"primitive", "device", "w", "l", "fingers", "pattern", "about"}, where)
+    device, w, l = _device(params, where)
+    fingers = _fingers(params, w, l, where)
+    pattern = params.get("pattern")
+    if pattern not in PAIR_PATTERNS:
+        raise ParameterError(f"{where}: pattern must be one of {', '.join(PAIR_PATTERNS)}, not {pattern!r}")
+    return Pair(device, w, l, fingers, pattern)
+
+
+def _capswitch(params: dict) -> CapSwitch:
+    where = "capswitch"
+    _known_keys(params, {"primitive", "w", "l", "fingers", "pull_up", "about"}, where)
+    w = _number(params, "w", where)
+    l = _number(params, "l", where)
+    _within(w, MOS_W, "w", where)
+    _within(l, MOS_L, "l", where)
+    fingers = _fingers(params, w, l, where)
+    pull = params.get("pull_up")
+    if not (isinstance(pull, list) and len(pull) == 2):
+        raise ParameterError(f"{where}: pull_up must be [w, l] of the pfet in um")
+    pull_w = _number({"w": pull[0]}, "w", where)
+    pull_l = _number({"l": pull[1]}, "l", where)
+    _within(pull_w, MOS_W, "pull-up w", where)
+    _within(pull_l, MOS_L, "pull-up l", where)
+    return CapSwitch(w, l, fingers, pull_w, pull_l)
+
+
+BUILDERS = {"mimarray": _mimarray, "mosarray": _mosarray, "guardring": _guardring, "mirror": _mirror,
+            "pair": _pair, "capswitch": _capswitch}
 
 
 def make_cell(params: dict):

@@ -5,7 +5,6 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .cells import GuardRing
 from .layout.common import DBU, LAYERS
 
 RULES = ("centroid", "dummy_ring", "guard_ring")
@@ -38,6 +37,7 @@ class Miss:
 class Unit:
     centre: tuple[int, int]
     terminals: tuple[str, ...]
+    deciding: tuple[str, ...] = ()
 
     @property
     def place(self) -> tuple[float, float]:
@@ -130,20 +130,28 @@ def inside_point(polygon: db.Polygon) -> db.Point:
 
 
 def find_units(layout: Layout, cell) -> list[Unit]:
+    """Units with their terminals; group_names holds the ports of the terminals that decide the group."""
     units = []
     if cell.primitive == "mimarray":
         for polygon in layout.regions["capm"].merged().each():
             point = inside_point(polygon)
-            terminals = (layout.net_at("capm", point), layout.net_at("met3", point))
-            units.append(Unit(_doubled(polygon.bbox()), terminals))
+            top, bottom = layout.net_at("capm", point), layout.net_at("met3", point)
+            units.append(Unit(_doubled(polygon.bbox()), (top, bottom), (bottom,)))
     else:
-        for polygon in layout.regions["gate"].each():
-            box = polygon.bbox()
-            middle = box.center().y
-            terminals = (layout.net_at("poly", box.center()),
-                         layout.net_at("sd", db.Point(box.left - 1, middle)),
-                         layout.net_at("sd", db.Point(box.right + 1, middle)))
-            units.append(Unit(_doubled(box), terminals))
+        # a MOS unit is one diffusion with all its fingers
+        gates = layout.regions["gate"]
+        for polygon in layout.regions["diff"].merged().each():
+            fingers = [gate.bbox() for gate in gates.interacting(db.Region(polygon)).each()]
+            if not fingers:
+                continue
+            poly, diffusion = [], []
+            for box in fingers:
+                middle = box.center().y
+                poly.append(layout.net_at("poly", box.center()))
+                diffusion += [layout.net_at("sd", db.Point(box.left - 1, middle)),
+                              layout.net_at("sd", db.Point(box.right + 1, middle))]
+            deciding = poly if cell.group_terminal == "gate" else diffusion
+            units.append(Unit(_doubled(polygon.bbox()), tuple(poly + diffusion), tuple(deciding)))
     if not units:
         device = "capm" if cell.primitive == "mimarray" else "poly over diffusion"
         raise CheckError(f"{cell.name}: no units found ({device} is empty)")
@@ -169,7 +177,7 @@ def classify(cell, units: list[Unit], rule: str) -> tuple[dict[str, list[Unit]],
             misses.append(Miss(cell.name, rule, unit.place,
                                f"a unit terminal reaches several ports ({', '.join(sorted(names))})"))
             continue
-        owners = joined & set(expected)
+        owners = set(unit.deciding or unit.terminals) & set(expected)
         if len(owners) == 1:
             groups[owners.pop()].append(unit)
         elif joined == {cell.dummy_net}:
@@ -361,8 +369,10 @@ CHECKS = {"centroid": check_centroid, "dummy_ring": check_dummy_ring, "guard_rin
 
 
 def rules_for(cell) -> tuple[str, ...]:
-    if isinstance(cell, GuardRing):
+    if not hasattr(cell, "unit_groups"):
         return ("guard_ring",)
+    if not cell.common_centroid:
+        return ("dummy_ring", "guard_ring")
     return RULES
 
 

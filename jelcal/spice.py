@@ -1,6 +1,6 @@
 from pathlib import Path
 
-from .cells import MIM, GuardRing, MimArray, MosArray, number_tag
+from .cells import DEVICES, MIM, CapSwitch, GuardRing, MimArray, Mirror, MosArray, Pair, number_tag
 
 
 def _um(value: float) -> str:
@@ -25,11 +25,42 @@ def _mosarray(cell: MosArray) -> list[str]:
     return lines
 
 
+def _fingered(w: float, l: float, fingers: int) -> str:
+    return f"W={_um(w * fingers)} L={_um(l)} nf={fingers}"
+
+
+def _mirror(cell: Mirror) -> list[str]:
+    size = _fingered(cell.w, cell.l, cell.fingers)
+    lines = [f"XR{index} in in s b {cell.model} {size}" for index in range(cell.ref)]
+    lines += [f"XO{index} out in s b {cell.model} {size}" for index in range(cell.out)]
+    lines += [f"XD{index} s s s b {cell.model} {size}" for index in range(cell.dummies)]
+    return lines
+
+
+def _pair(cell: Pair) -> list[str]:
+    size = _fingered(cell.w, cell.l, cell.fingers)
+    lines = [f"XA{index} da ga s b {cell.model} {size}" for index in range(2)]
+    lines += [f"XB{index} db gb s b {cell.model} {size}" for index in range(2)]
+    lines += [f"XD{index} s s s b {cell.model} {size}" for index in range(cell.dummies)]
+    return lines
+
+
+def _capswitch(cell: CapSwitch) -> list[str]:
+    return [f"XN d ctl s vss {DEVICES['nfet']} {_fingered(cell.w, cell.l, cell.fingers)}",
+            f"XP d ctl vdd vdd {DEVICES['pfet']} {_fingered(cell.pull_w, cell.pull_l, 1)}"]
+
+
 def subckt(cell) -> str:
     if isinstance(cell, MimArray):
         body = _mimarray(cell)
     elif isinstance(cell, MosArray):
         body = _mosarray(cell)
+    elif isinstance(cell, Mirror):
+        body = _mirror(cell)
+    elif isinstance(cell, Pair):
+        body = _pair(cell)
+    elif isinstance(cell, CapSwitch):
+        body = _capswitch(cell)
     elif isinstance(cell, GuardRing):
         body = []
     else:

@@ -28,6 +28,8 @@ def owner(cell, place: tuple[int, int]) -> str:
     if 1 <= i <= cell.columns and 1 <= j <= cell.rows:
         if cell.primitive == "mosarray":
             return "gate"
+        if hasattr(cell, "placement"):
+            return cell.placement()[(i - 1, j - 1)]
         return centroid_pattern(cell.rows, cell.columns, cell.groups)[(i - 1, j - 1)]
     return "corner" if (i, j) == (0, 0) else "dummy"
 
@@ -57,13 +59,16 @@ def edit(source: Path, target: Path, cell, case: dict) -> None:
         index = layout.find_layer(*case["retype"]["from"])
         assert index is not None, f"{source} has no layer {case['retype']['from']}"
         layout.set_info(index, db.LayerInfo(*case["retype"]["to"]))
-    places = unit_places(layout, top, cell) if cell.primitive != "guardring" else {}
+    places = unit_places(layout, top, cell) if hasattr(cell, "unit_groups") else {}
     xs = sorted({instance.trans.disp.x for instance in places.values()})
     ys = sorted({instance.trans.disp.y for instance in places.values()})
     for step in case.get("clear", []):
         instance = places[pick(places, cell, step["unit"], step["nth"])]
         box = instance.bbox()
-        window = db.Region(db.Box(box.left, box.bottom, box.left + xs[1] - xs[0], box.bottom + ys[1] - ys[0]))
+        if "below" in step:
+            window = db.Region(db.Box(box.left, box.bottom - nm(step["below"]), box.right, box.bottom))
+        else:
+            window = db.Region(db.Box(box.left, box.bottom, box.left + xs[1] - xs[0], box.bottom + ys[1] - ys[0]))
         top.flatten(-1, True)
         index = layout.find_layer(*LAYERS[step["layer"]])
         kept = db.Region(top.shapes(index)) - window

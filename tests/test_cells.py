@@ -16,6 +16,15 @@ LIBRARY = {
     "jc_mosarray_n_w5l4_r4c4": ["gate", "bot"],
     "jc_guardring_ptap_w20h10_r0p5": ["vss"],
     "jc_guardring_ntap_w20h10_r0p5": ["vdd"],
+    "jc_mirror_n_w4l4_f4_1to4_id": ["in", "out", "s", "b"],
+    "jc_mirror_n_w4l4_f4_2to2_cc_r2": ["in", "out", "s", "b"],
+    "jc_mirror_p_w6l4_f4_1to2_id": ["in", "out", "s", "b"],
+    "jc_mirror_p_w6l4_f4_2to4_cc_r2": ["in", "out", "s", "b"],
+    "jc_pair_n_w4l5_f4_abba": ["da", "db", "ga", "gb", "s", "b"],
+    "jc_pair_n_w5l4_f4_xq": ["da", "db", "ga", "gb", "s", "b"],
+    "jc_capswitch_w6l0p5_f8_p0p42l4": ["d", "s", "ctl", "vdd", "vss"],
+    "jc_capswitch_w6l0p5_f16_p0p42l4": ["d", "s", "ctl", "vdd", "vss"],
+    "jc_capswitch_w6l0p5_f32_p0p42l4": ["d", "s", "ctl", "vdd", "vss"],
 }
 
 
@@ -53,7 +62,7 @@ def test_library_ports(library, name):
     assert library[name].ports == LIBRARY[name]
 
 
-@pytest.mark.parametrize("name", [name for name in sorted(LIBRARY) if "guardring" not in name])
+@pytest.mark.parametrize("name", [name for name in sorted(LIBRARY) if "guardring" not in name and "capswitch" not in name])
 def test_library_dummies(library, name):
     cell = library[name]
     assert cell.dummies == ring_of_dummies(cell.rows, cell.columns)
@@ -61,13 +70,19 @@ def test_library_dummies(library, name):
 
 
 def test_library_dummy_figures(library):
-    counts = {name: cell.dummies for name, cell in library.items() if not isinstance(cell, GuardRing)}
+    counts = {name: cell.dummies for name, cell in library.items() if hasattr(cell, "dummies")}
     assert counts == {
         "jc_mimarray_u9x9_r6c10_cc": 36,
         "jc_mimarray_u5x5_r4c4_cc_a4b12": 20,
         "jc_mimarray_u4x4_r4c8_cc_a8b24": 28,
         "jc_mosarray_n_w10l10_r5c7": 28,
         "jc_mosarray_n_w5l4_r4c4": 20,
+        "jc_mirror_n_w4l4_f4_1to4_id": 16,
+        "jc_mirror_n_w4l4_f4_2to2_cc_r2": 12,
+        "jc_mirror_p_w6l4_f4_1to2_id": 12,
+        "jc_mirror_p_w6l4_f4_2to4_cc_r2": 14,
+        "jc_pair_n_w4l5_f4_abba": 14,
+        "jc_pair_n_w5l4_f4_xq": 12,
     }
 
 
@@ -277,3 +292,95 @@ def test_nfet_array_takes_ptap():
 def test_ring_type():
     with pytest.raises(ParameterError, match="unknown type"):
         ring(kind="nwell")
+
+
+# mirror, pair and capacitor switch
+
+def mirror(**extra):
+    params = {"primitive": "mirror", "device": "nfet", "w": 4, "l": 4, "fingers": 4, "units": [1, 4],
+              "pattern": "interdigitated"}
+    params.update(extra)
+    return make_cell(params)
+
+
+def pair(**extra):
+    params = {"primitive": "pair", "device": "nfet", "w": 4, "l": 5, "fingers": 4, "pattern": "abba"}
+    params.update(extra)
+    return make_cell(params)
+
+
+def capswitch(**extra):
+    params = {"primitive": "capswitch", "w": 6, "l": 0.5, "fingers": 8, "pull_up": [0.42, 4]}
+    params.update(extra)
+    return make_cell(params)
+
+
+@pytest.mark.parametrize("cell, name", [
+    (lambda: mirror(), "jc_mirror_n_w4l4_f4_1to4_id"),
+    (lambda: mirror(device="pfet", units=[2, 4], pattern="common-centroid", rows=2), "jc_mirror_p_w4l4_f4_2to4_cc_r2"),
+    (lambda: mirror(units=[1, 2], pattern="common-centroid"), "jc_mirror_n_w4l4_f4_1to2_cc"),
+    (lambda: pair(pattern="cross-quad", w=0.5, l=1, fingers=1), "jc_pair_n_w0p5l1_f1_xq"),
+    (lambda: capswitch(), "jc_capswitch_w6l0p5_f8_p0p42l4"),
+])
+def test_new_names(cell, name):
+    assert cell().name == name
+
+
+def test_interdigitated_order():
+    assert [mirror().placement()[(i, 0)] for i in range(5)] == ["out", "out", "in", "out", "out"]
+    assert [mirror(units=[2, 2]).placement()[(i, 0)] for i in range(4)] == ["in", "out", "in", "out"]
+
+
+def test_common_centroid_mirror_is_point_symmetric():
+    cell = mirror(units=[2, 4], pattern="common-centroid", rows=2)
+    placement = cell.placement()
+    for (i, j), name in placement.items():
+        assert placement[(cell.columns - 1 - i, cell.rows - 1 - j)] == name
+
+
+@pytest.mark.parametrize("pattern, places", [
+    ("abba", {(0, 0): "da", (1, 0): "db", (2, 0): "db", (3, 0): "da"}),
+    ("cross-quad", {(0, 0): "da", (1, 0): "db", (0, 1): "db", (1, 1): "da"}),
+])
+def test_pair_patterns(pattern, places):
+    assert pair(pattern=pattern).placement() == places
+
+
+def test_mirror_netlist():
+    text = subckt(mirror())
+    assert text.count("\nXR") == 1 and text.count("\nXO") == 4 and text.count("\nXD") == 16
+    assert "XO0 out in s b sky130_fd_pr__nfet_g5v0d10v5 W=16 L=4 nf=4" in text
+
+
+def test_capswitch_netlist():
+    text = subckt(capswitch())
+    assert "XN d ctl s vss sky130_fd_pr__nfet_g5v0d10v5 W=48 L=0.5 nf=8" in text
+    assert "XP d ctl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 nf=1" in text
+
+
+@pytest.mark.parametrize("make, words", [
+    (lambda: mirror(pattern="spiral"), "pattern"),
+    (lambda: mirror(rows=2), "one row"),
+    (lambda: mirror(units=[1, 4], pattern="common-centroid", rows=2), "do not fill"),
+    (lambda: mirror(units=[1, 3], pattern="common-centroid", rows=2), "odd"),
+    (lambda: mirror(units=[1]), "units"),
+    (lambda: mirror(units=[0, 4]), "units"),
+    (lambda: mirror(device="zfet"), "unknown device"),
+    (lambda: pair(pattern="abab"), "pattern"),
+    (lambda: capswitch(pull_up=[0.42]), "pull_up"),
+    (lambda: capswitch(pull_up=[0.41, 4]), "minimum"),
+    (lambda: capswitch(w=5, fingers=2), "stop the kit's model"),
+    (lambda: mirror(w=5, l=0.995, fingers=2), "stop the kit's model"),
+])
+def test_new_cells_refused(make, words):
+    with pytest.raises(ParameterError, match=words):
+        make()
+
+
+@pytest.mark.parametrize("make", [
+    lambda: capswitch(w=5.005, fingers=2),
+    lambda: mirror(w=5, l=1, fingers=2),
+    lambda: capswitch(w=1, fingers=1),
+])
+def test_finger_model_limit_just_inside(make):
+    make()

@@ -8,7 +8,8 @@ from pathlib import Path
 import pytest
 
 from jelcal.cells import GuardRing, load_cells
-from jelcal.check import CheckError, Offset, Unit, centroid_offsets, lattice, run_checks, side_gaps, worst
+from jelcal.check import (CheckError, Offset, Unit, centroid_offsets, lattice, rules_for, run_checks, side_gaps,
+                          worst)
 from jelcal.kit import find_kit
 from jelcal.layout import build_gds
 from layouts import draw_ring, edit
@@ -52,9 +53,7 @@ def test_edited_cell(built, tmp_path, case):
     cell = CELLS[case["cell"]]
     target = tmp_path / f"{cell.name}.gds"
     edit(built[cell.name], target, cell, case)
-    rules = tuple(case.get("rules", ["centroid", "dummy_ring", "guard_ring"]))
-    if isinstance(cell, GuardRing):
-        rules = ("guard_ring",)
+    rules = tuple(case.get("rules", rules_for(cell)))
     judge(cell, target, rules, case)
 
 
@@ -145,7 +144,8 @@ def jelcal(args, cwd=ROOT):
 def test_command_passes_clean_cells(built):
     result = jelcal(["--build", str(built["jc_mimarray_u2x2_r2c2_cc"].parents[1]), "check"])
     assert result.returncode == 0, result.stdout + result.stderr
-    assert result.stdout.count(": pass") == 3 * 3 + 1
+    assert result.stdout.count(": pass") == sum(len(rules_for(cell)) for cell in CELLS.values())
+    assert result.stdout.count(": pass") == 3 * 5 + 2 + 1 + 1
 
 
 def test_command_exits_1_on_a_miss(built, tmp_path):

@@ -1,13 +1,14 @@
 import shutil
 from pathlib import Path
 
-from ..cells import GuardRing, MimArray, MosArray
+from ..cells import CapSwitch, GuardRing, MimArray, Mirror, MosArray, Pair
 from ..kit import Kit
 
 
 def build_gds(cell, kit: Kit, build: Path) -> Path:
-    from . import guardring, mimarray, mosarray
-    writers = {MimArray: mimarray.build, MosArray: mosarray.build, GuardRing: guardring.build}
+    from . import capswitch, guardring, mimarray, mosarray, mosgrid
+    writers = {MimArray: mimarray.build, MosArray: mosarray.build, GuardRing: guardring.build,
+               Mirror: mosgrid.build, Pair: mosgrid.build, CapSwitch: capswitch.build}
     run = build / "run" / cell.name
     if run.exists():
         shutil.rmtree(run)

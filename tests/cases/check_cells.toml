@@ -27,3 +27,37 @@ primitive = "guardring"
 type = "ptap"
 inner = [6, 4]
 ring_width = 0.5
+
+[[cell]]
+primitive = "mirror"
+device = "pfet"
+w = 1
+l = 1
+fingers = 2
+units = [2, 2]
+pattern = "common-centroid"
+rows = 2
+
+[[cell]]
+primitive = "mirror"
+device = "nfet"
+w = 1
+l = 1
+fingers = 2
+units = [1, 2]
+pattern = "interdigitated"
+
+[[cell]]
+primitive = "pair"
+device = "nfet"
+w = 1
+l = 1
+fingers = 2
+pattern = "abba"
+
+[[cell]]
+primitive = "capswitch"
+w = 1
+l = 0.5
+fingers = 1
+pull_up = [0.42, 1]

@@ -1,6 +1,7 @@
 # edits of built cells: move, delete and clear pick a unit by its group ("dummy" and "corner" for
-# the ring), in column-then-row order; moves are in nm and drawn boxes in um; misses are matched
-# one to one, in any order
+# the ring), in column-then-row order; moves are in nm and drawn boxes in um; clear takes the layer in
+# the unit's pitch from its lower left corner, or with below in the strip of that height under the unit;
+# misses are matched one to one, in any order
 
 [[case]]
 name = "clean_two_groups"
@@ -209,3 +210,52 @@ cell = "jc_mimarray_u5x5_r4c4_cc_a4b12"
 move = [{unit = "dummy", nth = 3, by = [1000, 0]}]
 misses = ["centroid: a unit terminal reaches no port", "dummy_ring: a unit terminal reaches no port",
           "dummy_ring: no dummy beside an active unit", "dummy_ring: 19 dummies, cells.toml implies 20"]
+
+[[case]]
+name = "clean_mirror"
+cell = "jc_mirror_p_w1l1_f2_2to2_cc_r2"
+summary = ["worst offset 0.000 nm", "12 dummies around 4 active units", "largest contact gap"]
+misses = []
+
+[[case]]
+name = "mirror_output_moved_1nm"
+cell = "jc_mirror_p_w1l1_f2_2to2_cc_r2"
+rules = ["centroid"]
+move = [{unit = "out", nth = 0, by = [0, 1]}]
+misses = ["centroid: group out is off the grid centre by (0.000, 0.500) nm"]
+
+[[case]]
+name = "interdigitated_mirror_takes_no_centroid_rule"
+cell = "jc_mirror_n_w1l1_f2_1to2_id"
+summary = ["dummy_ring: pass, 12 dummies around 3 active units"]
+misses = []
+
+[[case]]
+name = "interdigitated_mirror_corner_dummy_missing"
+cell = "jc_mirror_n_w1l1_f2_1to2_id"
+delete = [{unit = "corner", nth = 0}]
+misses = ["dummy_ring: no dummy beside an active unit", "dummy_ring: 11 dummies, cells.toml implies 12"]
+
+[[case]]
+name = "pair_unit_moved_1nm"
+cell = "jc_pair_n_w1l1_f2_abba"
+rules = ["centroid"]
+move = [{unit = "db", nth = 1, by = [1, 0]}]
+misses = ["centroid: group db is off the grid centre by (0.500, 0.000) nm"]
+
+[[case]]
+name = "pair_drain_reaches_no_port"
+cell = "jc_pair_n_w1l1_f2_abba"
+rules = ["centroid", "dummy_ring"]
+clear = [{layer = "via1", unit = "da", nth = 0, below = 2.0}]
+misses = ["centroid: a unit terminal reaches no port", "centroid: group da has 1 units, cells.toml gives 2",
+          "centroid: group da is off the grid centre",
+          "dummy_ring: a unit terminal reaches no port", "dummy_ring: group da has 1 units, cells.toml gives 2",
+          "dummy_ring: no dummy beside an active unit",
+          {holds = "dummy_ring: a dummy is not beside any active unit", times = 3}]
+
+[[case]]
+name = "capswitch_takes_the_ring_rule_alone"
+cell = "jc_capswitch_w1l0p5_f1_p0p42l1"
+summary = ["guard_ring: pass"]
+misses = []
