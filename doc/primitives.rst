@@ -12,8 +12,8 @@ from the layout code, so that LVS compares two independent descriptions.
 Magic's extraction of the GDS gives ``build/ext/CELL.spice``.
 
 Only sky130A under ``$PDK_ROOT`` is used. The devices are
-sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__cap_mim_m3_1. The mirror, pair
-and capacitor switch are not built yet.
+sky130_fd_pr__nfet_g5v0d10v5, sky130_fd_pr__pfet_g5v0d10v5 and
+sky130_fd_pr__cap_mim_m3_1.
 
 MIM array
 ---------
@@ -103,15 +103,126 @@ corner squares so that the arrays of two sides never meet. The port is ``vss``
 for a ptap ring and ``vdd`` for an ntap ring, on met1. Array primitives place
 the same ring around their units.
 
+Mirror and pair
+---------------
+
+A ``mirror`` and a ``pair`` are grids of equal units, each one multi-finger
+device drawn by Magic's generator with the given finger width, length and
+finger count, with its gate contacts on top and no device ring. A ring of
+dummy units one pitch wide surrounds the active units, and every dummy has its
+gate, source and drain on ``s``. Every row has, from the bottom, a contacted
+tap strip, its source and drain buses in met2 and, above the units, its gate
+buses in met2. Source and drain straps run down in met1 to a via1 on their own
+bus, and a met1 bar joins the gate contacts of a unit's fingers and rises to
+its gate bus. The buses of each net end on a met3 spine left of the array,
+where the port is. A pfet array has one nwell under its ntap ring and all its
+units.
+
+In a mirror the even straps of a unit are its source and the odd straps its
+drain, and every gate is on ``in``. A reference unit has its drain on ``in``
+and an output unit on ``out``. An interdigitated mirror is one row in which
+error diffusion spreads each group along the row. A common-centroid mirror
+places its groups in point-symmetric pairs on the given rows, as the MIM
+array does. A pair has two units on each side, ``da`` with gate ``ga`` and
+``db`` with gate ``gb``, in the order A B B A on one row (ABBA) or A B over
+B A (cross-quad).
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Primitive
+     - Port
+     - Layer
+     - Description
+   * - mirror
+     - in, out
+     - met3
+     - reference drain with every gate, output drain
+   * - mirror
+     - s
+     - met3
+     - sources and dummies
+   * - pair
+     - da, db, ga, gb
+     - met3
+     - drains and gates of the two sides
+   * - pair
+     - s
+     - met3
+     - sources and dummies
+   * - both
+     - b
+     - met1
+     - guard ring and tap strips (bulk)
+
+Design decisions:
+
+* All rows get the bus bands of the fullest row, so the rows lie on one
+  pitch. With bands sized row by row, the layout checks found every unit of
+  the first mirrors off the array grid and the common-centroid mirrors 450 nm
+  off centre in y.
+* The tap strips keep every diffusion within the 15 µm of a tap that rule LU.3
+  asks for in a pfet array. Without them Magic's DRC flagged 3 places in the
+  first common-centroid pfet mirror. A strip lies below its row's lowest bus,
+  where no strap crosses it, and its diffusion stops 0.7 µm short of the ring.
+* The kit's nfet_g5v0d10v5 model stops ngspice with a negative Pclm for
+  nf > 1 at L = 0.5 µm with fingers of 5 µm or less (found in a sweep of finger
+  width and count while sizing the switches, calibration arithmetic, Switch
+  sizing). Magic extracts each finger as its own device, so only the schematic
+  meets it. cells.toml refuses more than one finger at L under 1 µm unless the
+  fingers are wider than 5 µm.
+* The mirrors and pairs are sized for the mismatch rows with the kit's
+  threshold mismatch of 8.2 mV·µm (nfet) and 12 mV·µm (pfet) for each device.
+  A 64 µm² nfet unit at 20 µA gives about 0.6 % of ratio sigma for 1:4, and
+  an 80 µm² pair unit about 0.9 mV of offset sigma.
+
+Capacitor switch
+----------------
+
+A ``capswitch`` is the switch of the compensation bank: a multi-finger
+nfet_g5v0d10v5 between ``d`` (the bank capacitor's bottom plate) and ``s``, and
+a pfet_g5v0d10v5 that pulls ``d`` to ``vdd`` while ``ctl`` is low, so that the
+drain junction is reverse biased and its capacitance is lowest. Both gates are
+on ``ctl``. The pfet sits right of the nfet in its own nwell with an ntap
+strip, and one ptap guard ring surrounds both. Buses for ``s``, ``d`` and
+``vdd`` run in met2 below the devices and ``ctl`` above, each to a met3 spine
+on the left.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Description
+   * - d
+     - met3
+     - switched node, the capacitor's bottom plate
+   * - s
+     - met3
+     - nfet source
+   * - ctl
+     - met3
+     - 1 closes the switch; 0 opens it and pulls ``d`` to ``vdd``
+   * - vdd
+     - met3
+     - pull-up source and its well
+   * - vss
+     - met1
+     - guard ring, nfet bulk
+
+The three cells carry the widths that the calibration arithmetic gives for a
+Q of 40 (44.7 µm, 91.3 µm and 186.2 µm), rounded up to 8, 16 and 32 fingers
+of 6 µm at L = 0.5 µm. The pull-up is a 0.42 µm × 4 µm pfet, which keeps its
+own conductance small beside the drain capacitance it holds at ``vdd``.
+
 Cells
 -----
 
 Areas are signoff's ``CELL.area_um2`` figures from ``signoff run
-signoff/primitives.toml`` on commit 264cb5e (2026-12-22), which passed drc,
-pex and rebuilt on every cell, lvs on every cell but the two guard rings, and
-both planted faults. The run on a1ea107, before the MOS arrays' tap strips were
-moved off the ring, gave the same areas and the same bench figures to the last
-printed digit.
+signoff/primitives.toml`` on commit 6c2c3c5 (2026-12-22), which passed drc,
+pex and rebuilt on every cell, lvs on every cell but the two guard rings, every
+binding row and both planted faults. The runs on a1ea107 and 264cb5e gave the
+same areas for the cells that they held.
 
 .. list-table::
    :header-rows: 1
@@ -140,6 +251,33 @@ printed digit.
    * - jc_guardring_ntap_w20h10_r0p5
      - ntap ring, 20 µm × 10 µm inside, 0.5 µm wide
      - 270.84
+   * - jc_mirror_n_w4l4_f4_1to4_id
+     - nfet mirror 1:4, interdigitated, units of 4 × 4 µm, L = 4 µm
+     - 4,964.1
+   * - jc_mirror_n_w4l4_f4_2to2_cc_r2
+     - nfet mirror 2:2, common-centroid in two rows
+     - 3,829.9
+   * - jc_mirror_p_w6l4_f4_1to2_id
+     - pfet mirror 1:2, interdigitated, units of 4 × 6 µm, L = 4 µm
+     - 4,374
+   * - jc_mirror_p_w6l4_f4_2to4_cc_r2
+     - pfet mirror 2:4, common-centroid in two rows
+     - 5,710.9
+   * - jc_pair_n_w4l5_f4_abba
+     - nfet pair, ABBA, units of 4 × 4 µm, L = 5 µm
+     - 5,629.7
+   * - jc_pair_n_w5l4_f4_xq
+     - nfet pair, cross-quad, units of 4 × 5 µm, L = 4 µm
+     - 4,579
+   * - jc_capswitch_w6l0p5_f8_p0p42l4
+     - bank switch of C1, 8 × 6 µm
+     - 451.6
+   * - jc_capswitch_w6l0p5_f16_p0p42l4
+     - bank switch of C2, 16 × 6 µm
+     - 555.12
+   * - jc_capswitch_w6l0p5_f32_p0p42l4
+     - bank switch of C3, 32 × 6 µm
+     - 762.16
 
 Results
 -------
@@ -223,7 +361,100 @@ drain straps. With the first window (0.545 · vdd to 0.606 · vdd) the figures
 were 0.004058 % and 10.324 pF at tt. The oscillator's MOS reference is
 sized against the extracted MIM value in the oscillator's own work.
 
-A whole run of the configuration takes about 8 s on this machine.
+``mirror`` feeds each mirror 20 µA (nfet) or 10 µA (pfet) for each reference
+unit and holds ``out`` at the voltage of ``in`` with an ideal copy source, so
+both drains sit at one voltage. The ratio error is
+100 · abs((I_out / I_in) / (n_out / n_in) - 1). Row mirror_ratio allows 1 %
+and mirror_ratio_mc 3 % in each of 30 mismatch samples at tt. Without
+mismatch the extracted units are identical devices at identical voltages, so
+the error is at the numerical floor (1.2e-9 % at most over the three corners);
+the extracted netlist holds no gradient. The mismatch figures follow.
+
+.. list-table:: Mirror ratio error over 30 mismatch samples at tt (%)
+   :header-rows: 1
+
+   * - Mirror
+     - rms
+     - Largest
+   * - jc_mirror_n_w4l4_f4_1to4_id
+     - 0.704
+     - 1.599
+   * - jc_mirror_n_w4l4_f4_2to2_cc_r2
+     - 0.667
+     - 1.865
+   * - jc_mirror_p_w6l4_f4_1to2_id
+     - 1.027
+     - 2.418
+   * - jc_mirror_p_w6l4_f4_2to4_cc_r2
+     - 0.770
+     - 1.648
+
+The hand estimate for the nfet 1:4 mirror is 8.2 mV·µm / √64 µm² · √(1 + 1/4) of
+threshold difference times gm/I of about 5 /V at its 0.4 V overdrive, or
+0.57 %, and for the pfet 1:2 mirror 12 / √96 · √1.5 times about 6.7 /V, or
+1.0 %. A test (tests/test_primitive_benches.py) runs each interdigitated
+mirror's schematic at tt and finds the current ratio equal to the unit count
+ratio within 1 %.
+
+``pair`` and ``pair_cross_quad`` hold both drains at 2.5 V under a 20 µA tail,
+keep ``ga`` at 1.65 V, and let an ideal high-gain loop move ``gb`` until the
+drain currents are equal. The offset is v(gb) - v(ga). Row pair_offset_mc
+holds the mean ± 3 sigma of 30 samples within ±5 mV. It takes one value from
+each run, so the cross-quad pair has its own bench and a row of the project,
+pair_cross_quad_offset_mc, with the same bounds.
+
+.. list-table:: Pair offset over 30 mismatch samples at tt (mV)
+   :header-rows: 1
+
+   * - Pair
+     - Mean
+     - Sigma
+     - Mean ± 3 sigma
+   * - jc_pair_n_w4l5_f4_abba
+     - 0.052
+     - 0.719
+     - -2.105 to 2.208
+   * - jc_pair_n_w5l4_f4_xq
+     - 0.232
+     - 0.848
+     - -2.311 to 2.776
+
+The kit's mismatch of 8.2 mV·µm on an 80 µm² unit gives 0.917 mV for one
+device, and each side's two units in parallel give the same figure for the
+pair. A second simulation (tests/test_primitive_benches.py: thirty copies of
+the ABBA pair's schematic in one ngspice run with the kit's mismatch models,
+seed 12) gave 0.936 mV.
+
+``capswitch`` builds the bank of the calibration arithmetic on the filter's
+largest shunt capacitor (1.7848 pF): the fixed base and three binary steps,
+each step through its own switch, with ideal capacitors. Every switch is on
+with the capacitors at k_min = 0.85, and off with them at k_max = 1.15. Q is
+the ratio of the node's susceptance to its conductance at 4.8 GHz, and the
+off error is the node's capacitance above k_max · C'_nom, relative to C_nom.
+Both rows are stretch rows.
+
+.. list-table:: Switch bank at 4.8 GHz
+   :header-rows: 1
+
+   * - Corner
+     - Q, every switch on
+     - Off error (%)
+   * - tt
+     - 59.79
+     - 8.312
+   * - ss_cold_3v0_high
+     - 67.26
+     - 8.340
+   * - ff_hot_3v6_low
+     - 49.64
+     - 8.284
+
+Q meets the stretch row at every corner (at least 40), and the off error
+misses its 2 % at every corner. The calibration arithmetic shows why: with
+this device's R_on · C_drain the two cannot both be met, and a 2 % off error
+allows a Q of about 12. The stretch row stands unmet with these figures.
+
+A whole run of the configuration took 35 s on this machine at 6c2c3c5.
 
 Layout checks
 -------------
@@ -232,9 +463,13 @@ Layout checks
 library (centroid, dummy ring and guard ring) that ``signoff`` does not judge,
 and ``make test`` runs it on every cell before pytest. The command reads the
 GDS with ``klayout.db``, flattens it, and finds units as merged capm shapes
-(MIM) or merged poly-over-diffusion shapes (MOS). A unit's group is the labelled
-port that its bottom plate (MIM) or gate (MOS) reaches through klayout's
-connectivity extraction over the whole stack from diffusion and poly to met5.
+(MIM) or as merged diffusions with every poly-over-diffusion finger on them
+(MOS). A unit's group is the labelled port that its bottom plate (MIM array),
+its gate (MOS array) or its source and drain (mirror and pair) reach through
+klayout's connectivity extraction over the whole stack from diffusion and poly
+to met5. An interdigitated mirror is not common-centroid, so it takes the
+dummy-ring and guard-ring rules alone, and a capacitor switch, which is no
+array, takes the guard-ring rule.
 In that extraction via3 over capm joins capm to met4, and via3 elsewhere joins
 met3 to met4. Unit centres are held as doubled nanometres and group means as
 exact fractions, so the centroid rule holds to the database unit with no
@@ -264,7 +499,7 @@ rather than shifting the grid. An empty GDS, a missing or unreadable file, a
 device layer on another datatype (no units), no tap shapes, or a top cell of
 another name stop the command with exit status 2.
 
-.. list-table:: Results on the built cells (``python3 -m jelcal check``, commit 264cb5e)
+.. list-table:: Results on the built cells (``python3 -m jelcal check``, commit 6c2c3c5)
    :header-rows: 1
 
    * - Cell
@@ -307,6 +542,51 @@ another name stop the command with exit status 2.
      -
      -
      - 0.580
+   * - jc_mirror_n_w4l4_f4_1to4_id
+     - in 1, out 4 (interdigitated, no centroid rule)
+     -
+     - 16
+     - 0.570
+   * - jc_mirror_n_w4l4_f4_2to2_cc_r2
+     - in 2, out 2
+     - 0
+     - 12
+     - 0.620
+   * - jc_mirror_p_w6l4_f4_1to2_id
+     - in 1, out 2 (interdigitated, no centroid rule)
+     -
+     - 12
+     - 0.595
+   * - jc_mirror_p_w6l4_f4_2to4_cc_r2
+     - in 2, out 4
+     - 0
+     - 14
+     - 0.640
+   * - jc_pair_n_w4l5_f4_abba
+     - da 2, db 2
+     - 0
+     - 14
+     - 0.570
+   * - jc_pair_n_w5l4_f4_xq
+     - da 2, db 2
+     - 0
+     - 12
+     - 0.640
+   * - jc_capswitch_w6l0p5_f8_p0p42l4
+     - (ring only)
+     -
+     -
+     - 0.600
+   * - jc_capswitch_w6l0p5_f16_p0p42l4
+     - (ring only)
+     -
+     -
+     - 0.600
+   * - jc_capswitch_w6l0p5_f32_p0p42l4
+     - (ring only)
+     -
+     -
+     - 0.600
 
 Two faults of the specification are planted by the primitives configuration's
 ``[[fault]]`` entries and were caught in the run on 264cb5e.
@@ -350,11 +630,10 @@ Open items
        stands in: Magic's extraction of each ring gives its one port and no
        device. Listed in signoff/pending with a reason that starts with
        'tool:'.
-   * - mirror_ratio, mirror_ratio_mc, pair_offset_mc
-     - no mirror or pair primitive yet; listed in signoff/pending
-   * - switch_q, switch_off_error
-     - stretch rows, not measured; no capacitor switch yet
-   * - layout checks of mirror and pair arrays
-     - the unit finder takes one merged gate shape as one unit, so a
-       multi-finger unit would count as several units; to be extended with
-       the mirror and pair
+   * - switch_off_error
+     - stretch row, missed at every corner (8.28 % to 8.34 % against 2 %);
+       the calibration arithmetic shows that a Q of 40 and a 2 % off error
+       cannot both be met with this device
+   * - systematic mirror error
+     - the extracted netlists hold no gradient or well-proximity effect, so
+       mirror_ratio measures only the numerical floor without mismatch

@@ -65,8 +65,34 @@ class Group:
     units: int
 
 
+class Ringed:
+    """An array inside a ring of dummy units one unit wide."""
+
+    @property
+    def dummies(self) -> int:
+        return 2 * (self.rows + self.columns) + 4
+
+
+class Transistors:
+    @property
+    def model(self) -> str:
+        return DEVICES[self.device]
+
+
+class Matched(Transistors):
+    """Mirror and pair: units told apart by their drains, dummies on the source rail."""
+
+    @property
+    def dummy_net(self) -> str:
+        return "s"
+
+    @property
+    def group_terminal(self) -> str:
+        return "drain"
+
+
 @dataclass(frozen=True)
-class MimArray:
+class MimArray(Ringed):
     unit_w: float
     unit_l: float
     rows: int
@@ -89,10 +115,6 @@ class MimArray:
         return ["top"] + [g.name for g in self.groups] + ["vss"]
 
     @property
-    def dummies(self) -> int:
-        return 2 * (self.rows + self.columns) + 4
-
-    @property
     def unit_groups(self) -> dict[str, int]:
         return {g.name: g.units for g in self.groups}
 
@@ -110,7 +132,7 @@ class MimArray:
 
 
 @dataclass(frozen=True)
-class MosArray:
+class MosArray(Ringed, Transistors):
     device: str
     w: float
     l: float
@@ -119,20 +141,12 @@ class MosArray:
     primitive: str = field(default="mosarray", init=False)
 
     @property
-    def model(self) -> str:
-        return DEVICES[self.device]
-
-    @property
     def name(self) -> str:
         return f"jc_mosarray_{self.device[0]}_w{number_tag(self.w)}l{number_tag(self.l)}_r{self.rows}c{self.columns}"
 
     @property
     def ports(self) -> list[str]:
         return ["gate", "bot"]
-
-    @property
-    def dummies(self) -> int:
-        return 2 * (self.rows + self.columns) + 4
 
     @property
     def unit_groups(self) -> dict[str, int]:
@@ -165,7 +179,7 @@ def interleave(total: int, groups: tuple[Group, ...]) -> list[str]:
 
 
 @dataclass(frozen=True)
-class Mirror:
+class Mirror(Ringed, Matched):
     device: str
     w: float
     l: float
@@ -175,10 +189,6 @@ class Mirror:
     pattern: str
     rows: int
     primitive: str = field(default="mirror", init=False)
-
-    @property
-    def model(self) -> str:
-        return DEVICES[self.device]
 
     @property
     def groups(self) -> tuple[Group, ...]:
@@ -205,20 +215,8 @@ class Mirror:
         return ["in", "out", "s", "b"]
 
     @property
-    def dummies(self) -> int:
-        return 2 * (self.rows + self.columns) + 4
-
-    @property
     def unit_groups(self) -> dict[str, int]:
         return {"in": self.ref, "out": self.out}
-
-    @property
-    def dummy_net(self) -> str:
-        return "s"
-
-    @property
-    def group_terminal(self) -> str:
-        return "drain"
 
     def placement(self) -> dict[tuple[int, int], str]:
         """Group of every active unit by (column, row)."""
@@ -233,17 +231,13 @@ PAIR_PATTERNS = {"abba": ((0, 0, "da"), (1, 0, "db"), (2, 0, "db"), (3, 0, "da")
 
 
 @dataclass(frozen=True)
-class Pair:
+class Pair(Ringed, Matched):
     device: str
     w: float
     l: float
     fingers: int
     pattern: str
     primitive: str = field(default="pair", init=False)
-
-    @property
-    def model(self) -> str:
-        return DEVICES[self.device]
 
     @property
     def rows(self) -> int:
@@ -267,20 +261,8 @@ class Pair:
         return ["da", "db", "ga", "gb", "s", "b"]
 
     @property
-    def dummies(self) -> int:
-        return 2 * (self.rows + self.columns) + 4
-
-    @property
     def unit_groups(self) -> dict[str, int]:
         return {"da": 2, "db": 2}
-
-    @property
-    def dummy_net(self) -> str:
-        return "s"
-
-    @property
-    def group_terminal(self) -> str:
-        return "drain"
 
     def placement(self) -> dict[tuple[int, int], str]:
         return {(column, row): name for column, row, name in PAIR_PATTERNS[self.pattern]}

@@ -297,6 +297,30 @@ def test_spice_device_counts(name):
         assert len(spare) == dummies
         assert all(d[1:] == ["bot", "bot", "bot", "bot", model, *size] for d in spare)
         assert len(devices) == len(active) + len(spare)
+    elif raw["primitive"] in ("mirror", "pair"):
+        model = f"sky130_fd_pr__{raw['device']}_g5v0d10v5"
+        size = [f"W={raw['w'] * raw['fingers']:g}", f"L={raw['l']:g}", f"nf={raw['fingers']}"]
+        if raw["primitive"] == "mirror":
+            ref, out = raw["units"]
+            rows = raw.get("rows", 1)
+            dummies = 2 * (rows + (ref + out) // rows) + 4
+            expected = {"XR": (ref, ["in", "in", "s", "b"]), "XO": (out, ["out", "in", "s", "b"])}
+        else:
+            rows = 1 if raw["pattern"] == "abba" else 2
+            dummies = 2 * (rows + 4 // rows) + 4
+            expected = {"XA": (2, ["da", "ga", "s", "b"]), "XB": (2, ["db", "gb", "s", "b"])}
+        expected["XD"] = (dummies, ["s", "s", "s", "b"])
+        for prefix, (count, nets) in expected.items():
+            members = [d for d in devices if re.fullmatch(rf"{prefix}\d+", d[0])]
+            assert len(members) == count
+            assert all(d[1:] == [*nets, model, *size] for d in members)
+        assert len(devices) == sum(count for count, _ in expected.values())
+    elif raw["primitive"] == "capswitch":
+        pull_w, pull_l = raw["pull_up"]
+        assert devices == [
+            ["XN", "d", "ctl", "s", "vss", "sky130_fd_pr__nfet_g5v0d10v5", f"W={raw['w'] * raw['fingers']:g}",
+             f"L={raw['l']:g}", f"nf={raw['fingers']}"],
+            ["XP", "d", "ctl", "vdd", "vdd", "sky130_fd_pr__pfet_g5v0d10v5", f"W={pull_w:g}", f"L={pull_l:g}", "nf=1"]]
     else:
         assert devices == []
     assert len({d[0] for d in devices}) == len(devices)
@@ -315,6 +339,12 @@ def test_spice_ports(name):
         expected = ["top", *(group["name"] for group in raw["groups"]), "vss"]
     elif raw["primitive"] == "mosarray":
         expected = ["gate", "bot"]
+    elif raw["primitive"] == "mirror":
+        expected = ["in", "out", "s", "b"]
+    elif raw["primitive"] == "pair":
+        expected = ["da", "db", "ga", "gb", "s", "b"]
+    elif raw["primitive"] == "capswitch":
+        expected = ["d", "s", "ctl", "vdd", "vss"]
     else:
         expected = ["vss" if raw["type"] == "ptap" else "vdd"]
     text = subckt(CELLS[name])

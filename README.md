@@ -6,15 +6,15 @@ Every layout is judged by `signoff` against the specification tables in `signoff
 
 ## Primitives
 
-Only mimarray, mosarray and guardring exist so far. The other primitives and both blocks are planned.
+Every primitive exists. Both blocks are planned.
 
 | Primitive | Parameters | Ports | State |
 |---|---|---|---|
-| mirror | device, w, l, fingers per unit, units, pattern, ring | in, out, s, b | planned |
-| pair | device, w, l, fingers, pattern, ring | da, db, ga, gb, s, b | planned |
+| mirror | device (nfet or pfet), w (a finger), l, fingers, units (reference, output), pattern (interdigitated or common-centroid), rows | in, out, s, b | in cells.toml |
+| pair | device, w (a finger), l, fingers, pattern (abba or cross-quad) | da, db, ga, gb, s, b | in cells.toml |
 | mimarray | unit (w, l), rows, columns, groups (name, units), top_coverage | top, one port for each group, vss | in cells.toml |
 | mosarray | device (nfet), w, l, rows, columns | gate, bot | in cells.toml |
-| capswitch | w, l, fingers, pull-up w and l | d, s, ctl, vdd, vss | planned |
+| capswitch | w (a finger), l, fingers, pull_up (w, l) | d, s, ctl, vdd, vss | in cells.toml |
 | guardring | type (ptap or ntap), inner (width, height), ring_width | vss (ptap) or vdd (ntap) | in cells.toml |
 
 | Block | Content | State |
@@ -22,7 +22,7 @@ Only mimarray, mosarray and guardring exist so far. The other primitives and bot
 | calosc | MIM calibration oscillator | planned |
 | sardac | 6-bit SAR capacitor DAC | planned |
 
-The devices are sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__cap_mim_m3_1. Each array is surrounded by a ring of dummy units one unit wide, so an array of R rows and C columns has 2 (R + C) + 4 dummies. MIM dummies have both plates on `vss`, and MOS dummies have every terminal on `bot`.
+The devices are sky130_fd_pr__nfet_g5v0d10v5, sky130_fd_pr__pfet_g5v0d10v5 and sky130_fd_pr__cap_mim_m3_1. Each array is surrounded by a ring of dummy units one unit wide, so an array of R rows and C columns has 2 (R + C) + 4 dummies. MIM dummies have both plates on `vss`, MOS capacitor dummies have every terminal on `bot`, and mirror and pair dummies every terminal on `s`. A pfet mirror sits in an ntap ring over one nwell, and every other array in a ptap ring.
 
 ### Parameter limits
 
@@ -35,6 +35,9 @@ A cell outside these limits is refused.
 | mimarray unit side | 2 µm | 30 µm |
 | guardring ring_width | 0.41 µm | |
 | mimarray top_coverage | 10 % | 100 % |
+| finger w with more than one finger at l under 1 µm | over 5 µm | |
+
+The finger limit is no drawing rule: the kit's model of nfet_g5v0d10v5 stops ngspice with a negative Pclm for more than one finger at l = 0.5 µm with fingers of 5 µm or less.
 
 The units of every group of a mimarray fill the grid exactly and are placed common-centroid. A group with an odd unit count needs the centre position, so at most one group may be odd, and only on a grid whose rows and columns are both odd.
 
@@ -47,6 +50,9 @@ A cell name encodes the primitive and its parameters. A decimal point is written
 | mimarray | jc_mimarray_uWxL_rRcC_cc[_GROUPUNITS...][_cvN] | jc_mimarray_u5x5_r4c4_cc_a4b12 |
 | mosarray | jc_mosarray_n_wWlL_rRcC | jc_mosarray_n_w10l10_r5c7 |
 | guardring | jc_guardring_TYPE_wWhH_rWIDTH | jc_guardring_ptap_w20h10_r0p5 |
+| mirror | jc_mirror_D_wWlL_fF_REFtoOUT_id, or _cc[_rROWS] | jc_mirror_n_w4l4_f4_1to4_id |
+| pair | jc_pair_D_wWlL_fF_abba or _xq | jc_pair_n_w4l5_f4_abba |
+| capswitch | jc_capswitch_wWlL_fF_pWlL | jc_capswitch_w6l0p5_f8_p0p42l4 |
 
 The group suffix appears only for more than one group, and `_cvN` only when top_coverage is not 30.
 
