@@ -130,7 +130,7 @@ def inside_point(polygon: db.Polygon) -> db.Point:
 
 
 def find_units(layout: Layout, cell) -> list[Unit]:
-    """Units with their terminals; group_names holds the ports of the terminals that decide the group."""
+    """Units with their terminals; deciding holds the ports of the terminals that decide the group."""
     units = []
     if cell.primitive == "mimarray":
         for polygon in layout.regions["capm"].merged().each():
