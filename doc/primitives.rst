@@ -454,7 +454,7 @@ misses its 2 % at every corner. The calibration arithmetic shows why: with
 this device's R_on · C_drain the two cannot both be met, and a 2 % off error
 allows a Q of about 12. The stretch row stands unmet with these figures.
 
-A whole run of the configuration took 17 s on this machine at 5f029db, and its test stage in CI on two cores 2 min 43 s (.ci/run on a clean clone of 5f029db).
+A whole run of the configuration took 17 s on this machine at 5f029db, and the whole test stage of .ci/run (layout checks, calibration, pytest and this configuration) took 2 min 43 s on two cores on a clean clone of 5f029db.
 
 Layout checks
 -------------
