@@ -134,6 +134,14 @@ A missing or unreadable cells.toml, an unknown primitive, device or cell, a para
 
 `run` simulates the MOS reference and a switch device at every corner of `signoff/calosc.limits.toml`, one ngspice thread for each run and one folder for each run under `build/calibration/`, prints every table of the calibration document, and exits 2 if a run fails, an output is missing or garbled, or the window it chooses differs from `jelcal.calibration.WINDOW`. `header` writes the thresholds and the window length as Verilog localparams; the committed header is held equal to a fresh one by the tests. `--plot` needs the `doc` extra.
 
+## Oscillator sub-circuits
+
+The calibration oscillator is being designed in `blocks/calosc/`. Its bias source exists with its benches; the rest of the block stands in `signoff/pending`.
+
+    python3 -m jelcal.characterise [BENCH ...] [-j JOBS]
+
+runs the sub-circuit benches under `blocks/calosc/benches` at every corner of `signoff/calosc.limits.toml` and prints their figures, and exits 2 when a run fails or a figure is missing or garbled.
+
 ## Layout checks
 
 Three invariants of the library are outside what `signoff` judges, so `python3 -m jelcal check` reads each built GDS with klayout.db, flattened through the whole hierarchy, and holds it to them. Array cells take all three rules and a guardring cell takes the guard-ring rule.
