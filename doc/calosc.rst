@@ -11,7 +11,7 @@ result with the run that made it, so that the block can be drawn from it.
 one ngspice thread for each run and one folder for each run under
 ``build/characterise``, and prints their figures. It exits 2 when a run fails
 or a figure is missing or garbled. The figures below come from that command
-on the commit that added this section.
+on commit 0f31393.
 
 Bias source
 -----------
@@ -174,7 +174,7 @@ The plan asks for thresholds V1 and V2 that track vdd, at 0.595 · vdd and
 (0.595 + 0.2 / 3.3) · vdd (calibration arithmetic, Window), built of
 nfet_g5v0d10v5 and pfet_g5v0d10v5 alone. Four MOS-only ladders between vdd
 and vss were simulated at five corners and at tt with 3.0 V and 3.6 V by
-``python3 blocks/calosc/study/threshold_ladders.py``.
+``python3 blocks/calosc/study/threshold_ladders.py`` (commit 0f31393).
 
 .. list-table:: MOS-only ladders
    :header-rows: 1
