@@ -224,3 +224,31 @@ anywhere in the allowed span of V1 (calibration arithmetic, Window), because
 the MOS reference is in strong inversion there. A threshold that does not
 follow vdd exactly only moves the window, which the ratio cancels, and the
 frequency, which the max_frequency row holds.
+
+Comparator study
+----------------
+
+A comparator of the planned topology was sized in a study outside the
+repository, on the schematic only: an NMOS input pair from the pair primitive
+(four units of 3 µm × 0.5 µm in ABBA) with a PMOS mirror load, a PMOS
+common-source second stage against one ``nbias`` unit, and two inverters,
+about 2 I_REF of supply. None of it is in the repository, and its figures were
+not rerun here. They bear on the loop-delay budget, so they are recorded.
+
+* At I_REF = 10 µA the delay from the input crossing to the output at vdd / 2
+  meets 1.25 ns at 5.8 mV/ns at most corners, but only because the second
+  stage trips 9 mV to 20 mV before balance.
+* That offset shifts the trip point equally in both modes and cancels in the
+  ratio. The part of the delay that grows with the ramp slope does not cancel,
+  and the study found it at 2.3 ns to 3.1 ns on the schematic and 3.0 ns to
+  4.4 ns with estimated junction and wiring capacitance.
+* At 0.6 I_REF the measured delay misses 1.25 ns at every corner. Offset
+  sigma over 30 mismatch copies at tt is 7 mV to 8 mV.
+* Minimum-size devices gave about 2.0 ns and four times the current about
+  1.8 ns of slope-dependent delay.
+
+The budget of finding R1 (1.25 ns per threshold) should therefore be read as a
+budget on the slope-dependent delay, and this topology misses it by about a
+factor of two. A faster structure (positive feedback or hysteresis in the
+first stage, or fewer high-gain nodes) is needed. The choice is open, like the
+threshold generator's, and the oscillator's design must take both.
