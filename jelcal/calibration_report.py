@@ -147,16 +147,23 @@ wrdata switch.dat ron coff
 """
 
 
-def run_ngspice(deck: str, folder: Path, output: str) -> tuple[list[str], list[list[float]]]:
+def run_deck(deck: str, folder: Path, stale: str = "") -> str:
+    """Run deck in folder with ngspice after removing the files that match stale; returns the log."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck)
-    target = folder / output
-    if target.exists():
-        target.unlink()
+    for old in folder.glob(stale) if stale else ():
+        old.unlink()
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "run.log").write_text(result.stdout + result.stderr)
+    text = result.stdout + result.stderr
+    (folder / "run.log").write_text(text)
     if result.returncode != 0:
         raise cal.CalibrationError(f"ngspice failed in {folder} (exit {result.returncode}); see run.log")
+    return text
+
+
+def run_ngspice(deck: str, folder: Path, output: str) -> tuple[list[str], list[list[float]]]:
+    run_deck(deck, folder, output)
+    target = folder / output
     try:
         return read_table(target)
     except MeasureError as error:

@@ -1,13 +1,12 @@
 import argparse
 import math
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .calibration import CalibrationError
-from .calibration_report import LIMITS, Corner, kit_library, load_corners
+from .calibration_report import LIMITS, Corner, kit_library, load_corners, run_deck
 from .measure import MeasureError, read_table
 
 BLOCK = Path("blocks/calosc")
@@ -69,15 +68,7 @@ def run(bench: str, corner: Corner, block: Path, build: Path) -> dict[str, float
     deck = template.format(library=kit_library(), process=corner.process, temp=f"{corner.temp:g}",
                            vdd=f"{corner.vdd:g}", vpg=f"{corner.vdd - 1.5:.3f}", block=block.resolve())
     folder = build / bench / corner.name
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck)
-    for stale in folder.glob("*.dat"):
-        stale.unlink()
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    text = result.stdout + result.stderr
-    (folder / "run.log").write_text(text)
-    if result.returncode != 0:
-        raise CharacteriseError(f"ngspice failed in {folder} (exit {result.returncode}); see run.log")
+    text = run_deck(deck, folder, "*.dat")
     errors = [line for line in text.splitlines() if line.startswith("Error")]
     if errors:
         raise CharacteriseError(f"{folder}: {errors[0]}")

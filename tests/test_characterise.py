@@ -80,5 +80,5 @@ def test_bias_source_at_tt(tmp_path):
     corner = ch.Corner("tt", "tt", 3.3, 27.0)
     figures = ch.run("bias_dc", corner, ROOT / "blocks" / "calosc", tmp_path)
     assert 8 < figures["iref_ua"] < 12
-    # the source's own branches: five units of I_REF in the mirror, one each in the pair and the output
+    # seven mirror units of I_REF / 5: one into each pair branch and five into the output diode
     assert figures["isupply_ua"] == pytest.approx(figures["iref_ua"] * 1.4, rel=0.05)

@@ -1,9 +1,10 @@
-import os
 import re
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
+
+from jelcal.calibration import CalibrationError
+from jelcal.calibration_report import kit_library, run_deck
 
 CORNERS = [("tt", 3.3, 27), ("ss", 3.0, -40), ("ff", 3.6, 125), ("sf", 3.0, -40), ("fs", 3.6, 125),
            ("tt", 3.0, 27), ("tt", 3.6, 27)]
@@ -33,22 +34,26 @@ LADDERS = {"transmission gates, 16": (transmission_gates, 16), "pfet triode, 12"
 
 
 def run(lines: list[str], steps: int, corner: str, vdd: float, temp: float, folder: Path) -> tuple[float, list[float]]:
-    library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    deck = [f"threshold ladder", f".lib {library} {corner}", f".temp {temp}", f"vdd n{steps} 0 {vdd}",
+    deck = [f"threshold ladder", f".lib {kit_library()} {corner}", f".temp {temp}", f"vdd n{steps} 0 {vdd}",
             "vgnd n0 0 0", *lines, ".control", "set num_threads=1", "op",
             "print " + " ".join(f"v(n{k})" for k in range(1, steps)), "print i(vdd)", ".endc", ".end", ""]
-    (folder / "run.sp").write_text("\n".join(deck))
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise SystemExit(f"ngspice failed in {folder}")
-    values = dict(re.findall(r"v\(n(\d+)\) = (\S+)", result.stdout))
-    current = re.search(r"i\(vdd\) = (\S+)", result.stdout)
+    text = run_deck("\n".join(deck), folder)
+    values = dict(re.findall(r"v\(n(\d+)\) = (\S+)", text))
+    current = re.search(r"i\(vdd\) = (\S+)", text)
     if current is None or len(values) != steps - 1:
         raise SystemExit(f"ngspice printed no tap voltages in {folder}")
     return -float(current.group(1)), [float(values[str(k)]) / vdd for k in range(1, steps)]
 
 
 def main() -> int:
+    try:
+        return ladders()
+    except CalibrationError as error:
+        print(f"threshold_ladders: {error}", file=sys.stderr)
+        return 2
+
+
+def ladders() -> int:
     with tempfile.TemporaryDirectory() as scratch:
         folder = Path(scratch)
         for name, (maker, steps) in LADDERS.items():
