@@ -43,6 +43,7 @@ calibration: views/jc_mosarray_n_w10l10_r5c7.spice
 test: check calibration
 	$(PYTHON) -m pytest -q
 	signoff run signoff/primitives.toml
+	signoff run signoff/calosc.toml
 
 clean:
 	rm -rf build

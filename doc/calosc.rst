@@ -1,26 +1,850 @@
 Calibration oscillator
 ======================
 
-The calibration oscillator is not built yet. Its schematic, layout, benches and
-datasheet tables stand in ``signoff/pending`` (``calosc:*`` and
-``jelcal:datasheets``). This document holds the design work done so far, each
-result with the run that made it, so that the block can be drawn from it.
+``calosc`` is a charge-pump relaxation oscillator that compares the MIM
+capacitor with a MOS reference capacitor. One capacitor at a time is
+connected to the pump. A current I_B charges it from V1 to V2 and discharges
+it back to V1, two comparators and a latch reverse the current at the
+thresholds, and ``osc`` is high while the capacitor charges. Because the same
+current, thresholds and comparators serve both modes, the ratio of the two
+periods estimates C_MIM / C_MOS. The schematic is
+``blocks/calosc/calosc.spice``. The layout is the next build step, so the
+figures below are schematic figures.
 
-``python3 -m jelcal.characterise`` runs the sub-circuit benches under
-``blocks/calosc/benches`` at every corner of the oscillator's locked limits,
-one ngspice thread for each run and one folder for each run under
-``build/characterise``, and prints their figures. It exits 2 when a run fails
-or a figure is missing or garbled. The figures below come from that command
-on commit 0f31393.
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd
+     - supply
+     - 3.0 V to 3.6 V
+   * - vss
+     - supply
+     - ground and substrate
+   * - en
+     - input
+     - enable, active high; low stops both bias sources, cuts the threshold
+       ladders and resets the latch
+   * - sel_mim
+     - input
+     - 1 selects the MIM capacitor, 0 the MOS reference
+   * - osc
+     - output
+     - high while the selected capacitor charges
+
+The inner nets ``pump``, ``sense``, ``cmim``, ``cmos``, ``v1``, ``v2``, ``hi``
+and ``lo`` are probed by the benches and must be labelled in the top cell of
+the layout.
+
+Circuit
+-------
+
+.. list-table:: Parts of calosc
+   :header-rows: 1
+
+   * - Part
+     - Instances
+     - Design
+   * - bias sources
+     - XBC (comparators), XBP (pump)
+     - two copies of ``jc_bias``, each with its own start-up circuit (Bias
+       source, below); I_REF = 10.08 µA at tt
+   * - charging mirror
+     - XCM0
+     - nfet W = 3.5 µm, L = 4 µm on the pump source's output diode
+       (W = 4 µm, L = 4 µm), so it carries 0.875 I_REF; the one leg that sets
+       both pump currents
+   * - pump mirrors
+     - XPD, XPC, XU0 to XU2; XND, XD0 to XD2
+     - pfet diode and copy W = 10 µm, L = 2 µm; three pfet units as the up
+       source; nfet diode W = 4 µm, L = 2 µm and three units as the down sink,
+       so I_B = 2.6 I_REF (26.0 µA up and 27.4 µA down at tt)
+   * - pump steering
+     - XSUP, XSUD (pfet W = 2 µm, L = 0.5 µm); XSDP, XSDD (nfet W = 1 µm, L = 0.5 µm)
+     - both sources run all the time; the up current goes to ``pump`` or to
+       vss, the down current comes from ``pump`` or from vdd
+   * - capacitors
+     - XCMIM, XCMOS
+     - ``jc_mimarray_u9x9_r6c10_cc`` (top plate on ``cmim``, bottom plate on
+       vss) and ``jc_mosarray_n_w10l9p925_r5c7`` (gate on ``cmos``)
+   * - select gates
+     - XTPM, XTPO (pump), XTSM, XTSO (sense), XTHM, XTHO (hold)
+     - ``jc_tgate``, nfet W = 2 µm and pfet W = 4 µm, L = 0.5 µm; a
+       cross-coupled NOR pair with two inverters of delay on each side makes
+       the select signals break before make, and each idle capacitor is held
+       at ``vhold``
+   * - thresholds
+     - XTH
+     - ``jc_thresholds``, two split triode ladders (Threshold generator)
+   * - comparators
+     - XCH (``sense`` against ``v2``, output ``hi``), XCL (``v1`` against
+       ``sense``, output ``lo``)
+     - ``jc_comparator`` (Comparator)
+   * - latch and output
+     - XR, XS, XQ, XQB, XC1, XC2, XO1
+     - reset-dominant NAND latch: ``hi`` or ``en`` low resets it, ``lo`` sets it
+       only while no reset is asserted; ``chg`` and ``chgb`` drive the
+       steering switches and ``osc`` is an inverter on ``chgb``
+
+.. list-table:: Logic cells
+   :header-rows: 1
+
+   * - Cell
+     - nfet W / L (µm)
+     - pfet W / L (µm)
+   * - jc_inv
+     - 1 / 0.5
+     - 2 / 0.5
+   * - jc_nand2
+     - 2 / 0.5, two in series
+     - 2 / 0.5, two in parallel
+   * - jc_nor2
+     - 1 / 0.5, two in parallel
+     - 4 / 0.5, two in series
+   * - jc_tgate
+     - 2 / 0.5
+     - 4 / 0.5
+
+The MOS reference is sized on extracted values. The oscillator's MIM array
+extracts to 10.267 pF (primitives run), and the first reference,
+``jc_mosarray_n_w10l10_r5c7``, to 10.345 pF at tt over the window. At
+L = 9.95 µm the extracted value was 10.294 pF, and at L = 9.925 µm it is
+10.274 pF, 0.07 % above the MIM array. These three values come from an AC
+deck at 0.625 vdd on the extracted netlists of ``signoff sim`` at tt, run on
+the working tree of this change. On the schematic the two arrays are 10.047 pF
+and 10.038 pF.
+
+Charge pump and frequency
+-------------------------
+
+The pump current sets the fastest frequency, which must stay at or under
+16 MHz and must pass 16 MHz when the charging mirror is doubled. With an
+output leg of one I_REF unit and a third of that, the fastest point ran at
+20.6 MHz and 6.9 MHz. The chosen leg (0.875 I_REF) puts it at 10.95 MHz
+(ff_hot_3v0_low, mim = 0.85, MIM mode), and the doubled leg at 19.74 MHz. The
+slowest point is 5.07 MHz (ff_cold_3v6_low, mim = 1.15).
+
+.. list-table:: Operating point at tt, 3.3 V, with the sense node held at 0.625 vdd
+   :header-rows: 1
+
+   * - Net
+     - Voltage (V)
+   * - nbc, nbp (bias outputs)
+     - 1.2492
+   * - pd (pump pfet diode)
+     - 1.9909
+   * - nd (pump nfet diode)
+     - 1.0886
+   * - v1, v2
+     - 1.9243, 2.1320
+   * - vhold
+     - 1.9229
+   * - comparator tail (XCH)
+     - 1.0478
+   * - comparator first-stage output (XCH)
+     - 2.0216
+   * - pump source mirror gate (XBP)
+     - 1.7814
+   * - pump source start-up node (XBP)
+     - 0.0000
+
+The operating point comes from ``python3 blocks/calosc/study/loop.py
+operating`` and the pump currents from its ``period`` part, which holds the
+pump node at the middle of the window with the steering gates driven from
+sources.
+
+.. list-table:: Supply current by branch, MIM mode, mim = 1.0 (µA)
+   :header-rows: 1
+
+   * - Branch
+     - Budget
+     - tt
+     - ff_hot_3v6_high
+     - ss_cold_3v0_high
+   * - pump bias source and its start-up
+     - 30
+     - 14.07
+     - 15.87
+     - 12.34
+   * - charging mirror and pump
+     - 60
+     - 58.11
+     - 70.34
+     - 49.93
+   * - comparator bias source
+     - 20
+     - 14.07
+     - 15.87
+     - 12.33
+   * - two comparators
+     - 70
+     - 41.08
+     - 48.35
+     - 35.35
+   * - threshold generator with hold ladder
+     - 20
+     - 10.98
+     - 10.97
+     - 9.78
+   * - latch, select gates and output
+     - 20
+     - 1.72
+     - 2.20
+     - 1.34
+   * - total
+     - 220
+     - 140.04
+     - 163.61
+     - 121.08
+
+Each branch has its own 0 V source in a copy of the top cell made by
+``python3 blocks/calosc/study/loop.py supply``, and its current is averaged
+over three whole periods after 1 µs. The charging mirror and pump run
+10.3 µA over their budget at ff_hot_3v6_high, because both pump currents run
+all the time and one of them is dumped to a rail. The total is under the
+220 µA budget at both corners, and the supply_current row (at most 250 µA)
+reads 161.6 µA at worst.
+
+Loop delay
+----------
+
+The ratio error from the loop delay comes from the part of the delay that
+does not scale with the capacitor. The oscillator's own periods give it: at
+one corner, T_MIM = 2 (mim · τ + 2 t_d) is a straight line in mim, and its
+intercept is four loop delays. The waveforms also give, for each reversal,
+the time from the sense node crossing the threshold to the edge of ``osc``.
+That time is negative here, because the comparators trip before balance by a
+fixed offset, which cancels in the ratio. What remains is the slope-dependent
+part. Both figures come from ``python3 blocks/calosc/study/loop.py delay`` on
+the ``osc`` bench's waveforms at the fastest corner.
+
+.. list-table:: Loop delay at ff_hot_3v0_low
+   :header-rows: 1
+
+   * - Point
+     - Mode
+     - Slope (mV/ns)
+     - Upper threshold (ns)
+     - Lower threshold (ns)
+   * - mim 0.85
+     - MIM
+     - 3.82 to 4.06
+     - -1.62
+     - -1.32
+   * - mim 0.85
+     - MOS
+     - 2.86 to 3.04
+     - -3.21
+     - -2.65
+   * - mim 1.15
+     - MIM
+     - 2.83 to 3.01
+     - -3.26
+     - -2.70
+
+The trip point moves by 3.0 mV for 0.96 mV/ns of slope, an effective delay of
+3.1 ns, and the fit of the three MIM periods gives 3.24 ns per threshold.
+This is 2.6 times the 1.25 ns budget of finding R1. With the MOS half period
+of 52.48 ns at this point the delay alone gives a ratio error of 3.82 % at
+k = 0.742, against 1.5 % budgeted. The comparator was changed once for it:
+the first input stage (pfet load W = 0.6 µm, L = 1 µm) had 2.2 ns of
+slope-dependent delay on its own and a trip offset that grew from 13 mV at tt
+to 50 mV at ff_hot_3v0_low, which narrowed the window and raised the
+fastest frequency to 20.6 MHz. A load of W = 0.42 µm, L = 0.5 µm holds the
+offset to 5 mV to 11 mV. A cross-coupled load with positive feedback was
+slower (3.4 ns to 4.0 ns in the oscillator at tt). These comparisons were
+ramp benches and oscillator runs outside the repository.
+
+Period equation
+---------------
+
+The transient period is compared at tt, mim = 1.0, MOS mode, with the period
+equation written for unequal up and down currents and with the measured loop
+delays, T = Q / I_up + Q / I_down + 2 (t_upper + t_lower), where Q is the
+integral of the MOS reference's C(v) from V1 to V2. ``python3
+blocks/calosc/study/loop.py period`` takes V1 and V2 from the threshold
+generator's operating point, I_up and I_down from the pump at the middle of
+the window, C(v) from an AC sweep of the reference and the delays from the
+``osc`` waveform.
+
+.. list-table:: Period at tt, mim = 1.0, MOS mode
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - V1, V2
+     - 1.9243 V, 2.1320 V
+   * - mean C over the window
+     - 10.0378 pF
+   * - I_up, I_down
+     - 26.008 µA, 27.370 µA
+   * - t_upper, t_lower
+     - -1.66 ns, -1.23 ns
+   * - period from the equation
+     - 150.52 ns
+   * - period from the transient
+     - 154.49 ns (-2.57 %)
+
+The equation leaves out the 0.061 pF on the pump and sense nodes (0.6 %) and
+the charge that the steering switches move at each reversal.
+
+Ratio budget
+------------
+
+.. list-table:: Parts of the ratio error at k = 0.742
+   :header-rows: 1
+
+   * - Part
+     - Budget (%)
+     - Found (%)
+     - Source
+   * - loop delay, both thresholds
+     - 1.5
+     - 3.82
+     - loop delay above
+   * - MOS reference over the window
+     - 0.9
+     - -0.61 to +0.68
+     - calibration arithmetic, window drift; inside the schematic figures
+   * - parasitic on the shared nodes
+     - 0.5
+     - 0.21 to 0.27 (0.061 pF to 0.076 pF)
+     - ``loop.py nodes``, schematic devices only
+   * - mismatch, 40 samples
+     - 1.0
+     - 0.24 (3 sigma of 0.081)
+     - ratio_error_mc at tt, mim = 0.85
+   * - count quantization
+     - 0.3
+     - 0.08 at the fastest point, 0.21 at the slowest
+     - ratio_error_pct
+   * - residual offset at tt
+     - 0.3
+     - 0.08 (schematic)
+     - tt, mim = 1.0, less its quantization term
+   * - top-plate wiring of the MIM array
+     - 0.75
+     - 0.75 (2.2 % of the device)
+     - primitives run; not in the schematic
+   * - total
+     - 5.25
+     - 4.61 simulated, about 5.4 with the wiring term
+     - ratio_error at ff_hot_3v0_low, mim = 0.85
+
+The shared-node capacitance is measured with both arrays taken out of a copy
+of the top cell, by an AC source on the pump node at 0.625 vdd. The extracted
+value follows with the layout.
+
+The wiring term of finding R12 is 2.2 % of the MIM device in the extracted
+array, against 1.6 % estimated. Because the reference is sized to the
+extracted array at tt, it adds w (1 - k) / (k (1 + w)) with w = 0.022, that
+is 0.75 % at k = 0.742, in the same direction as the delay term. The worst
+schematic point (4.61 %) would then reach about 5.4 %, still under the 6 %
+limit but over the 5 % stretch row. The layout step must therefore either
+reduce the top-plate wiring or the loop delay if the stretch rows are to
+hold after extraction.
+
+Mode change
+-----------
+
+The ``osc`` bench changes ``sel_mim`` within 5 ns after an upper crossing at
+every point. Over the next 2 µs, V1 moves by 2.05 mV at most
+(sf_cold_3v0_high, mim = 0.85) and V2 by 0.62 mV, and the two comparator
+outputs are never high together (both_asserted_ns is 0.0 at every point). The
+idle capacitor sits on the hold ladder, so the newly selected one starts
+inside the window.
+
+Results
+-------
+
+Every figure of this section comes from ``signoff run signoff/calosc.toml``
+on the working tree of this change (schematic, every locked corner, MIM
+points 0.85, 1.0 and 1.15). The MOS window drift is the only figure taken from
+another run (calibration arithmetic).
+
+.. list-table:: Rows on the schematic
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+   * - ratio_error
+     - ≤ 6 %
+     - 4.61 %
+     - ff_hot_3v0_low, mim = 0.85
+   * - ratio_error_mc (40 samples)
+     - ≤ 6 %
+     - 1.79 % (1.42 % to 1.79 %)
+     - tt, mim = 0.85
+   * - mos_nonlinearity
+     - ≤ 1 %
+     - 0.0036 %
+     - ff_hot_3v0_low
+   * - max_frequency
+     - ≤ 16 MHz
+     - 10.95 MHz
+     - ff_hot_3v0_low, mim = 0.85
+   * - startup
+     - ≤ 20 µs
+     - 3.92 µs
+     - ff_hot_3v0_low, mim = 0.85
+   * - supply_current
+     - ≤ 250 µA
+     - 161.6 µA
+     - fs_hot_3v6_low, mim = 0.85
+   * - ratio_error_5pct (stretch)
+     - ≤ 5 %
+     - 4.61 %
+     - ff_hot_3v0_low, mim = 0.85
+   * - ratio_error_5pct_yield (stretch)
+     - ≥ 0.96
+     - 1.00 (40 of 40)
+     - tt, mim = 0.85
+   * - area
+     - ≤ 100,000 µm²
+     - no layout
+     -
+
+.. list-table:: The 27 points on the schematic
+   :header-rows: 1
+
+   * - Corner
+     - mim
+     - f MIM (MHz)
+     - f MOS (MHz)
+     - R_est
+     - R_ideal
+     - Ratio error (%)
+     - Swept window (V)
+     - Supply (µA)
+     - Start-up (µs)
+   * - tt
+     - 0.85
+     - 7.50
+     - 6.47
+     - 0.8629
+     - 0.8500
+     - 1.63
+     - 1.926 to 2.129
+     - 140.0
+     - 1.88
+   * - tt
+     - 1.0
+     - 6.47
+     - 6.47
+     - 1.0008
+     - 1.0000
+     - 0.20
+     - 1.926 to 2.129
+     - 139.6
+     - 1.85
+   * - tt
+     - 1.15
+     - 5.69
+     - 6.47
+     - 1.1386
+     - 1.1500
+     - 1.12
+     - 1.926 to 2.129
+     - 139.6
+     - 1.90
+   * - ss_cold_3v0_high
+     - 0.85
+     - 7.06
+     - 6.85
+     - 0.9695
+     - 0.9675
+     - 0.31
+     - 1.905 to 2.069
+     - 121.3
+     - 1.71
+   * - ss_cold_3v0_high
+     - 1.0
+     - 6.09
+     - 6.85
+     - 1.1252
+     - 1.1383
+     - 1.27
+     - 1.905 to 2.069
+     - 121.2
+     - 1.74
+   * - ss_cold_3v0_high
+     - 1.15
+     - 5.35
+     - 6.85
+     - 1.2800
+     - 1.3090
+     - 2.34
+     - 1.905 to 2.069
+     - 121.2
+     - 1.64
+   * - ss_hot_3v6_low
+     - 0.85
+     - 9.33
+     - 7.18
+     - 0.7693
+     - 0.7409
+     - 3.93
+     - 2.042 to 2.255
+     - 159.2
+     - 3.27
+   * - ss_hot_3v6_low
+     - 1.0
+     - 8.08
+     - 7.18
+     - 0.8885
+     - 0.8716
+     - 2.04
+     - 2.042 to 2.255
+     - 158.4
+     - 3.26
+   * - ss_hot_3v6_low
+     - 1.15
+     - 7.12
+     - 7.18
+     - 1.0075
+     - 1.0024
+     - 0.63
+     - 2.043 to 2.255
+     - 158.2
+     - 3.27
+   * - ff_hot_3v0_low
+     - 0.85
+     - 10.95
+     - 8.48
+     - 0.7744
+     - 0.7409
+     - 4.61
+     - 1.733 to 1.907
+     - 154.4
+     - 3.92
+   * - ff_hot_3v0_low
+     - 1.0
+     - 9.51
+     - 8.48
+     - 0.8917
+     - 0.8716
+     - 2.39
+     - 1.733 to 1.907
+     - 153.7
+     - 3.91
+   * - ff_hot_3v0_low
+     - 1.15
+     - 8.41
+     - 8.48
+     - 1.0088
+     - 1.0024
+     - 0.74
+     - 1.733 to 1.907
+     - 153.2
+     - 3.89
+   * - ff_cold_3v0_low
+     - 0.85
+     - 8.42
+     - 6.39
+     - 0.7592
+     - 0.7409
+     - 2.58
+     - 1.854 to 2.028
+     - 122.0
+     - 3.77
+   * - ff_cold_3v0_low
+     - 1.0
+     - 7.27
+     - 6.39
+     - 0.8787
+     - 0.8716
+     - 0.93
+     - 1.854 to 2.028
+     - 121.5
+     - 1.62
+   * - ff_cold_3v0_low
+     - 1.15
+     - 6.42
+     - 6.39
+     - 0.9940
+     - 1.0024
+     - 0.96
+     - 1.854 to 2.028
+     - 121.1
+     - 1.61
+   * - ff_cold_3v6_low
+     - 0.85
+     - 6.72
+     - 5.09
+     - 0.7578
+     - 0.7409
+     - 2.42
+     - 2.086 to 2.314
+     - 131.0
+     - 1.46
+   * - ff_cold_3v6_low
+     - 1.0
+     - 5.78
+     - 5.06
+     - 0.8746
+     - 0.8716
+     - 0.48
+     - 2.086 to 2.314
+     - 130.4
+     - 2.20
+   * - ff_cold_3v6_low
+     - 1.15
+     - 5.07
+     - 5.07
+     - 0.9999
+     - 1.0024
+     - 0.40
+     - 2.086 to 2.314
+     - 130.5
+     - 1.62
+   * - ff_hot_3v6_high
+     - 0.85
+     - 7.36
+     - 7.17
+     - 0.9736
+     - 0.9675
+     - 0.73
+     - 2.042 to 2.252
+     - 159.8
+     - 3.26
+   * - ff_hot_3v6_high
+     - 1.0
+     - 6.35
+     - 7.17
+     - 1.1290
+     - 1.1383
+     - 0.93
+     - 2.042 to 2.252
+     - 159.8
+     - 3.23
+   * - ff_hot_3v6_high
+     - 1.15
+     - 5.58
+     - 7.17
+     - 1.2842
+     - 1.3090
+     - 2.02
+     - 2.042 to 2.252
+     - 159.8
+     - 3.30
+   * - sf_cold_3v0_high
+     - 0.85
+     - 7.08
+     - 6.85
+     - 0.9676
+     - 0.9675
+     - 0.12
+     - 1.932 to 2.088
+     - 116.3
+     - 1.73
+   * - sf_cold_3v0_high
+     - 1.0
+     - 6.10
+     - 6.85
+     - 1.1231
+     - 1.1383
+     - 1.46
+     - 1.932 to 2.088
+     - 116.2
+     - 1.68
+   * - sf_cold_3v0_high
+     - 1.15
+     - 5.36
+     - 6.85
+     - 1.2785
+     - 1.3090
+     - 2.46
+     - 1.932 to 2.088
+     - 116.2
+     - 1.68
+   * - fs_hot_3v6_low
+     - 0.85
+     - 9.85
+     - 7.57
+     - 0.7687
+     - 0.7409
+     - 3.85
+     - 2.086 to 2.287
+     - 161.6
+     - 3.47
+   * - fs_hot_3v6_low
+     - 1.0
+     - 8.53
+     - 7.57
+     - 0.8875
+     - 0.8716
+     - 1.93
+     - 2.086 to 2.287
+     - 160.8
+     - 3.53
+   * - fs_hot_3v6_low
+     - 1.15
+     - 7.53
+     - 7.57
+     - 1.0061
+     - 1.0024
+     - 0.48
+     - 2.086 to 2.287
+     - 160.4
+     - 3.56
+
+The start-up time is the time from ``en`` rising to the first edge after
+which every period lies within 2 % of the settled period. The threshold
+ladders settle slowest at 125 °C, which gives the 3.2 µs to 3.9 µs of the hot
+corners. At ff_cold_3v0_low the three MIM points give 3.77 µs, 1.62 µs and
+1.61 µs: at mim = 0.85 one late period lies just outside the 2 % band.
+
+
+Planted faults
+--------------
+
+Both oscillator faults are ``[[fault]]`` entries of ``signoff/calosc.toml``
+and were caught in the run above, each by a figure and not by a crash.
+
+.. list-table:: Oscillator faults
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Row
+     - Faulted figure
+   * - charging mirror doubled
+     - ``tests/faults/doubled_mirror.patch`` (XCM0 W = 7 µm)
+     - max_frequency
+     - 19.74 MHz at ff_hot_3v0_low, mim = 0.85, over 16 MHz at 5 of 27
+       points
+   * - MOS reference length halved
+     - ``tests/faults/short_mos_reference.patch`` (every unit L = 4.9625 µm)
+     - ratio_error
+     - 79.1 % to 90.6 % at every point
+
+Before the entry was added, the doubled-mirror patch was run with ``signoff
+sim signoff/calosc.toml osc --schematic --samples 0`` on a patched copy of the
+same tree. The faulted frequency at the fastest point is 19.74 MHz, above the
+17.6 MHz that finding R2 asks for, so the design did not have to move.
+
+.. list-table:: Highest frequency with the charging mirror doubled (MHz)
+   :header-rows: 1
+
+   * - Corner
+     - mim 0.85
+     - mim 1.0
+     - mim 1.15
+   * - tt
+     - 14.33
+     - 12.46
+     - 12.46
+   * - ss_cold_3v0_high
+     - 13.65
+     - 13.26
+     - 13.26
+   * - ss_hot_3v6_low
+     - 17.26
+     - 15.10
+     - 13.53
+   * - ff_hot_3v0_low
+     - 19.74
+     - 17.35
+     - 15.60
+   * - ff_cold_3v0_low
+     - 15.97
+     - 13.89
+     - 12.30
+   * - ff_cold_3v6_low
+     - 12.97
+     - 11.23
+     - 9.90
+   * - ff_hot_3v6_high
+     - 13.85
+     - 13.51
+     - 13.51
+   * - sf_cold_3v0_high
+     - 13.47
+     - 13.06
+     - 13.06
+   * - fs_hot_3v6_low
+     - 18.31
+     - 16.03
+     - 14.34
+
+Benches
+-------
+
+Both benches are ``python3 -m jelcal.oscbench``, which signoff runs once for
+each corner, MIM point and sample. Each writes its decks into the run folder,
+includes signoff's header and netlist, runs ngspice with one thread, and exits
+2 with a one-line reason when a variable, file, probed net or figure is
+missing, when ngspice fails, or when the waveform has too few edges.
+
+After setting up the circuit, each deck reads the capacitance of every MIM
+unit and multiplies it by the point's ``mim`` value with ``alter``. The units
+and the MOS reference are found by walking the netlist's hierarchy from
+``calosc``, so a flat extracted netlist is read the same way. R_ideal is the
+scaled capacitance of the units on ``cmim`` divided by the same sum from a
+second deck at tt, 27 °C, mim = 1 and no mismatch.
+
+.. list-table:: Figures of the osc bench
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - t_mim_ns, t_mos_ns
+     - mean of three whole periods between rising edges of ``osc``
+   * - freq_max_mhz
+     - the higher of the two modes' frequencies
+   * - ratio_error_pct
+     - 100 · abs(R_est / R_ideal - 1) + 100 · (1 / N_MIM + 1 / N_MOS), with
+       N the count of the 8,192-cycle window at 32 MHz
+   * - within_5pct
+     - 1 where ratio_error_pct ≤ 5, else 0
+   * - supply_ua
+     - mean supply current over each mode's three whole periods, the higher
+       of the two
+   * - window_low_v, window_high_v
+     - lowest and highest voltage on ``cmos`` over the MOS periods
+   * - nonlinearity_pct
+     - the error of equations (24) to (26) of the reference paper, from the
+       reference's C(v) at 21 biases over that window (a third deck)
+   * - disturb_v1_mv, disturb_v2_mv, both_asserted_ns
+     - the largest change of V1 and V2 within 2 µs after the mode change, and
+       the longest time with ``hi`` and ``lo`` both high
+
+The ``osc`` deck starts with ``cmim``, ``cmos`` and ``sense`` at the middle of
+the window, measures three MIM periods after the first, sets ``sel_mim`` low
+at the next falling edge of ``osc``, waits 2 µs, and measures three MOS
+periods. The ``startup`` deck starts from an operating point with ``en`` low,
+raises ``en`` at 100 ns and runs 8 µs, or 30 µs if the first run does not show
+ten settled periods. startup_us is the time from ``en`` rising to the first
+rising edge after which every period lies within 2 % of the mean of the last
+three.
+
+On one core of this machine one ``osc`` run at tt takes 20 s and one
+``startup`` run 55 s, both on the schematic (``signoff sim``). The whole
+configuration, with 67 ``osc`` runs, 27 ``startup`` runs, two faults of 27
+``osc`` runs each and the drc, lvs and pex of the two arrays, took 12 min 37 s
+of spec and 7 min 11 s of faults with five jobs. On two cores it is about
+35 minutes, which leaves the whole CI under its 60-minute limit but over the
+20 minutes that the plan gave the oscillator. No extracted run exists yet.
 
 Bias source
 -----------
 
-``blocks/calosc/bias.spice`` holds ``jc_bias en vdd vss nbias``, the
+``jc_bias en vdd vss nbias`` in ``blocks/calosc/calosc.spice`` is the
 self-biased current source of MOS devices alone. Two copies serve the
 oscillator, one for the comparators and one for the charge pump. Its output
 is the diode-connected nfet W = 4 µm, L = 4 µm on ``nbias``, which carries
 I_REF; every consumer mirrors it with the same unit.
+
+``python3 -m jelcal.characterise`` runs the bias source's benches under
+``blocks/calosc/benches`` at every corner of the oscillator's locked limits,
+one ngspice thread and one folder under ``build/characterise`` for each run,
+and prints their figures. It exits 2 when a run fails or a figure is missing
+or garbled. The table below comes from that command on commit 0f31393, when
+the source sat in a file of its own. Its devices have not changed since.
 
 The core is a beta multiplier without a resistor. A 1:8 pair of nfets in weak
 to moderate inversion puts 60 mV to 100 mV across an nfet in triode whose gate
@@ -170,6 +994,88 @@ current.
 Threshold generator
 -------------------
 
+``jc_thresholds vdd vss en v1 v2 vhold`` holds two split triode ladders
+between vdd and vss. Each has eleven pfets at the top, with their gates on vss
+and each well on its own source, and eleven long nfets below, with their gates
+on ``en``. The nfets cut the ladder when ``en`` is low, so the generator then
+draws no current and every tap rises to vdd. V2 and V1 are the two ends of the
+ninth pfet of the first ladder, which sets the window. The second ladder, at
+three quarters of the width, gives ``vhold`` at the level of V1 and shares only
+the supplies and ``en`` with the first, so the charge that a mode change puts
+on ``vhold`` does not reach the comparators. Two nfet gate capacitors of
+W = 20 µm, L = 18 µm (about 2 pF) sit on each of V1 and V2.
+
+.. list-table:: Devices of jc_thresholds
+   :header-rows: 1
+
+   * - Devices
+     - Type
+     - W (µm)
+     - L (µm)
+     - Count
+   * - upper ladder, vdd to V2
+     - pfet
+     - 4
+     - 5
+     - 8
+   * - window, V2 to V1
+     - pfet
+     - 4
+     - 4.6
+     - 1
+   * - under V1
+     - pfet
+     - 4
+     - 4.5
+     - 2
+   * - enable and lower ladder
+     - nfet
+     - 4
+     - 10
+     - 11
+   * - hold ladder, vdd to its window
+     - pfet
+     - 3
+     - 5, 4.6
+     - 8, 1
+   * - hold ladder, under vhold
+     - pfet
+     - 3
+     - 4.54
+     - 2
+   * - hold ladder, enable and lower part
+     - nfet
+     - 3
+     - 10
+     - 11
+   * - decoupling on V1 and on V2
+     - nfet
+     - 20
+     - 18
+     - 2 each
+
+The window that the oscillator actually swept on ``cmos`` runs from 1.733 V to
+1.907 V at ff_hot_3v0_low and from 2.087 V to 2.314 V at ff_cold_3v6_low, and
+its width stays between 0.156 V and 0.228 V at every point (Results). The
+thresholds follow vdd roughly, not in proportion: at tt V1 is 1.924 V, 0.583
+vdd. The ratio does not need them to be exact, because a threshold only moves
+the window, and the MOS reference's nonlinearity over every swept window is
+under 0.004 %.
+
+The ladder was sized in a study outside the repository, on the schematic at
+the nine corners and at tt with 3.0 V and 3.6 V. Those figures were not rerun
+here. They were: V1 within -0.107 V to +0.144 V of 0.595 vdd, the window
+0.163 V to 0.234 V, 7.4 µA to 18.1 µA for both ladders, under 10 nA with
+``en`` low, settling within 2 mV in 1.5 µs to 4.9 µs after ``en`` rises,
+``vhold`` within 2.4 mV of V1, and a window sigma of 0.6 mV over 20 mismatch
+seeds at tt. A 2 V step through 20 fF into V1 or V2 moves it by about 18 mV
+and takes 0.4 µs to 1.7 µs to return within 1 mV. More decoupling would
+reduce the step but delays the settling after ``en`` beyond 10 µs. In the
+oscillator, V1 moves by 2.05 mV at most after a mode change (Mode change).
+
+Ladders studied first
+~~~~~~~~~~~~~~~~~~~~~
+
 The plan asks for thresholds V1 and V2 that track vdd, at 0.595 · vdd and
 (0.595 + 0.2 / 3.3) · vdd (calibration arithmetic, Window), built of
 nfet_g5v0d10v5 and pfet_g5v0d10v5 alone. Four MOS-only ladders between vdd
@@ -226,7 +1132,68 @@ follow vdd exactly only moves the window, which the ratio cancels, and the
 frequency, which the max_frequency row holds.
 
 Comparator study
-----------------
+
+Comparator
+----------
+
+``jc_comparator inp inn out en enb vdd vss nbias`` is an nfet input pair with
+a pfet mirror load, a pfet common-source second stage against one I_REF sink,
+and two inverters. The second stage's current is bounded by its sink, so it
+does not grow with the first stage's resting level. With ``en`` low the tail
+and the sink are cut, the first stage's output is pulled to vdd and the second
+stage's output to vss.
+
+.. list-table:: Devices of jc_comparator
+   :header-rows: 1
+
+   * - Devices
+     - Type
+     - W (µm)
+     - L (µm)
+     - Count
+   * - input pair, two units for each side
+     - nfet
+     - 3
+     - 0.5
+     - 4
+   * - mirror load
+     - pfet
+     - 0.42
+     - 0.5
+     - 2
+   * - tail (2 I_REF) and second-stage sink (I_REF)
+     - nfet
+     - 4
+     - 4
+     - 3
+   * - enable switches of tail and sink
+     - nfet
+     - 4
+     - 0.5
+     - 2
+   * - second stage
+     - pfet
+     - 1
+     - 0.5
+     - 1
+   * - off-state pull-up and pull-down
+     - pfet, nfet
+     - 0.42
+     - 0.5
+     - 1 each
+   * - inverters
+     - nfet, pfet
+     - 0.84 and 0.42, 0.42 and 2
+     - 0.5
+     - 2 each
+
+The second stage is stronger than its sink at balance, so the comparator trips
+5 mV to 11 mV before its threshold. That offset is the same in both modes and
+cancels in the ratio. Its slope-dependent delay (Loop delay) is the largest
+part of the ratio error.
+
+Comparator studied first
+~~~~~~~~~~~~~~~~~~~~~~~~
 
 A comparator of the planned topology was sized in a study outside the
 repository, on the schematic only: an NMOS input pair from the pair primitive

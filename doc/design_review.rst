@@ -39,9 +39,13 @@ First review
      - Built: the period with 2 · t_d and the delay's ratio error in
        ``jelcal.calibration``, held to an ngspice transient of an ideal
        current and delay line (calibration arithmetic, Period and loop delay).
-       Not built: a comparator-delay bench at the fastest corner with the MIM
-       and the MOS slope, and the ``osc`` bench at all 27 points (row
-       ratio_error), both in ``calosc:*``.
+       Run on the schematic: the loop delay at ff_hot_3v0_low at the MIM and
+       the MOS slope (``blocks/calosc/study/loop.py delay``) is 3.24 ns per
+       threshold, over the 1.25 ns budget, and gives 3.82 % of ratio error at
+       k = 0.742 alone; row ratio_error at all 27 points reads 4.61 % at
+       worst (oscillator design document, Loop delay and Results). Open:
+       ``jelcal:loop_delay``, and the rows after layout
+       (``calosc:spec:ratio_error``).
    * - R2
      - Doubling the charging mirror halves the ramp time but not the loop
        delay. A design whose fastest point is 8.5 MHz faults only to 15.5 MHz,
@@ -52,7 +56,9 @@ First review
        ff_cold_3v0_low is added.
      - The doubled-mirror patch run with ``signoff sim`` on the schematic at
        every corner, then its ``[[fault]]`` entry against spec:max_frequency.
-       Not built: ``jelcal:fault_doubled_mirror``.
+       Run: the fastest point is 10.95 MHz and faults to 19.74 MHz, and the
+       entry catches the fault on the schematic (oscillator design document,
+       Planted faults).
    * - R3
      - Holding the idle capacitor at the comparators' V1 dumps about 2 pC onto
        V1 at a mode change. V1 rises above V2, both comparators assert, and a
@@ -62,8 +68,10 @@ First review
        select gates, a reset-dominant latch, and a 64-cycle wait in the count
        logic after every change of ``sel_mim`` or ``en``.
      - The ``osc`` bench changes mode just after an upper crossing at every
-       point, and a count-logic test checks the wait. Not built:
-       ``calosc:*`` and ``jelcal:count_logic``.
+       point, and a count-logic test checks the wait. Run on the schematic:
+       V1 moves by 2.05 mV and V2 by 0.62 mV at most, and the comparators are
+       never asserted together (oscillator design document, Mode change). Not
+       built: ``jelcal:count_logic``.
    * - R4
      - The ratio figure was taken from three analog periods and could not see
        count quantization, which reaches 2.7 % at 2.3 MHz with a 1,024-cycle
@@ -72,10 +80,10 @@ First review
      - An 8,192-cycle window in each mode, and ratio_error_pct includes
        100 · (1 / N_MIM + 1 / N_MOS).
      - Built: the 8,192-cycle window and the quantization term in
-       ``jelcal.calibration``, with test_quantization_by_hand. Not built: the
-       same term inside the ``osc`` bench's ratio_error_pct (``calosc:*``) and
-       Icarus vectors at each threshold ± one count
-       (``jelcal:count_logic``).
+       ``jelcal.calibration``, with test_quantization_by_hand, and the same
+       term inside the ``osc`` bench's ratio_error_pct, held to a hand
+       calculation in tests/test_oscbench.py. Not built: Icarus vectors at
+       each threshold ± one count (``jelcal:count_logic``).
    * - R5
      - Under a layout fault signoff probes only nets labelled in the top cell,
        so a bench that probes an inner capacitor node crashes, and a crash is
@@ -84,8 +92,10 @@ First review
      - The pump and Kelvin sense nodes are labelled in the oscillator's top
        cell, and every bench exits non-zero naming a missing net.
      - Both oscillator ``[[fault]]`` entries run in CI and must fail a row,
-       not crash. Not built: ``jelcal:fault_doubled_mirror`` and
-       ``jelcal:fault_short_mos_reference``.
+       not crash. Run on the schematic: both are caught by their rows, and the
+       ``osc`` bench exits 2 naming a missing net (tests/test_oscbench.py).
+       Under a layout fault the nets must be labelled in the top cell, which
+       waits for the layout (``calosc:spec:*``).
    * - R6
      - The centroid and dummy-ring checks as first written passed when they
        found no units, for example with devices in instances or capm on the
@@ -135,8 +145,10 @@ First review
      - A current-bounded comparator second stage, and a branch-by-branch
        budget of 220 µA at ff_hot_3v6_high.
      - Row supply_current at every point, and the branch table with simulated
-       values in the oscillator's design document. Not built: ``calosc:*``
-       and ``jelcal:datasheets``.
+       values in the oscillator's design document. Run on the schematic:
+       161.6 µA at worst, and 163.6 µA in all at ff_hot_3v6_high and
+       121.1 µA at ss_cold_3v0_high by branch; the charging mirror and pump
+       draw 70.3 µA against their 60 µA (``jelcal:pump_supply_branch``).
    * - R10
      - The ratio budget left out the MOS reference's capacitance drift as the
        window follows the supply (-0.9 % to +0.7 %) and the parasitic
@@ -147,7 +159,10 @@ First review
        switched node, and the shared-node parasitics are held to 0.15 pF.
      - The ``osc`` bench's nonlinearity and ratio figures at every point, and
        the extracted shared-node capacitance in the oscillator's design
-       document. Not built: ``calosc:*`` and ``jelcal:datasheets``.
+       document. Run on the schematic: nonlinearity 0.0036 % at worst, and
+       0.061 pF to 0.076 pF on the pump and sense nodes from the schematic's
+       devices (``loop.py nodes``). The extracted value waits for the layout
+       (``calosc:spec:ratio_error``).
    * - R11
      - 112 oscillator runs of 28 s each and three extractions take about
        30 minutes on two cores, against a 25-minute slice of CI.
@@ -156,9 +171,11 @@ First review
        in under 8 s, and ``startup`` serves the start-up row alone, which
        brings the slice to about 18 minutes.
      - The measured time of one extracted run of each bench in the
-       oscillator's design document, and CI's own duration. Not built:
-       ``calosc:*``. CI without the oscillator took 1 min 8 s on two cores
-       (``.ci/run`` on a clean clone of 7099939).
+       oscillator's design document, and CI's own duration. Run on the
+       schematic: one ``osc`` run takes 20 s and one ``startup`` run 55 s on
+       one core, not the 8 s planned, and the configuration about 35 minutes
+       on two cores (oscillator design document, Benches). No extracted run
+       exists yet (``calosc:spec:*``).
    * - R12
      - Magic's extraction counts 0.084 fF/µm² of met4-over-met3 overlap inside
        the MIM area as top-to-bottom capacitance beside the device: 35.8 fF on
@@ -171,9 +188,13 @@ First review
      - Partly run: the primitives configuration extracted the oscillator's
        array at 10.267 pF against 10.047 pF on its schematic at tt, +2.2 %
        (3.7 fF a unit), above the 1.6 % first budgeted; the budget now carries
-       0.75 % for it (primitive library document, Results). The single-unit
-       figure in the oscillator's design document and row ratio_error at
-       every point are not built: ``calosc:*`` and ``jelcal:datasheets``.
+       0.75 % for it (primitive library document, Results). In the
+       oscillator's ratio budget the measured 2.2 % gives 0.75 % at
+       k = 0.742, on top of the schematic's 4.61 %, about 5.4 % in all: under
+       the 6 % limit, over the 5 % stretch row, so the layout step must reduce
+       the wiring or the loop delay (oscillator design document, Ratio
+       budget). The single-unit figure and row ratio_error after extraction
+       wait for the layout (``calosc:spec:ratio_error``).
 
 Second review
 -------------

@@ -1,7 +1,7 @@
 bias source with en low
 .lib {library} {process}
 .temp {temp}
-.include {block}/bias.spice
+.include {block}/calosc.spice
 
 vsupply vdd 0 dc {vdd}
 ven en 0 dc 0

@@ -1,7 +1,7 @@
 bias source start-up from en rising at 1 us, every node at 0 V
 .lib {library} {process}
 .temp {temp}
-.include {block}/bias.spice
+.include {block}/calosc.spice
 * trapezoidal integration rings on the consumer's gate and shows a false drift of a few percent
 * in the mirrored current
 .options method=gear

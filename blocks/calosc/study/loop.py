@@ -1,0 +1,444 @@
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[3]))
+
+from jelcal import calibration as cal  # noqa: E402
+from jelcal.calibration_report import run_deck  # noqa: E402
+from jelcal.measure import read_table  # noqa: E402
+from jelcal.oscbench import crossings  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[3]
+SCHEMATIC = ROOT / "blocks/calosc/calosc.spice"
+VIEWS = (ROOT / "views/jc_mimarray_u9x9_r6c10_cc.spice", ROOT / "views/jc_mosarray_n_w10l9p925_r5c7.spice")
+MOS_REFERENCE = "jc_mosarray_n_w10l9p925_r5c7"
+FASTEST = "ff_hot_3v0_low"
+K_WORST = 0.742
+
+# instances of the top cell by supply branch, for the supply table
+BRANCHES = {
+    "pump bias source": ("XBP",),
+    "charging mirror and pump": ("XCM0", "XPD", "XPC", "XND", "XPEN", "XNEN", "XU0", "XU1", "XU2",
+                                 "XD0", "XD1", "XD2", "XSUP", "XSUD", "XSDP", "XSDD"),
+    "comparator bias source": ("XBC",),
+    "comparators": ("XCH", "XCL"),
+    "threshold generator": ("XTH",),
+}
+OTHERS = "latch, select gates and output"
+PUMP = BRANCHES["charging mirror and pump"]
+
+
+class StudyError(Exception):
+    pass
+
+
+def top_cell(text: str) -> list[str]:
+    match = re.search(r"^\.subckt calosc .*?^\.ends calosc", text, re.M | re.S)
+    if not match:
+        raise StudyError("no calosc subcircuit")
+    return match.group(0).splitlines()
+
+
+def split_supplies(lines: list[str]) -> tuple[list[str], list[str]]:
+    """The top cell with each branch on its own supply net, and those nets."""
+    groups = {name: branch for branch, names in BRANCHES.items() for name in names}
+    nets = {}
+    out = []
+    for line in lines:
+        words = line.split()
+        if not words or not words[0].upper().startswith("X"):
+            out.append(line)
+            continue
+        branch = groups.get(words[0].upper(), OTHERS)
+        net = "vdd_" + re.sub(r"\W+", "_", branch)
+        nets[net] = branch
+        # a device's bulk and a cell's vdd port both take the branch's supply
+        out.append(" ".join([words[0]] + [net if word == "vdd" else word for word in words[1:]]))
+    if set(nets.values()) != set(BRANCHES) | {OTHERS}:
+        raise StudyError("a branch of the supply table matches no instance")
+    return out, sorted(nets)
+
+
+def corner_header(run: Path, corner: str, mim: str = "1.0") -> Path:
+    header = run / "spec" / "osc" / f"{corner}_mim_{mim}" / "header.spice"
+    if not header.is_file():
+        raise StudyError(f"{header} is missing; run signoff on signoff/calosc.toml first")
+    return header.resolve()
+
+
+def vdd_of(header: Path) -> float:
+    match = re.search(r"^\.param vdd=(\S+)", header.read_text(), re.M)
+    if not match:
+        raise StudyError(f"{header} names no vdd")
+    return float(match.group(1))
+
+
+def osc_waveform(run: Path, corner: str, mim: str) -> dict[str, np.ndarray]:
+    path = run / "spec" / "osc" / f"{corner}_mim_{mim}" / "osc" / "osc.dat"
+    names, rows = read_table(path)
+    data = np.array(rows)
+    time = data[:, 0]
+    return {"time": time, **{name: data[:, index] for index, name in enumerate(names) if name != "time"}}
+
+
+def loop_delays(wave: dict[str, np.ndarray], vdd: float) -> dict[str, dict[str, float]]:
+    """Delay from the sense node crossing each threshold to the reversal of osc, in each mode, and the
+    ramp slopes. A negative delay is a comparator that trips before its threshold."""
+    time, osc, select = wave["time"], wave["v(osc)"], wave["v(sel_mim)"]
+    sense, lower, upper = wave["v(xdut.sense)"], wave["v(xdut.v1)"], wave["v(xdut.v2)"]
+    result = {}
+    for mode, chosen in (("MIM", select > vdd / 2), ("MOS", select < vdd / 2)):
+        falls = crossings(time, osc, vdd / 2, rising=False)
+        rises = crossings(time, osc, vdd / 2, rising=True)
+        inside = lambda edges: [edge for edge in edges if chosen[np.searchsorted(time, edge) - 1]]
+        figures = {}
+        for name, edges, threshold, rising in (("upper", inside(falls)[1:], upper, True),
+                                               ("lower", inside(rises)[1:], lower, False)):
+            delays, slopes = [], []
+            for edge in edges:
+                # the ramp over the 20 ns before the reversal, extended to the threshold
+                window = (time > edge - 25e-9) & (time < edge - 5e-9)
+                if window.sum() < 4:
+                    continue
+                slope, offset = np.polyfit(time[window], sense[window], 1)
+                level = np.interp(edge, time, threshold)
+                delays.append(edge - (level - offset) / slope)
+                slopes.append(abs(slope))
+            if not delays:
+                raise StudyError(f"no {name} reversal in {mode} mode")
+            figures[name] = float(np.mean(delays))
+            figures[f"{name}_slope"] = float(np.mean(slopes))
+        result[mode] = figures
+    return result
+
+
+def fitted_delay(periods: dict[float, float]) -> float:
+    """Loop delay per threshold from T = 2 (k tau + 2 t_d) at three MIM points of one corner."""
+    points = sorted(periods)
+    if len(points) < 2:
+        raise StudyError("the fit needs at least two MIM points")
+    slope, intercept = np.polyfit(points, [periods[point] for point in points], 1)
+    return float(intercept / 4)
+
+
+def figures(run: Path, corner: str, mim: str) -> dict[str, float]:
+    log = run / "spec" / "osc" / f"{corner}_mim_{mim}" / "command.log"
+    found = dict(re.findall(r"^(\w+) = (\S+)$", log.read_text(), re.M))
+    return {name: float(value) for name, value in found.items()}
+
+
+def delay_study(run: Path) -> list[str]:
+    header = corner_header(run, FASTEST)
+    vdd = vdd_of(header)
+    periods = {float(mim): figures(run, FASTEST, mim)["t_mim_ns"] * 1e-9 for mim in ("0.85", "1.0", "1.15")}
+    fitted = fitted_delay(periods)
+    slow = figures(run, FASTEST, "0.85")
+    ramp = slow["t_mos_ns"] * 1e-9 / 2 - 2 * fitted
+    lines = [f"loop delay at {FASTEST}, from the osc bench's waveforms (sense node to the reversal of osc)"]
+    for mim in ("0.85", "1.15"):
+        delays = loop_delays(osc_waveform(run, FASTEST, mim), vdd)
+        for mode, values in delays.items():
+            lines.append(f"  mim {mim} {mode}: upper {values['upper'] * 1e9:6.2f} ns at {values['upper_slope'] * 1e-6:.2f} mV/ns,"
+                         f" lower {values['lower'] * 1e9:6.2f} ns at {values['lower_slope'] * 1e-6:.2f} mV/ns")
+    lines.append(f"  delay from T_MIM at mim 0.85, 1.0, 1.15: {fitted * 1e9:.2f} ns per threshold")
+    lines.append(f"  MOS half period without delay: {ramp * 1e9:.2f} ns")
+    lines.append(f"  ratio error from this delay alone at k = {K_WORST}: "
+                 f"{100 * cal.delay_ratio_error(K_WORST, ramp, fitted):.2f} %")
+    return lines
+
+
+def pump_deck(header: Path, vdd: float, level: float, charging: bool) -> str:
+    lines = top_cell(SCHEMATIC.read_text())
+    pump = [line for line in lines if line.split() and line.split()[0].upper() in PUMP]
+    high, low = (vdd, 0.0) if charging else (0.0, vdd)
+    return f"""pump currents
+.include {header}
+.include {SCHEMATIC}
+.subckt pump_only vdd vss en enb chg chgb pump
+XBP en vdd vss nbp jc_bias
+{chr(10).join(pump)}
+.ends pump_only
+x1 vdd 0 en enb chg chgb pump pump_only
+vsupply vdd 0 {vdd}
+ven en 0 {vdd}
+venb enb 0 0
+vchg chg 0 {high}
+vchgb chgb 0 {low}
+vpump pump 0 {level}
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+op
+let current = i(vpump)
+wrdata pump.dat current
+.endc
+.end
+"""
+
+
+def thresholds_deck(header: Path, vdd: float) -> str:
+    return f"""thresholds
+.include {header}
+.include {SCHEMATIC}
+x1 vdd 0 en v1 v2 vhold jc_thresholds
+vsupply vdd 0 {vdd}
+ven en 0 {vdd}
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+op
+let lower = v(v1)
+let upper = v(v2)
+wrdata thresholds.dat lower upper
+.endc
+.end
+"""
+
+
+def cv_deck(header: Path, low: float, high: float, points: int = 21) -> str:
+    return f"""reference C-V
+.include {header}
+.include {VIEWS[1]}
+x1 gate 0 {MOS_REFERENCE}
+vgate gate 0 dc {low} ac 1
+.control
+set num_threads=1
+setplot new
+set table = $curplot
+let bias = vector({points})
+let cap = vector({points})
+let k = 0
+while k < {points}
+  let volts = {low} + ({high} - {low})*k/{points - 1}
+  alter vgate dc = $&volts
+  ac lin 1 1meg 1meg
+  let c = -imag(i(vgate))/(2*pi*1e6)
+  set sweep = $curplot
+  setplot $table
+  let bias[k] = volts
+  let cap[k] = {{$sweep}}.c
+  destroy $sweep
+  let k = k + 1
+end
+set wr_vecnames
+set wr_singlescale
+wrdata cv.dat cap
+.endc
+.end
+"""
+
+
+def single(folder: Path, deck: str, output: str, *wanted: str) -> list[float]:
+    run_deck(deck, folder)
+    names, rows = read_table(folder / output)
+    missing = [name for name in wanted if name not in names]
+    if missing:
+        raise StudyError(f"{folder / output} lacks {' '.join(missing)}")
+    return [rows[0][names.index(name)] for name in wanted]
+
+
+def period_check(run: Path, build: Path) -> list[str]:
+    corner = "tt"
+    header = corner_header(run, corner)
+    vdd = vdd_of(header)
+    measured = figures(run, corner, "1.0")
+    folder = build / "thresholds"
+    folder.mkdir(parents=True, exist_ok=True)
+    lower, upper = single(folder, thresholds_deck(header, vdd), "thresholds.dat", "lower", "upper")
+    middle = (lower + upper) / 2
+    currents = {}
+    for name, charging in (("up", True), ("down", False)):
+        folder = build / f"pump_{name}"
+        folder.mkdir(parents=True, exist_ok=True)
+        currents[name] = abs(single(folder, pump_deck(header, vdd, middle, charging), "pump.dat", "current")[0])
+    folder = build / "cv"
+    folder.mkdir(parents=True, exist_ok=True)
+    run_deck(cv_deck(header, lower, upper), folder)
+    names, rows = read_table(folder / "cv.dat")
+    data = np.array(rows)
+    bias, cap = data[:, names.index("bias")], data[:, names.index("cap")]
+    charge = np.trapezoid(cap, bias)
+    delays = loop_delays(osc_waveform(run, corner, "1.0"), vdd)["MOS"]
+    predicted = charge / currents["up"] + charge / currents["down"] + 2 * (delays["upper"] + delays["lower"])
+    return [
+        f"period equation at {corner}, mim 1.0, MOS mode",
+        f"  V1 {lower:.4f} V, V2 {upper:.4f} V, mean C {charge / (upper - lower) * 1e12:.4f} pF",
+        f"  I_B up {currents['up'] * 1e6:.3f} uA, down {currents['down'] * 1e6:.3f} uA",
+        f"  t_d upper {delays['upper'] * 1e9:.2f} ns, lower {delays['lower'] * 1e9:.2f} ns",
+        f"  period from the equation {predicted * 1e9:.2f} ns, from the transient {measured['t_mos_ns']:.2f} ns,"
+        f" difference {100 * (predicted / (measured['t_mos_ns'] * 1e-9) - 1):+.2f} %",
+    ]
+
+
+def supply_deck(header: Path, vdd: float, nets: list[str], top: list[str], horizon: float) -> str:
+    sources = "\n".join(f"v{net} {net} vdd 0" for net in nets)
+    start = 0.625 * vdd
+    body = "\n".join(top).replace(".subckt calosc vdd", ".subckt calosc_split " + " ".join(nets) + " vdd", 1)
+    body = body.replace(".ends calosc", ".ends calosc_split")
+    currents = " ".join(f"i(v{net})" for net in nets)
+    return f"""supply branches
+.include {header}
+.include {SCHEMATIC}
+.include {VIEWS[0]}
+.include {VIEWS[1]}
+{body}
+x1 {" ".join(nets)} vdd 0 en sel osc calosc_split
+vsupply vdd 0 {vdd}
+ven en 0 {vdd}
+vsel sel 0 {vdd}
+{sources}
+.ic v(x1.cmim)={start} v(x1.cmos)={start}
+.option reltol=1e-4
+.control
+set num_threads=1
+tran 1n {horizon} 0 2n
+set wr_vecnames
+set wr_singlescale
+wrdata supply.dat v(osc) {currents}
+.endc
+.end
+"""
+
+
+def supply_table(run: Path, build: Path) -> list[str]:
+    top, nets = split_supplies(top_cell(SCHEMATIC.read_text()))
+    lines = ["supply by branch, MIM mode, mim 1.0, mean over three whole periods after 1 us (uA)"]
+    for corner in ("tt", "ff_hot_3v6_high", "ss_cold_3v0_high"):
+        header = corner_header(run, corner)
+        vdd = vdd_of(header)
+        folder = build / f"supply_{corner}"
+        folder.mkdir(parents=True, exist_ok=True)
+        run_deck(supply_deck(header, vdd, nets, top, 3e-6), folder)
+        names, rows = read_table(folder / "supply.dat")
+        data = np.array(rows)
+        time = data[:, 0]
+        osc = data[:, names.index("v(osc)")]
+        edges = crossings(time, osc, vdd / 2)
+        edges = edges[edges > 1e-6][:4]
+        if len(edges) < 4:
+            raise StudyError(f"{corner}: fewer than three whole periods after 1 us")
+        window = (time >= edges[0]) & (time <= edges[-1])
+        total = 0.0
+        for net in nets:
+            current = data[:, names.index(f"i(v{net})")]
+            # a branch draws from vdd into its net, against the sense of its 0 V source
+            mean = -np.trapezoid(current[window], time[window]) / (edges[-1] - edges[0])
+            total += mean
+            lines.append(f"  {corner:18s} {net[4:].replace('_', ' '):34s} {mean * 1e6:7.2f}")
+        lines.append(f"  {corner:18s} {'total':34s} {total * 1e6:7.2f}")
+    return lines
+
+
+def node_deck(header: Path, vdd: float, top: list[str], select: float) -> str:
+    body = [line for line in top if not (line.split() and line.split()[0].upper() in ("XCMIM", "XCMOS"))]
+    text = "\n".join(body).replace(".subckt calosc vdd vss en sel_mim osc",
+                                   ".subckt calosc_bare vdd vss en sel_mim osc pump", 1)
+    text = text.replace(".ends calosc", ".ends calosc_bare")
+    return f"""pump node capacitance without the capacitor arrays
+.include {header}
+.include {SCHEMATIC}
+{text}
+x1 vdd 0 en sel osc pump calosc_bare
+vsupply vdd 0 {vdd}
+ven en 0 {vdd}
+vsel sel 0 {select}
+vpump pump 0 dc {0.625 * vdd} ac 1
+.control
+set num_threads=1
+ac lin 1 1meg 1meg
+let cap = -imag(i(vpump))/(2*pi*1e6)
+set wr_vecnames
+set wr_singlescale
+wrdata node.dat cap
+.endc
+.end
+"""
+
+
+def node_table(run: Path, build: Path) -> list[str]:
+    top = top_cell(SCHEMATIC.read_text())
+    lines = ["capacitance on the pump node with both arrays removed, schematic devices only (pF)"]
+    for corner in ("tt", FASTEST):
+        header = corner_header(run, corner)
+        vdd = vdd_of(header)
+        for mode, select in (("MIM", vdd), ("MOS", 0.0)):
+            folder = build / f"node_{corner}_{mode}"
+            folder.mkdir(parents=True, exist_ok=True)
+            value = single(folder, node_deck(header, vdd, top, select), "node.dat", "cap")[0]
+            lines.append(f"  {corner:16s} {mode} selected: {value * 1e12:.4f}")
+    return lines
+
+
+OPERATING_NETS = ("nbc", "nbp", "pd", "nd", "v1", "v2", "vhold", "xch.tail", "xch.x", "xbp.pg", "xbp.z")
+
+
+def operating_deck(header: Path, vdd: float) -> str:
+    start = 0.625 * vdd
+    nets = " ".join(f"v(x1.{net})" for net in OPERATING_NETS)
+    return f"""operating point
+.include {header}
+.include {SCHEMATIC}
+.include {VIEWS[0]}
+.include {VIEWS[1]}
+x1 vdd 0 en sel osc calosc
+vsupply vdd 0 {vdd}
+ven en 0 {vdd}
+vsel sel 0 {vdd}
+.ic v(x1.cmim)={start} v(x1.cmos)={start} v(x1.sense)={start}
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+op
+wrdata op.dat {nets} i(vsupply)
+.endc
+.end
+"""
+
+
+def operating_point(run: Path, build: Path) -> list[str]:
+    header = corner_header(run, "tt")
+    vdd = vdd_of(header)
+    folder = build / "operating"
+    folder.mkdir(parents=True, exist_ok=True)
+    wanted = [f"v(x1.{net})" for net in OPERATING_NETS]
+    values = single(folder, operating_deck(header, vdd), "op.dat", *wanted)
+    lines = ["operating point at tt with sense held at 0.625 vdd (V)"]
+    lines += [f"  {net:10s} {value:.4f}" for net, value in zip(OPERATING_NETS, values)]
+    return lines
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(description="loop delay, period equation and supply branches of the oscillator")
+    parser.add_argument("--run", type=Path, default=ROOT / "build/signoff/calosc")
+    parser.add_argument("--build", type=Path, default=ROOT / "build/study/loop")
+    parser.add_argument("parts", nargs="*", default=["operating", "delay", "period", "supply", "nodes"])
+    args = parser.parse_args(argv)
+    studies = {"delay": lambda: delay_study(args.run), "period": lambda: period_check(args.run, args.build),
+               "supply": lambda: supply_table(args.run, args.build),
+               "nodes": lambda: node_table(args.run, args.build),
+               "operating": lambda: operating_point(args.run, args.build)}
+    try:
+        for part in args.parts:
+            if part not in studies:
+                raise StudyError(f"no study {part}")
+            print("\n".join(studies[part]()))
+    except (StudyError, cal.CalibrationError, OSError) as error:
+        print(f"loop study: {error}", file=sys.stderr)
+        return 2
+    except Exception as error:
+        if type(error).__name__ in ("MeasureError", "BenchError"):
+            print(f"loop study: {error}", file=sys.stderr)
+            return 2
+        raise
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

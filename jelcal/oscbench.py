@@ -1,0 +1,712 @@
+import argparse
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import calibration as cal
+from .calibration import WINDOW, CalibrationError
+from .calibration_report import kit_library, run_deck
+from .measure import MeasureError, read_table
+
+TOP = "calosc"
+PORTS = ("vdd", "vss", "en", "sel_mim", "osc")
+MIM_DEVICE = "sky130_fd_pr__cap_mim_m3_1"
+MOS_DEVICE = "sky130_fd_pr__nfet_g5v0d10v5"
+# the kit's MIM subcircuit holds one capacitor, c1, so a unit at xdut.x1 is c.xdut.x1.c1 to ngspice
+MIM_ELEMENT = "c1"
+PROBES = ("cmim", "cmos", "pump", "sense", "v1", "v2", "hi", "lo")
+GLOBAL = ("0", "gnd")
+GROUNDS = ("vss", *GLOBAL)
+
+# initial conditions of the osc bench, as a fraction of vdd
+START = (WINDOW[0] + WINDOW[1]) / 2
+
+PERIODS = 3
+SWITCH_WAIT = 64 / cal.CLOCK_HZ
+SWITCH_LATE = 5e-9
+WITHIN_LIMIT = 5.0
+OSC_HORIZON = 12e-6
+# a run that makes no progress must not resume for ever
+MAX_STOPS = 100
+
+ENABLE_AT = 100e-9
+ENABLE_RISE = 1e-9
+SETTLE_TOLERANCE = 0.02
+# the longer run is made only when the shorter does not show a clear settle
+STARTUP_HORIZONS = (8e-6, 30e-6)
+SETTLED_PERIODS = 10
+
+# the fastest allowed period is 62.5 ns, so 2 ns keeps about 30 steps a period on the ramps
+PRINT_STEP = 1e-9
+MAX_STEP = 2e-9
+RELTOL = 1e-4
+
+CV_POINTS = 21
+CV_FREQUENCY = 1e6
+
+REFERENCE_PROCESS = "tt"
+REFERENCE_TEMP = 27.0
+
+VARIABLES = ("HEADER", "NETLIST", "DIR", "VDD", "MIM")
+
+NGSPICE_ERROR = re.compile(
+    r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+    r"no such (vector|command)|cannot open|unable to open|is not a valid .* line|^undefined parameter|"
+    r"^too (few|many) parameters", re.I | re.M)
+
+
+class BenchError(Exception):
+    pass
+
+
+# measurement on waveforms
+
+def crossings(time, values, level: float, rising: bool = True) -> np.ndarray:
+    """Times at which values crosses level upwards (or downwards), interpolated between samples."""
+    time = np.asarray(time, dtype=float)
+    shifted = np.asarray(values, dtype=float) - level
+    if rising:
+        index = np.nonzero((shifted[:-1] <= 0) & (shifted[1:] > 0))[0]
+    else:
+        index = np.nonzero((shifted[:-1] >= 0) & (shifted[1:] < 0))[0]
+    fraction = shifted[index] / (shifted[index] - shifted[index + 1])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def whole_periods(edges, count: int = PERIODS, after: float = -math.inf) -> np.ndarray:
+    """The first count + 1 edges after a time, which bound count whole periods."""
+    edges = np.asarray(edges, dtype=float)
+    edges = edges[edges > after]
+    if len(edges) < count + 1:
+        where = f" after {after * 1e6:.3f} us" if math.isfinite(after) else ""
+        raise BenchError(f"only {len(edges)} rising edges of osc{where}, too few for {count} whole periods")
+    return edges[:count + 1]
+
+
+def mean_period(edges) -> float:
+    return float(np.mean(np.diff(edges)))
+
+
+def mean_between(time, values, start: float, end: float) -> float:
+    """Time average of values from start to end, with both ends interpolated."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if not (time[0] <= start < end <= time[-1]):
+        raise BenchError(f"no data over {start:g} s to {end:g} s")
+    inside = (time > start) & (time < end)
+    points = np.concatenate([[start], time[inside], [end]])
+    samples = np.concatenate([[np.interp(start, time, values)], values[inside], [np.interp(end, time, values)]])
+    return float(np.sum((samples[1:] + samples[:-1]) / 2 * np.diff(points)) / (end - start))
+
+
+def higher(first: float, second: float) -> float:
+    return max(first, second)
+
+
+def largest_change(time, values, start: float, end: float) -> float:
+    """The largest departure of values over (start, end] from their value at start."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    before = np.interp(start, time, values)
+    inside = (time > start) & (time <= end)
+    if not inside.any():
+        return 0.0
+    return float(np.max(np.abs(values[inside] - before)))
+
+
+def longest_interval(time, first, second, level: float, start: float) -> float:
+    """The longest stretch after start with both signals above level."""
+    time = np.asarray(time, dtype=float)
+    keep = time >= start
+    time = time[keep]
+    both = np.minimum(np.asarray(first, dtype=float)[keep], np.asarray(second, dtype=float)[keep])
+    above = both > level
+    changes = np.nonzero(above[1:] != above[:-1])[0]
+    fraction = (level - both[changes]) / (both[changes + 1] - both[changes])
+    bounds = time[changes] + fraction * (time[changes + 1] - time[changes])
+    if len(time) and above[0]:
+        bounds = np.concatenate([[time[0]], bounds])
+    if len(time) and above[-1]:
+        bounds = np.concatenate([bounds, [time[-1]]])
+    if len(bounds) == 0:
+        return 0.0
+    return float(np.max(bounds[1::2] - bounds[0::2]))
+
+
+def settle_time(edges, tolerance: float = SETTLE_TOLERANCE) -> tuple[float, float, int]:
+    """(settle edge, settled period, periods after it). The settled period is the mean of the last three,
+    and the settle edge is the first rising edge after which every period lies within tolerance of it."""
+    edges = np.asarray(edges, dtype=float)
+    if len(edges) < PERIODS + 1:
+        raise BenchError(f"{len(edges)} rising edges of osc, too few to judge settling")
+    periods = np.diff(edges)
+    settled = float(np.mean(periods[-PERIODS:]))
+    outside = np.nonzero(np.abs(periods / settled - 1) > tolerance)[0]
+    first = 0 if len(outside) == 0 else int(outside[-1]) + 1
+    if first >= len(periods):
+        raise BenchError("osc never settles: its last period lies more than "
+                         f"{100 * tolerance:g} % from the mean of the last three")
+    return float(edges[first]), settled, len(periods) - first
+
+
+def within(error_pct: float, limit: float = WITHIN_LIMIT) -> int:
+    return int(error_pct <= limit)
+
+
+def ratio_figures(t_mim: float, t_mos: float, r_ideal: float) -> dict:
+    r_est = t_mim / t_mos
+    n_mim, n_mos = cal.count(t_mim), cal.count(t_mos)
+    error = 100 * abs(r_est / r_ideal - 1) + cal.quantization_pct(n_mim, n_mos)
+    return {"r_est": r_est, "r_ideal": r_ideal, "n_mim": n_mim, "n_mos": n_mos,
+            "ratio_error_pct": error, "within_5pct": within(error)}
+
+
+def mode_figures(t_mim: float, t_mos: float, supply_mim: float, supply_mos: float) -> dict:
+    freq_mim, freq_mos = 1e-6 / t_mim, 1e-6 / t_mos
+    return {"t_mim_ns": t_mim * 1e9, "t_mos_ns": t_mos * 1e9, "freq_mim_mhz": freq_mim, "freq_mos_mhz": freq_mos,
+            "freq_max_mhz": higher(freq_mim, freq_mos), "supply_ua": 1e6 * higher(supply_mim, supply_mos)}
+
+
+# netlist
+
+@dataclass(frozen=True)
+class Instance:
+    name: str
+    nodes: tuple[str, ...]
+    cell: str
+    parameters: str
+
+
+@dataclass
+class Subcircuit:
+    name: str
+    ports: tuple[str, ...]
+    instances: list[Instance]
+    nets: set[str]
+
+
+@dataclass(frozen=True)
+class Leaf:
+    path: str
+    cell: str
+    nodes: tuple[str, ...]
+    parameters: str
+
+
+# node count of each element letter, where it is fixed
+ELEMENT_NODES = {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "b": 2, "d": 2, "f": 2, "h": 2, "w": 2,
+                 "e": 4, "g": 4, "m": 4, "s": 4, "t": 4, "q": 3, "j": 3, "z": 3}
+
+
+def _cards(path: Path, seen: set) -> list[tuple[str, Path]]:
+    """Logical lines of a netlist with continuations joined and comments removed, following .include."""
+    path = path.resolve()
+    if path in seen:
+        return []
+    seen.add(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise BenchError(f"{path}: {error}") from None
+    cards = []
+    for line in text.splitlines():
+        line = re.split(r"\s[$;]|^[$;]", line, maxsplit=1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and cards:
+            cards[-1] = (cards[-1][0] + " " + line.lstrip()[1:].strip(), cards[-1][1])
+        else:
+            cards.append((line.strip(), path))
+    expanded = []
+    for card, where in cards:
+        words = card.split()
+        if words[0].lower() in (".include", ".inc") and len(words) > 1:
+            target = Path(words[1].strip("\"'"))
+            expanded += _cards(target if target.is_absolute() else where.parent / target, seen)
+        else:
+            expanded.append((card, where))
+    return expanded
+
+
+def _words(card: str) -> list[str]:
+    return re.sub(r"\s*=\s*", "=", card.lower()).split()
+
+
+def read_netlist(path: Path) -> dict[str, Subcircuit]:
+    """Every subcircuit of a netlist and the files it includes; ngspice keeps the first definition."""
+    cells: dict[str, Subcircuit] = {}
+    current = None
+    for card, _ in _cards(Path(path), set()):
+        words = _words(card)
+        keyword = words[0]
+        if keyword == ".subckt":
+            if len(words) < 2:
+                raise BenchError(f"{path}: a .subckt card without a name")
+            ports = tuple(word for word in words[2:] if "=" not in word and word != "params:")
+            current = Subcircuit(words[1], ports, [], set(ports))
+        elif keyword == ".ends":
+            if current is not None and current.name not in cells:
+                cells[current.name] = current
+            current = None
+        elif current is None or keyword.startswith("."):
+            continue
+        elif keyword.startswith("x"):
+            plain = [word for word in words[1:] if "=" not in word and word != "params:"]
+            if not plain:
+                raise BenchError(f"{path}: instance {keyword} names no subcircuit")
+            nodes = tuple(plain[:-1])
+            parameters = " ".join(word for word in re.sub(r"\s*=\s*", "=", card).split()[1:] if "=" in word)
+            current.instances.append(Instance(keyword, nodes, plain[-1], parameters))
+            current.nets.update(nodes)
+        else:
+            count = ELEMENT_NODES.get(keyword[0], 2)
+            current.nets.update(word for word in words[1:1 + count] if "=" not in word and "(" not in word)
+    return cells
+
+
+def leaves(cells: dict[str, Subcircuit], top: str = TOP, prefix: str = "xdut") -> list[Leaf]:
+    """Every instance of a cell the netlist does not define, with its nodes named at the top cell."""
+    if top not in cells:
+        raise BenchError(f"the netlist holds no .subckt {top}")
+    found = []
+
+    def walk(cell: Subcircuit, path: str, names: dict[str, str], depth: int) -> None:
+        if depth > 50:
+            raise BenchError(f"the hierarchy under {prefix} nests deeper than 50, or contains itself")
+        for instance in cell.instances:
+            nodes = tuple(names.get(node, node if node in GLOBAL else f"{path}.{node}") for node in instance.nodes)
+            child = f"{path}.{instance.name}"
+            inner = cells.get(instance.cell)
+            if inner is None:
+                found.append(Leaf(child, instance.cell, nodes, instance.parameters))
+                continue
+            if len(inner.ports) != len(nodes):
+                raise BenchError(f"{child} has {len(nodes)} nodes, but {inner.name} has {len(inner.ports)} ports")
+            walk(inner, child, dict(zip(inner.ports, nodes)), depth + 1)
+
+    walk(cells[top], prefix, {net: net for net in cells[top].nets}, 0)
+    return found
+
+
+def ground(node: str) -> bool:
+    return node in GROUNDS
+
+
+def mim_devices(found: list[Leaf]) -> tuple[list[Leaf], list[bool]]:
+    """Every MIM unit, and whether its top plate is on cmim."""
+    units = [leaf for leaf in found if leaf.cell == MIM_DEVICE]
+    if any(len(unit.nodes) != 2 for unit in units):
+        raise BenchError(f"a {MIM_DEVICE} instance does not have two nodes")
+    under_test = [unit.nodes[0] == "cmim" for unit in units]
+    if not any(under_test):
+        raise BenchError(f"no {MIM_DEVICE} has its top plate on cmim")
+    return units, under_test
+
+
+def mos_reference(found: list[Leaf]) -> list[Leaf]:
+    devices = [leaf for leaf in found if leaf.cell == MOS_DEVICE and len(leaf.nodes) == 4 and leaf.nodes[1] == "cmos"
+               and all(ground(node) for node in (leaf.nodes[0], leaf.nodes[2], leaf.nodes[3]))]
+    if not devices:
+        raise BenchError(f"no {MOS_DEVICE} has its gate on cmos and its other terminals on vss")
+    return devices
+
+
+def missing_probes(cells: dict[str, Subcircuit]) -> list[str]:
+    return [net for net in PROBES if net not in cells[TOP].nets]
+
+
+# run point
+
+@dataclass(frozen=True)
+class Point:
+    header: Path
+    netlist: Path
+    folder: Path
+    vdd: float
+    mim: float
+    title: str
+
+
+def _number(name: str, text: str) -> float:
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_{name} is {text!r}, not a number") from None
+    if not (math.isfinite(value) and value > 0):
+        raise BenchError(f"SIGNOFF_{name} is {text!r}, not a positive number")
+    return value
+
+
+def point_from(environment) -> Point:
+    missing = [f"SIGNOFF_{name}" for name in VARIABLES if not environment.get(f"SIGNOFF_{name}")]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set")
+    header, netlist, folder = (Path(environment[f"SIGNOFF_{name}"]) for name in ("HEADER", "NETLIST", "DIR"))
+    for path in (header, netlist):
+        if not path.is_file():
+            raise BenchError(f"{path}: no such file")
+    if not folder.is_dir():
+        raise BenchError(f"{folder}: no such folder")
+    vdd, mim = _number("VDD", environment["SIGNOFF_VDD"]), _number("MIM", environment["SIGNOFF_MIM"])
+    words = [environment.get("SIGNOFF_CORNER") or "an unnamed corner", f"mim {mim:g}"]
+    if environment.get("SIGNOFF_SEED"):
+        words.append(f"seed {environment['SIGNOFF_SEED']}")
+    return Point(header.resolve(), netlist.resolve(), folder.resolve(), vdd, mim, ", ".join(words))
+
+
+# decks
+
+def kit_section(process: str) -> list[str]:
+    """The cards of a section of the kit's library, with nested sections written out and whole paths.
+    ngspice reads the whole library for a .lib card, which costs several seconds, and these cards do not."""
+    library = kit_library()
+
+    def section(path: Path, name: str, depth: int) -> list[str]:
+        if depth > 10:
+            raise BenchError(f"{library}: sections nest too deep")
+        text = path.read_text()
+        match = re.search(rf"^\.lib\s+{re.escape(name)}\s*$(.*?)^\.endl", text, re.S | re.M | re.I)
+        if not match:
+            raise BenchError(f"{path} has no section {name}")
+        lines = []
+        for line in match.group(1).splitlines():
+            words = [word.strip("\"'") for word in line.split()]
+            if not words or line.startswith("*"):
+                continue
+            if words[0].lower() == ".lib":
+                lines += section(path.parent / words[1], words[2], depth + 1)
+            elif words[0].lower() == ".include":
+                lines.append(f".include {path.parent / words[1]}")
+            else:
+                lines.append(line.strip())
+        return lines
+
+    return section(library, process, 0)
+
+
+def capacitance_vector(unit: Leaf) -> str:
+    return f"@c.{unit.path}.{MIM_ELEMENT}[capacitance]"
+
+
+def mim_block(units: list[Leaf], mim: float | None) -> str:
+    """Control lines that read every MIM unit into mim.dat and, given mim, scale each by it."""
+    lines = ["setplot new", f"let index = vector({len(units)})", f"let farads = vector({len(units)})"]
+    lines += [f"let farads[{number}] = {capacitance_vector(unit)}" for number, unit in enumerate(units)]
+    if mim is not None:
+        lines += [f"alter {capacitance_vector(unit)} = {mim!r}*farads[{number}]" for number, unit in enumerate(units)]
+    lines += ["wrdata mim.dat farads"]
+    return "\n".join(lines)
+
+
+def ports(vdd: float, enable: str) -> str:
+    return f"""xdut vdd 0 en sel_mim osc {TOP}
+vsupply vdd 0 dc {vdd!r}
+ven en 0 {enable}
+vsel sel_mim 0 dc {vdd!r}"""
+
+
+CONTROL_START = """.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale"""
+
+
+def osc_deck(point: Point, units: list[Leaf]) -> str:
+    half = point.vdd / 2
+    start = START * point.vdd
+    probes = " ".join(f"v(xdut.{net})" for net in ("cmim", "cmos", "sense", "v1", "v2", "hi", "lo"))
+    end = OSC_HORIZON * (1 - 1e-9)
+    return f"""calosc osc bench at {point.title}
+.include {point.header}
+.include {point.netlist}
+.option reltol={RELTOL}
+{ports(point.vdd, f"dc {point.vdd!r}")}
+.ic v(xdut.cmim)={start:.6g} v(xdut.cmos)={start:.6g} v(xdut.sense)={start:.6g}
+{CONTROL_START}
+{mim_block(units, point.mim)}
+
+* each stop lands on the first step past an edge of osc
+stop when time gt {PRINT_STEP!r}
+tran {PRINT_STEP!r} {OSC_HORIZON!r} 0 {MAX_STEP!r}
+let mode = 0
+let rises = 0
+let stops = 0
+let last = length(time) - 1
+while stops lt {MAX_STOPS}
+  if time[last] ge {end!r}
+    break
+  end
+  let stops = stops + 1
+  delete all
+  if v(osc)[last] gt {half!r}
+    stop when v(osc) lt {half!r}
+  else
+    stop when v(osc) gt {half!r}
+  end
+  resume
+  let last = length(time) - 1
+  if v(osc)[last] gt {half!r}
+    let rises = rises + 1
+    if mode eq 1
+      if rises gt {PERIODS}
+        break
+      end
+    end
+  else
+    if mode eq 0
+      if rises gt {PERIODS}
+        * the upper crossing after the MIM periods: select the MOS reference and wait
+        alter vsel dc = 0
+        let until = time[last] + {SWITCH_WAIT!r}
+        delete all
+        stop when time gt $&until
+        resume
+        let last = length(time) - 1
+        let mode = 1
+        let rises = 0
+      end
+    end
+  end
+end
+wrdata osc.dat v(osc) v(sel_mim) i(vsupply) {probes}
+.endc
+.end
+"""
+
+
+def startup_deck(point: Point, units: list[Leaf], horizon: float) -> str:
+    enable = f"pwl(0 0 {ENABLE_AT!r} 0 {ENABLE_AT + ENABLE_RISE!r} {point.vdd!r})"
+    return f"""calosc start-up bench at {point.title}
+.include {point.header}
+.include {point.netlist}
+.option reltol={RELTOL}
+{ports(point.vdd, enable)}
+{CONTROL_START}
+{mim_block(units, point.mim)}
+tran {PRINT_STEP!r} {horizon!r} 0 {MAX_STEP!r}
+wrdata startup.dat v(osc)
+.endc
+.end
+"""
+
+
+def reference_deck(point: Point, units: list[Leaf]) -> str:
+    models = "\n".join(kit_section(REFERENCE_PROCESS))
+    return f"""calosc MIM capacitance at {REFERENCE_PROCESS}, mim 1, no mismatch
+{models}
+.temp {REFERENCE_TEMP:g}
+.param vdd={point.vdd!r}
+.param mim=1
+.include {point.netlist}
+{ports(point.vdd, "dc 0")}
+{CONTROL_START}
+op
+{mim_block(units, None)}
+.endc
+.end
+"""
+
+
+def cv_deck(point: Point, devices: list[Leaf], low: float, high: float) -> str:
+    copies = "\n".join(f"xref{number} 0 gate 0 0 {MOS_DEVICE} {device.parameters}"
+                       for number, device in enumerate(devices))
+    step = (high - low) / (CV_POINTS - 1)
+    return f"""calosc MOS reference C-V over {low:.4f} V to {high:.4f} V at {point.title}
+.include {point.header}
+{copies}
+vgate gate 0 dc {low!r} ac 1
+{CONTROL_START}
+setplot new
+set table = $curplot
+let bias = vector({CV_POINTS})*{step!r} + {low!r}
+let cap = vector({CV_POINTS})
+let k = 0
+while k < {CV_POINTS}
+  let volts = bias[k]
+  alter vgate dc = $&volts
+  ac lin 1 {CV_FREQUENCY!r} {CV_FREQUENCY!r}
+  let farads = -imag(i(vgate))/(2*pi*real(frequency))
+  set sweep = $curplot
+  setplot $table
+  let cap[k] = {{$sweep}}.farads
+  destroy $sweep
+  let k = k + 1
+end
+wrdata cv.dat cap
+.endc
+.end
+"""
+
+
+# runs
+
+def simulate(deck: str, folder: Path, output: str) -> dict[str, np.ndarray]:
+    try:
+        log = run_deck(deck, folder, "*.dat")
+    except CalibrationError as error:
+        raise BenchError(str(error)) from None
+    match = NGSPICE_ERROR.search(log)
+    if match:
+        line = log[log.rfind("\n", 0, match.start()) + 1:].split("\n", 1)[0].strip()
+        raise BenchError(f"ngspice reported '{line[:160]}' in {folder}; see run.log")
+    try:
+        names, rows = read_table(folder / output)
+    except MeasureError as error:
+        raise BenchError(str(error)) from None
+    table = np.array(rows)
+    return {name.lower(): table[:, column] for column, name in enumerate(names)}
+
+
+def column(data: dict[str, np.ndarray], name: str, where: Path) -> np.ndarray:
+    if name not in data:
+        raise BenchError(f"{where}: no column {name}")
+    return data[name]
+
+
+def mim_farads(folder: Path, count: int) -> np.ndarray:
+    try:
+        names, rows = read_table(folder / "mim.dat")
+    except MeasureError as error:
+        raise BenchError(str(error)) from None
+    if "farads" not in names or len(rows) != count:
+        raise BenchError(f"{folder / 'mim.dat'}: expected {count} MIM capacitances under the column farads")
+    farads = np.array([row[names.index("farads")] for row in rows])
+    if not np.all(farads > 0):
+        raise BenchError(f"{folder / 'mim.dat'}: a MIM capacitance is not positive")
+    return farads
+
+
+def prepare(point: Point) -> tuple[dict[str, Subcircuit], list[Leaf]]:
+    cells = read_netlist(point.netlist)
+    found = leaves(cells)
+    if cells[TOP].ports != PORTS:
+        raise BenchError(f"{TOP} has the ports {' '.join(cells[TOP].ports)}, not {' '.join(PORTS)}")
+    absent = missing_probes(cells)
+    if absent:
+        raise BenchError(f"{TOP} has no net {', '.join(absent)} to probe")
+    return cells, found
+
+
+def osc_bench(point: Point) -> dict:
+    _, found = prepare(point)
+    units, under_test = mim_devices(found)
+    devices = mos_reference(found)
+    selected = np.array(under_test)
+
+    run = point.folder / "osc"
+    data = simulate(osc_deck(point, units), run, "osc.dat")
+    scaled = point.mim * mim_farads(run, len(units))
+    reference = point.folder / "reference"
+    simulate(reference_deck(point, units), reference, "mim.dat")
+    nominal = mim_farads(reference, len(units))
+    r_ideal = float(scaled[selected].sum() / nominal[selected].sum())
+
+    time = column(data, "time", run)
+    osc, select = column(data, "v(osc)", run), column(data, "v(sel_mim)", run)
+    supply = -column(data, "i(vsupply)", run)
+    cmos, lower, upper = (column(data, f"v(xdut.{net})", run) for net in ("cmos", "v1", "v2"))
+    hi, lo = column(data, "v(xdut.hi)", run), column(data, "v(xdut.lo)", run)
+    half = point.vdd / 2
+
+    # the last sample with sel_mim high is where the bench stopped and altered it
+    low_select = np.nonzero(select < half)[0]
+    if len(low_select) == 0 or low_select[0] == 0:
+        raise BenchError(f"{run}: sel_mim never switched to the MOS reference")
+    switch, switched = float(time[low_select[0] - 1]), float(time[low_select[0]])
+    rising = crossings(time, osc, half)
+    mim_edges = whole_periods(rising[rising < switch])
+    upper_crossing = crossings(time, osc, half, rising=False)
+    upper_crossing = upper_crossing[(upper_crossing > mim_edges[-1]) & (upper_crossing <= switch)]
+    if len(upper_crossing) == 0 or switched - upper_crossing[0] > SWITCH_LATE:
+        raise BenchError(f"{run}: sel_mim switched more than {SWITCH_LATE * 1e9:g} ns after the upper crossing")
+    mos_edges = whole_periods(rising, after=switch + SWITCH_WAIT)
+
+    t_mim, t_mos = mean_period(mim_edges), mean_period(mos_edges)
+    swept = (time >= mos_edges[0]) & (time <= mos_edges[-1])
+    window_low, window_high = float(cmos[swept].min()), float(cmos[swept].max())
+    if not window_high > window_low:
+        raise BenchError(f"{run}: cmos did not move over the MOS periods")
+
+    cv = point.folder / "cv"
+    sweep = simulate(cv_deck(point, devices, window_low, window_high), cv, "cv.dat")
+    bias, cap = column(sweep, "bias", cv), column(sweep, "cap", cv)
+    if len(bias) != CV_POINTS or not np.all(cap > 0):
+        raise BenchError(f"{cv / 'cv.dat'}: expected {CV_POINTS} positive capacitances")
+    nonlinearity = cal.window_error_pct(lambda volts: np.interp(volts, bias, cap), window_low, window_high,
+                                        points=CV_POINTS)
+
+    figures = mode_figures(t_mim, t_mos, mean_between(time, supply, mim_edges[0], mim_edges[-1]),
+                           mean_between(time, supply, mos_edges[0], mos_edges[-1]))
+    figures |= ratio_figures(t_mim, t_mos, r_ideal)
+    figures |= {"window_low_v": window_low, "window_high_v": window_high, "nonlinearity_pct": nonlinearity,
+                "disturb_v1_mv": 1e3 * largest_change(time, lower, switch, switch + SWITCH_WAIT),
+                "disturb_v2_mv": 1e3 * largest_change(time, upper, switch, switch + SWITCH_WAIT),
+                "both_asserted_ns": 1e9 * longest_interval(time, hi, lo, half, switch)}
+    return figures
+
+
+def startup_figures(time, osc, vdd: float) -> tuple[dict, bool]:
+    """The figures, and whether the run shows them clearly: at least SETTLED_PERIODS follow the settle edge,
+    and they last at least half as long as the start-up itself."""
+    edges = crossings(time, osc, vdd / 2)
+    edges = edges[edges > ENABLE_AT]
+    settle, period, after = settle_time(edges)
+    clear = after >= SETTLED_PERIODS and edges[-1] - settle >= (settle - ENABLE_AT) / 2
+    return {"startup_us": 1e6 * (settle - ENABLE_AT), "settled_period_ns": 1e9 * period}, clear
+
+
+def startup_waveform(point: Point, units: list[Leaf], horizon: float) -> tuple[np.ndarray, np.ndarray]:
+    run = point.folder / f"startup_{horizon * 1e6:g}us"
+    data = simulate(startup_deck(point, units, horizon), run, "startup.dat")
+    time = column(data, "time", run)
+    if time[-1] < horizon * (1 - 1e-6):
+        raise BenchError(f"{run}: the transient stopped at {time[-1] * 1e6:g} us, short of {horizon * 1e6:g} us")
+    return time, column(data, "v(osc)", run)
+
+
+def startup_bench(point: Point) -> dict:
+    _, found = prepare(point)
+    units, _ = mim_devices(found)
+    for horizon in STARTUP_HORIZONS[:-1]:
+        time, osc = startup_waveform(point, units, horizon)
+        try:
+            figures, clear = startup_figures(time, osc, point.vdd)
+        except BenchError:
+            continue
+        if clear:
+            return figures
+    figures, _ = startup_figures(*startup_waveform(point, units, STARTUP_HORIZONS[-1]), point.vdd)
+    return figures
+
+
+FORMATS = {"t_mim_ns": ".4f", "t_mos_ns": ".4f", "freq_mim_mhz": ".5f", "freq_mos_mhz": ".5f", "freq_max_mhz": ".5f",
+           "r_est": ".6f", "r_ideal": ".6f", "n_mim": "d", "n_mos": "d", "ratio_error_pct": ".4f", "within_5pct": "d",
+           "supply_ua": ".3f", "window_low_v": ".5f", "window_high_v": ".5f", "nonlinearity_pct": ".5f",
+           "disturb_v1_mv": ".3f", "disturb_v2_mv": ".3f", "both_asserted_ns": ".3f",
+           "startup_us": ".4f", "settled_period_ns": ".4f"}
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python3 -m jelcal.oscbench",
+                                     description="command benches of calosc, driven by the SIGNOFF_ variables")
+    parser.add_argument("bench", choices=("osc", "startup"))
+    args = parser.parse_args(argv)
+    try:
+        point = point_from(os.environ)
+        figures = (osc_bench if args.bench == "osc" else startup_bench)(point)
+    except (BenchError, CalibrationError, MeasureError) as error:
+        reason = " ".join(str(error).split())
+        print(f"oscbench {args.bench}: {reason}", file=sys.stderr)
+        return 2
+    for name, value in figures.items():
+        print(f"{name} = {value:{FORMATS[name]}}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

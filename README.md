@@ -19,7 +19,7 @@ Every primitive exists. Both blocks are planned.
 
 | Block | Content | State |
 |---|---|---|
-| calosc | MIM calibration oscillator | planned |
+| calosc | MIM calibration oscillator | schematic held to every row; layout planned |
 | sardac | 6-bit SAR capacitor DAC | planned |
 
 The devices are sky130_fd_pr__nfet_g5v0d10v5, sky130_fd_pr__pfet_g5v0d10v5 and sky130_fd_pr__cap_mim_m3_1. Each array is surrounded by a ring of dummy units one unit wide, so an array of R rows and C columns has 2 (R + C) + 4 dummies. MIM dummies have both plates on `vss`, MOS capacitor dummies have every terminal on `bot`, and mirror and pair dummies every terminal on `s`. A pfet mirror sits in an ntap ring over one nwell, and every other array in a ptap ring.
@@ -86,7 +86,7 @@ Install the package with its test extra:
     make
     make test
 
-`make` builds every view of every cell in cells.toml (`make -j2` runs two jobs). `make test` runs the layout checks on every built cell (`make check`), the calibration arithmetic at every oscillator corner (`make calibration`), then `python3 -m pytest -q`, then `signoff run signoff/primitives.toml`.
+`make` builds every view of every cell in cells.toml (`make -j2` runs two jobs). `make test` runs the layout checks on every built cell (`make check`), the calibration arithmetic at every oscillator corner (`make calibration`), then `python3 -m pytest -q`, then `signoff run signoff/primitives.toml` and `signoff run signoff/calosc.toml`.
 
 The last line that `signoff` prints is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` also exits 0, and means that everything that failed is listed in `signoff/pending`, a row for each open item with its reason.
 
@@ -134,13 +134,22 @@ A missing or unreadable cells.toml, an unknown primitive, device or cell, a para
 
 `run` simulates the MOS reference and a switch device at every corner of `signoff/calosc.limits.toml`, one ngspice thread for each run and one folder for each run under `build/calibration/`, prints every table of the calibration document, and exits 2 if a run fails, an output is missing or garbled, or the window it chooses differs from `jelcal.calibration.WINDOW`. `header` writes the thresholds and the window length as Verilog localparams; the committed header is held equal to a fresh one by the tests. `--plot` needs the `doc` extra.
 
-## Oscillator sub-circuits
+## Calibration oscillator
 
-The calibration oscillator is being designed in `blocks/calosc/`. Its bias source exists with its benches; the rest of the block stands in `signoff/pending`.
+The oscillator's schematic is `blocks/calosc/calosc.spice` (subcircuit `calosc vdd vss en sel_mim osc` and the cells it uses). Until its layout is drawn, `signoff run signoff/calosc.toml` holds the schematic to every row of the oscillator's specification at the nine locked corners and the three MIM points, runs 40 mismatch samples and plants both oscillator faults. Its two benches are commands:
+
+    python3 -m jelcal.oscbench osc
+    python3 -m jelcal.oscbench startup
+
+Each reads the variables that signoff sets for a run (`SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_DIR`, `SIGNOFF_VDD`, `SIGNOFF_MIM`), writes its decks into the run folder, prints its figures as `name = number`, and exits 2 with a one-line reason when a variable, file, probed net or figure is missing or a simulation fails.
 
     python3 -m jelcal.characterise [BENCH ...] [-j JOBS]
 
-runs the sub-circuit benches under `blocks/calosc/benches` at every corner of `signoff/calosc.limits.toml` and prints their figures, and exits 2 when a run fails or a figure is missing or garbled.
+runs the bias source's benches under `blocks/calosc/benches` at every corner of `signoff/calosc.limits.toml`, and
+
+    python3 blocks/calosc/study/loop.py [--run DIR] [operating delay period supply nodes]
+
+reads the waveforms of a finished `signoff run` or `signoff sim` of the `osc` bench (default `build/signoff/calosc`) and prints the loop delay, the period equation against the transient, the supply by branch and the pump node's capacitance of the design document.
 
 ## Layout checks
 
