@@ -84,22 +84,17 @@ def header(corner: Corner) -> str:
     return "\n".join([f".lib {kit_library()} {corner.process}", f".temp {corner.temp:g}"])
 
 
-def cv_deck(corner: Corner, view: Path) -> str:
-    points = round(SWEEP_TOP / SWEEP_STEP) + 1
-    return f"""calibration C-V sweep of {REFERENCE} at {corner.name}
-{header(corner)}
-.include {view.resolve()}
-xref gate 0 {REFERENCE}
-vgate gate 0 dc 0 ac 1
-.control
-set num_threads=1
+def sweep_control(points: int, volts: str) -> str:
+    """Control lines that step vgate over points biases (volts is an ngspice expression in k) and write
+    the small-signal gate capacitance at each into cv.dat."""
+    return f"""set num_threads=1
 setplot new
 set table = $curplot
 let bias = vector({points})
 let cap = vector({points})
 let k = 0
 while k < {points}
-  let volts = {SWEEP_STEP}*k
+  let volts = {volts}
   alter vgate dc = $&volts
   ac lin 1 1meg 1meg
   let farads = -imag(i(vgate))/(2*pi*real(frequency))
@@ -112,7 +107,18 @@ while k < {points}
 end
 set wr_vecnames
 set wr_singlescale
-wrdata cv.dat cap
+wrdata cv.dat cap"""
+
+
+def cv_deck(corner: Corner, view: Path) -> str:
+    points = round(SWEEP_TOP / SWEEP_STEP) + 1
+    return f"""calibration C-V sweep of {REFERENCE} at {corner.name}
+{header(corner)}
+.include {view.resolve()}
+xref gate 0 {REFERENCE}
+vgate gate 0 dc 0 ac 1
+.control
+{sweep_control(points, f"{SWEEP_STEP}*k")}
 .endc
 .end
 """

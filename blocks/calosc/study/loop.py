@@ -8,7 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[3]))
 
 from jelcal import calibration as cal  # noqa: E402
-from jelcal.calibration_report import run_deck  # noqa: E402
+from jelcal.calibration_report import run_deck, sweep_control  # noqa: E402
 from jelcal.measure import read_table  # noqa: E402
 from jelcal.oscbench import crossings  # noqa: E402
 
@@ -75,6 +75,17 @@ def vdd_of(header: Path) -> float:
     if not match:
         raise StudyError(f"{header} names no vdd")
     return float(match.group(1))
+
+
+def with_arrays(header: Path) -> str:
+    return "\n".join(f".include {path}" for path in (header, SCHEMATIC, *VIEWS))
+
+
+def prepared(run: Path, build: Path, corner: str, name: str) -> tuple[Path, float, Path]:
+    header = corner_header(run, corner)
+    folder = build / name
+    folder.mkdir(parents=True, exist_ok=True)
+    return header, vdd_of(header), folder
 
 
 def osc_waveform(run: Path, corner: str, mim: str) -> dict[str, np.ndarray]:
@@ -208,27 +219,7 @@ def cv_deck(header: Path, low: float, high: float, points: int = 21) -> str:
 x1 gate 0 {MOS_REFERENCE}
 vgate gate 0 dc {low} ac 1
 .control
-set num_threads=1
-setplot new
-set table = $curplot
-let bias = vector({points})
-let cap = vector({points})
-let k = 0
-while k < {points}
-  let volts = {low} + ({high} - {low})*k/{points - 1}
-  alter vgate dc = $&volts
-  ac lin 1 1meg 1meg
-  let c = -imag(i(vgate))/(2*pi*1e6)
-  set sweep = $curplot
-  setplot $table
-  let bias[k] = volts
-  let cap[k] = {{$sweep}}.c
-  destroy $sweep
-  let k = k + 1
-end
-set wr_vecnames
-set wr_singlescale
-wrdata cv.dat cap
+{sweep_control(points, f"{low} + ({high} - {low})*k/{points - 1}")}
 .endc
 .end
 """
@@ -283,10 +274,7 @@ def supply_deck(header: Path, vdd: float, nets: list[str], top: list[str], horiz
     body = body.replace(".ends calosc", ".ends calosc_split")
     currents = " ".join(f"i(v{net})" for net in nets)
     return f"""supply branches
-.include {header}
-.include {SCHEMATIC}
-.include {VIEWS[0]}
-.include {VIEWS[1]}
+{with_arrays(header)}
 {body}
 x1 {" ".join(nets)} vdd 0 en sel osc calosc_split
 vsupply vdd 0 {vdd}
@@ -310,10 +298,7 @@ def supply_table(run: Path, build: Path) -> list[str]:
     top, nets = split_supplies(top_cell(SCHEMATIC.read_text()))
     lines = ["supply by branch, MIM mode, mim 1.0, mean over three whole periods after 1 us (uA)"]
     for corner in ("tt", "ff_hot_3v6_high", "ss_cold_3v0_high"):
-        header = corner_header(run, corner)
-        vdd = vdd_of(header)
-        folder = build / f"supply_{corner}"
-        folder.mkdir(parents=True, exist_ok=True)
+        header, vdd, folder = prepared(run, build, corner, f"supply_{corner}")
         run_deck(supply_deck(header, vdd, nets, top, 3e-6), folder)
         names, rows = read_table(folder / "supply.dat")
         data = np.array(rows)
@@ -382,10 +367,7 @@ def operating_deck(header: Path, vdd: float) -> str:
     start = 0.625 * vdd
     nets = " ".join(f"v(x1.{net})" for net in OPERATING_NETS)
     return f"""operating point
-.include {header}
-.include {SCHEMATIC}
-.include {VIEWS[0]}
-.include {VIEWS[1]}
+{with_arrays(header)}
 x1 vdd 0 en sel osc calosc
 vsupply vdd 0 {vdd}
 ven en 0 {vdd}
@@ -403,10 +385,7 @@ wrdata op.dat {nets} i(vsupply)
 
 
 def operating_point(run: Path, build: Path) -> list[str]:
-    header = corner_header(run, "tt")
-    vdd = vdd_of(header)
-    folder = build / "operating"
-    folder.mkdir(parents=True, exist_ok=True)
+    header, vdd, folder = prepared(run, build, "tt", "operating")
     wanted = [f"v(x1.{net})" for net in OPERATING_NETS]
     values = single(folder, operating_deck(header, vdd), "op.dat", *wanted)
     lines = ["operating point at tt with sense held at 0.625 vdd (V)"]
