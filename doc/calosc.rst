@@ -109,22 +109,30 @@ Circuit
 
 The MOS reference is sized on extracted values. The oscillator's MIM array
 extracts to 10.267 pF (primitives run), and the first reference,
-``jc_mosarray_n_w10l10_r5c7``, to 10.345 pF at tt over the window. At
+``jc_mosarray_n_w10l10_r5c7``, to 10.345 pF at tt and 0.625 vdd. At
 L = 9.95 µm the extracted value was 10.294 pF, and at L = 9.925 µm it is
 10.274 pF, 0.07 % above the MIM array. These three values come from an AC
 deck at 0.625 vdd on the extracted netlists of ``signoff sim`` at tt, run on
 the working tree of this change. On the schematic the two arrays are 10.047 pF
 and 10.038 pF.
 
+Every study figure below (operating point, pump currents, supply by branch,
+loop delay, period equation and pump node) comes from ``python3
+blocks/calosc/study/loop.py --run DIR`` on the ``osc`` waveforms of the CI run
+of commit 0d82724, and gave the same values on a ``signoff sim`` of the same
+circuit before that commit.
+
 Charge pump and frequency
 -------------------------
 
 The pump current sets the fastest frequency, which must stay at or under
-16 MHz and must pass 16 MHz when the charging mirror is doubled. With an
-output leg of one I_REF unit and a third of that, the fastest point ran at
-20.6 MHz and 6.9 MHz. The chosen leg (0.875 I_REF) puts it at 10.95 MHz
+16 MHz and must pass 16 MHz when the charging mirror is doubled. In trial
+runs outside the repository, with the thresholds from ideal sources, an
+output leg of one whole I_REF unit and the comparator studied first put the
+fastest point at 20.6 MHz, and a leg of about half a unit (L = 8 µm) with
+today's comparator at 6.9 MHz. The chosen leg (0.875 I_REF) puts it at 10.95 MHz
 (ff_hot_3v0_low, mim = 0.85, MIM mode), and the doubled leg at 19.74 MHz. The
-slowest point is 5.07 MHz (ff_cold_3v6_low, mim = 1.15).
+slowest mode runs at 5.06 MHz (ff_cold_3v6_low, mim = 1.0, MOS mode).
 
 .. list-table:: Operating point at tt, 3.3 V, with the sense node held at 0.625 vdd
    :header-rows: 1
@@ -205,7 +213,9 @@ over three whole periods after 1 µs. The charging mirror and pump run
 10.3 µA over their budget at ff_hot_3v6_high, because both pump currents run
 all the time and one of them is dumped to a rail. The total is under the
 220 µA budget at both corners, and the supply_current row (at most 250 µA)
-reads 161.6 µA at worst.
+reads 161.6 µA at worst. The totals agree with the ``osc`` bench's supply_ua
+at the same points, 159.8 µA at ff_hot_3v6_high and 121.2 µA at
+ss_cold_3v0_high (mim = 1.0), within 2.4 %.
 
 Loop delay
 ----------
@@ -250,12 +260,23 @@ This is 2.6 times the 1.25 ns budget of finding R1. With the MOS half period
 of 52.48 ns at this point the delay alone gives a ratio error of 3.82 % at
 k = 0.742, against 1.5 % budgeted. The comparator was changed once for it:
 the first input stage (pfet load W = 0.6 µm, L = 1 µm) had 2.2 ns of
-slope-dependent delay on its own and a trip offset that grew from 13 mV at tt
+slope-dependent delay on its own and a trip offset that grew from 21 mV at tt
 to 50 mV at ff_hot_3v0_low, which narrowed the window and raised the
 fastest frequency to 20.6 MHz. A load of W = 0.42 µm, L = 0.5 µm holds the
 offset to 5 mV to 11 mV. A cross-coupled load with positive feedback was
 slower (3.4 ns to 4.0 ns in the oscillator at tt). These comparisons were
 ramp benches and oscillator runs outside the repository.
+
+A faster comparator was tried after the run of this document: an input pair
+of W = 1 µm, a long always-on sink, and a third tail unit and two short sinks
+switched in while the comparator waits for its crossing. On the ramp bench its
+effective delay was 1.11 ns to 1.50 ns over the corners. With it, and with the
+charging mirror at one whole I_REF unit, ``signoff run
+signoff/calosc.toml`` on an uncommitted working tree gave 2.15 ns of loop
+delay at ff_hot_3v0_low, 3.65 % of ratio error at worst, a fastest point of
+12.07 MHz and 194.1 µA at worst. It missed the startup row at
+ff_cold_3v0_low and ff_cold_3v6_low (21.3 µs to 28.8 µs), because its settled
+periods there wander by up to 2.3 %, so it was not taken.
 
 Period equation
 ---------------
@@ -318,7 +339,7 @@ Ratio budget
      - ratio_error_mc at tt, mim = 0.85
    * - count quantization
      - 0.3
-     - 0.08 at the fastest point, 0.21 at the slowest
+     - 0.08 at the fastest point, 0.15 at the slowest
      - ratio_error_pct
    * - residual offset at tt
      - 0.3
@@ -334,8 +355,9 @@ Ratio budget
      - ratio_error at ff_hot_3v0_low, mim = 0.85
 
 The shared-node capacitance is measured with both arrays taken out of a copy
-of the top cell, by an AC source on the pump node at 0.625 vdd. The extracted
-value follows with the layout.
+of the top cell, by an AC source on the pump node at 0.625 vdd. It has not been
+compared with a second simulation or a hand sum of the devices on those
+nodes. The extracted value follows with the layout.
 
 The wiring term of finding R12 is 2.2 % of the MIM device in the extracted
 array, against 1.6 % estimated. Because the reference is sized to the
@@ -360,8 +382,9 @@ Results
 -------
 
 Every figure of this section comes from ``signoff run signoff/calosc.toml``
-on the working tree of this change (schematic, every locked corner, MIM
-points 0.85, 1.0 and 1.15). The MOS window drift is the only figure taken from
+on commit 0d82724, in CI on a clean clone (schematic, every locked corner, MIM
+points 0.85, 1.0 and 1.15). A run on the working tree before that commit gave
+the same figures. The MOS window drift is the only figure taken from
 another run (calibration arithmetic).
 
 .. list-table:: Rows on the schematic
@@ -503,7 +526,7 @@ another run (calibration arithmetic).
      - 3.26
    * - ss_hot_3v6_low
      - 1.15
-     - 7.12
+     - 7.13
      - 7.18
      - 1.0075
      - 1.0024
@@ -544,7 +567,7 @@ another run (calibration arithmetic).
    * - ff_cold_3v0_low
      - 0.85
      - 8.42
-     - 6.39
+     - 6.40
      - 0.7592
      - 0.7409
      - 2.58
@@ -563,7 +586,7 @@ another run (calibration arithmetic).
      - 1.62
    * - ff_cold_3v0_low
      - 1.15
-     - 6.42
+     - 6.43
      - 6.39
      - 0.9940
      - 1.0024
@@ -597,7 +620,7 @@ another run (calibration arithmetic).
      - 5.07
      - 0.9999
      - 1.0024
-     - 0.40
+     - 0.39
      - 2.086 to 2.314
      - 130.5
      - 1.62
@@ -826,9 +849,11 @@ On one core of this machine one ``osc`` run at tt takes 20 s and one
 ``startup`` run 55 s, both on the schematic (``signoff sim``). The whole
 configuration, with 67 ``osc`` runs, 27 ``startup`` runs, two faults of 27
 ``osc`` runs each and the drc, lvs and pex of the two arrays, took 12 min 37 s
-of spec and 7 min 11 s of faults with five jobs. On two cores it is about
-35 minutes, which leaves the whole CI under its 60-minute limit but over the
-20 minutes that the plan gave the oscillator. No extracted run exists yet.
+of spec and 7 min 11 s of faults with five jobs. In CI on a clean clone of
+0d82724, pinned to two cores, the spec took 22 min 12 s and the faults
+10 min 37 s, and the whole of ``.ci/run`` 37 min 12 s: under its 60-minute
+limit, but the oscillator takes 33 minutes against the 20 that the plan gave
+it. No extracted run exists yet.
 
 Bias source
 -----------
@@ -1056,7 +1081,7 @@ W = 20 µm, L = 18 µm (about 2 pF) sit on each of V1 and V2.
 
 The window that the oscillator actually swept on ``cmos`` runs from 1.733 V to
 1.907 V at ff_hot_3v0_low and from 2.087 V to 2.314 V at ff_cold_3v6_low, and
-its width stays between 0.156 V and 0.228 V at every point (Results). The
+its width stays between 0.156 V and 0.227 V at every point (Results). The
 thresholds follow vdd roughly, not in proportion: at tt V1 is 1.924 V, 0.583
 vdd. The ratio does not need them to be exact, because a threshold only moves
 the window, and the MOS reference's nonlinearity over every swept window is
@@ -1188,7 +1213,8 @@ stage's output to vss.
      - 2 each
 
 The second stage is stronger than its sink at balance, so the comparator trips
-5 mV to 11 mV before its threshold. That offset is the same in both modes and
+before its threshold, by about 5 mV at tt and 11 mV at ff, 125 °C, 3.0 V on
+the ramp bench described below. That offset is the same in both modes and
 cancels in the ratio. Its slope-dependent delay (Loop delay) is the largest
 part of the ratio error.
 

@@ -173,8 +173,9 @@ First review
      - The measured time of one extracted run of each bench in the
        oscillator's design document, and CI's own duration. Run on the
        schematic: one ``osc`` run takes 20 s and one ``startup`` run 55 s on
-       one core, not the 8 s planned, and the configuration about 35 minutes
-       on two cores (oscillator design document, Benches). No extracted run
+       one core, not the 8 s planned; in CI on two cores the configuration
+       took 33 minutes and the whole CI 37 min 12 s (oscillator design
+       document, Benches). No extracted run
        exists yet (``calosc:spec:*``).
    * - R12
      - Magic's extraction counts 0.084 fF/µm² of met4-over-met3 overlap inside
