@@ -53,14 +53,13 @@ Circuit
        source, below); I_REF = 10.08 µA at tt
    * - charging mirror
      - XCM0
-     - nfet W = 3.5 µm, L = 4 µm on the pump source's output diode
-       (W = 4 µm, L = 4 µm), so it carries 0.875 I_REF; the one leg that sets
-       both pump currents
+     - nfet W = 4 µm, L = 4 µm on the pump source's output diode (the same
+       unit), so it carries I_REF; the one leg that sets both pump currents
    * - pump mirrors
      - XPD, XPC, XU0 to XU2; XND, XD0 to XD2
      - pfet diode and copy W = 10 µm, L = 2 µm; three pfet units as the up
        source; nfet diode W = 4 µm, L = 2 µm and three units as the down sink,
-       so I_B = 2.6 I_REF (26.0 µA up and 27.4 µA down at tt)
+       so I_B = 3 I_REF (30.0 µA up and 31.5 µA down at tt)
    * - pump steering
      - XSUP, XSUD (pfet W = 2 µm, L = 0.5 µm); XSDP, XSDD (nfet W = 1 µm, L = 0.5 µm)
      - both sources run all the time; the up current goes to ``pump`` or to
@@ -118,9 +117,8 @@ and 10.038 pF.
 
 Every study figure below (operating point, pump currents, supply by branch,
 loop delay, period equation and pump node) comes from ``python3
-blocks/calosc/study/loop.py --run DIR`` on the ``osc`` waveforms of the CI run
-of commit 0d82724, and gave the same values on a ``signoff sim`` of the same
-circuit before that commit.
+blocks/calosc/study/loop.py`` on the ``osc`` waveforms of the run named in
+Results.
 
 Charge pump and frequency
 -------------------------
@@ -129,10 +127,12 @@ The pump current sets the fastest frequency, which must stay at or under
 16 MHz and must pass 16 MHz when the charging mirror is doubled. In trial
 runs outside the repository, with the thresholds from ideal sources, an
 output leg of one whole I_REF unit and the comparator studied first put the
-fastest point at 20.6 MHz, and a leg of about half a unit (L = 8 µm) with
-today's comparator at 6.9 MHz. The chosen leg (0.875 I_REF) puts it at 10.95 MHz
-(ff_hot_3v0_low, mim = 0.85, MIM mode), and the doubled leg at 19.74 MHz. The
-slowest mode runs at 5.06 MHz (ff_cold_3v6_low, mim = 1.0, MOS mode).
+fastest point at 20.6 MHz, and a leg of about half a unit (L = 8 µm) with a
+later comparator at 6.9 MHz. With the comparator of this design, whose trip
+point lies closer to its threshold and so widens the swing, a whole unit puts
+the fastest point at 12.07 MHz (fs_hot_3v6_low, mim = 0.85, MIM mode), and
+the doubled leg at 22.41 MHz. The slowest mode runs at 3.97 MHz
+(sf_cold_3v0_high, mim = 1.15, MIM mode).
 
 .. list-table:: Operating point at tt, 3.3 V, with the sense node held at 0.625 vdd
    :header-rows: 1
@@ -142,17 +142,17 @@ slowest mode runs at 5.06 MHz (ff_cold_3v6_low, mim = 1.0, MOS mode).
    * - nbc, nbp (bias outputs)
      - 1.2492
    * - pd (pump pfet diode)
-     - 1.9909
+     - 1.9675
    * - nd (pump nfet diode)
-     - 1.0886
+     - 1.1123
    * - v1, v2
-     - 1.9243, 2.1320
+     - 1.9244, 2.1320
    * - vhold
-     - 1.9229
+     - 1.9228
    * - comparator tail (XCH)
-     - 1.0478
+     - 0.9182
    * - comparator first-stage output (XCH)
-     - 2.0216
+     - 2.4705
    * - pump source mirror gate (XBP)
      - 1.7814
    * - pump source start-up node (XBP)
@@ -178,9 +178,9 @@ sources.
      - 12.34
    * - charging mirror and pump
      - 60
-     - 58.11
-     - 70.34
-     - 49.93
+     - 66.98
+     - 80.56
+     - 57.70
    * - comparator bias source
      - 20
      - 14.07
@@ -188,34 +188,36 @@ sources.
      - 12.33
    * - two comparators
      - 70
-     - 41.08
-     - 48.35
-     - 35.35
+     - 60.38
+     - 71.88
+     - 51.59
    * - threshold generator with hold ladder
      - 20
-     - 10.98
+     - 10.97
      - 10.97
      - 9.78
    * - latch, select gates and output
      - 20
-     - 1.72
-     - 2.20
-     - 1.34
+     - 1.93
+     - 2.40
+     - 1.56
    * - total
      - 220
-     - 140.04
-     - 163.61
-     - 121.08
+     - 168.40
+     - 197.55
+     - 145.30
 
 Each branch has its own 0 V source in a copy of the top cell made by
 ``python3 blocks/calosc/study/loop.py supply``, and its current is averaged
-over three whole periods after 1 µs. The charging mirror and pump run
-10.3 µA over their budget at ff_hot_3v6_high, because both pump currents run
-all the time and one of them is dumped to a rail. The total is under the
-220 µA budget at both corners, and the supply_current row (at most 250 µA)
-reads 161.6 µA at worst. The totals agree with the ``osc`` bench's supply_ua
-at the same points, 159.8 µA at ff_hot_3v6_high and 121.2 µA at
-ss_cold_3v0_high (mim = 1.0), within 2.4 %.
+over three whole periods after 1 µs. Two branches are over their budgets at
+ff_hot_3v6_high. The charging mirror and pump draw 80.6 µA against 60 µA,
+because both pump currents run all the time and one of them is dumped to a
+rail. The comparators draw 71.9 µA against 70 µA, because each spends most of
+a period armed with three tail units. The total is under the 220 µA budget at
+both corners, and the supply_current row (at most 250 µA) reads 194.0 µA at
+worst. The totals agree with the ``osc`` bench's supply_ua at the same points
+(193.3 µA at ff_hot_3v6_high, 145.3 µA at ss_cold_3v0_high, mim = 1.0) within
+2.2 %.
 
 Loop delay
 ----------
@@ -225,12 +227,13 @@ does not scale with the capacitor. The oscillator's own periods give it: at
 one corner, T_MIM = 2 (mim · τ + 2 t_d) is a straight line in mim, and its
 intercept is four loop delays. The waveforms also give, for each reversal,
 the time from the sense node crossing the threshold to the edge of ``osc``.
-That time is negative here, because the comparators trip before balance by a
-fixed offset, which cancels in the ratio. What remains is the slope-dependent
-part. Both figures come from ``python3 blocks/calosc/study/loop.py delay`` on
-the ``osc`` bench's waveforms at the fastest corner.
+That time includes the comparators' trip offset, which is the same in both
+modes and cancels in the ratio, so only its change with the slope counts.
+Both figures come from ``python3 blocks/calosc/study/loop.py delay`` on the
+``osc`` bench's waveforms. The fastest point of this design is at
+fs_hot_3v6_low, and the largest ratio error at ss_hot_3v6_low.
 
-.. list-table:: Loop delay at ff_hot_3v0_low
+.. list-table:: Loop delay at fs_hot_3v6_low
    :header-rows: 1
 
    * - Point
@@ -240,43 +243,69 @@ the ``osc`` bench's waveforms at the fastest corner.
      - Lower threshold (ns)
    * - mim 0.85
      - MIM
-     - 3.82 to 4.06
-     - -1.62
-     - -1.32
+     - 4.57 to 4.84
+     - -2.30
+     - -1.99
    * - mim 0.85
      - MOS
-     - 2.86 to 3.04
-     - -3.21
-     - -2.65
+     - 3.41 to 3.61
+     - -3.84
+     - -3.33
    * - mim 1.15
      - MIM
-     - 2.83 to 3.01
-     - -3.26
-     - -2.70
+     - 3.39 to 3.58
+     - -3.86
+     - -3.34
 
-The trip point moves by 3.0 mV for 0.96 mV/ns of slope, an effective delay of
-3.1 ns, and the fit of the three MIM periods gives 3.24 ns per threshold.
-This is 2.6 times the 1.25 ns budget of finding R1. With the MOS half period
-of 52.48 ns at this point the delay alone gives a ratio error of 3.82 % at
-k = 0.742, against 1.5 % budgeted. The comparator was changed once for it:
-the first input stage (pfet load W = 0.6 µm, L = 1 µm) had 2.2 ns of
-slope-dependent delay on its own and a trip offset that grew from 21 mV at tt
-to 50 mV at ff_hot_3v0_low, which narrowed the window and raised the
-fastest frequency to 20.6 MHz. A load of W = 0.42 µm, L = 0.5 µm holds the
-offset to 5 mV to 11 mV. A cross-coupled load with positive feedback was
-slower (3.4 ns to 4.0 ns in the oscillator at tt). These comparisons were
-ramp benches and oscillator runs outside the repository.
+.. list-table:: Loop delay per threshold from T_MIM at the three MIM points
+   :header-rows: 1
 
-A faster comparator was tried after the run of this document: an input pair
-of W = 1 µm, a long always-on sink, and a third tail unit and two short sinks
-switched in while the comparator waits for its crossing. On the ramp bench its
-effective delay was 1.11 ns to 1.50 ns over the corners. With it, and with the
-charging mirror at one whole I_REF unit, ``signoff run
-signoff/calosc.toml`` on an uncommitted working tree gave 2.15 ns of loop
-delay at ff_hot_3v0_low, 3.65 % of ratio error at worst, a fastest point of
-12.07 MHz and 194.1 µA at worst. It missed the startup row at
-ff_cold_3v0_low and ff_cold_3v6_low (21.3 µs to 28.8 µs), because its settled
-periods there wander by up to 2.3 %, so it was not taken.
+   * - Corner
+     - t_d (ns)
+     - MOS half period without delay (ns)
+     - Ratio error from the delay alone at k = 0.742 (%)
+   * - fs_hot_3v6_low
+     - 2.28
+     - 49.48
+     - 2.94
+   * - ss_hot_3v6_low
+     - 2.39
+     - 51.79
+     - 2.94
+   * - ff_hot_3v0_low
+     - 2.13
+     - 55.74
+     - 2.46
+
+At fs_hot_3v6_low the upper trip point moves by 2.6 mV for 1.16 mV/ns of
+slope, an effective delay of 2.2 ns, against 2.28 ns from the fit. The delay is 1.8 to 1.9
+times the 1.25 ns budget of finding R1, and alone gives 2.9 % of ratio error at
+k = 0.742, against 1.5 % budgeted.
+
+The comparator was changed twice for it, each time with ramp benches and
+oscillator runs outside the repository. The first input stage (pfet load
+W = 0.6 µm, L = 1 µm) had 2.2 ns of slope-dependent delay on its own and a
+trip offset that grew from 21 mV at tt to 50 mV at ff_hot_3v0_low, which
+narrowed the window and raised the fastest frequency to 20.6 MHz. A load of
+W = 0.42 µm, L = 0.5 µm held the offset to 5 mV to 11 mV, and that design
+went through a whole configuration run and CI (commit 0d82724): 3.24 ns of
+delay at ff_hot_3v0_low, 4.61 % of ratio error at worst, 10.95 MHz at the
+fastest point and 161.6 µA at worst. The present comparator, with a smaller
+pair and armed current (Comparator, below), cut the delay to 2.1 ns to 2.4 ns.
+A cross-coupled load with positive feedback was slower (3.4 ns to 4.0 ns in
+the oscillator at tt).
+
+The first run of the present comparator used a 2 ns largest time step in the
+benches and missed the startup row at the ff_cold corners (21 µs to 29 µs),
+with settled periods that seemed to wander by 2.3 %. With a 0.5 ns step the
+same point starts in 1.5 µs with a steady period. The wander was a step
+artefact, so the benches now use 1 ns, which agrees with 0.5 ns within 0.01 %
+of ratio error and 0.002 µs of start-up at both ff_cold corners. With 2 ns the
+design of commit
+0d82724 also gave MOS periods that differed by 0.75 % between MIM points at
+ff_cold_3v6_low, where they must be equal, and its ratio error there read
+2.42 % at mim = 0.85 against 1.66 % with 0.5 ns. Its worst point moved by
+under 0.01 %.
 
 Period equation
 ---------------
@@ -300,15 +329,15 @@ the window, C(v) from an AC sweep of the reference and the delays from the
    * - mean C over the window
      - 10.0378 pF
    * - I_up, I_down
-     - 26.008 µA, 27.370 µA
+     - 29.997 µA, 31.509 µA
    * - t_upper, t_lower
-     - -1.66 ns, -1.23 ns
+     - 0.68 ns, 0.75 ns
    * - period from the equation
-     - 150.52 ns
+     - 138.50 ns
    * - period from the transient
-     - 154.49 ns (-2.57 %)
+     - 140.86 ns (-1.68 %)
 
-The equation leaves out the 0.061 pF on the pump and sense nodes (0.6 %) and
+The equation leaves out the 0.045 pF on the pump and sense nodes (0.45 %) and
 the charge that the steering switches move at each reversal.
 
 Ratio budget
@@ -323,7 +352,7 @@ Ratio budget
      - Source
    * - loop delay, both thresholds
      - 1.5
-     - 3.82
+     - 2.94 (2.94 at ss_hot_3v6_low)
      - loop delay above
    * - MOS reference over the window
      - 0.9
@@ -331,15 +360,15 @@ Ratio budget
      - calibration arithmetic, window drift; inside the schematic figures
    * - parasitic on the shared nodes
      - 0.5
-     - 0.21 to 0.27 (0.061 pF to 0.076 pF)
+     - 0.16 (0.045 pF)
      - ``loop.py nodes``, schematic devices only
    * - mismatch, 40 samples
      - 1.0
-     - 0.24 (3 sigma of 0.081)
+     - 0.30 (3 sigma of 0.098)
      - ratio_error_mc at tt, mim = 0.85
    * - count quantization
      - 0.3
-     - 0.08 at the fastest point, 0.15 at the slowest
+     - 0.075 at the fastest point, 0.17 at the slowest
      - ratio_error_pct
    * - residual offset at tt
      - 0.3
@@ -351,8 +380,8 @@ Ratio budget
      - primitives run; not in the schematic
    * - total
      - 5.25
-     - 4.61 simulated, about 5.4 with the wiring term
-     - ratio_error at ff_hot_3v0_low, mim = 0.85
+     - 3.65 simulated, about 4.4 with the wiring term
+     - ratio_error at ss_hot_3v6_low, mim = 0.85
 
 The shared-node capacitance is measured with both arrays taken out of a copy
 of the top cell, by an AC source on the pump node at 0.625 vdd. It has not been
@@ -363,29 +392,29 @@ The wiring term of finding R12 is 2.2 % of the MIM device in the extracted
 array, against 1.6 % estimated. Because the reference is sized to the
 extracted array at tt, it adds w (1 - k) / (k (1 + w)) with w = 0.022, that
 is 0.75 % at k = 0.742, in the same direction as the delay term. The worst
-schematic point (4.61 %) would then reach about 5.4 %, still under the 6 %
-limit but over the 5 % stretch row. The layout step must therefore either
-reduce the top-plate wiring or the loop delay if the stretch rows are to
-hold after extraction.
+schematic point (3.65 %) would then reach about 4.4 %, under both the 6 %
+limit and the 5 % stretch row. The layout step does not have to reduce the
+wiring, provided that the extracted shared-node capacitance and the layout's
+extra loop delay together add less than about 0.6 %.
 
 Mode change
 -----------
 
 The ``osc`` bench changes ``sel_mim`` within 5 ns after an upper crossing at
-every point. Over the next 2 µs, V1 moves by 2.05 mV at most
-(sf_cold_3v0_high, mim = 0.85) and V2 by 0.62 mV, and the two comparator
-outputs are never high together (both_asserted_ns is 0.0 at every point). The
-idle capacitor sits on the hold ladder, so the newly selected one starts
-inside the window.
+every point. Over the next 2 µs, V1 moves by 0.64 mV at most
+(sf_cold_3v0_high, mim = 0.85) and V2 by 0.51 mV. The two comparator outputs
+are high together for 1.6 ns at most in the 2 µs after the change
+(ss_cold_3v0_high, mim = 0.85), far less than one period, and the
+reset-dominant latch holds a defined direction meanwhile. The idle capacitor sits
+on the hold ladder, so the newly selected one starts inside the window.
 
 Results
 -------
 
 Every figure of this section comes from ``signoff run signoff/calosc.toml``
-on commit 0d82724, in CI on a clean clone (schematic, every locked corner, MIM
-points 0.85, 1.0 and 1.15). A run on the working tree before that commit gave
-the same figures. The MOS window drift is the only figure taken from
-another run (calibration arithmetic).
+on the tree committed with this version of the document (schematic, every
+locked corner, MIM points 0.85, 1.0 and 1.15), with six jobs. The MOS window drift is the only figure taken
+from another run (calibration arithmetic).
 
 .. list-table:: Rows on the schematic
    :header-rows: 1
@@ -396,32 +425,32 @@ another run (calibration arithmetic).
      - Where
    * - ratio_error
      - ≤ 6 %
-     - 4.61 %
-     - ff_hot_3v0_low, mim = 0.85
+     - 3.65 %
+     - ss_hot_3v6_low, mim = 0.85
    * - ratio_error_mc (40 samples)
      - ≤ 6 %
-     - 1.79 % (1.42 % to 1.79 %)
+     - 1.58 % (1.01 % to 1.58 %)
      - tt, mim = 0.85
    * - mos_nonlinearity
      - ≤ 1 %
-     - 0.0036 %
+     - 0.0049 %
      - ff_hot_3v0_low
    * - max_frequency
      - ≤ 16 MHz
-     - 10.95 MHz
-     - ff_hot_3v0_low, mim = 0.85
+     - 12.07 MHz
+     - fs_hot_3v6_low, mim = 0.85
    * - startup
      - ≤ 20 µs
-     - 3.92 µs
-     - ff_hot_3v0_low, mim = 0.85
+     - 3.73 µs
+     - ff_hot_3v0_low, mim = 1.15
    * - supply_current
      - ≤ 250 µA
-     - 161.6 µA
+     - 194.0 µA
      - fs_hot_3v6_low, mim = 0.85
    * - ratio_error_5pct (stretch)
      - ≤ 5 %
-     - 4.61 %
-     - ff_hot_3v0_low, mim = 0.85
+     - 3.65 %
+     - ss_hot_3v6_low, mim = 0.85
    * - ratio_error_5pct_yield (stretch)
      - ≥ 0.96
      - 1.00 (40 of 40)
@@ -446,281 +475,279 @@ another run (calibration arithmetic).
      - Start-up (µs)
    * - tt
      - 0.85
-     - 7.50
-     - 6.47
-     - 0.8629
+     - 8.26
+     - 7.10
+     - 0.8593
      - 0.8500
-     - 1.63
-     - 1.926 to 2.129
-     - 140.0
-     - 1.88
+     - 1.20
+     - 1.921 to 2.134
+     - 168.2
+     - 1.83
    * - tt
      - 1.0
-     - 6.47
-     - 6.47
+     - 7.09
+     - 7.10
      - 1.0008
      - 1.0000
-     - 0.20
-     - 1.926 to 2.129
-     - 139.6
-     - 1.85
+     - 0.19
+     - 1.921 to 2.134
+     - 167.9
+     - 1.87
    * - tt
      - 1.15
-     - 5.69
-     - 6.47
-     - 1.1386
+     - 6.22
+     - 7.10
+     - 1.1423
      - 1.1500
-     - 1.12
-     - 1.926 to 2.129
-     - 139.6
-     - 1.90
+     - 0.79
+     - 1.921 to 2.134
+     - 167.9
+     - 1.80
    * - ss_cold_3v0_high
      - 0.85
-     - 7.06
-     - 6.85
-     - 0.9695
+     - 8.26
+     - 8.00
+     - 0.9692
      - 0.9675
-     - 0.31
-     - 1.905 to 2.069
-     - 121.3
+     - 0.27
+     - 1.906 to 2.068
+     - 145.3
+     - 1.72
+   * - ss_cold_3v0_high
+     - 1.0
+     - 7.10
+     - 8.01
+     - 1.1283
+     - 1.1383
+     - 0.98
+     - 1.906 to 2.068
+     - 145.3
+     - 1.66
+   * - ss_cold_3v0_high
+     - 1.15
+     - 6.22
+     - 8.00
+     - 1.2867
+     - 1.3090
+     - 1.82
+     - 1.906 to 2.068
+     - 145.3
      - 1.71
-   * - ss_cold_3v0_high
-     - 1.0
-     - 6.09
-     - 6.85
-     - 1.1252
-     - 1.1383
-     - 1.27
-     - 1.905 to 2.069
-     - 121.2
-     - 1.74
-   * - ss_cold_3v0_high
-     - 1.15
-     - 5.35
-     - 6.85
-     - 1.2800
-     - 1.3090
-     - 2.34
-     - 1.905 to 2.069
-     - 121.2
-     - 1.64
    * - ss_hot_3v6_low
      - 0.85
-     - 9.33
-     - 7.18
-     - 0.7693
+     - 11.52
+     - 8.84
+     - 0.7674
      - 0.7409
-     - 3.93
-     - 2.042 to 2.255
-     - 159.2
-     - 3.27
+     - 3.65
+     - 2.049 to 2.248
+     - 191.2
+     - 3.37
    * - ss_hot_3v6_low
      - 1.0
-     - 8.08
-     - 7.18
-     - 0.8885
+     - 9.95
+     - 8.84
+     - 0.8879
      - 0.8716
-     - 2.04
-     - 2.042 to 2.255
-     - 158.4
-     - 3.26
+     - 1.95
+     - 2.049 to 2.248
+     - 190.7
+     - 3.38
    * - ss_hot_3v6_low
      - 1.15
-     - 7.13
-     - 7.18
-     - 1.0075
+     - 8.76
+     - 8.84
+     - 1.0083
      - 1.0024
-     - 0.63
-     - 2.043 to 2.255
-     - 158.2
-     - 3.27
+     - 0.69
+     - 2.049 to 2.248
+     - 190.7
+     - 3.33
    * - ff_hot_3v0_low
      - 0.85
-     - 10.95
-     - 8.48
-     - 0.7744
+     - 10.90
+     - 8.34
+     - 0.7647
      - 0.7409
-     - 4.61
-     - 1.733 to 1.907
-     - 154.4
-     - 3.92
-   * - ff_hot_3v0_low
-     - 1.0
-     - 9.51
-     - 8.48
-     - 0.8917
-     - 0.8716
-     - 2.39
-     - 1.733 to 1.907
-     - 153.7
-     - 3.91
-   * - ff_hot_3v0_low
-     - 1.15
-     - 8.41
-     - 8.48
-     - 1.0088
-     - 1.0024
-     - 0.74
-     - 1.733 to 1.907
-     - 153.2
-     - 3.89
-   * - ff_cold_3v0_low
-     - 0.85
-     - 8.42
-     - 6.40
-     - 0.7592
-     - 0.7409
-     - 2.58
-     - 1.854 to 2.028
-     - 122.0
-     - 3.77
-   * - ff_cold_3v0_low
-     - 1.0
-     - 7.27
-     - 6.39
-     - 0.8787
-     - 0.8716
-     - 0.93
-     - 1.854 to 2.028
-     - 121.5
-     - 1.62
-   * - ff_cold_3v0_low
-     - 1.15
-     - 6.43
-     - 6.39
-     - 0.9940
-     - 1.0024
-     - 0.96
-     - 1.854 to 2.028
-     - 121.1
-     - 1.61
-   * - ff_cold_3v6_low
-     - 0.85
-     - 6.72
-     - 5.09
-     - 0.7578
-     - 0.7409
-     - 2.42
-     - 2.086 to 2.314
-     - 131.0
-     - 1.46
-   * - ff_cold_3v6_low
-     - 1.0
-     - 5.78
-     - 5.06
-     - 0.8746
-     - 0.8716
-     - 0.48
-     - 2.086 to 2.314
-     - 130.4
-     - 2.20
-   * - ff_cold_3v6_low
-     - 1.15
-     - 5.07
-     - 5.07
-     - 0.9999
-     - 1.0024
-     - 0.39
-     - 2.086 to 2.314
-     - 130.5
-     - 1.62
-   * - ff_hot_3v6_high
-     - 0.85
-     - 7.36
-     - 7.17
-     - 0.9736
-     - 0.9675
-     - 0.73
-     - 2.042 to 2.252
-     - 159.8
-     - 3.26
-   * - ff_hot_3v6_high
-     - 1.0
-     - 6.35
-     - 7.17
-     - 1.1290
-     - 1.1383
-     - 0.93
-     - 2.042 to 2.252
-     - 159.8
-     - 3.23
-   * - ff_hot_3v6_high
-     - 1.15
-     - 5.58
-     - 7.17
-     - 1.2842
-     - 1.3090
-     - 2.02
-     - 2.042 to 2.252
-     - 159.8
      - 3.30
-   * - sf_cold_3v0_high
-     - 0.85
-     - 7.08
-     - 6.85
-     - 0.9676
-     - 0.9675
-     - 0.12
-     - 1.932 to 2.088
-     - 116.3
-     - 1.73
-   * - sf_cold_3v0_high
+     - 1.719 to 1.922
+     - 186.6
+     - 3.66
+   * - ff_hot_3v0_low
      - 1.0
-     - 6.10
-     - 6.85
-     - 1.1231
-     - 1.1383
-     - 1.46
-     - 1.932 to 2.088
-     - 116.2
-     - 1.68
-   * - sf_cold_3v0_high
-     - 1.15
-     - 5.36
-     - 6.85
-     - 1.2785
-     - 1.3090
-     - 2.46
-     - 1.932 to 2.088
-     - 116.2
-     - 1.68
-   * - fs_hot_3v6_low
-     - 0.85
-     - 9.85
-     - 7.57
-     - 0.7687
-     - 0.7409
-     - 3.85
-     - 2.086 to 2.287
-     - 161.6
-     - 3.47
-   * - fs_hot_3v6_low
-     - 1.0
-     - 8.53
-     - 7.57
-     - 0.8875
+     - 9.39
+     - 8.34
+     - 0.8872
      - 0.8716
-     - 1.93
-     - 2.086 to 2.287
-     - 160.8
-     - 3.53
+     - 1.88
+     - 1.719 to 1.922
+     - 186.2
+     - 3.67
+   * - ff_hot_3v0_low
+     - 1.15
+     - 8.26
+     - 8.34
+     - 1.0096
+     - 1.0024
+     - 0.82
+     - 1.719 to 1.922
+     - 186.2
+     - 3.73
+   * - ff_cold_3v0_low
+     - 0.85
+     - 8.53
+     - 6.40
+     - 0.7508
+     - 0.7409
+     - 1.44
+     - 1.843 to 2.042
+     - 146.7
+     - 1.59
+   * - ff_cold_3v0_low
+     - 1.0
+     - 7.32
+     - 6.40
+     - 0.8751
+     - 0.8716
+     - 0.51
+     - 1.843 to 2.042
+     - 146.2
+     - 1.67
+   * - ff_cold_3v0_low
+     - 1.15
+     - 6.41
+     - 6.40
+     - 0.9992
+     - 1.0024
+     - 0.43
+     - 1.843 to 2.042
+     - 145.9
+     - 1.57
+   * - ff_cold_3v6_low
+     - 0.85
+     - 7.10
+     - 5.30
+     - 0.7469
+     - 0.7409
+     - 0.95
+     - 2.077 to 2.325
+     - 156.1
+     - 1.58
+   * - ff_cold_3v6_low
+     - 1.0
+     - 6.08
+     - 5.30
+     - 0.8718
+     - 0.8716
+     - 0.16
+     - 2.077 to 2.325
+     - 155.6
+     - 1.53
+   * - ff_cold_3v6_low
+     - 1.15
+     - 5.32
+     - 5.30
+     - 0.9967
+     - 1.0024
+     - 0.71
+     - 2.077 to 2.325
+     - 155.4
+     - 1.59
+   * - ff_hot_3v6_high
+     - 0.85
+     - 7.47
+     - 7.26
+     - 0.9725
+     - 0.9675
+     - 0.62
+     - 2.028 to 2.267
+     - 193.3
+     - 3.12
+   * - ff_hot_3v6_high
+     - 1.0
+     - 6.41
+     - 7.26
+     - 1.1337
+     - 1.1383
+     - 0.52
+     - 2.028 to 2.267
+     - 193.3
+     - 3.17
+   * - ff_hot_3v6_high
+     - 1.15
+     - 5.61
+     - 7.26
+     - 1.2947
+     - 1.3090
+     - 1.21
+     - 2.028 to 2.267
+     - 193.3
+     - 3.08
+   * - sf_cold_3v0_high
+     - 0.85
+     - 5.31
+     - 5.12
+     - 0.9642
+     - 0.9675
+     - 0.49
+     - 1.910 to 2.150
+     - 144.0
+     - 1.34
+   * - sf_cold_3v0_high
+     - 1.0
+     - 4.54
+     - 5.12
+     - 1.1261
+     - 1.1383
+     - 1.24
+     - 1.910 to 2.150
+     - 144.0
+     - 1.43
+   * - sf_cold_3v0_high
+     - 1.15
+     - 3.97
+     - 5.12
+     - 1.2878
+     - 1.3090
+     - 1.80
+     - 1.910 to 2.150
+     - 144.0
+     - 1.26
+   * - fs_hot_3v6_low
+     - 0.85
+     - 12.07
+     - 9.25
+     - 0.7664
+     - 0.7409
+     - 3.52
+     - 2.092 to 2.281
+     - 194.0
+     - 3.50
+   * - fs_hot_3v6_low
+     - 1.0
+     - 10.43
+     - 9.25
+     - 0.8868
+     - 0.8716
+     - 1.82
+     - 2.092 to 2.281
+     - 193.3
+     - 3.60
    * - fs_hot_3v6_low
      - 1.15
-     - 7.53
-     - 7.57
-     - 1.0061
+     - 9.19
+     - 9.25
+     - 1.0070
      - 1.0024
-     - 0.48
-     - 2.086 to 2.287
-     - 160.4
-     - 3.56
+     - 0.55
+     - 2.092 to 2.281
+     - 193.2
+     - 3.55
 
 The start-up time is the time from ``en`` rising to the first edge after
 which every period lies within 2 % of the settled period. The threshold
-ladders settle slowest at 125 °C, which gives the 3.2 µs to 3.9 µs of the hot
-corners. At ff_cold_3v0_low the three MIM points give 3.77 µs, 1.62 µs and
-1.61 µs: at mim = 0.85 one late period lies just outside the 2 % band.
-
+ladders settle slowest at 125 °C, which gives the 3.1 µs to 3.7 µs of the hot
+corners.
 
 Planted faults
 --------------
@@ -736,19 +763,21 @@ and were caught in the run above, each by a figure and not by a crash.
      - Row
      - Faulted figure
    * - charging mirror doubled
-     - ``tests/faults/doubled_mirror.patch`` (XCM0 W = 7 µm)
+     - ``tests/faults/doubled_mirror.patch`` (XCM0 W = 8 µm)
      - max_frequency
-     - 19.74 MHz at ff_hot_3v0_low, mim = 0.85, over 16 MHz at 5 of 27
+     - 22.41 MHz at fs_hot_3v6_low, mim = 0.85, over 16 MHz at 9 of 27
        points
    * - MOS reference length halved
      - ``tests/faults/short_mos_reference.patch`` (every unit L = 4.9625 µm)
      - ratio_error
-     - 79.1 % to 90.6 % at every point
+     - 83.2 % to 92.5 % at every point
 
-Before the entry was added, the doubled-mirror patch was run with ``signoff
-sim signoff/calosc.toml osc --schematic --samples 0`` on a patched copy of the
-same tree. The faulted frequency at the fastest point is 19.74 MHz, above the
-17.6 MHz that finding R2 asks for, so the design did not have to move.
+The doubled-mirror patch was first run with ``signoff sim signoff/calosc.toml
+osc --schematic --samples 0`` on a patched copy of the design of commit
+0d82724, before its entry was added: 19.74 MHz at the fastest point, above the
+17.6 MHz that finding R2 asks for. The table below is the fault's own run on
+the present design, 22.41 MHz at the fastest point, so the design did not
+have to move for it.
 
 .. list-table:: Highest frequency with the charging mirror doubled (MHz)
    :header-rows: 1
@@ -758,41 +787,41 @@ same tree. The faulted frequency at the fastest point is 19.74 MHz, above the
      - mim 1.0
      - mim 1.15
    * - tt
-     - 14.33
-     - 12.46
-     - 12.46
+     - 15.92
+     - 13.78
+     - 13.78
    * - ss_cold_3v0_high
-     - 13.65
-     - 13.26
-     - 13.26
+     - 15.99
+     - 15.54
+     - 15.53
    * - ss_hot_3v6_low
-     - 17.26
-     - 15.10
-     - 13.53
+     - 21.20
+     - 18.50
+     - 16.57
    * - ff_hot_3v0_low
-     - 19.74
-     - 17.35
-     - 15.60
+     - 20.07
+     - 17.45
+     - 15.59
    * - ff_cold_3v0_low
-     - 15.97
-     - 13.89
-     - 12.30
+     - 16.48
+     - 14.23
+     - 12.52
    * - ff_cold_3v6_low
-     - 12.97
-     - 11.23
-     - 9.90
+     - 13.86
+     - 11.93
+     - 10.48
    * - ff_hot_3v6_high
-     - 13.85
-     - 13.51
-     - 13.51
+     - 14.27
+     - 13.90
+     - 13.90
    * - sf_cold_3v0_high
-     - 13.47
-     - 13.06
-     - 13.06
+     - 10.38
+     - 10.01
+     - 10.00
    * - fs_hot_3v6_low
-     - 18.31
-     - 16.03
-     - 14.34
+     - 22.41
+     - 19.56
+     - 17.49
 
 Benches
 -------
@@ -845,15 +874,16 @@ ten settled periods. startup_us is the time from ``en`` rising to the first
 rising edge after which every period lies within 2 % of the mean of the last
 three.
 
-On one core of this machine one ``osc`` run at tt takes 20 s and one
-``startup`` run 55 s, both on the schematic (``signoff sim``). The whole
-configuration, with 67 ``osc`` runs, 27 ``startup`` runs, two faults of 27
-``osc`` runs each and the drc, lvs and pex of the two arrays, took 12 min 37 s
-of spec and 7 min 11 s of faults with five jobs. In CI on a clean clone of
-0d82724, pinned to two cores, the spec took 22 min 12 s and the faults
-10 min 37 s, and the whole of ``.ci/run`` 37 min 12 s: under its 60-minute
-limit, but the oscillator takes 33 minutes against the 20 that the plan gave
-it. No extracted run exists yet.
+On one core of this machine one ``osc`` run at tt takes 33 s and one
+``startup`` run 65 s on the schematic with the 1 ns step, as ``signoff sim``
+with one job reports them (20 s and 55 s with the 2 ns step of the first
+design). The whole configuration, with 67
+``osc`` runs, 27 ``startup`` runs, two faults of 27 ``osc`` runs each and the
+drc, lvs and pex of the two arrays, took 10 min 15 s of spec and 4 min 49 s of
+faults with six jobs. In CI on two cores the design of commit 0d82724, with
+the 2 ns step, took 22 min 12 s of spec and 10 min 37 s of faults, and the
+whole of ``.ci/run`` 37 min 12 s. The present design's CI time is in the
+closing record of its change, not here. No extracted run exists yet.
 
 Bias source
 -----------
@@ -1079,13 +1109,13 @@ W = 20 µm, L = 18 µm (about 2 pF) sit on each of V1 and V2.
      - 18
      - 2 each
 
-The window that the oscillator actually swept on ``cmos`` runs from 1.733 V to
-1.907 V at ff_hot_3v0_low and from 2.087 V to 2.314 V at ff_cold_3v6_low, and
-its width stays between 0.156 V and 0.227 V at every point (Results). The
+The window that the oscillator actually swept on ``cmos`` runs from 1.719 V to
+1.922 V at ff_hot_3v0_low and from 2.077 V to 2.325 V at ff_cold_3v6_low, and
+its width stays between 0.162 V and 0.249 V at every point (Results). The
 thresholds follow vdd roughly, not in proportion: at tt V1 is 1.924 V, 0.583
 vdd. The ratio does not need them to be exact, because a threshold only moves
 the window, and the MOS reference's nonlinearity over every swept window is
-under 0.004 %.
+under 0.005 %.
 
 The ladder was sized in a study outside the repository, on the schematic at
 the nine corners and at tt with 3.0 V and 3.6 V. Those figures were not rerun
@@ -1096,7 +1126,7 @@ here. They were: V1 within -0.107 V to +0.144 V of 0.595 vdd, the window
 seeds at tt. A 2 V step through 20 fF into V1 or V2 moves it by about 18 mV
 and takes 0.4 µs to 1.7 µs to return within 1 mV. More decoupling would
 reduce the step but delays the settling after ``en`` beyond 10 µs. In the
-oscillator, V1 moves by 2.05 mV at most after a mode change (Mode change).
+oscillator, V1 moves by 0.64 mV at most after a mode change (Mode change).
 
 Ladders studied first
 ~~~~~~~~~~~~~~~~~~~~~
@@ -1162,11 +1192,15 @@ Comparator
 ----------
 
 ``jc_comparator inp inn out en enb vdd vss nbias`` is an nfet input pair with
-a pfet mirror load, a pfet common-source second stage against one I_REF sink,
-and two inverters. The second stage's current is bounded by its sink, so it
-does not grow with the first stage's resting level. With ``en`` low the tail
-and the sink are cut, the first stage's output is pulled to vdd and the second
-stage's output to vss.
+a pfet mirror load, a pfet common-source second stage against a bias sink, and
+two inverters. While ``out`` is low (the comparator waits for its crossing) an
+inverter of ``out`` switches in a third tail unit and two short sinks on the
+second stage. The second stage is then off, so those sinks conduct only during
+the crossing and speed up the falling edge of its node. Once ``out`` is high,
+the static current falls back to two tail units and the long sink. Every
+current is a mirror of I_REF, so none grows with the first stage's resting
+level. With ``en`` low the tail and the sinks are cut, the first stage's
+output is pulled to vdd and the second stage's output to vss.
 
 .. list-table:: Devices of jc_comparator
    :header-rows: 1
@@ -1178,7 +1212,7 @@ stage's output to vss.
      - Count
    * - input pair, two units for each side
      - nfet
-     - 3
+     - 1
      - 0.5
      - 4
    * - mirror load
@@ -1186,37 +1220,65 @@ stage's output to vss.
      - 0.42
      - 0.5
      - 2
-   * - tail (2 I_REF) and second-stage sink (I_REF)
+   * - tail, two units always and one while armed
      - nfet
      - 4
      - 4
      - 3
-   * - enable switches of tail and sink
+   * - tail enable, armed tail switch
      - nfet
-     - 4
+     - 4, 2
      - 0.5
-     - 2
+     - 1 each
    * - second stage
      - pfet
      - 1
      - 0.5
      - 1
-   * - off-state pull-up and pull-down
-     - pfet, nfet
+   * - second-stage sink, always on
+     - nfet
+     - 0.42
+     - 2
+     - 1
+   * - second-stage sinks while armed, and their switch
+     - nfet
+     - 0.42, 1.5
+     - 0.5
+     - 2 and 1
+   * - sink enable
+     - nfet
+     - 1
+     - 0.5
+     - 1
+   * - armed inverter, off-state pull-up and pull-down
+     - nfet, pfet
      - 0.42
      - 0.5
-     - 1 each
-   * - inverters
+     - 4
+   * - output inverters
      - nfet, pfet
-     - 0.84 and 0.42, 0.42 and 2
+     - 0.42; 0.42 and 0.84
      - 0.5
-     - 2 each
+     - 4
 
-The second stage is stronger than its sink at balance, so the comparator trips
-before its threshold, by about 5 mV at tt and 11 mV at ff, 125 °C, 3.0 V on
-the ramp bench described below. That offset is the same in both modes and
-cancels in the ratio. Its slope-dependent delay (Loop delay) is the largest
-part of the ratio error.
+The comparator was chosen in a helper's study on a ramp bench outside the
+repository: ``inn`` at 0.65 vdd, ``inp`` ramped at 2.8 mV/ns and 3.9 mV/ns
+(the MOS and MIM slopes at the fastest corner of the design before it), and
+the effective delay taken as the change of the trip point over the change of
+slope. Those figures were not rerun here. Over the nine corners the effective
+delay is 1.11 ns to 1.50 ns, against 1.94 ns to 2.42 ns for the comparator
+that the oscillator used before (input pair of W = 3 µm, load of
+W = 0.42 µm, L = 0.5 µm, one W = 4 µm, L = 4 µm sink and no armed current).
+The trip point lies between -23 mV and +21 mV of balance over the corners,
+the comparator releases 25 mV to 59 mV below its trip point, and it draws
+23.7 µA to 34.0 µA while armed, 18.3 µA to 24.4 µA once tripped and under
+2.1 nA with ``en`` low. The offset is the same in both modes and cancels in
+the ratio. Cross-coupled loads with hysteresis, a current-starved latch and
+positive feedback from the first inverter were all slower on the same bench
+(1.6 ns to 3.9 ns), because they raise the impedance of the node that must
+move first. In the oscillator the loop delay is 2.1 ns to 2.4 ns (Loop delay),
+above the 1.25 ns budget; the study found no sizing of this structure below
+about 1.2 ns on the ramp bench within 35 µA.
 
 Comparator studied first
 ~~~~~~~~~~~~~~~~~~~~~~~~

@@ -39,12 +39,13 @@ First review
      - Built: the period with 2 · t_d and the delay's ratio error in
        ``jelcal.calibration``, held to an ngspice transient of an ideal
        current and delay line (calibration arithmetic, Period and loop delay).
-       Run on the schematic: the loop delay at ff_hot_3v0_low at the MIM and
-       the MOS slope (``blocks/calosc/study/loop.py delay``) is 3.24 ns per
-       threshold, over the 1.25 ns budget, and gives 3.82 % of ratio error at
-       k = 0.742 alone; row ratio_error at all 27 points reads 4.61 % at
-       worst (oscillator design document, Loop delay and Results). Open:
-       ``jelcal:loop_delay``, and the rows after layout
+       Run on the schematic: the loop delay at the MIM and the MOS slope
+       (``blocks/calosc/study/loop.py delay``) is 2.28 ns per threshold at
+       fs_hot_3v6_low, the fastest point, and 2.1 ns to 2.4 ns at the other
+       hot low-capacitance corners, over the 1.25 ns budget; alone it gives
+       2.94 % of ratio error at k = 0.742. Row ratio_error at all 27 points
+       reads 3.65 % at worst (oscillator design document, Loop delay and
+       Results). Open: ``jelcal:loop_delay``, and the rows after layout
        (``calosc:spec:ratio_error``).
    * - R2
      - Doubling the charging mirror halves the ramp time but not the loop
@@ -56,9 +57,11 @@ First review
        ff_cold_3v0_low is added.
      - The doubled-mirror patch run with ``signoff sim`` on the schematic at
        every corner, then its ``[[fault]]`` entry against spec:max_frequency.
-       Run: the fastest point is 10.95 MHz and faults to 19.74 MHz, and the
-       entry catches the fault on the schematic (oscillator design document,
-       Planted faults).
+       Run: the first design's fastest point (10.95 MHz) faulted to
+       19.74 MHz in the trial with ``signoff sim``; the present design's
+       fastest point is 12.07 MHz and its entry catches the fault at
+       22.41 MHz on the schematic (oscillator design document, Planted
+       faults).
    * - R3
      - Holding the idle capacitor at the comparators' V1 dumps about 2 pC onto
        V1 at a mode change. V1 rises above V2, both comparators assert, and a
@@ -69,9 +72,10 @@ First review
        logic after every change of ``sel_mim`` or ``en``.
      - The ``osc`` bench changes mode just after an upper crossing at every
        point, and a count-logic test checks the wait. Run on the schematic:
-       V1 moves by 2.05 mV and V2 by 0.62 mV at most, and the comparators are
-       never asserted together (oscillator design document, Mode change). Not
-       built: ``jelcal:count_logic``.
+       V1 moves by 0.64 mV and V2 by 0.51 mV at most, and the comparators are
+       asserted together for 1.6 ns at most, far less than a period
+       (oscillator design document, Mode change). Not built:
+       ``jelcal:count_logic``.
    * - R4
      - The ratio figure was taken from three analog periods and could not see
        count quantization, which reaches 2.7 % at 2.3 MHz with a 1,024-cycle
@@ -146,9 +150,10 @@ First review
        budget of 220 µA at ff_hot_3v6_high.
      - Row supply_current at every point, and the branch table with simulated
        values in the oscillator's design document. Run on the schematic:
-       161.6 µA at worst, and 163.6 µA in all at ff_hot_3v6_high and
-       121.1 µA at ss_cold_3v0_high by branch; the charging mirror and pump
-       draw 70.3 µA against their 60 µA (``jelcal:pump_supply_branch``).
+       194.0 µA at worst, and 197.6 µA in all at ff_hot_3v6_high and
+       145.3 µA at ss_cold_3v0_high by branch; the charging mirror and pump
+       draw 80.6 µA against their 60 µA and the comparators 71.9 µA against
+       70 µA (``jelcal:supply_branches``).
    * - R10
      - The ratio budget left out the MOS reference's capacitance drift as the
        window follows the supply (-0.9 % to +0.7 %) and the parasitic
@@ -159,9 +164,9 @@ First review
        switched node, and the shared-node parasitics are held to 0.15 pF.
      - The ``osc`` bench's nonlinearity and ratio figures at every point, and
        the extracted shared-node capacitance in the oscillator's design
-       document. Run on the schematic: nonlinearity 0.0036 % at worst, and
-       0.061 pF to 0.076 pF on the pump and sense nodes from the schematic's
-       devices (``loop.py nodes``). The extracted value waits for the layout
+       document. Run on the schematic: nonlinearity 0.0049 % at worst, and
+       0.045 pF on the pump and sense nodes from the schematic's devices
+       (``loop.py nodes``). The extracted value waits for the layout
        (``calosc:spec:ratio_error``).
    * - R11
      - 112 oscillator runs of 28 s each and three extractions take about
@@ -172,10 +177,10 @@ First review
        brings the slice to about 18 minutes.
      - The measured time of one extracted run of each bench in the
        oscillator's design document, and CI's own duration. Run on the
-       schematic: one ``osc`` run takes 20 s and one ``startup`` run 55 s on
-       one core, not the 8 s planned; in CI on two cores the configuration
-       took 33 minutes and the whole CI 37 min 12 s (oscillator design
-       document, Benches). No extracted run
+       schematic: one ``osc`` run takes 33 s and one ``startup`` run 65 s on
+       one core with the benches' 1 ns step, not the 8 s planned; in CI on two cores the first design's configuration took
+       33 minutes and the whole CI 37 min 12 s (oscillator design document,
+       Benches). No extracted run
        exists yet (``calosc:spec:*``).
    * - R12
      - Magic's extraction counts 0.084 fF/µm² of met4-over-met3 overlap inside
@@ -191,10 +196,10 @@ First review
        (3.7 fF a unit), above the 1.6 % first budgeted; the budget now carries
        0.75 % for it (primitive library document, Results). In the
        oscillator's ratio budget the measured 2.2 % gives 0.75 % at
-       k = 0.742, on top of the schematic's 4.61 %, about 5.4 % in all: under
-       the 6 % limit, over the 5 % stretch row, so the layout step must reduce
-       the wiring or the loop delay (oscillator design document, Ratio
-       budget). The single-unit figure and row ratio_error after extraction
+       k = 0.742, on top of the schematic's 3.65 %, about 4.4 % in all,
+       under the 6 % limit and the 5 % stretch row, so the layout step need
+       not reduce the wiring if its own parasitics and delay add under about
+       0.6 % (oscillator design document, Ratio budget). The single-unit figure and row ratio_error after extraction
        wait for the layout (``calosc:spec:ratio_error``).
 
 Second review

@@ -41,9 +41,10 @@ SETTLE_TOLERANCE = 0.02
 STARTUP_HORIZONS = (8e-6, 30e-6)
 SETTLED_PERIODS = 10
 
-# the fastest allowed period is 62.5 ns, so 2 ns keeps about 30 steps a period on the ramps
+# a 2 ns step let the comparators' edges move the period by up to 0.8 % at ff_cold_3v6_low; 1 ns
+# agrees with 0.5 ns there within 0.01 % of ratio error
 PRINT_STEP = 1e-9
-MAX_STEP = 2e-9
+MAX_STEP = 1e-9
 RELTOL = 1e-4
 
 CV_POINTS = 21

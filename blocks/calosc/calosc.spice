@@ -7,7 +7,7 @@ XBC en vdd vss nbc jc_bias
 XBP en vdd vss nbp jc_bias
 
 * charging mirror: the pump source's output diode is its input, and this leg sets both pump currents
-XCM0 pd nbp vss vss sky130_fd_pr__nfet_g5v0d10v5 W=3.5 L=4 nf=1
+XCM0 pd nbp vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=4 nf=1
 XPD pd pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=2 nf=1
 XPC nd pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=2 nf=1
 XND nd nd vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 nf=1
@@ -127,28 +127,47 @@ XCV22 vss v2 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=20 L=18 nf=1
 .ends jc_thresholds
 
 .subckt jc_comparator inp inn out en enb vdd vss nbias
-* input stage, pair and load drawn as the pair and mirror primitives
-XA0 da inn tail vss sky130_fd_pr__nfet_g5v0d10v5 W=3 L=0.5 nf=1
-XA1 da inn tail vss sky130_fd_pr__nfet_g5v0d10v5 W=3 L=0.5 nf=1
-XB0 x inp tail vss sky130_fd_pr__nfet_g5v0d10v5 W=3 L=0.5 nf=1
-XB1 x inp tail vss sky130_fd_pr__nfet_g5v0d10v5 W=3 L=0.5 nf=1
+
+* input stage
+XA0 da inn tail vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1
+XA1 da inn tail vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1
+XB0 x inp tail vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1
+XB1 x inp tail vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1
 XLR da da vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 nf=1
 XLO x da vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 nf=1
+
+* tail
 XT0 tail nbias te vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=4 nf=1
 XT1 tail nbias te vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=4 nf=1
 XTE te en vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1
-* second stage against a bias sink
+
+* second stage
 XG y x vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1
-XS0 y nbias se vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=4 nf=1
-XSE se en vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1
+XS y nbias se vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=2 nf=1
+XSE se en vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1
+
+* armed current
+* a third tail unit and two short sinks are switched in while out is low. y is then low with XG
+* off, so the sinks conduct only during a crossing, and once out is high the static current falls
+* back to two tail units and XS.
+XTA tail nbias ta vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=4 nf=1
+XTW ta armed vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1
+XSR0 y nbias sr vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 nf=1
+XSR1 y nbias sr vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 nf=1
+XSW sr armed vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=0.5 nf=1
+XAN armed out vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 nf=1
+XAP armed out vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 nf=1
+
 * off state
 XXO x en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 nf=1
 XYO y enb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 nf=1
+
 * output
-XI1N z y vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.84 L=0.5 nf=1
+XI1N z y vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 nf=1
 XI1P z y vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 nf=1
 XI2N out z vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 nf=1
-XI2P out z vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1
+XI2P out z vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.84 L=0.5 nf=1
+
 .ends jc_comparator
 
 .subckt jc_inv a y vdd vss

@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[3]
 SCHEMATIC = ROOT / "blocks/calosc/calosc.spice"
 VIEWS = (ROOT / "views/jc_mimarray_u9x9_r6c10_cc.spice", ROOT / "views/jc_mosarray_n_w10l9p925_r5c7.spice")
 MOS_REFERENCE = "jc_mosarray_n_w10l9p925_r5c7"
-FASTEST = "ff_hot_3v0_low"
+FASTEST = "fs_hot_3v6_low"
 K_WORST = 0.742
 
 # instances of the top cell by supply branch, for the supply table
@@ -142,16 +142,16 @@ def figures(run: Path, corner: str, mim: str) -> dict[str, float]:
     return {name: float(value) for name, value in found.items()}
 
 
-def delay_study(run: Path) -> list[str]:
-    header = corner_header(run, FASTEST)
+def delay_study(run: Path, corner: str = FASTEST) -> list[str]:
+    header = corner_header(run, corner)
     vdd = vdd_of(header)
-    periods = {float(mim): figures(run, FASTEST, mim)["t_mim_ns"] * 1e-9 for mim in ("0.85", "1.0", "1.15")}
+    periods = {float(mim): figures(run, corner, mim)["t_mim_ns"] * 1e-9 for mim in ("0.85", "1.0", "1.15")}
     fitted = fitted_delay(periods)
-    slow = figures(run, FASTEST, "0.85")
+    slow = figures(run, corner, "0.85")
     ramp = slow["t_mos_ns"] * 1e-9 / 2 - 2 * fitted
-    lines = [f"loop delay at {FASTEST}, from the osc bench's waveforms (sense node to the reversal of osc)"]
+    lines = [f"loop delay at {corner}, from the osc bench's waveforms (sense node to the reversal of osc)"]
     for mim in ("0.85", "1.15"):
-        delays = loop_delays(osc_waveform(run, FASTEST, mim), vdd)
+        delays = loop_delays(osc_waveform(run, corner, mim), vdd)
         for mode, values in delays.items():
             lines.append(f"  mim {mim} {mode}: upper {values['upper'] * 1e9:6.2f} ns at {values['upper_slope'] * 1e-6:.2f} mV/ns,"
                          f" lower {values['lower'] * 1e9:6.2f} ns at {values['lower_slope'] * 1e-6:.2f} mV/ns")
@@ -285,7 +285,7 @@ vsel sel 0 {vdd}
 .option reltol=1e-4
 .control
 set num_threads=1
-tran 1n {horizon} 0 2n
+tran 1n {horizon} 0 1n
 set wr_vecnames
 set wr_singlescale
 wrdata supply.dat v(osc) {currents}
@@ -397,9 +397,10 @@ def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(description="loop delay, period equation and supply branches of the oscillator")
     parser.add_argument("--run", type=Path, default=ROOT / "build/signoff/calosc")
     parser.add_argument("--build", type=Path, default=ROOT / "build/study/loop")
+    parser.add_argument("--corner", default=FASTEST, help="corner of the delay study")
     parser.add_argument("parts", nargs="*", default=["operating", "delay", "period", "supply", "nodes"])
     args = parser.parse_args(argv)
-    studies = {"delay": lambda: delay_study(args.run), "period": lambda: period_check(args.run, args.build),
+    studies = {"delay": lambda: delay_study(args.run, args.corner), "period": lambda: period_check(args.run, args.build),
                "supply": lambda: supply_table(args.run, args.build),
                "nodes": lambda: node_table(args.run, args.build),
                "operating": lambda: operating_point(args.run, args.build)}
