@@ -278,9 +278,9 @@ fs_hot_3v6_low, and the largest ratio error at ss_hot_3v6_low.
      - 2.46
 
 At fs_hot_3v6_low the upper trip point moves by 2.6 mV for 1.16 mV/ns of
-slope, an effective delay of 2.2 ns, against 2.28 ns from the fit. The delay is 1.8 to 1.9
-times the 1.25 ns budget of finding R1, and alone gives 2.9 % of ratio error at
-k = 0.742, against 1.5 % budgeted.
+slope, an effective delay of 2.2 ns, against 2.28 ns from the fit. The delay
+is 1.8 to 1.9 times the 1.25 ns budget of finding R1, and alone gives 2.9 % of
+ratio error at k = 0.742, against 1.5 % budgeted.
 
 The comparator was changed twice for it, each time with ramp benches and
 oscillator runs outside the repository. The first input stage (pfet load
@@ -301,11 +301,10 @@ with settled periods that seemed to wander by 2.3 %. With a 0.5 ns step the
 same point starts in 1.5 µs with a steady period. The wander was a step
 artefact, so the benches now use 1 ns, which agrees with 0.5 ns within 0.01 %
 of ratio error and 0.002 µs of start-up at both ff_cold corners. With 2 ns the
-design of commit
-0d82724 also gave MOS periods that differed by 0.75 % between MIM points at
-ff_cold_3v6_low, where they must be equal, and its ratio error there read
-2.42 % at mim = 0.85 against 1.66 % with 0.5 ns. Its worst point moved by
-under 0.01 %.
+design of commit 0d82724 also gave MOS periods that differed by 0.75 % between
+MIM points at ff_cold_3v6_low, where they must be equal, and its ratio error
+there read 2.42 % at mim = 0.85 against 1.66 % with 0.5 ns. Its worst point
+moved by under 0.01 %.
 
 Period equation
 ---------------

@@ -147,9 +147,9 @@ Each reads the variables that signoff sets for a run (`SIGNOFF_HEADER`, `SIGNOFF
 
 runs the bias source's benches under `blocks/calosc/benches` at every corner of `signoff/calosc.limits.toml`, and
 
-    python3 blocks/calosc/study/loop.py [--run DIR] [operating delay period supply nodes]
+    python3 blocks/calosc/study/loop.py [--run DIR] [--corner CORNER] [operating delay period supply nodes]
 
-reads the waveforms of a finished `signoff run` or `signoff sim` of the `osc` bench (default `build/signoff/calosc`) and prints the loop delay, the period equation against the transient, the supply by branch and the pump node's capacitance of the design document.
+reads the waveforms of a finished `signoff run` or `signoff sim` of the `osc` bench (default `build/signoff/calosc`) and prints the operating point, the loop delay (at `--corner`, by default the fastest point, fs_hot_3v6_low), the period equation against the transient, the supply by branch and the pump node's capacitance of the design document.
 
 ## Layout checks
 
