@@ -1,7 +1,5 @@
 import argparse
 import math
-import os
-import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -13,6 +11,7 @@ import numpy as np
 from . import calibration as cal
 from .calibration import WINDOW
 from .measure import MeasureError, read_table
+from .ngspice import CONTROL, NgspiceError, kit_library, run_deck, sweep_control
 
 LIMITS = Path("signoff/calosc.limits.toml")
 REFERENCE = "jc_mosarray_n_w10l10_r5c7"
@@ -70,44 +69,8 @@ def load_corners(path: Path = LIMITS) -> list[Corner]:
     return corners
 
 
-def kit_library() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise cal.CalibrationError("PDK_ROOT is not set")
-    library = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not library.is_file():
-        raise cal.CalibrationError(f"{library} is missing")
-    return library
-
-
 def header(corner: Corner) -> str:
     return "\n".join([f".lib {kit_library()} {corner.process}", f".temp {corner.temp:g}"])
-
-
-def sweep_control(points: int, volts: str) -> str:
-    """Control lines that step vgate over points biases (volts is an ngspice expression in k) and write
-    the small-signal gate capacitance at each into cv.dat."""
-    return f"""set num_threads=1
-setplot new
-set table = $curplot
-let bias = vector({points})
-let cap = vector({points})
-let k = 0
-while k < {points}
-  let volts = {volts}
-  alter vgate dc = $&volts
-  ac lin 1 1meg 1meg
-  let farads = -imag(i(vgate))/(2*pi*real(frequency))
-  set sweep = $curplot
-  setplot $table
-  let bias[k] = volts
-  let cap[k] = {{$sweep}}.farads
-  destroy $sweep
-  let k = k + 1
-end
-set wr_vecnames
-set wr_singlescale
-wrdata cv.dat cap"""
 
 
 def cv_deck(corner: Corner, view: Path) -> str:
@@ -141,30 +104,14 @@ vgate gate_on 0 dc {corner.vdd:g}
 von drain_on 0 dc 0 ac 1
 voff drain_off 0 dc {corner.vdd:g} ac 1
 .control
-set num_threads=1
+{CONTROL}
 ac lin 1 1meg 1meg
 let ron = 1/real(-i(von))
 let coff = imag(-i(voff))/(2*pi*real(frequency))
-set wr_vecnames
-set wr_singlescale
 wrdata switch.dat ron coff
 .endc
 .end
 """
-
-
-def run_deck(deck: str, folder: Path, stale: str = "") -> str:
-    """Run deck in folder with ngspice after removing the files that match stale; returns the log."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck)
-    for old in folder.glob(stale) if stale else ():
-        old.unlink()
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    text = result.stdout + result.stderr
-    (folder / "run.log").write_text(text)
-    if result.returncode != 0:
-        raise cal.CalibrationError(f"ngspice failed in {folder} (exit {result.returncode}); see run.log")
-    return text
 
 
 def run_ngspice(deck: str, folder: Path, output: str) -> tuple[list[str], list[list[float]]]:
@@ -405,7 +352,7 @@ def main(argv: list[str] | None = None) -> int:
         lines = report(corners, results)
         if args.plot:
             plot_window_error(args.plot, corners, results["fits"])
-    except cal.CalibrationError as error:
+    except (cal.CalibrationError, NgspiceError) as error:
         print(f"calibration: {error}", file=sys.stderr)
         return 2
     text = "\n".join(lines) + "\n"

@@ -6,8 +6,9 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .calibration import CalibrationError
-from .calibration_report import LIMITS, Corner, kit_library, load_corners, run_deck
+from .calibration_report import LIMITS, Corner, load_corners
 from .measure import MeasureError, read_table
+from .ngspice import NgspiceError, kit_library, run_deck
 
 BLOCK = Path("blocks/calosc")
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
@@ -69,9 +70,6 @@ def run(bench: str, corner: Corner, block: Path, build: Path) -> dict[str, float
                            vdd=f"{corner.vdd:g}", vpg=f"{corner.vdd - 1.5:.3f}", block=block.resolve())
     folder = build / bench / corner.name
     text = run_deck(deck, folder, "*.dat")
-    errors = [line for line in text.splitlines() if line.startswith("Error")]
-    if errors:
-        raise CharacteriseError(f"{folder}: {errors[0]}")
     figures = figures_of(text, wanted, str(folder))
     if waveform:
         try:
@@ -112,7 +110,7 @@ def main(argv: list[str] | None = None) -> int:
         lines = []
         for bench in args.benches or list(BENCHES):
             lines += table(bench, corners, args.block, args.build, max(1, args.jobs)) + [""]
-    except (CharacteriseError, CalibrationError, OSError) as error:
+    except (CharacteriseError, CalibrationError, NgspiceError, OSError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 2
     print("\n".join(lines), end="")

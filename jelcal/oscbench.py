@@ -1,7 +1,6 @@
 import argparse
 import math
 import os
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -10,8 +9,9 @@ import numpy as np
 
 from . import calibration as cal
 from .calibration import WINDOW, CalibrationError
-from .calibration_report import kit_library, run_deck
 from .measure import MeasureError, read_table
+from .netlist import GLOBAL, Leaf, NetlistError, Subcircuit, digest, leaves, read_netlist
+from .ngspice import CONTROL, NgspiceError, kit_section, run_deck, sweep_control
 
 TOP = "calosc"
 PORTS = ("vdd", "vss", "en", "sel_mim", "osc")
@@ -20,7 +20,6 @@ MOS_DEVICE = "sky130_fd_pr__nfet_g5v0d10v5"
 # the kit's MIM subcircuit holds one capacitor, c1, so a unit at xdut.x1 is c.xdut.x1.c1 to ngspice
 MIM_ELEMENT = "c1"
 PROBES = ("cmim", "cmos", "pump", "sense", "v1", "v2", "hi", "lo")
-GLOBAL = ("0", "gnd")
 GROUNDS = ("vss", *GLOBAL)
 
 # initial conditions of the osc bench, as a fraction of vdd
@@ -48,18 +47,11 @@ MAX_STEP = 1e-9
 RELTOL = 1e-4
 
 CV_POINTS = 21
-CV_FREQUENCY = 1e6
 
 REFERENCE_PROCESS = "tt"
 REFERENCE_TEMP = 27.0
 
 VARIABLES = ("HEADER", "NETLIST", "DIR", "VDD", "MIM")
-
-NGSPICE_ERROR = re.compile(
-    r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
-    r"no such (vector|command)|cannot open|unable to open|is not a valid .* line|^undefined parameter|"
-    r"^too (few|many) parameters", re.I | re.M)
-
 
 class BenchError(Exception):
     pass
@@ -175,125 +167,6 @@ def mode_figures(t_mim: float, t_mos: float, supply_mim: float, supply_mos: floa
 
 # netlist
 
-@dataclass(frozen=True)
-class Instance:
-    name: str
-    nodes: tuple[str, ...]
-    cell: str
-    parameters: str
-
-
-@dataclass
-class Subcircuit:
-    name: str
-    ports: tuple[str, ...]
-    instances: list[Instance]
-    nets: set[str]
-
-
-@dataclass(frozen=True)
-class Leaf:
-    path: str
-    cell: str
-    nodes: tuple[str, ...]
-    parameters: str
-
-
-# node count of each element letter, where it is fixed
-ELEMENT_NODES = {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "b": 2, "d": 2, "f": 2, "h": 2, "w": 2,
-                 "e": 4, "g": 4, "m": 4, "s": 4, "t": 4, "q": 3, "j": 3, "z": 3}
-
-
-def _cards(path: Path, seen: set) -> list[tuple[str, Path]]:
-    """Logical lines of a netlist with continuations joined and comments removed, following .include."""
-    path = path.resolve()
-    if path in seen:
-        return []
-    seen.add(path)
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise BenchError(f"{path}: {error}") from None
-    cards = []
-    for line in text.splitlines():
-        line = re.split(r"\s[$;]|^[$;]", line, maxsplit=1)[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+") and cards:
-            cards[-1] = (cards[-1][0] + " " + line.lstrip()[1:].strip(), cards[-1][1])
-        else:
-            cards.append((line.strip(), path))
-    expanded = []
-    for card, where in cards:
-        words = card.split()
-        if words[0].lower() in (".include", ".inc") and len(words) > 1:
-            target = Path(words[1].strip("\"'"))
-            expanded += _cards(target if target.is_absolute() else where.parent / target, seen)
-        else:
-            expanded.append((card, where))
-    return expanded
-
-
-def _words(card: str) -> list[str]:
-    return re.sub(r"\s*=\s*", "=", card.lower()).split()
-
-
-def read_netlist(path: Path) -> dict[str, Subcircuit]:
-    """Every subcircuit of a netlist and the files it includes; ngspice keeps the first definition."""
-    cells: dict[str, Subcircuit] = {}
-    current = None
-    for card, _ in _cards(Path(path), set()):
-        words = _words(card)
-        keyword = words[0]
-        if keyword == ".subckt":
-            if len(words) < 2:
-                raise BenchError(f"{path}: a .subckt card without a name")
-            ports = tuple(word for word in words[2:] if "=" not in word and word != "params:")
-            current = Subcircuit(words[1], ports, [], set(ports))
-        elif keyword == ".ends":
-            if current is not None and current.name not in cells:
-                cells[current.name] = current
-            current = None
-        elif current is None or keyword.startswith("."):
-            continue
-        elif keyword.startswith("x"):
-            plain = [word for word in words[1:] if "=" not in word and word != "params:"]
-            if not plain:
-                raise BenchError(f"{path}: instance {keyword} names no subcircuit")
-            nodes = tuple(plain[:-1])
-            parameters = " ".join(word for word in re.sub(r"\s*=\s*", "=", card).split()[1:] if "=" in word)
-            current.instances.append(Instance(keyword, nodes, plain[-1], parameters))
-            current.nets.update(nodes)
-        else:
-            count = ELEMENT_NODES.get(keyword[0], 2)
-            current.nets.update(word for word in words[1:1 + count] if "=" not in word and "(" not in word)
-    return cells
-
-
-def leaves(cells: dict[str, Subcircuit], top: str = TOP, prefix: str = "xdut") -> list[Leaf]:
-    """Every instance of a cell the netlist does not define, with its nodes named at the top cell."""
-    if top not in cells:
-        raise BenchError(f"the netlist holds no .subckt {top}")
-    found = []
-
-    def walk(cell: Subcircuit, path: str, names: dict[str, str], depth: int) -> None:
-        if depth > 50:
-            raise BenchError(f"the hierarchy under {prefix} nests deeper than 50, or contains itself")
-        for instance in cell.instances:
-            nodes = tuple(names.get(node, node if node in GLOBAL else f"{path}.{node}") for node in instance.nodes)
-            child = f"{path}.{instance.name}"
-            inner = cells.get(instance.cell)
-            if inner is None:
-                found.append(Leaf(child, instance.cell, nodes, instance.parameters))
-                continue
-            if len(inner.ports) != len(nodes):
-                raise BenchError(f"{child} has {len(nodes)} nodes, but {inner.name} has {len(inner.ports)} ports")
-            walk(inner, child, dict(zip(inner.ports, nodes)), depth + 1)
-
-    walk(cells[top], prefix, {net: net for net in cells[top].nets}, 0)
-    return found
-
-
 def ground(node: str) -> bool:
     return node in GROUNDS
 
@@ -362,34 +235,6 @@ def point_from(environment) -> Point:
 
 # decks
 
-def kit_section(process: str) -> list[str]:
-    """The cards of a section of the kit's library, with nested sections written out and whole paths.
-    ngspice reads the whole library for a .lib card, which costs several seconds, and these cards do not."""
-    library = kit_library()
-
-    def section(path: Path, name: str, depth: int) -> list[str]:
-        if depth > 10:
-            raise BenchError(f"{library}: sections nest too deep")
-        text = path.read_text()
-        match = re.search(rf"^\.lib\s+{re.escape(name)}\s*$(.*?)^\.endl", text, re.S | re.M | re.I)
-        if not match:
-            raise BenchError(f"{path} has no section {name}")
-        lines = []
-        for line in match.group(1).splitlines():
-            words = [word.strip("\"'") for word in line.split()]
-            if not words or line.startswith("*"):
-                continue
-            if words[0].lower() == ".lib":
-                lines += section(path.parent / words[1], words[2], depth + 1)
-            elif words[0].lower() == ".include":
-                lines.append(f".include {path.parent / words[1]}")
-            else:
-                lines.append(line.strip())
-        return lines
-
-    return section(library, process, 0)
-
-
 def capacitance_vector(unit: Leaf) -> str:
     return f"@c.{unit.path}.{MIM_ELEMENT}[capacitance]"
 
@@ -411,12 +256,6 @@ ven en 0 {enable}
 vsel sel_mim 0 dc {vdd!r}"""
 
 
-CONTROL_START = """.control
-set num_threads=1
-set wr_vecnames
-set wr_singlescale"""
-
-
 def osc_deck(point: Point, units: list[Leaf]) -> str:
     half = point.vdd / 2
     start = START * point.vdd
@@ -428,7 +267,8 @@ def osc_deck(point: Point, units: list[Leaf]) -> str:
 .option reltol={RELTOL}
 {ports(point.vdd, f"dc {point.vdd!r}")}
 .ic v(xdut.cmim)={start:.6g} v(xdut.cmos)={start:.6g} v(xdut.sense)={start:.6g}
-{CONTROL_START}
+.control
+{CONTROL}
 {mim_block(units, point.mim)}
 
 * each stop lands on the first step past an edge of osc
@@ -487,7 +327,8 @@ def startup_deck(point: Point, units: list[Leaf], horizon: float) -> str:
 .include {point.netlist}
 .option reltol={RELTOL}
 {ports(point.vdd, enable)}
-{CONTROL_START}
+.control
+{CONTROL}
 {mim_block(units, point.mim)}
 tran {PRINT_STEP!r} {horizon!r} 0 {MAX_STEP!r}
 wrdata startup.dat v(osc)
@@ -505,7 +346,8 @@ def reference_deck(point: Point, units: list[Leaf]) -> str:
 .param mim=1
 .include {point.netlist}
 {ports(point.vdd, "dc 0")}
-{CONTROL_START}
+.control
+{CONTROL}
 op
 {mim_block(units, None)}
 .endc
@@ -521,24 +363,8 @@ def cv_deck(point: Point, devices: list[Leaf], low: float, high: float) -> str:
 .include {point.header}
 {copies}
 vgate gate 0 dc {low!r} ac 1
-{CONTROL_START}
-setplot new
-set table = $curplot
-let bias = vector({CV_POINTS})*{step!r} + {low!r}
-let cap = vector({CV_POINTS})
-let k = 0
-while k < {CV_POINTS}
-  let volts = bias[k]
-  alter vgate dc = $&volts
-  ac lin 1 {CV_FREQUENCY!r} {CV_FREQUENCY!r}
-  let farads = -imag(i(vgate))/(2*pi*real(frequency))
-  set sweep = $curplot
-  setplot $table
-  let cap[k] = {{$sweep}}.farads
-  destroy $sweep
-  let k = k + 1
-end
-wrdata cv.dat cap
+.control
+{sweep_control(CV_POINTS, f"{low!r} + {step!r}*k")}
 .endc
 .end
 """
@@ -547,14 +373,7 @@ wrdata cv.dat cap
 # runs
 
 def simulate(deck: str, folder: Path, output: str) -> dict[str, np.ndarray]:
-    try:
-        log = run_deck(deck, folder, "*.dat")
-    except CalibrationError as error:
-        raise BenchError(str(error)) from None
-    match = NGSPICE_ERROR.search(log)
-    if match:
-        line = log[log.rfind("\n", 0, match.start()) + 1:].split("\n", 1)[0].strip()
-        raise BenchError(f"ngspice reported '{line[:160]}' in {folder}; see run.log")
+    run_deck(deck, folder, "*.dat")
     try:
         names, rows = read_table(folder / output)
     except MeasureError as error:
@@ -584,7 +403,7 @@ def mim_farads(folder: Path, count: int) -> np.ndarray:
 
 def prepare(point: Point) -> tuple[dict[str, Subcircuit], list[Leaf]]:
     cells = read_netlist(point.netlist)
-    found = leaves(cells)
+    found = leaves(cells, TOP, "xdut")
     if cells[TOP].ports != PORTS:
         raise BenchError(f"{TOP} has the ports {' '.join(cells[TOP].ports)}, not {' '.join(PORTS)}")
     absent = missing_probes(cells)
@@ -700,7 +519,7 @@ def main(argv: list[str] | None = None) -> int:
     try:
         point = point_from(os.environ)
         figures = (osc_bench if args.bench == "osc" else startup_bench)(point)
-    except (BenchError, CalibrationError, MeasureError) as error:
+    except (BenchError, CalibrationError, MeasureError, NetlistError, NgspiceError) as error:
         reason = " ".join(str(error).split())
         print(f"oscbench {args.bench}: {reason}", file=sys.stderr)
         return 2

@@ -2,8 +2,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from jelcal.cells import centroid_pattern
 from jelcal.layout.common import LAYERS
-from jelcal.pattern import centroid_pattern
 
 CUT = 170
 PITCH = 340

@@ -9,6 +9,7 @@ import pytest
 from jelcal import calibration as cal
 from jelcal import calibration_report as report
 from jelcal.calibration import CalibrationError
+from jelcal.ngspice import NgspiceError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -310,7 +311,7 @@ def test_missing_output_fails(tmp_path):
 
 
 def test_failed_ngspice_fails(tmp_path):
-    with pytest.raises(CalibrationError, match="ngspice failed"):
+    with pytest.raises(NgspiceError, match="ngspice failed"):
         report.run_ngspice("broken\n.control\nsource nosuchfile.sp\nquit 1\n.endc\n.end\n", tmp_path, "cv.dat")
 
 
@@ -346,4 +347,4 @@ def test_corners_file_missing_or_garbled(tmp_path):
 def test_locked_corners_are_read():
     corners = report.load_corners(ROOT / "signoff" / "calosc.limits.toml")
     assert [corner.name for corner in corners][:2] == ["tt", "ss_cold_3v0_high"]
-    assert len(corners) == 9
+    assert len(corners) == 10

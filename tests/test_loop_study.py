@@ -79,3 +79,26 @@ def test_missing_run_folder_exits_2(tmp_path, capsys):
 
 def test_unknown_study_exits_2(tmp_path):
     assert loop.main(["--run", str(tmp_path), "--build", str(tmp_path), "noise"]) == 2
+
+
+def osc_run(root: Path, figures: dict[str, str]) -> Path:
+    for folder, value in figures.items():
+        path = root / "spec" / "osc" / folder
+        path.mkdir(parents=True)
+        (path / "command.log").write_text(f"t_mim_ns = 80.1\nfreq_max_mhz = {value}\n")
+    return root
+
+
+@pytest.mark.parametrize("first, second, fastest", [("12.5", "12.4", "aa_hot"), ("12.4", "12.5", "bb_hot")])
+def test_fastest_corner_either_way_round(tmp_path, first, second, fastest):
+    run = osc_run(tmp_path, {"aa_hot_mim_0.85": first, "bb_hot_mim_1.15": second, "tt_mim_1.0": "7.1",
+                             "tt_mim_0.85_sample_3": "30.0"})
+    assert loop.fastest_corner(run) == fastest
+
+
+def test_fastest_corner_of_a_missing_or_garbled_run(tmp_path):
+    with pytest.raises(loop.StudyError, match="holds no osc run"):
+        loop.fastest_corner(tmp_path)
+    run = osc_run(tmp_path / "garbled", {"tt_mim_1.0": "fast"})
+    with pytest.raises(loop.StudyError, match="not a number"):
+        loop.fastest_corner(run)

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from jelcal import oscbench
+from jelcal import netlist, ngspice, oscbench
 from jelcal.oscbench import BenchError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -116,7 +116,7 @@ def test_startup_that_never_settles():
 
 
 def test_hierarchy_walk_of_a_flat_netlist():
-    found = oscbench.leaves(oscbench.read_netlist(CASES / "osc_flat.spice"))
+    found = netlist.leaves(netlist.read_netlist(CASES / "osc_flat.spice"), "calosc", "xdut")
     units, under_test = oscbench.mim_devices(found)
     assert [(unit.path, test) for unit, test in zip(units, under_test)] == [
         ("xdut.x0", True), ("xdut.x1", False), ("xdut.x5.x0", True), ("xdut.x5.x1", False),
@@ -141,7 +141,7 @@ def point(tmp_path):
         folder = tmp_path / name
         folder.mkdir()
         header = folder / "header.spice"
-        header.write_text("\n".join(oscbench.kit_section("tt") + [
+        header.write_text("\n".join(ngspice.kit_section("tt") + [
             ".option seed=1", ".temp 27", f".param vdd={VDD}", f".param mim={mim}"]) + "\n")
         return os.environ | {
             "SPICE_USERINIT_DIR": str(init), "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
@@ -228,3 +228,14 @@ def test_startup_on_the_standin(point):
     # t = 1 us ln(1 + 0.974 / 0.02) = 3.91 us, less half a period
     assert result["startup_us"] == pytest.approx(3.86, abs=0.25)
     assert result["settled_period_ns"] == pytest.approx(103.3, rel=0.01)
+
+
+def test_netlist_digest_follows_content_and_includes(tmp_path):
+    first, second = tmp_path / "a", tmp_path / "b"
+    for folder in (first, second):
+        folder.mkdir()
+        (folder / "cells.spice").write_text(".subckt inner a b\nr1 a b 1k\n.ends inner\n")
+        (folder / "top.spice").write_text("* top\n.include cells.spice\n.subckt top a\nx1 a 0 inner\n.ends top\n")
+    assert netlist.digest(first / "top.spice") == netlist.digest(second / "top.spice")
+    (second / "cells.spice").write_text(".subckt inner a b\nr1 a b 2k\n.ends inner\n")
+    assert netlist.digest(first / "top.spice") != netlist.digest(second / "top.spice")

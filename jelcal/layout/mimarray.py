@@ -2,9 +2,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from ..cells import MimArray
+from ..cells import MimArray, centroid_pattern
 from ..kit import Kit
-from ..pattern import centroid_pattern
 from .common import Canvas, bbox_of, grid, make_device, make_ring, shapes_of
 
 LINE = 400

@@ -8,15 +8,14 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[3]))
 
 from jelcal import calibration as cal  # noqa: E402
-from jelcal.calibration_report import run_deck, sweep_control  # noqa: E402
-from jelcal.measure import read_table  # noqa: E402
-from jelcal.oscbench import crossings  # noqa: E402
+from jelcal.measure import MeasureError, read_table  # noqa: E402
+from jelcal.ngspice import CONTROL, NgspiceError, run_deck, sweep_control  # noqa: E402
+from jelcal.oscbench import BenchError, crossings  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[3]
 SCHEMATIC = ROOT / "blocks/calosc/calosc.spice"
 VIEWS = (ROOT / "views/jc_mimarray_u9x9_r6c10_cc.spice", ROOT / "views/jc_mosarray_n_w10l9p925_r5c7.spice")
 MOS_REFERENCE = "jc_mosarray_n_w10l9p925_r5c7"
-FASTEST = "fs_hot_3v6_low"
 K_WORST = 0.742
 
 # instances of the top cell by supply branch, for the supply table
@@ -136,13 +135,41 @@ def fitted_delay(periods: dict[float, float]) -> float:
     return float(intercept / 4)
 
 
+def read_figures(log: Path) -> dict[str, float]:
+    if not log.is_file():
+        raise StudyError(f"{log} is missing")
+    found = {}
+    for name, value in re.findall(r"^(\w+) = (\S+)$", log.read_text(), re.M):
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise StudyError(f"{log}: {name} = {value} is not a number") from None
+    return found
+
+
 def figures(run: Path, corner: str, mim: str) -> dict[str, float]:
-    log = run / "spec" / "osc" / f"{corner}_mim_{mim}" / "command.log"
-    found = dict(re.findall(r"^(\w+) = (\S+)$", log.read_text(), re.M))
-    return {name: float(value) for name, value in found.items()}
+    return read_figures(run / "spec" / "osc" / f"{corner}_mim_{mim}" / "command.log")
 
 
-def delay_study(run: Path, corner: str = FASTEST) -> list[str]:
+def fastest_corner(run: Path) -> str:
+    """The corner of the run's highest freq_max_mhz over its MIM points, mismatch samples left out."""
+    pattern = re.compile(r"^(\w+)_mim_[\d.]+$")
+    best = None
+    for folder in sorted((run / "spec" / "osc").glob("*_mim_*")):
+        match = pattern.match(folder.name)
+        if not match:
+            continue
+        found = read_figures(folder / "command.log")
+        if "freq_max_mhz" not in found:
+            raise StudyError(f"{folder / 'command.log'} holds no freq_max_mhz")
+        if best is None or found["freq_max_mhz"] > best[0]:
+            best = (found["freq_max_mhz"], match.group(1))
+    if best is None:
+        raise StudyError(f"{run / 'spec' / 'osc'} holds no osc run; run signoff on signoff/calosc.toml first")
+    return best[1]
+
+
+def delay_study(run: Path, corner: str) -> list[str]:
     header = corner_header(run, corner)
     vdd = vdd_of(header)
     periods = {float(mim): figures(run, corner, mim)["t_mim_ns"] * 1e-9 for mim in ("0.85", "1.0", "1.15")}
@@ -181,9 +208,7 @@ vchg chg 0 {high}
 vchgb chgb 0 {low}
 vpump pump 0 {level}
 .control
-set num_threads=1
-set wr_vecnames
-set wr_singlescale
+{CONTROL}
 op
 let current = i(vpump)
 wrdata pump.dat current
@@ -200,9 +225,7 @@ x1 vdd 0 en v1 v2 vhold jc_thresholds
 vsupply vdd 0 {vdd}
 ven en 0 {vdd}
 .control
-set num_threads=1
-set wr_vecnames
-set wr_singlescale
+{CONTROL}
 op
 let lower = v(v1)
 let upper = v(v2)
@@ -284,10 +307,8 @@ vsel sel 0 {vdd}
 .ic v(x1.cmim)={start} v(x1.cmos)={start}
 .option reltol=1e-4
 .control
-set num_threads=1
+{CONTROL}
 tran 1n {horizon} 0 1n
-set wr_vecnames
-set wr_singlescale
 wrdata supply.dat v(osc) {currents}
 .endc
 .end
@@ -335,21 +356,19 @@ ven en 0 {vdd}
 vsel sel 0 {select}
 vpump pump 0 dc {0.625 * vdd} ac 1
 .control
-set num_threads=1
+{CONTROL}
 ac lin 1 1meg 1meg
 let cap = -imag(i(vpump))/(2*pi*1e6)
-set wr_vecnames
-set wr_singlescale
 wrdata node.dat cap
 .endc
 .end
 """
 
 
-def node_table(run: Path, build: Path) -> list[str]:
+def node_table(run: Path, build: Path, fastest: str) -> list[str]:
     top = top_cell(SCHEMATIC.read_text())
     lines = ["capacitance on the pump node with both arrays removed, schematic devices only (pF)"]
-    for corner in ("tt", FASTEST):
+    for corner in ("tt", fastest):
         header = corner_header(run, corner)
         vdd = vdd_of(header)
         for mode, select in (("MIM", vdd), ("MOS", 0.0)):
@@ -374,9 +393,7 @@ ven en 0 {vdd}
 vsel sel 0 {vdd}
 .ic v(x1.cmim)={start} v(x1.cmos)={start} v(x1.sense)={start}
 .control
-set num_threads=1
-set wr_vecnames
-set wr_singlescale
+{CONTROL}
 op
 wrdata op.dat {nets} i(vsupply)
 .endc
@@ -397,26 +414,22 @@ def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(description="loop delay, period equation and supply branches of the oscillator")
     parser.add_argument("--run", type=Path, default=ROOT / "build/signoff/calosc")
     parser.add_argument("--build", type=Path, default=ROOT / "build/study/loop")
-    parser.add_argument("--corner", default=FASTEST, help="corner of the delay study")
+    parser.add_argument("--corner", help="corner of the delay study (default: the run's fastest)")
     parser.add_argument("parts", nargs="*", default=["operating", "delay", "period", "supply", "nodes"])
     args = parser.parse_args(argv)
-    studies = {"delay": lambda: delay_study(args.run, args.corner), "period": lambda: period_check(args.run, args.build),
+    studies = {"delay": lambda: delay_study(args.run, args.corner or fastest_corner(args.run)),
+               "period": lambda: period_check(args.run, args.build),
                "supply": lambda: supply_table(args.run, args.build),
-               "nodes": lambda: node_table(args.run, args.build),
+               "nodes": lambda: node_table(args.run, args.build, fastest_corner(args.run)),
                "operating": lambda: operating_point(args.run, args.build)}
     try:
         for part in args.parts:
             if part not in studies:
                 raise StudyError(f"no study {part}")
             print("\n".join(studies[part]()))
-    except (StudyError, cal.CalibrationError, OSError) as error:
+    except (StudyError, BenchError, MeasureError, NgspiceError, cal.CalibrationError, OSError) as error:
         print(f"loop study: {error}", file=sys.stderr)
         return 2
-    except Exception as error:
-        if type(error).__name__ in ("MeasureError", "BenchError"):
-            print(f"loop study: {error}", file=sys.stderr)
-            return 2
-        raise
     return 0
 
 

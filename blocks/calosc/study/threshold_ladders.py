@@ -3,8 +3,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from jelcal.calibration import CalibrationError
-from jelcal.calibration_report import kit_library, run_deck
+from jelcal.ngspice import NgspiceError, kit_library, run_deck
 
 CORNERS = [("tt", 3.3, 27), ("ss", 3.0, -40), ("ff", 3.6, 125), ("sf", 3.0, -40), ("fs", 3.6, 125),
            ("tt", 3.0, 27), ("tt", 3.6, 27)]
@@ -48,7 +47,7 @@ def run(lines: list[str], steps: int, corner: str, vdd: float, temp: float, fold
 def main() -> int:
     try:
         return ladders()
-    except CalibrationError as error:
+    except NgspiceError as error:
         print(f"threshold_ladders: {error}", file=sys.stderr)
         return 2
 

@@ -149,7 +149,7 @@ runs the bias source's benches under `blocks/calosc/benches` at every corner of 
 
     python3 blocks/calosc/study/loop.py [--run DIR] [--corner CORNER] [operating delay period supply nodes]
 
-reads the waveforms of a finished `signoff run` or `signoff sim` of the `osc` bench (default `build/signoff/calosc`) and prints the operating point, the loop delay (at `--corner`, by default the fastest point, fs_hot_3v6_low), the period equation against the transient, the supply by branch and the pump node's capacitance of the design document.
+reads the waveforms of a finished `signoff run` or `signoff sim` of the `osc` bench (default `build/signoff/calosc`) and prints the operating point, the loop delay (at `--corner`, by default the corner of the run's highest freq_max_mhz), the period equation against the transient, the supply by branch and the pump node's capacitance of the design document.
 
 ## Layout checks
 
