@@ -1,9 +1,47 @@
-PYTHON ?= python3
-JELCAL := $(PYTHON) -m jelcal
-CELLS := $(shell $(JELCAL) list)
+# an active venv is used as it is; otherwise make keeps its own in .venv
+ifdef VIRTUAL_ENV
+OWN_VENV :=
+VENV := $(VIRTUAL_ENV)
+PYTHON := $(VENV)/bin/python3
+else
+OWN_VENV := yes
+VENV := $(CURDIR)/.venv
+PYTHON := .venv/bin/python3
+endif
+.DEFAULT_GOAL := all
+
+# signoff runs the benches as plain python3, so the venv must come first on PATH
+export VIRTUAL_ENV := $(VENV)
+export PATH := $(VENV)/bin:$(PATH)
+
+# own venv, made before anything else and again when pyproject.toml changes
+ifneq ($(OWN_VENV),)
+ifneq ($(MAKECMDGOALS),clean)
+include .venv/jelcal.mk
+endif
+
+# the venv sees the system site packages, so the machine's klayout module can serve
+.venv/jelcal.mk: pyproject.toml
+	rm -rf .venv
+	python3 -m venv --system-site-packages .venv
+	.venv/bin/python3 -m pip install -q --disable-pip-version-check -e '.[test]'
+	.venv/bin/python3 -c 'import sys, klayout, numpy, pytest; print("python", sys.version.split()[0], "klayout", klayout.__version__, "numpy", numpy.__version__, "pytest", pytest.__version__)'
+	touch $@
+
+READY := $(shell [ -f .venv/jelcal.mk ] && [ ! pyproject.toml -nt .venv/jelcal.mk ] && echo yes)
+else
+READY := yes
+endif
+
+# while the own venv is missing or stale the list waits for make's restart, since the old venv may not run it
+ifeq ($(READY),yes)
+CELLS := $(shell $(PYTHON) -m jelcal list)
 ifneq ($(.SHELLSTATUS),0)
 $(error jelcal list failed: cells.toml cannot be read)
 endif
+endif
+
+JELCAL := $(PYTHON) -m jelcal
 SOURCES := cells.toml $(wildcard jelcal/*.py jelcal/layout/*.py)
 
 GDS := $(CELLS:%=build/gds/%.gds)

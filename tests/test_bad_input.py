@@ -115,7 +115,10 @@ def test_make_stops_on_garbled_cells(tmp_path):
     (tmp_path / "cells.toml").write_text(CASES["cells_garbled"][0])
     env = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
     env["PYTHONPATH"] = os.pathsep.join(filter(None, [str(ROOT), env.get("PYTHONPATH")]))
+    # a set VIRTUAL_ENV keeps make from building its own venv in tmp_path
+    env["VIRTUAL_ENV"] = sys.prefix
     result = subprocess.run(["make", "-n", f"PYTHON={sys.executable}"], cwd=tmp_path, env=env,
                             capture_output=True, text=True, timeout=120)
     assert result.returncode != 0, result.stdout + result.stderr
+    assert "jelcal list failed" in result.stderr
     assert not (tmp_path / "build").exists()

@@ -60,11 +60,11 @@ The group suffix appears only for more than one group, and `_cvN` only when top_
 
 | Requirement | Use | Package |
 |---|---|---|
-| Python 3.11 or newer | the library | |
+| Python 3.11 or newer with its venv module | the library | python3, python3-venv (Debian) |
 | sky130A under `$PDK_ROOT` | device models, Magic and xschem set-up | open_pdks, installed under `$PDK_ROOT`; not served by PyPI or Debian |
 | Magic 8.3 | device generation, extraction | not packaged in Debian 13 or PyPI |
-| KLayout Python module `klayout` | placement and layout checks | klayout (PyPI), installed by pip with Jelcal |
-| NumPy | calibration arithmetic | numpy (PyPI), installed by pip with Jelcal |
+| KLayout Python module `klayout` | placement and layout checks | klayout (PyPI), installed with Jelcal unless the machine's Python has it |
+| NumPy | calibration arithmetic | numpy (PyPI), installed with Jelcal unless the machine's Python has it |
 | Matplotlib | the calibration document's figure only | matplotlib (PyPI), the `doc` extra |
 | ngspice | simulation | ngspice (Debian) |
 | xschem | symbols and schematics | xschem (Debian) |
@@ -77,18 +77,24 @@ The group suffix appears only for more than one group, and `_cvN` only when top_
 
 ## Set-up
 
-Install the package with its test extra:
-
-    pip install -e '.[test]'
-
-`pip install -e .` alone installs the library without pytest. Then two commands build and test everything:
+Two commands build and test everything:
 
     make
     make test
 
+When no virtual environment is active, `make` first creates one in `.venv/` with `python3 -m venv --system-site-packages` and installs Jelcal into it with its test extra (`pip install -e '.[test]'`). The system site packages stay visible, so a KLayout module that the machine already has is used. The environment is made again from scratch when pyproject.toml changes. Every recipe, and every bench that `signoff` starts, runs with `.venv/bin` first on PATH, so nothing is installed or activated by hand. `signoff` and the commands of this manual, run outside make, need the same PATH (after `. .venv/bin/activate`, for example). `.venv/` is not committed, and `make clean` removes `build/` only.
+
 `make` builds every view of every cell in cells.toml (`make -j2` runs two jobs). `make test` runs the layout checks on every built cell (`make check`), the calibration arithmetic at every oscillator corner (`make calibration`), then `python3 -m pytest -q`, then `signoff run signoff/primitives.toml` and `signoff run signoff/calosc.toml`.
 
 The last line that `signoff` prints is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` also exits 0, and means that everything that failed is listed in `signoff/pending`, a row for each open item with its reason.
+
+A virtual environment that is already active is used instead. make then runs the `python3` of `$VIRTUAL_ENV` and creates nothing, so Jelcal must be installed there first:
+
+    pip install -e '.[test]'
+    make
+    make test
+
+`pip install -e .` alone installs the library without pytest, which is enough for `make` but not for `make test`.
 
 ## Views
 
@@ -167,4 +173,4 @@ Each miss is printed as `CELL RULE: miss at (X, Y) um: WHAT`, after one summary 
 
 ## CI
 
-`.ci/run` installs the packages that it uses, installs Jelcal into a virtual environment, and runs `make -j2` and `make test`. It prints the time of each stage and, at the end, `signoff/pending`, and it fails when any stage fails or when the whole run passes 60 minutes.
+`.ci/run` installs the Debian packages that it uses (make, python3-venv), checks that every tool is on PATH, and runs `make -j2` and `make test` with no virtual environment active, so CI uses the `.venv/` that make creates. It prints the time of each stage and, at the end, `signoff/pending`, and it fails when any stage fails or when the whole run passes 60 minutes.
