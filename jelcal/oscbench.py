@@ -1,4 +1,6 @@
 import argparse
+import fcntl
+import hashlib
 import math
 import os
 import sys
@@ -50,6 +52,9 @@ CV_POINTS = 21
 
 REFERENCE_PROCESS = "tt"
 REFERENCE_TEMP = 27.0
+# the MIM model takes no bias, so one supply serves every point
+REFERENCE_VDD = 3.3
+CACHE = Path("build/oscbench")
 
 VARIABLES = ("HEADER", "NETLIST", "DIR", "VDD", "MIM")
 
@@ -337,15 +342,15 @@ wrdata startup.dat v(osc)
 """
 
 
-def reference_deck(point: Point, units: list[Leaf]) -> str:
+def reference_deck(netlist: Path, units: list[Leaf]) -> str:
     models = "\n".join(kit_section(REFERENCE_PROCESS))
     return f"""calosc MIM capacitance at {REFERENCE_PROCESS}, mim 1, no mismatch
 {models}
 .temp {REFERENCE_TEMP:g}
-.param vdd={point.vdd!r}
+.param vdd={REFERENCE_VDD!r}
 .param mim=1
-.include {point.netlist}
-{ports(point.vdd, "dc 0")}
+.include {netlist}
+{ports(REFERENCE_VDD, "dc 0")}
 .control
 {CONTROL}
 op
@@ -401,6 +406,26 @@ def mim_farads(folder: Path, count: int) -> np.ndarray:
     return farads
 
 
+def reference_folder(netlist: Path, units: list[Leaf], cache: Path) -> Path:
+    """The folder of the reference deck of this netlist, named by the deck with the netlist's content in
+    place of its path."""
+    deck = reference_deck(Path("NETLIST"), units)
+    key = hashlib.sha256(f"{digest(netlist)}\n{deck}".encode()).hexdigest()[:20]
+    return cache / "reference" / key
+
+
+def nominal_farads(netlist: Path, units: list[Leaf], cache: Path) -> np.ndarray:
+    """Every MIM unit's capacitance at tt, 27 C, mim 1 and no mismatch. It depends on the netlist alone, so
+    the first point of a netlist runs the deck and the others read its result, waiting while it runs."""
+    folder = reference_folder(netlist, units, cache)
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not (folder / "mim.dat").exists():
+            simulate(reference_deck(netlist, units), folder, "mim.dat")
+        return mim_farads(folder, len(units))
+
+
 def prepare(point: Point) -> tuple[dict[str, Subcircuit], list[Leaf]]:
     cells = read_netlist(point.netlist)
     found = leaves(cells, TOP, "xdut")
@@ -412,18 +437,16 @@ def prepare(point: Point) -> tuple[dict[str, Subcircuit], list[Leaf]]:
     return cells, found
 
 
-def osc_bench(point: Point) -> dict:
+def osc_bench(point: Point, cache: Path = CACHE) -> dict:
     _, found = prepare(point)
     units, under_test = mim_devices(found)
     devices = mos_reference(found)
     selected = np.array(under_test)
 
+    nominal = nominal_farads(point.netlist, units, cache)
     run = point.folder / "osc"
     data = simulate(osc_deck(point, units), run, "osc.dat")
     scaled = point.mim * mim_farads(run, len(units))
-    reference = point.folder / "reference"
-    simulate(reference_deck(point, units), reference, "mim.dat")
-    nominal = mim_farads(reference, len(units))
     r_ideal = float(scaled[selected].sum() / nominal[selected].sum())
 
     time = column(data, "time", run)
@@ -515,10 +538,11 @@ def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m jelcal.oscbench",
                                      description="command benches of calosc, driven by the SIGNOFF_ variables")
     parser.add_argument("bench", choices=("osc", "startup"))
+    parser.add_argument("--cache", type=Path, default=CACHE, help=f"results kept across runs (default: {CACHE})")
     args = parser.parse_args(argv)
     try:
         point = point_from(os.environ)
-        figures = (osc_bench if args.bench == "osc" else startup_bench)(point)
+        figures = osc_bench(point, args.cache) if args.bench == "osc" else startup_bench(point)
     except (BenchError, CalibrationError, MeasureError, NetlistError, NgspiceError) as error:
         reason = " ".join(str(error).split())
         print(f"oscbench {args.bench}: {reason}", file=sys.stderr)

@@ -152,8 +152,9 @@ def point(tmp_path):
 
 
 def bench(name, environment):
-    return subprocess.run([sys.executable, "-m", "jelcal.oscbench", name], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=120)
+    cache = Path(environment["SIGNOFF_DIR"]).parent / "cache"
+    return subprocess.run([sys.executable, "-m", "jelcal.oscbench", name, "--cache", str(cache)], cwd=ROOT,
+                          env=environment, capture_output=True, text=True, timeout=120)
 
 
 def figures(result):
@@ -182,8 +183,10 @@ def test_failed_simulation(point):
     refused(bench("osc", point("run", CASES / "osc_unknown_model.spice")), "ngspice")
 
 
-def test_garbled_output(point, monkeypatch, capsys):
+def test_garbled_output(point, tmp_path, monkeypatch, capsys):
     def garbled(deck, folder, stale=""):
+        if folder.name != "osc":
+            return ngspice.run_deck(deck, folder, stale)
         folder.mkdir(parents=True, exist_ok=True)
         shutil.copy(CASES / "osc_garbled.dat", folder / "osc.dat")
         return ""
@@ -191,7 +194,7 @@ def test_garbled_output(point, monkeypatch, capsys):
     for name, value in point("run").items():
         monkeypatch.setenv(name, value)
     monkeypatch.setattr(oscbench, "run_deck", garbled)
-    assert oscbench.main(["osc"]) == 2
+    assert oscbench.main(["osc", "--cache", str(tmp_path / "cache")]) == 2
     assert "osc.dat line 4" in capsys.readouterr().err
 
 
@@ -239,3 +242,55 @@ def test_netlist_digest_follows_content_and_includes(tmp_path):
     assert netlist.digest(first / "top.spice") == netlist.digest(second / "top.spice")
     (second / "cells.spice").write_text(".subckt inner a b\nr1 a b 2k\n.ends inner\n")
     assert netlist.digest(first / "top.spice") != netlist.digest(second / "top.spice")
+
+
+def standin_units(path=STANDIN):
+    return oscbench.mim_devices(netlist.leaves(netlist.read_netlist(path), "calosc", "xdut"))[0]
+
+
+def test_reference_deck_runs_once_for_each_netlist(tmp_path, monkeypatch):
+    decks = []
+
+    def counted(deck, folder, stale=""):
+        decks.append(folder)
+        return ngspice.run_deck(deck, folder, stale)
+
+    monkeypatch.setattr(oscbench, "run_deck", counted)
+    cache = tmp_path / "cache"
+    units = standin_units()
+    first = oscbench.nominal_farads(STANDIN, units, cache)
+
+    # the same cards under another file are read from the first run
+    copy = tmp_path / "copy.spice"
+    copy.write_text(f"* copy\n.include {STANDIN}\n")
+    assert np.array_equal(oscbench.nominal_farads(copy, units, cache), first)
+    assert len(decks) == 1
+
+    # another netlist runs its own deck
+    other = tmp_path / "other.spice"
+    other.write_text(f"* other\n.include {STANDIN}\n.subckt unused a\nr1 a 0 1k\n.ends unused\n")
+    assert np.array_equal(oscbench.nominal_farads(other, units, cache), first)
+    assert len(decks) == 2 and decks[1] != decks[0]
+    # 60 units on cmim and a ring of 36 dummies, each 2.0 fF/um2 on 9.15 um x 9.15 um
+    on_cmim = np.array(oscbench.mim_devices(netlist.leaves(netlist.read_netlist(STANDIN), "calosc", "xdut"))[1])
+    assert first[on_cmim].sum() == pytest.approx(STANDIN_MIM, rel=1e-3)
+    assert first[~on_cmim].sum() == pytest.approx(STANDIN_MIM * 36 / 60, rel=1e-3)
+
+
+def test_garbled_reference_file(point, tmp_path, capsys, monkeypatch):
+    for name, value in point("run").items():
+        monkeypatch.setenv(name, value)
+    cache = tmp_path / "cache"
+    folder = oscbench.reference_folder(STANDIN, standin_units(), cache)
+    folder.mkdir(parents=True)
+    (folder / "mim.dat").write_text("farads\n2.1e-13\nx\n")
+    assert oscbench.main(["osc", "--cache", str(cache)]) == 2
+    assert "mim.dat line 3" in capsys.readouterr().err
+
+
+def test_missing_reference_file(point, tmp_path, capsys, monkeypatch):
+    for name, value in point("run").items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.setattr(oscbench, "run_deck", lambda deck, folder, stale="": "")
+    assert oscbench.main(["osc", "--cache", str(tmp_path / "cache")]) == 2
+    assert "mim.dat: no such file" in capsys.readouterr().err
