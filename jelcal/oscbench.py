@@ -28,7 +28,9 @@ GROUNDS = ("vss", *GLOBAL)
 START = (WINDOW[0] + WINDOW[1]) / 2
 
 PERIODS = 3
-SWITCH_WAIT = 64 / cal.CLOCK_HZ
+# the MOS periods are measured after this many whole periods in the new mode, not after the count logic's
+# 64-cycle wait; with two, the fastest point read 0.045 % of ratio error away from the wait's figure
+MOS_SKIP = 6
 SWITCH_LATE = 5e-9
 WITHIN_LIMIT = 5.0
 OSC_HORIZON = 12e-6
@@ -299,20 +301,15 @@ while stops lt {MAX_STOPS}
   if v(osc)[last] gt {half!r}
     let rises = rises + 1
     if mode eq 1
-      if rises gt {PERIODS}
+      if rises gt {MOS_SKIP + PERIODS}
         break
       end
     end
   else
     if mode eq 0
       if rises gt {PERIODS}
-        * the upper crossing after the MIM periods: select the MOS reference and wait
+        * the upper crossing after the MIM periods: select the MOS reference
         alter vsel dc = 0
-        let until = time[last] + {SWITCH_WAIT!r}
-        delete all
-        stop when time gt $&until
-        resume
-        let last = length(time) - 1
         let mode = 1
         let rises = 0
       end
@@ -467,7 +464,7 @@ def osc_bench(point: Point, cache: Path = CACHE) -> dict:
     upper_crossing = upper_crossing[(upper_crossing > mim_edges[-1]) & (upper_crossing <= switch)]
     if len(upper_crossing) == 0 or switched - upper_crossing[0] > SWITCH_LATE:
         raise BenchError(f"{run}: sel_mim switched more than {SWITCH_LATE * 1e9:g} ns after the upper crossing")
-    mos_edges = whole_periods(rising, after=switch + SWITCH_WAIT)
+    mos_edges = whole_periods(rising[rising > switch][MOS_SKIP:])
 
     t_mim, t_mos = mean_period(mim_edges), mean_period(mos_edges)
     swept = (time >= mos_edges[0]) & (time <= mos_edges[-1])
@@ -487,8 +484,8 @@ def osc_bench(point: Point, cache: Path = CACHE) -> dict:
                            mean_between(time, supply, mos_edges[0], mos_edges[-1]))
     figures |= ratio_figures(t_mim, t_mos, r_ideal)
     figures |= {"window_low_v": window_low, "window_high_v": window_high, "nonlinearity_pct": nonlinearity,
-                "disturb_v1_mv": 1e3 * largest_change(time, lower, switch, switch + SWITCH_WAIT),
-                "disturb_v2_mv": 1e3 * largest_change(time, upper, switch, switch + SWITCH_WAIT),
+                "disturb_v1_mv": 1e3 * largest_change(time, lower, switch, mos_edges[-1]),
+                "disturb_v2_mv": 1e3 * largest_change(time, upper, switch, mos_edges[-1]),
                 "both_asserted_ns": 1e9 * longest_interval(time, hi, lo, half, switch)}
     return figures
 
