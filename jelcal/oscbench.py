@@ -40,9 +40,11 @@ MAX_STOPS = 100
 ENABLE_AT = 100e-9
 ENABLE_RISE = 1e-9
 SETTLE_TOLERANCE = 0.02
-# the longer run is made only when the shorter does not show a clear settle
-STARTUP_HORIZONS = (8e-6, 30e-6)
+# the run ends once this many periods follow the settle edge and they last this share of the start-up
 SETTLED_PERIODS = 10
+SETTLED_SHARE = 0.5
+STARTUP_HORIZON = 30e-6
+STARTUP_EDGES = 1000
 
 # a 2 ns step let the comparators' edges move the period by up to 0.8 % at ff_cold_3v6_low; 1 ns
 # agrees with 0.5 ns there within 0.01 % of ratio error
@@ -324,6 +326,8 @@ wrdata osc.dat v(osc) v(sel_mim) i(vsupply) {probes}
 
 def startup_deck(point: Point, units: list[Leaf], horizon: float) -> str:
     enable = f"pwl(0 0 {ENABLE_AT!r} 0 {ENABLE_AT + ENABLE_RISE!r} {point.vdd!r})"
+    half = point.vdd / 2
+    end = horizon * (1 - 1e-9)
     return f"""calosc start-up bench at {point.title}
 .include {point.header}
 .include {point.netlist}
@@ -332,7 +336,55 @@ def startup_deck(point: Point, units: list[Leaf], horizon: float) -> str:
 .control
 {CONTROL}
 {mim_block(units, point.mim)}
+
+* each stop lands on the first step past an edge of osc; rising edges are kept, interpolated
+stop when time gt {ENABLE_AT!r}
 tran {PRINT_STEP!r} {horizon!r} 0 {MAX_STEP!r}
+let edges = vector({STARTUP_EDGES})
+let count = 0
+let last = length(time) - 1
+while count lt {STARTUP_EDGES}
+  if time[last] ge {end!r}
+    break
+  end
+  delete all
+  if v(osc)[last] gt {half!r}
+    stop when v(osc) lt {half!r}
+  else
+    stop when v(osc) gt {half!r}
+  end
+  resume
+  let last = length(time) - 1
+  if time[last] lt {end!r}
+    if v(osc)[last] gt {half!r}
+      let before = last - 1
+      let edges[count] = time[before] + ({half!r} - v(osc)[before])*(time[last] - time[before])/(v(osc)[last] - v(osc)[before])
+      let count = count + 1
+    end
+  end
+  * the settle edge ends the last period outside the tolerance of the mean of the last three
+  if count gt 3
+    let settled = (edges[count - 1] - edges[count - 4])/3
+    let first = count - 1
+    let walking = 1
+    while walking gt 0
+      if first lt 1
+        let walking = 0
+      else
+        if abs((edges[first] - edges[first - 1])/settled - 1) gt {SETTLE_TOLERANCE!r}
+          let walking = 0
+        else
+          let first = first - 1
+        end
+      end
+    end
+    if count - 1 - first ge {SETTLED_PERIODS}
+      if edges[count - 1] - edges[first] ge {SETTLED_SHARE!r}*(edges[first] - {ENABLE_AT!r})
+        break
+      end
+    end
+  end
+end
 wrdata startup.dat v(osc)
 .endc
 .end
@@ -492,35 +544,22 @@ def osc_bench(point: Point, cache: Path = CACHE) -> dict:
 
 def startup_figures(time, osc, vdd: float) -> tuple[dict, bool]:
     """The figures, and whether the run shows them clearly: at least SETTLED_PERIODS follow the settle edge,
-    and they last at least half as long as the start-up itself."""
+    and they last at least SETTLED_SHARE of the start-up itself."""
     edges = crossings(time, osc, vdd / 2)
     edges = edges[edges > ENABLE_AT]
     settle, period, after = settle_time(edges)
-    clear = after >= SETTLED_PERIODS and edges[-1] - settle >= (settle - ENABLE_AT) / 2
+    clear = after >= SETTLED_PERIODS and edges[-1] - settle >= SETTLED_SHARE * (settle - ENABLE_AT)
     return {"startup_us": 1e6 * (settle - ENABLE_AT), "settled_period_ns": 1e9 * period}, clear
-
-
-def startup_waveform(point: Point, units: list[Leaf], horizon: float) -> tuple[np.ndarray, np.ndarray]:
-    run = point.folder / f"startup_{horizon * 1e6:g}us"
-    data = simulate(startup_deck(point, units, horizon), run, "startup.dat")
-    time = column(data, "time", run)
-    if time[-1] < horizon * (1 - 1e-6):
-        raise BenchError(f"{run}: the transient stopped at {time[-1] * 1e6:g} us, short of {horizon * 1e6:g} us")
-    return time, column(data, "v(osc)", run)
 
 
 def startup_bench(point: Point) -> dict:
     _, found = prepare(point)
     units, _ = mim_devices(found)
-    for horizon in STARTUP_HORIZONS[:-1]:
-        time, osc = startup_waveform(point, units, horizon)
-        try:
-            figures, clear = startup_figures(time, osc, point.vdd)
-        except BenchError:
-            continue
-        if clear:
-            return figures
-    figures, _ = startup_figures(*startup_waveform(point, units, STARTUP_HORIZONS[-1]), point.vdd)
+    run = point.folder / "startup"
+    data = simulate(startup_deck(point, units, STARTUP_HORIZON), run, "startup.dat")
+    figures, clear = startup_figures(column(data, "time", run), column(data, "v(osc)", run), point.vdd)
+    if not clear:
+        raise BenchError(f"{run}: osc shows no clear settle by {STARTUP_HORIZON * 1e6:g} us")
     return figures
 
 

@@ -95,17 +95,27 @@ def test_disturbance_and_both_asserted():
     assert oscbench.longest_interval(time, hi, lo, VDD / 2, 26e-9) == 0
 
 
-def test_startup_by_hand():
-    # en rises at 100 ns and the settled period is 100 ns (the mean of the last three). 102.1 ns lies just
-    # past 2 %, and 101.9 ns and every later period within it, so the settle edge is 1000 + 130 + 120 + 110
-    # + 102.1 = 1462.1 ns, 1362.1 ns after en
-    periods = [130, 120, 110, 102.1, 101.9, 100, 100.5, 99.5, 100, 100, 100]
-    edges = 1000e-9 + np.concatenate([[0], np.cumsum(periods)]) * 1e-9
-    time, osc = square_wave(list(edges))
-    figures, clear = oscbench.startup_figures(time, osc, VDD)
-    assert figures["startup_us"] == pytest.approx(1.3621, abs=1e-9)
+# en rises at 100 ns and the settled period is 100 ns (the mean of the last three). 102.1 ns lies just past 2 %,
+# and 101.9 ns and every later period within it, so the settle edge is 1000 + 130 + 120 + 110 + 102.1 =
+# 1462.1 ns, 1362.1 ns after en, and the tenth settled period ends at the fourteenth edge after the first
+SETTLING = [130, 120, 110, 102.1, 101.9, 100, 100.5, 99.5, 100, 100, 100, 100, 100, 100]
+# a start-up of 1000 + 2710 - 100 = 3610 ns wants settled periods over 1805 ns, which the nineteenth
+# period of 100 ns gives, at the twenty-eighth edge
+SLOW = [500, 450, 400, 350, 300, 250, 200, 150, 110] + [100] * 19
+
+
+def edges_of(periods, first=1000e-9):
+    return [float(edge) for edge in first + np.concatenate([[0], np.cumsum(periods)]) * 1e-9]
+
+
+@pytest.mark.parametrize("periods, startup_us, clear", [
+    (SETTLING[:13], 1.3621, False), (SETTLING, 1.3621, True), (SLOW[:-1], 3.61, False), (SLOW, 3.61, True)])
+def test_startup_by_hand(periods, startup_us, clear):
+    time, osc = square_wave(edges_of(periods))
+    figures, shown = oscbench.startup_figures(time, osc, VDD)
+    assert figures["startup_us"] == pytest.approx(startup_us, abs=1e-9)
     assert figures["settled_period_ns"] == pytest.approx(100)
-    assert not clear
+    assert shown == clear
 
 
 def test_startup_that_never_settles():
@@ -294,3 +304,39 @@ def test_missing_reference_file(point, tmp_path, capsys, monkeypatch):
     monkeypatch.setattr(oscbench, "run_deck", lambda deck, folder, stale="": "")
     assert oscbench.main(["osc", "--cache", str(tmp_path / "cache")]) == 2
     assert "mim.dat: no such file" in capsys.readouterr().err
+
+
+def pwl_oscillator(path, edges, rise=1e-9):
+    """A calosc whose osc is a square wave rising at each edge, with two MIM units on cmim and every probed net."""
+    points = ["0 0"]
+    for start, end in zip(edges[:-1], edges[1:]):
+        middle = (start + end) / 2
+        points += [f"{start - rise / 2!r} 0", f"{start + rise / 2!r} 1", f"{middle - rise / 2!r} 1",
+                   f"{middle + rise / 2!r} 0"]
+    probes = "\n".join(f"r{net} {net} vss 1meg" for net in oscbench.PROBES if net != "cmim")
+    path.write_text(f"""* osc from a table of edges
+.subckt calosc vdd vss en sel_mim osc
+xunit0 cmim vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+xunit1 cmim vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+rcmim cmim vss 1meg
+{probes}
+vtable table vss pwl({" ".join(points)})
+bosc osc vss v=v(vdd,vss)*v(table,vss)
+.ends calosc
+""")
+    return path
+
+
+@pytest.mark.parametrize("periods, startup_us, stop", [(SETTLING, 1.3621, 14), (SLOW, 3.61, 28)])
+def test_startup_run_ends_once_settled(point, tmp_path, periods, startup_us, stop):
+    # 30 more periods of 100 ns follow, which the run must not reach
+    edges = edges_of(periods + [100] * 30)
+    environment = point("run", pwl_oscillator(tmp_path / "table.spice", edges))
+    result = figures(bench("startup", environment))
+    assert result["startup_us"] == pytest.approx(startup_us, abs=1e-6)
+    assert result["settled_period_ns"] == pytest.approx(100, abs=1e-3)
+
+    # the last sample lies on the first step past the edge that makes the settle clear, not one before
+    names, rows = oscbench.read_table(Path(environment["SIGNOFF_DIR"]) / "startup" / "startup.dat")
+    last = rows[-1][names.index("time")]
+    assert edges[stop] < last <= edges[stop] + oscbench.MAX_STEP
