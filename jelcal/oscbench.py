@@ -47,9 +47,10 @@ STARTUP_HORIZON = 30e-6
 STARTUP_EDGES = 1000
 
 # a 2 ns step let the comparators' edges move the period by up to 0.8 % at ff_cold_3v6_low; 1 ns
-# agrees with 0.5 ns there within 0.01 % of ratio error
+# agrees with 0.5 ns there within 0.01 % of ratio error. The start-up's 2 % tolerance takes 2 ns
 PRINT_STEP = 1e-9
 MAX_STEP = 1e-9
+STARTUP_STEP = 2e-9
 RELTOL = 1e-4
 
 CV_POINTS = 21
@@ -339,7 +340,7 @@ def startup_deck(point: Point, units: list[Leaf], horizon: float) -> str:
 
 * each stop lands on the first step past an edge of osc; rising edges are kept, interpolated
 stop when time gt {ENABLE_AT!r}
-tran {PRINT_STEP!r} {horizon!r} 0 {MAX_STEP!r}
+tran {PRINT_STEP!r} {horizon!r} 0 {STARTUP_STEP!r}
 let edges = vector({STARTUP_EDGES})
 let count = 0
 let last = length(time) - 1

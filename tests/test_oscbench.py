@@ -339,4 +339,4 @@ def test_startup_run_ends_once_settled(point, tmp_path, periods, startup_us, sto
     # the last sample lies on the first step past the edge that makes the settle clear, not one before
     names, rows = oscbench.read_table(Path(environment["SIGNOFF_DIR"]) / "startup" / "startup.dat")
     last = rows[-1][names.index("time")]
-    assert edges[stop] < last <= edges[stop] + oscbench.MAX_STEP
+    assert edges[stop] < last <= edges[stop] + oscbench.STARTUP_STEP
