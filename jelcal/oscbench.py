@@ -43,6 +43,9 @@ SETTLE_TOLERANCE = 0.02
 # the run ends once this many periods follow the settle edge and they last this share of the start-up
 SETTLED_PERIODS = 10
 SETTLED_SHARE = 0.5
+# while the bias comes up, osc chatters at about 110 MHz for some 0.4 us at tt, regularly enough to look
+# settled; no settle is taken at a period the count logic's clock cannot count
+SHORTEST_SETTLED = 1 / cal.CLOCK_HZ
 STARTUP_HORIZON = 30e-6
 STARTUP_EDGES = 1000
 
@@ -381,7 +384,9 @@ while count lt {STARTUP_EDGES}
     end
     if count - 1 - first ge {SETTLED_PERIODS}
       if edges[count - 1] - edges[first] ge {SETTLED_SHARE!r}*(edges[first] - {ENABLE_AT!r})
-        break
+        if settled ge {SHORTEST_SETTLED!r}
+          break
+        end
       end
     end
   end
@@ -545,11 +550,13 @@ def osc_bench(point: Point, cache: Path = CACHE) -> dict:
 
 def startup_figures(time, osc, vdd: float) -> tuple[dict, bool]:
     """The figures, and whether the run shows them clearly: at least SETTLED_PERIODS follow the settle edge,
-    and they last at least SETTLED_SHARE of the start-up itself."""
+    they last at least SETTLED_SHARE of the start-up itself, and the settled period is one that the count
+    logic can count."""
     edges = crossings(time, osc, vdd / 2)
     edges = edges[edges > ENABLE_AT]
     settle, period, after = settle_time(edges)
-    clear = after >= SETTLED_PERIODS and edges[-1] - settle >= SETTLED_SHARE * (settle - ENABLE_AT)
+    clear = (after >= SETTLED_PERIODS and edges[-1] - settle >= SETTLED_SHARE * (settle - ENABLE_AT)
+             and period >= SHORTEST_SETTLED)
     return {"startup_us": 1e6 * (settle - ENABLE_AT), "settled_period_ns": 1e9 * period}, clear
 
 

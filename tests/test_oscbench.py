@@ -102,6 +102,9 @@ SETTLING = [130, 120, 110, 102.1, 101.9, 100, 100.5, 99.5, 100, 100, 100, 100, 1
 # a start-up of 1000 + 2710 - 100 = 3610 ns wants settled periods over 1805 ns, which the nineteenth
 # period of 100 ns gives, at the twenty-eighth edge
 SLOW = [500, 450, 400, 350, 300, 250, 200, 150, 110] + [100] * 19
+# 40 periods of chatter at 9.1 ns look settled but are too short to count; after a 60 ns period the start-up is
+# 1000 + 364 + 60 - 100 = 1324 ns, and ten periods of 100 ns make it clear at the fifty-first edge
+CHATTER = [9.1] * 40 + [60] + [100] * 10
 
 
 def edges_of(periods, first=1000e-9):
@@ -109,12 +112,21 @@ def edges_of(periods, first=1000e-9):
 
 
 @pytest.mark.parametrize("periods, startup_us, clear", [
-    (SETTLING[:13], 1.3621, False), (SETTLING, 1.3621, True), (SLOW[:-1], 3.61, False), (SLOW, 3.61, True)])
+    (SETTLING[:13], 1.3621, False), (SETTLING, 1.3621, True), (SLOW[:-1], 3.61, False), (SLOW, 3.61, True),
+    (CHATTER, 1.324, True)])
 def test_startup_by_hand(periods, startup_us, clear):
     time, osc = square_wave(edges_of(periods))
     figures, shown = oscbench.startup_figures(time, osc, VDD)
     assert figures["startup_us"] == pytest.approx(startup_us, abs=1e-9)
     assert figures["settled_period_ns"] == pytest.approx(100)
+    assert shown == clear
+
+
+@pytest.mark.parametrize("period_ns, clear", [(31.3, True), (31.2, False)])
+def test_startup_settles_only_at_a_countable_period(period_ns, clear):
+    time, osc = square_wave(edges_of([200] + [period_ns] * 40))
+    figures, shown = oscbench.startup_figures(time, osc, VDD)
+    assert figures["settled_period_ns"] == pytest.approx(period_ns)
     assert shown == clear
 
 
@@ -327,7 +339,7 @@ bosc osc vss v=v(vdd,vss)*v(table,vss)
     return path
 
 
-@pytest.mark.parametrize("periods, startup_us, stop", [(SETTLING, 1.3621, 14), (SLOW, 3.61, 28)])
+@pytest.mark.parametrize("periods, startup_us, stop", [(SETTLING, 1.3621, 14), (SLOW, 3.61, 28), (CHATTER, 1.324, 51)])
 def test_startup_run_ends_once_settled(point, tmp_path, periods, startup_us, stop):
     # 30 more periods of 100 ns follow, which the run must not reach
     edges = edges_of(periods + [100] * 30)
