@@ -24,13 +24,15 @@ MIM_ELEMENT = "c1"
 PROBES = ("cmim", "cmos", "pump", "sense", "v1", "v2", "hi", "lo")
 GROUNDS = ("vss", *GLOBAL)
 
-# initial conditions of the osc bench, as a fraction of vdd
+# initial conditions of the osc bench, as a fraction of vdd; the idle MOS reference starts where the
+# operating point puts it, at the hold tap
 START = (WINDOW[0] + WINDOW[1]) / 2
 
 PERIODS = 3
-# the MOS periods are measured after this many whole periods in the new mode, not after the count logic's
-# 64-cycle wait; with two, the fastest point read 0.045 % of ratio error away from the wait's figure
-MOS_SKIP = 6
+# each mode's three periods are measured after this many, in place of the count logic's wait. From the
+# operating point the MIM periods settle into their periodic state over about ten periods at the hot
+# corners (0.16 % at ss_hot_3v0_low after one), and after the mode change the MOS periods settle alike
+SKIPPED = 10
 SWITCH_LATE = 5e-9
 WITHIN_LIMIT = 5.0
 OSC_HORIZON = 12e-6
@@ -279,7 +281,7 @@ def osc_deck(point: Point, units: list[Leaf]) -> str:
 .include {point.netlist}
 .option reltol={RELTOL}
 {ports(point.vdd, f"dc {point.vdd!r}")}
-.ic v(xdut.cmim)={start:.6g} v(xdut.cmos)={start:.6g} v(xdut.sense)={start:.6g}
+.ic v(xdut.cmim)={start:.6g} v(xdut.sense)={start:.6g}
 .control
 {CONTROL}
 {mim_block(units, point.mim)}
@@ -307,13 +309,13 @@ while stops lt {MAX_STOPS}
   if v(osc)[last] gt {half!r}
     let rises = rises + 1
     if mode eq 1
-      if rises gt {MOS_SKIP + PERIODS}
+      if rises gt {SKIPPED + PERIODS}
         break
       end
     end
   else
     if mode eq 0
-      if rises gt {PERIODS}
+      if rises gt {SKIPPED + PERIODS}
         * the upper crossing after the MIM periods: select the MOS reference
         alter vsel dc = 0
         let mode = 1
@@ -517,12 +519,12 @@ def osc_bench(point: Point, cache: Path = CACHE) -> dict:
         raise BenchError(f"{run}: sel_mim never switched to the MOS reference")
     switch, switched = float(time[low_select[0] - 1]), float(time[low_select[0]])
     rising = crossings(time, osc, half)
-    mim_edges = whole_periods(rising[rising < switch])
+    mim_edges = whole_periods(rising[rising < switch][SKIPPED:])
     upper_crossing = crossings(time, osc, half, rising=False)
     upper_crossing = upper_crossing[(upper_crossing > mim_edges[-1]) & (upper_crossing <= switch)]
     if len(upper_crossing) == 0 or switched - upper_crossing[0] > SWITCH_LATE:
         raise BenchError(f"{run}: sel_mim switched more than {SWITCH_LATE * 1e9:g} ns after the upper crossing")
-    mos_edges = whole_periods(rising[rising > switch][MOS_SKIP:])
+    mos_edges = whole_periods(rising[rising > switch][SKIPPED:])
 
     t_mim, t_mos = mean_period(mim_edges), mean_period(mos_edges)
     swept = (time >= mos_edges[0]) & (time <= mos_edges[-1])
