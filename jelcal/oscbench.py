@@ -42,9 +42,10 @@ MAX_STOPS = 100
 ENABLE_AT = 100e-9
 ENABLE_RISE = 1e-9
 SETTLE_TOLERANCE = 0.02
-# the run ends once this many periods follow the settle edge and they last this share of the start-up
+# the run ends once this many periods follow the settle edge and last this share of the start-up; at
+# half the start-up, startup_us read 0.07 us to 0.12 us early at the hot corners
 SETTLED_PERIODS = 10
-SETTLED_SHARE = 0.5
+SETTLED_SHARE = 1.0
 # while the bias comes up, osc chatters at about 110 MHz for some 0.4 us at tt, regularly enough to look
 # settled; no settle is taken at a period the count logic's clock cannot count
 SHORTEST_SETTLED = 1 / cal.CLOCK_HZ
@@ -52,10 +53,10 @@ STARTUP_HORIZON = 30e-6
 STARTUP_EDGES = 1000
 
 # a 2 ns step let the comparators' edges move the period by up to 0.8 % at ff_cold_3v6_low; 1 ns
-# agrees with 0.5 ns there within 0.01 % of ratio error. The start-up's 2 % tolerance takes 2 ns
+# agrees with 0.5 ns there within 0.01 % of ratio error. In the startup bench 2 ns moved startup_us by
+# 0.054 us at tt and saved no time, so both benches take 1 ns
 PRINT_STEP = 1e-9
 MAX_STEP = 1e-9
-STARTUP_STEP = 2e-9
 RELTOL = 1e-4
 
 CV_POINTS = 21
@@ -345,7 +346,7 @@ def startup_deck(point: Point, units: list[Leaf], horizon: float) -> str:
 
 * each stop lands on the first step past an edge of osc; rising edges are kept, interpolated
 stop when time gt {ENABLE_AT!r}
-tran {PRINT_STEP!r} {horizon!r} 0 {STARTUP_STEP!r}
+tran {PRINT_STEP!r} {horizon!r} 0 {MAX_STEP!r}
 let edges = vector({STARTUP_EDGES})
 let count = 0
 let last = length(time) - 1

@@ -95,27 +95,29 @@ def test_disturbance_and_both_asserted():
     assert oscbench.longest_interval(time, hi, lo, VDD / 2, 26e-9) == 0
 
 
-# en rises at 100 ns and the settled period is 100 ns (the mean of the last three). 102.1 ns lies just past 2 %,
-# and 101.9 ns and every later period within it, so the settle edge is 1000 + 130 + 120 + 110 + 102.1 =
-# 1462.1 ns, 1362.1 ns after en, and the tenth settled period ends at the fourteenth edge after the first
+# en rises at 100 ns and the settled period is 100 ns (the mean of the last three). With the first edge at
+# 300 ns, 102.1 ns lies just past 2 % and every later period within it, so the settle edge is 300 + 130 + 120
+# + 110 + 102.1 = 762.1 ns, 662.1 ns after en, and the tenth settled period makes the settle clear at the
+# fourteenth edge
 SETTLING = [130, 120, 110, 102.1, 101.9, 100, 100.5, 99.5, 100, 100, 100, 100, 100, 100]
-# a start-up of 1000 + 2710 - 100 = 3610 ns wants settled periods over 1805 ns, which the nineteenth
-# period of 100 ns gives, at the twenty-eighth edge
-SLOW = [500, 450, 400, 350, 300, 250, 200, 150, 110] + [100] * 19
-# 40 periods of chatter at 9.1 ns look settled but are too short to count; after a 60 ns period the start-up is
-# 1000 + 364 + 60 - 100 = 1324 ns, and ten periods of 100 ns make it clear at the fifty-first edge
-CHATTER = [9.1] * 40 + [60] + [100] * 10
+# from a first edge at 1000 ns, a start-up of 1000 + 2710 - 100 = 3610 ns wants settled periods over
+# 3610 ns, which the thirty-seventh period of 100 ns gives, at the forty-sixth edge
+SLOW = [500, 450, 400, 350, 300, 250, 200, 150, 110] + [100] * 37
+# 150 periods of chatter at 9.1 ns look settled for longer than the 0.9 us before them, but are too short to
+# count; after a 60 ns period the start-up is 1000 + 1365 + 60 - 100 = 2325 ns, and 24 periods of 100 ns
+# make it clear at the 175th edge
+CHATTER = [9.1] * 150 + [60] + [100] * 24
 
 
 def edges_of(periods, first=1000e-9):
     return [float(edge) for edge in first + np.concatenate([[0], np.cumsum(periods)]) * 1e-9]
 
 
-@pytest.mark.parametrize("periods, startup_us, clear", [
-    (SETTLING[:13], 1.3621, False), (SETTLING, 1.3621, True), (SLOW[:-1], 3.61, False), (SLOW, 3.61, True),
-    (CHATTER, 1.324, True)])
-def test_startup_by_hand(periods, startup_us, clear):
-    time, osc = square_wave(edges_of(periods))
+@pytest.mark.parametrize("periods, first, startup_us, clear", [
+    (SETTLING[:13], 300e-9, 0.6621, False), (SETTLING, 300e-9, 0.6621, True), (SLOW[:-1], 1000e-9, 3.61, False),
+    (SLOW, 1000e-9, 3.61, True), (CHATTER[:-1], 1000e-9, 2.325, False), (CHATTER, 1000e-9, 2.325, True)])
+def test_startup_by_hand(periods, first, startup_us, clear):
+    time, osc = square_wave(edges_of(periods, first))
     figures, shown = oscbench.startup_figures(time, osc, VDD)
     assert figures["startup_us"] == pytest.approx(startup_us, abs=1e-9)
     assert figures["settled_period_ns"] == pytest.approx(100)
@@ -339,10 +341,11 @@ bosc osc vss v=v(vdd,vss)*v(table,vss)
     return path
 
 
-@pytest.mark.parametrize("periods, startup_us, stop", [(SETTLING, 1.3621, 14), (SLOW, 3.61, 28), (CHATTER, 1.324, 51)])
-def test_startup_run_ends_once_settled(point, tmp_path, periods, startup_us, stop):
+@pytest.mark.parametrize("periods, first, startup_us, stop", [
+    (SETTLING, 300e-9, 0.6621, 14), (SLOW, 1000e-9, 3.61, 46), (CHATTER, 1000e-9, 2.325, 175)])
+def test_startup_run_ends_once_settled(point, tmp_path, periods, first, startup_us, stop):
     # 30 more periods of 100 ns follow, which the run must not reach
-    edges = edges_of(periods + [100] * 30)
+    edges = edges_of(periods + [100] * 30, first)
     environment = point("run", pwl_oscillator(tmp_path / "table.spice", edges))
     result = figures(bench("startup", environment))
     assert result["startup_us"] == pytest.approx(startup_us, abs=1e-6)
@@ -351,4 +354,4 @@ def test_startup_run_ends_once_settled(point, tmp_path, periods, startup_us, sto
     # the last sample lies on the first step past the edge that makes the settle clear, not one before
     names, rows = oscbench.read_table(Path(environment["SIGNOFF_DIR"]) / "startup" / "startup.dat")
     last = rows[-1][names.index("time")]
-    assert edges[stop] < last <= edges[stop] + oscbench.STARTUP_STEP
+    assert edges[stop] < last <= edges[stop] + oscbench.MAX_STEP
