@@ -16,6 +16,17 @@ that it chooses is not the project's. All figures here come from that command
 on commit 9138718, run as ``python3 -m jelcal.calibration_report run -j 4
 --plot doc/calibration_window.png``. The PNG is written by the same command.
 
+The locked limits gained a tenth corner, ss_hot_3v0_low, after that run. The
+same command on commit d376e2d (``-j 1``) chose the same window and gave for
+the new corner: V_T0 = 0.394 V and n = 1.872 (fit rms 0.231 %), a window
+error of 0.0061 % (fit) and 0.0038 % (simulation), the largest of the ten
+corners, a mean window capacitance 0.866 % under tt, which widens the MOS
+window drift to -0.866 % to +0.678 %, and K_R = 3236.4 Ω·µm, the highest of
+the ten. With that K_R the switch widths for Q = 40 become 48.73 µm, 99.45 µm
+and 202.97 µm, and the off error 6.230 %. The tables below hold the nine
+corners of the first run, and the bank switches drawn in the primitive
+library (48 µm, 96 µm and 192 µm) follow the first widths.
+
 Period and loop delay
 ---------------------
 

@@ -131,7 +131,10 @@ fastest point at 20.6 MHz, and a leg of about half a unit (L = 8 µm) with a
 later comparator at 6.9 MHz. With the comparator of this design, whose trip
 point lies closer to its threshold and so widens the swing, a whole unit puts
 the fastest point at 12.07 MHz (fs_hot_3v6_low, mim = 0.85, MIM mode), and
-the doubled leg at 22.41 MHz. The slowest mode runs at 3.97 MHz
+the doubled leg at 22.41 MHz, over the nine corners first locked (run of
+commit 7ebdb1e). The tenth corner, ss_hot_3v0_low, is the fastest point now,
+at 14.71 MHz with mim = 0.85 in the MIM mode and 25.37 MHz with the mirror
+doubled (Results and Planted faults). The slowest mode runs at 3.97 MHz
 (sf_cold_3v0_high, mim = 1.15, MIM mode).
 
 .. list-table:: Operating point at tt, 3.3 V, with the sense node held at 0.625 vdd
@@ -214,8 +217,8 @@ ff_hot_3v6_high. The charging mirror and pump draw 80.6 µA against 60 µA,
 because both pump currents run all the time and one of them is dumped to a
 rail. The comparators draw 71.9 µA against 70 µA, because each spends most of
 a period armed with three tail units. The total is under the 220 µA budget at
-both corners, and the supply_current row (at most 250 µA) reads 194.0 µA at
-worst. The totals agree with the ``osc`` bench's supply_ua at the same points
+both corners, and the supply_current row (at most 250 µA) reads 194.6 µA at
+worst over the ten locked corners (Results). The totals agree with the ``osc`` bench's supply_ua at the same points
 (193.3 µA at ff_hot_3v6_high, 145.3 µA at ss_cold_3v0_high, mim = 1.0) within
 2.2 %.
 
@@ -230,8 +233,14 @@ the time from the sense node crossing the threshold to the edge of ``osc``.
 That time includes the comparators' trip offset, which is the same in both
 modes and cancels in the ratio, so only its change with the slope counts.
 Both figures come from ``python3 blocks/calosc/study/loop.py delay`` on the
-``osc`` bench's waveforms. The fastest point of this design is at
-fs_hot_3v6_low, and the largest ratio error at ss_hot_3v6_low.
+``osc`` bench's waveforms. Over the nine corners first locked, the fastest
+point of this design is at fs_hot_3v6_low and the largest ratio error at
+ss_hot_3v6_low, and the table below is from the run of commit 7ebdb1e. The
+tenth corner, ss_hot_3v0_low, is faster and worse: in the CI run of commit
+5e8ebb7 the fit gives 2.75 ns per threshold there, a MOS half period of
+38.11 ns without delay, and 4.39 % of ratio error from the delay alone at
+k = 0.742, while fs_hot_3v6_low reads 2.27 ns and 2.92 % in the same run
+(``loop.py --run`` on that run's folder).
 
 .. list-table:: Loop delay at fs_hot_3v6_low
    :header-rows: 1
@@ -280,7 +289,8 @@ fs_hot_3v6_low, and the largest ratio error at ss_hot_3v6_low.
 At fs_hot_3v6_low the upper trip point moves by 2.6 mV for 1.16 mV/ns of
 slope, an effective delay of 2.2 ns, against 2.28 ns from the fit. The delay
 is 1.8 to 1.9 times the 1.25 ns budget of finding R1, and alone gives 2.9 % of
-ratio error at k = 0.742, against 1.5 % budgeted.
+ratio error at k = 0.742, against 1.5 % budgeted. At ss_hot_3v0_low the delay
+is 2.2 times the budget and gives 4.4 %.
 
 The comparator was changed twice for it, each time with ramp benches and
 oscillator runs outside the repository. The first input stage (pfet load
@@ -351,12 +361,13 @@ Ratio budget
      - Source
    * - loop delay, both thresholds
      - 1.5
-     - 2.94 (2.94 at ss_hot_3v6_low)
+     - 4.39 at ss_hot_3v0_low (2.94 at ss_hot_3v6_low)
      - loop delay above
    * - MOS reference over the window
      - 0.9
-     - -0.61 to +0.68
-     - calibration arithmetic, window drift; inside the schematic figures
+     - -0.87 to +0.68
+     - calibration arithmetic, window drift over the ten locked corners;
+       inside the schematic figures
    * - parasitic on the shared nodes
      - 0.5
      - 0.16 (0.045 pF)
@@ -379,8 +390,8 @@ Ratio budget
      - primitives run; not in the schematic
    * - total
      - 5.25
-     - 3.65 simulated, about 4.4 with the wiring term
-     - ratio_error at ss_hot_3v6_low, mim = 0.85
+     - 5.31 simulated, about 6.1 with the wiring term
+     - ratio_error at ss_hot_3v0_low, mim = 0.85
 
 The shared-node capacitance is measured with both arrays taken out of a copy
 of the top cell, by an AC source on the pump node at 0.625 vdd. It has not been
@@ -390,30 +401,37 @@ nodes. The extracted value follows with the layout.
 The wiring term of finding R12 is 2.2 % of the MIM device in the extracted
 array, against 1.6 % estimated. Because the reference is sized to the
 extracted array at tt, it adds w (1 - k) / (k (1 + w)) with w = 0.022, that
-is 0.75 % at k = 0.742, in the same direction as the delay term. The worst
-schematic point (3.65 %) would then reach about 4.4 %, under both the 6 %
-limit and the 5 % stretch row. The layout step does not have to reduce the
-wiring, provided that the extracted shared-node capacitance and the layout's
-extra loop delay together add less than about 0.6 %.
+is 0.75 % at k = 0.742, in the same direction as the delay term. Over the
+nine corners first locked, the worst schematic point (3.65 %) would then reach
+about 4.4 %. At the tenth corner, ss_hot_3v0_low, the schematic reads 5.31 %,
+which would reach about 6.1 %, over the 6 % limit, before the layout's
+shared-node capacitance and extra loop delay. The design therefore needs
+margin at that corner before layout (``jelcal:ratio_margin``).
 
 Mode change
 -----------
 
 The ``osc`` bench changes ``sel_mim`` within 5 ns after an upper crossing at
-every point. Over the next 2 µs, V1 moves by 0.64 mV at most
-(sf_cold_3v0_high, mim = 0.85) and V2 by 0.51 mV. The two comparator outputs
-are high together for 1.6 ns at most in the 2 µs after the change
-(ss_cold_3v0_high, mim = 0.85), far less than one period, and the
-reset-dominant latch holds a defined direction meanwhile. The idle capacitor sits
+every point. In the run of commit 7ebdb1e, whose bench waited 2 µs after the
+change, V1 moved by 0.64 mV at most (sf_cold_3v0_high, mim = 0.85) and V2 by
+0.51 mV over those 2 µs, and the two comparator outputs were high together
+for 1.6 ns at most (ss_cold_3v0_high, mim = 0.85), far less than one period.
+The present bench watches from the change to the end of the MOS periods and
+starts the idle reference at the hold tap (Results). The reset-dominant latch
+holds a defined direction meanwhile. The idle capacitor sits
 on the hold ladder, so the newly selected one starts inside the window.
 
 Results
 -------
 
-Every figure of this section comes from ``signoff run signoff/calosc.toml``
-on the tree committed with this version of the document (schematic, every
-locked corner, MIM points 0.85, 1.0 and 1.15), with six jobs. The MOS window drift is the only figure taken
-from another run (calibration arithmetic).
+Every figure of this section comes from the CI run of commit 5e8ebb7:
+``.ci/run`` on a clean clone with an empty HOME, pinned to two cores, which
+ran ``signoff run signoff/calosc.toml`` (schematic, the ten locked corners,
+MIM points 0.85, 1.0 and 1.15, 40 mismatch samples and both faults). The MOS
+window drift is the only figure taken from another run (calibration
+arithmetic). The same design read 5.19 % of ratio error at ss_hot_3v0_low,
+mim = 0.85, with the bench before 5e8ebb7, whose MIM periods had not settled
+(Run time).
 
 .. list-table:: Rows on the schematic
    :header-rows: 1
@@ -424,11 +442,11 @@ from another run (calibration arithmetic).
      - Where
    * - ratio_error
      - ≤ 6 %
-     - 3.65 %
-     - ss_hot_3v6_low, mim = 0.85
+     - 5.31 %
+     - ss_hot_3v0_low, mim = 0.85
    * - ratio_error_mc (40 samples)
      - ≤ 6 %
-     - 1.58 % (1.01 % to 1.58 %)
+     - 1.62 % (1.01 % to 1.62 %)
      - tt, mim = 0.85
    * - mos_nonlinearity
      - ≤ 1 %
@@ -436,20 +454,20 @@ from another run (calibration arithmetic).
      - ff_hot_3v0_low
    * - max_frequency
      - ≤ 16 MHz
-     - 12.07 MHz
-     - fs_hot_3v6_low, mim = 0.85
+     - 14.71 MHz
+     - ss_hot_3v0_low, mim = 0.85
    * - startup
      - ≤ 20 µs
-     - 3.73 µs
-     - ff_hot_3v0_low, mim = 1.15
+     - 4.03 µs
+     - ss_hot_3v0_low, mim = 1.15
    * - supply_current
      - ≤ 250 µA
-     - 194.0 µA
+     - 194.6 µA
      - fs_hot_3v6_low, mim = 0.85
    * - ratio_error_5pct (stretch)
      - ≤ 5 %
-     - 3.65 %
-     - ss_hot_3v6_low, mim = 0.85
+     - 5.31 %, missed
+     - ss_hot_3v0_low, mim = 0.85
    * - ratio_error_5pct_yield (stretch)
      - ≥ 0.96
      - 1.00 (40 of 40)
@@ -459,7 +477,13 @@ from another run (calibration arithmetic).
      - no layout
      -
 
-.. list-table:: The 27 points on the schematic
+The worst point, ss_hot_3v0_low at mim = 0.85, misses the 5 % stretch row on
+the schematic and is the only point of the 30 over 5 %. With the 0.75 % of
+the MIM array's top-plate wiring (Ratio budget) it would reach about 6.1 %,
+over the 6 % limit, before the layout's own parasitics, so the design needs
+margin there before layout (``jelcal:ratio_margin``).
+
+.. list-table:: The 30 points on the schematic
    :header-rows: 1
 
    * - Corner
@@ -476,11 +500,11 @@ from another run (calibration arithmetic).
      - 0.85
      - 8.26
      - 7.10
-     - 0.8593
+     - 0.8594
      - 0.8500
-     - 1.20
+     - 1.21
      - 1.921 to 2.134
-     - 168.2
+     - 168.4
      - 1.83
    * - tt
      - 1.0
@@ -494,31 +518,31 @@ from another run (calibration arithmetic).
      - 1.87
    * - tt
      - 1.15
-     - 6.22
+     - 6.21
      - 7.10
-     - 1.1423
+     - 1.1425
      - 1.1500
-     - 0.79
+     - 0.77
      - 1.921 to 2.134
-     - 167.9
+     - 167.8
      - 1.80
    * - ss_cold_3v0_high
      - 0.85
      - 8.26
-     - 8.00
-     - 0.9692
+     - 8.01
+     - 0.9687
      - 0.9675
-     - 0.27
+     - 0.22
      - 1.906 to 2.068
-     - 145.3
+     - 145.4
      - 1.72
    * - ss_cold_3v0_high
      - 1.0
      - 7.10
-     - 8.01
-     - 1.1283
+     - 8.00
+     - 1.1276
      - 1.1383
-     - 0.98
+     - 1.04
      - 1.906 to 2.068
      - 145.3
      - 1.66
@@ -526,89 +550,89 @@ from another run (calibration arithmetic).
      - 1.15
      - 6.22
      - 8.00
-     - 1.2867
+     - 1.2861
      - 1.3090
-     - 1.82
+     - 1.86
      - 1.906 to 2.068
-     - 145.3
+     - 145.2
      - 1.71
    * - ss_hot_3v6_low
      - 0.85
-     - 11.52
+     - 11.53
      - 8.84
-     - 0.7674
+     - 0.7663
      - 0.7409
-     - 3.65
+     - 3.51
      - 2.049 to 2.248
-     - 191.2
+     - 191.9
      - 3.37
    * - ss_hot_3v6_low
      - 1.0
-     - 9.95
+     - 9.96
      - 8.84
-     - 0.8879
+     - 0.8868
      - 0.8716
-     - 1.95
+     - 1.83
      - 2.049 to 2.248
-     - 190.7
+     - 191.2
      - 3.38
    * - ss_hot_3v6_low
      - 1.15
-     - 8.76
+     - 8.77
      - 8.84
-     - 1.0083
+     - 1.0071
      - 1.0024
-     - 0.69
+     - 0.56
      - 2.049 to 2.248
-     - 190.7
+     - 190.8
      - 3.33
    * - ff_hot_3v0_low
      - 0.85
-     - 10.90
+     - 10.91
      - 8.34
-     - 0.7647
+     - 0.7643
      - 0.7409
-     - 3.30
+     - 3.24
      - 1.719 to 1.922
-     - 186.6
+     - 187.1
      - 3.66
    * - ff_hot_3v0_low
      - 1.0
-     - 9.39
+     - 9.40
      - 8.34
-     - 0.8872
+     - 0.8867
      - 0.8716
-     - 1.88
+     - 1.82
      - 1.719 to 1.922
-     - 186.2
+     - 186.6
      - 3.67
    * - ff_hot_3v0_low
      - 1.15
      - 8.26
      - 8.34
-     - 1.0096
+     - 1.0091
      - 1.0024
-     - 0.82
+     - 0.77
      - 1.719 to 1.922
-     - 186.2
+     - 186.3
      - 3.73
    * - ff_cold_3v0_low
      - 0.85
      - 8.53
      - 6.40
-     - 0.7508
+     - 0.7509
      - 0.7409
-     - 1.44
+     - 1.46
      - 1.843 to 2.042
      - 146.7
      - 1.59
    * - ff_cold_3v0_low
      - 1.0
-     - 7.32
+     - 7.31
      - 6.40
-     - 0.8751
+     - 0.8753
      - 0.8716
-     - 0.51
+     - 0.53
      - 1.843 to 2.042
      - 146.2
      - 1.67
@@ -616,9 +640,9 @@ from another run (calibration arithmetic).
      - 1.15
      - 6.41
      - 6.40
-     - 0.9992
+     - 0.9993
      - 1.0024
-     - 0.43
+     - 0.42
      - 1.843 to 2.042
      - 145.9
      - 1.57
@@ -628,9 +652,9 @@ from another run (calibration arithmetic).
      - 5.30
      - 0.7469
      - 0.7409
-     - 0.95
+     - 0.94
      - 2.077 to 2.325
-     - 156.1
+     - 156.4
      - 1.58
    * - ff_cold_3v6_low
      - 1.0
@@ -640,7 +664,7 @@ from another run (calibration arithmetic).
      - 0.8716
      - 0.16
      - 2.077 to 2.325
-     - 155.6
+     - 155.9
      - 1.53
    * - ff_cold_3v6_low
      - 1.15
@@ -650,25 +674,25 @@ from another run (calibration arithmetic).
      - 1.0024
      - 0.71
      - 2.077 to 2.325
-     - 155.4
+     - 155.5
      - 1.59
    * - ff_hot_3v6_high
      - 0.85
      - 7.47
      - 7.26
-     - 0.9725
+     - 0.9721
      - 0.9675
-     - 0.62
+     - 0.58
      - 2.028 to 2.267
-     - 193.3
+     - 193.6
      - 3.12
    * - ff_hot_3v6_high
      - 1.0
      - 6.41
      - 7.26
-     - 1.1337
+     - 1.1332
      - 1.1383
-     - 0.52
+     - 0.56
      - 2.028 to 2.267
      - 193.3
      - 3.17
@@ -676,29 +700,29 @@ from another run (calibration arithmetic).
      - 1.15
      - 5.61
      - 7.26
-     - 1.2947
+     - 1.2942
      - 1.3090
-     - 1.21
+     - 1.25
      - 2.028 to 2.267
      - 193.3
      - 3.08
    * - sf_cold_3v0_high
      - 0.85
-     - 5.31
+     - 5.30
      - 5.12
-     - 0.9642
+     - 0.9660
      - 0.9675
-     - 0.49
+     - 0.31
      - 1.910 to 2.150
-     - 144.0
+     - 144.1
      - 1.34
    * - sf_cold_3v0_high
      - 1.0
      - 4.54
      - 5.12
-     - 1.1261
+     - 1.1279
      - 1.1383
-     - 1.24
+     - 1.07
      - 1.910 to 2.150
      - 144.0
      - 1.43
@@ -706,47 +730,80 @@ from another run (calibration arithmetic).
      - 1.15
      - 3.97
      - 5.12
-     - 1.2878
+     - 1.2896
      - 1.3090
-     - 1.80
+     - 1.66
      - 1.910 to 2.150
      - 144.0
      - 1.26
+   * - ss_hot_3v0_low
+     - 0.85
+     - 14.71
+     - 11.47
+     - 0.7798
+     - 0.7409
+     - 5.31
+     - 1.758 to 1.906
+     - 184.0
+     - 3.98
+   * - ss_hot_3v0_low
+     - 1.0
+     - 12.80
+     - 11.47
+     - 0.8959
+     - 0.8716
+     - 2.85
+     - 1.758 to 1.906
+     - 183.5
+     - 3.98
+   * - ss_hot_3v0_low
+     - 1.15
+     - 11.35
+     - 11.47
+     - 1.0107
+     - 1.0024
+     - 0.90
+     - 1.758 to 1.906
+     - 183.1
+     - 4.03
    * - fs_hot_3v6_low
      - 0.85
-     - 12.07
+     - 12.09
      - 9.25
-     - 0.7664
+     - 0.7656
      - 0.7409
-     - 3.52
+     - 3.41
      - 2.092 to 2.281
-     - 194.0
+     - 194.6
      - 3.50
    * - fs_hot_3v6_low
      - 1.0
-     - 10.43
+     - 10.44
      - 9.25
-     - 0.8868
+     - 0.8860
      - 0.8716
-     - 1.82
+     - 1.73
      - 2.092 to 2.281
-     - 193.3
-     - 3.60
+     - 193.9
+     - 3.50
    * - fs_hot_3v6_low
      - 1.15
-     - 9.19
+     - 9.20
      - 9.25
-     - 1.0070
+     - 1.0062
      - 1.0024
-     - 0.55
+     - 0.46
      - 2.092 to 2.281
-     - 193.2
+     - 193.4
      - 3.55
 
 The start-up time is the time from ``en`` rising to the first edge after
 which every period lies within 2 % of the settled period. The threshold
-ladders settle slowest at 125 °C, which gives the 3.1 µs to 3.7 µs of the hot
-corners.
+ladders settle slowest at 125 °C, which gives the 3.1 µs to 4.0 µs of the hot
+corners. After the mode change V1 moves by 0.61 mV at most (ff_cold_3v6_low,
+mim = 0.85) and V2 by 0.46 mV (ff_hot_3v6_high, mim = 0.85) until the end of
+the MOS periods, and ``hi`` and ``lo`` are high together for 1.45 ns at most
+(ss_hot_3v6_low, mim = 0.85).
 
 Planted faults
 --------------
@@ -764,18 +821,18 @@ and were caught in the run above, each by a figure and not by a crash.
    * - charging mirror doubled
      - ``tests/faults/doubled_mirror.patch`` (XCM0 W = 8 µm)
      - max_frequency
-     - 22.41 MHz at fs_hot_3v6_low, mim = 0.85, over 16 MHz at 9 of 27
+     - 25.37 MHz at ss_hot_3v0_low, mim = 0.85, over 16 MHz at 13 of 30
        points
    * - MOS reference length halved
      - ``tests/faults/short_mos_reference.patch`` (every unit L = 4.9625 µm)
      - ratio_error
-     - 83.2 % to 92.5 % at every point
+     - 78.8 % to 92.5 % at every point
 
 The doubled-mirror patch was first run with ``signoff sim signoff/calosc.toml
 osc --schematic --samples 0`` on a patched copy of the design of commit
 0d82724, before its entry was added: 19.74 MHz at the fastest point, above the
 17.6 MHz that finding R2 asks for. The table below is the fault's own run on
-the present design, 22.41 MHz at the fastest point, so the design did not
+the present design, 25.37 MHz at the fastest point, so the design did not
 have to move for it.
 
 .. list-table:: Highest frequency with the charging mirror doubled (MHz)
@@ -790,17 +847,17 @@ have to move for it.
      - 13.78
      - 13.78
    * - ss_cold_3v0_high
-     - 15.99
-     - 15.54
+     - 16.00
      - 15.53
+     - 15.54
    * - ss_hot_3v6_low
-     - 21.20
-     - 18.50
+     - 21.24
+     - 18.54
      - 16.57
    * - ff_hot_3v0_low
-     - 20.07
-     - 17.45
-     - 15.59
+     - 20.09
+     - 17.46
+     - 15.58
    * - ff_cold_3v0_low
      - 16.48
      - 14.23
@@ -810,16 +867,20 @@ have to move for it.
      - 11.93
      - 10.48
    * - ff_hot_3v6_high
-     - 14.27
+     - 14.28
      - 13.90
      - 13.90
    * - sf_cold_3v0_high
-     - 10.38
-     - 10.01
+     - 10.35
      - 10.00
+     - 10.00
+   * - ss_hot_3v0_low
+     - 25.37
+     - 22.33
+     - 20.16
    * - fs_hot_3v6_low
-     - 22.41
-     - 19.56
+     - 22.44
+     - 19.59
      - 17.49
 
 Benches
@@ -836,7 +897,10 @@ unit and multiplies it by the point's ``mim`` value with ``alter``. The units
 and the MOS reference are found by walking the netlist's hierarchy from
 ``calosc``, so a flat extracted netlist is read the same way. R_ideal is the
 scaled capacitance of the units on ``cmim`` divided by the same sum from a
-second deck at tt, 27 °C, mim = 1 and no mismatch.
+reference deck at tt, 27 °C, 3.3 V, mim = 1 and no mismatch. That sum depends
+on the netlist alone, so the first run of a netlist runs the reference deck
+under ``build/oscbench/reference/``, in a folder named by a hash of the
+netlist's cards and the deck, and every later run reads its result.
 
 .. list-table:: Figures of the osc bench
    :header-rows: 1
@@ -861,28 +925,162 @@ second deck at tt, 27 °C, mim = 1 and no mismatch.
      - the error of equations (24) to (26) of the reference paper, from the
        reference's C(v) at 21 biases over that window (a third deck)
    * - disturb_v1_mv, disturb_v2_mv, both_asserted_ns
-     - the largest change of V1 and V2 within 2 µs after the mode change, and
-       the longest time with ``hi`` and ``lo`` both high
+     - the largest change of V1 and V2 from the mode change to the end of the
+       MOS periods, and the longest time with ``hi`` and ``lo`` both high
 
-The ``osc`` deck starts with ``cmim``, ``cmos`` and ``sense`` at the middle of
-the window, measures three MIM periods after the first, sets ``sel_mim`` low
-at the next falling edge of ``osc``, waits 2 µs, and measures three MOS
-periods. The ``startup`` deck starts from an operating point with ``en`` low,
-raises ``en`` at 100 ns and runs 8 µs, or 30 µs if the first run does not show
-ten settled periods. startup_us is the time from ``en`` rising to the first
+The ``osc`` deck starts from the operating point with ``cmim`` and ``sense``
+held at the middle of the window and the idle MOS reference at the hold tap,
+where the operating point puts it. It runs ten MIM periods after the first
+rising edge of ``osc``, measures the next three, sets ``sel_mim`` low within
+5 ns after the next falling edge of ``osc`` (the upper crossing), and in the
+MOS mode again lets ten periods pass after the first rising edge and measures
+three. The ``startup`` deck starts from an operating point with ``en`` low and
+raises ``en`` at 100 ns. It keeps the interpolated time of every rising edge
+of ``osc`` and ends the run at the first edge where the settle is clear: at
+least ten periods follow the settle edge, they last at least as long as the
+start-up itself, and their mean period is at least one period of the count
+logic's 32 MHz clock. startup_us is the time from ``en`` rising to the first
 rising edge after which every period lies within 2 % of the mean of the last
-three.
+three. A run that shows no clear settle by 30 µs fails.
 
-On one core of this machine one ``osc`` run at tt takes 33 s and one
-``startup`` run 65 s on the schematic with the 1 ns step, as ``signoff sim``
-with one job reports them (20 s and 55 s with the 2 ns step of the first
-design). The whole configuration, with 67
-``osc`` runs, 27 ``startup`` runs, two faults of 27 ``osc`` runs each and the
-drc, lvs and pex of the two arrays, took 10 min 15 s of spec and 4 min 49 s of
-faults with six jobs. In CI on two cores the design of commit 0d82724, with
-the 2 ns step, took 22 min 12 s of spec and 10 min 37 s of faults, and the
-whole of ``.ci/run`` 37 min 12 s. The present design's CI time is in the
-closing record of its change, not here. No extracted run exists yet.
+While the bias comes up, ``osc`` chatters at about 110 MHz (9 ns periods) for
+some 0.4 µs at tt, regularly enough to pass for settled, which is why a settle
+at a period under one count clock is not taken.
+
+Run time
+~~~~~~~~
+
+The benches were made cheaper by four changes of the oscillator's CI plan,
+and one correction was found on the way. Each was timed alone, one run at tt
+(mim = 1.0) on one core with nothing else running (``taskset -c 5``), with the
+header and netlist of the point from ``signoff run signoff/calosc.toml`` on
+the tree of 913af5a, and each figure was compared with the present bench of
+913af5a at tt, at the fastest point (ss_hot_3v0_low, mim = 0.85) and at the
+slowest point (sf_cold_3v0_high, mim = 1.15). The bar of the plan is 0.02 %
+of ratio error (absolute), 0.05 % of freq_max_mhz and 0.05 µs of startup_us.
+Repeated runs of one bench on one core differ by about 10 % in time
+(20.1 s and 18.1 s for the present ``osc`` bench).
+
+.. list-table:: Bench changes, one run at tt on one core
+   :header-rows: 1
+
+   * - Change
+     - Time (s)
+     - Change of figure against the present bench (tt, fastest, slowest)
+     - Kept
+   * - present ``osc`` bench (913af5a)
+     - 20.1
+     -
+     -
+   * - one reference deck for each netlist
+     - 19.7
+     - none: R_ideal is equal at every point to six digits
+     - yes; the deck costs 0.6 s
+   * - MOS periods two periods after the mode change
+     - 8.6 (busy)
+     - ratio error +0.0045, +0.053, -0.0069 %
+     - no: over 0.02 % at the fastest point
+   * - MOS periods six periods after the mode change
+     - 12.6
+     - ratio error +0.0009, +0.032, -0.0002 %; frequency +0.0008, 0,
+       +0.0002 %
+     - no: over 0.02 % at the fastest point
+   * - MOS periods ten and fourteen periods after the change
+     - 14.4 and 17.1 (busy)
+     - ratio error +0.023 and +0.015 % at the fastest point
+     - as part of the next row
+   * - both modes measured ten periods into their periodic state, idle
+       reference at the hold tap
+     - 20.9
+     - ratio error +0.0001, +0.123, -0.137 %; frequency -0.003, -0.144,
+       -0.002 %
+     - yes: a correction, below
+   * - present ``startup`` bench (913af5a)
+     - 56.3
+     -
+     -
+   * - run ends at ten settled periods lasting half the start-up
+     - 34.5
+     - startup_us 0, -0.067, 0 µs; -0.119 µs at ff_hot_3v0_low, mim = 1.15
+     - no: over 0.05 µs at the hot corners
+   * - the same without the half share
+     - 33.7 (busy)
+     - startup_us 0, -0.331, 0 µs
+     - no
+   * - run ends at ten settled periods lasting the whole start-up
+     - 37.6
+     - startup_us 0, 0, 0 µs; also 0 at ss_hot_3v0_low and ff_hot_3v0_low,
+       mim = 1.15
+     - yes
+   * - 2 ns largest step, alone
+     - 57.2
+     - startup_us -0.054, -0.005, +0.0001 µs
+     - no: over 0.05 µs at tt and no time saved
+   * - 2 ns largest step with the settle rule
+     - 37.4
+     - startup_us -0.054 µs at tt
+     - no
+
+The rows marked busy ran beside other simulations and are only a guide. The
+MOS-period changes were held to the present bench, whose MOS periods follow a
+2 µs wait. The two-period and six-period versions read the fastest point's
+MOS period 0.03 % to 0.05 % short, because the disturbance of the mode change
+decays over about ten periods at the hot corners, so the wait could not be
+replaced by two periods as planned.
+
+The correction concerns the MIM mode. The present bench measured the three
+MIM periods right after the first rising edge from the operating point. A run
+of 40 MIM periods at eight points shows that the periods then still move by
+up to 0.16 % at ss_hot_3v0_low, mim = 0.85 (the first reads 0.34 % short) and
+0.11 % at ss_hot_3v6_low, and settle over about ten periods at the hot
+corners, while tt moves by under 0.01 %. The count logic counts only after
+1,024 cycles of ``en`` and over 8,192 cycles, so it sees the settled periods.
+A second sign of the same fault: moving the starting voltage of ``cmim`` and
+``sense`` by 0.02 % moved the fastest point's ratio error from 5.19 % to
+5.67 % and its frequency by -0.45 %. With ten periods skipped in each mode
+the bench agrees with a run that skips 30 within 0.003 % of ratio error at
+tt, 0.043 % at ss_hot_3v0_low, 0.022 % at ss_hot_3v6_low and 0.008 % at
+fs_hot_3v6_low (mim = 0.85), and with one that skips fourteen within 0.002 %
+at sf_cold_3v0_high, mim = 1.15. At the fastest point one period already
+scatters by about ±0.04 % from run to run with the 1 ns step, so a 3-period
+mean is not repeatable much below 0.02 % there. The old start also put the
+idle MOS reference at the middle of the window rather than at the hold tap,
+and it had drifted only from 1.87 V to 1.80 V towards its 1.74 V hold level
+after 40 periods at ss_hot_3v0_low, so the mode change began from a state
+that the oscillator never reaches in use.
+
+With the correction the ``osc`` bench costs about what it did, and only the
+``startup`` bench is cheaper, by a third. Neither meets the plan's 11 s and
+25 s at tt. The next lever is the design's own: the MOS reference holds 63 of
+the 309 transistors (28 of them dummies), and fewer, larger units cut every
+time point's cost (architecture, CI).
+
+``.ci/run`` on a clean clone of commit 5e8ebb7, with an empty HOME and pinned
+to cores 0 and 1 (``taskset -c 0,1``) of a machine with nothing else running,
+passed in 40 min 39 s: 36 s of build and 40 min 03 s of test, of which the
+oscillator's configuration took 26 min 55 s of spec (30 points of each
+bench and 40 samples) and 10 min 26 s of faults (60 ``osc`` runs), 37 min 21 s
+in all, against 40 min for 27 points at 7ebdb1e and the 20 minutes that the
+plan asks for on the schematic.
+
+.. list-table:: CI of commit 5e8ebb7 on two cores
+   :header-rows: 1
+
+   * - Stage
+     - Time
+   * - system packages, tools
+     - 0 s
+   * - build (``make -j2``, with the venv)
+     - 36 s
+   * - test: layout checks, calibration arithmetic, pytest (614 tests, 73 s)
+       and ``signoff run signoff/primitives.toml`` (its checks 83 s)
+     - 2 min 42 s
+   * - test: ``signoff run signoff/calosc.toml``, spec
+     - 26 min 55 s
+   * - test: ``signoff run signoff/calosc.toml``, faults
+     - 10 min 26 s
+   * - whole run
+     - 40 min 39 s
 
 Bias source
 -----------

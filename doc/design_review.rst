@@ -1,7 +1,8 @@
 Design review
 =============
 
-The plan was reviewed twice before design work began. The first review had
+The plan was reviewed twice before design work began, and its changed parts
+once more before the oscillator's layout. The first review had
 three reviewers, who hunted faults of ordinary operation, of limits and mode
 changes, and of budgets. Their findings are R1 to R11, and R12 was found
 afterwards by a trial extraction. The second review read the plan and the
@@ -43,10 +44,12 @@ First review
        (``blocks/calosc/study/loop.py delay``) is 2.28 ns per threshold at
        fs_hot_3v6_low, the fastest point, and 2.1 ns to 2.4 ns at the other
        hot low-capacitance corners, over the 1.25 ns budget; alone it gives
-       2.94 % of ratio error at k = 0.742. Row ratio_error at all 27 points
-       reads 3.65 % at worst (oscillator design document, Loop delay and
-       Results). Open: ``jelcal:loop_delay``, and the rows after layout
-       (``calosc:spec:ratio_error``).
+       2.94 % of ratio error at k = 0.742 (run of 7ebdb1e). At the tenth
+       corner, ss_hot_3v0_low, it is 2.75 ns and 4.39 % (CI run of
+       5e8ebb7). Row ratio_error at all 30 points reads 5.31 % at worst
+       there (oscillator design document, Loop delay and Results). Open:
+       ``jelcal:loop_delay``, ``jelcal:ratio_margin``, and the rows after
+       layout (``calosc:spec:ratio_error``).
    * - R2
      - Doubling the charging mirror halves the ramp time but not the loop
        delay. A design whose fastest point is 8.5 MHz faults only to 15.5 MHz,
@@ -58,10 +61,11 @@ First review
      - The doubled-mirror patch run with ``signoff sim`` on the schematic at
        every corner, then its ``[[fault]]`` entry against spec:max_frequency.
        Run: the first design's fastest point (10.95 MHz) faulted to
-       19.74 MHz in the trial with ``signoff sim``; the present design's
-       fastest point is 12.07 MHz and its entry catches the fault at
-       22.41 MHz on the schematic (oscillator design document, Planted
-       faults).
+       19.74 MHz in the trial with ``signoff sim``; over the ten locked
+       corners the present design's fastest point is 14.71 MHz
+       (ss_hot_3v0_low) and its entry catches the fault at 25.37 MHz there,
+       over 16 MHz at 13 of 30 points (CI run of 5e8ebb7; oscillator design
+       document, Planted faults).
    * - R3
      - Holding the idle capacitor at the comparators' V1 dumps about 2 pC onto
        V1 at a mode change. V1 rises above V2, both comparators assert, and a
@@ -71,10 +75,11 @@ First review
        select gates, a reset-dominant latch, and a 64-cycle wait in the count
        logic after every change of ``sel_mim`` or ``en``.
      - The ``osc`` bench changes mode just after an upper crossing at every
-       point, and a count-logic test checks the wait. Run on the schematic:
-       V1 moves by 0.64 mV and V2 by 0.51 mV at most, and the comparators are
-       asserted together for 1.6 ns at most, far less than a period
-       (oscillator design document, Mode change). Not built:
+       point, and a count-logic test checks the wait. Run on the schematic
+       (CI of 5e8ebb7, idle reference starting at the hold tap): V1 moves by
+       0.61 mV and V2 by 0.46 mV at most up to the end of the MOS periods,
+       and the comparators are asserted together for 1.45 ns at most, far
+       less than a period (oscillator design document, Results). Not built:
        ``jelcal:count_logic``.
    * - R4
      - The ratio figure was taken from three analog periods and could not see
@@ -150,8 +155,9 @@ First review
        budget of 220 µA at ff_hot_3v6_high.
      - Row supply_current at every point, and the branch table with simulated
        values in the oscillator's design document. Run on the schematic:
-       194.0 µA at worst, and 197.6 µA in all at ff_hot_3v6_high and
-       145.3 µA at ss_cold_3v0_high by branch; the charging mirror and pump
+       194.6 µA at worst over the 30 points (CI of 5e8ebb7), and, by branch
+       in the run of 7ebdb1e, 197.6 µA in all at ff_hot_3v6_high and
+       145.3 µA at ss_cold_3v0_high; the charging mirror and pump
        draw 80.6 µA against their 60 µA and the comparators 71.9 µA against
        70 µA (``jelcal:supply_branches``).
    * - R10
@@ -177,11 +183,13 @@ First review
        brings the slice to about 18 minutes.
      - The measured time of one extracted run of each bench in the
        oscillator's design document, and CI's own duration. Run on the
-       schematic: one ``osc`` run takes 33 s and one ``startup`` run 65 s on
-       one core with the benches' 1 ns step, not the 8 s planned; in CI on two cores the first design's configuration took
-       33 minutes and the whole CI 37 min 12 s (oscillator design document,
-       Benches). No extracted run
-       exists yet (``calosc:spec:*``).
+       schematic (oscillator design document, Run time): one ``osc`` run
+       takes 20.9 s and one ``startup`` run 37.6 s at tt on one core at
+       5e8ebb7, against 20.1 s and 56.3 s before the bench changes, not the
+       8 s planned. CI on a clean clone of 5e8ebb7 on two cores took
+       40 min 39 s, 37 min 21 s of it the oscillator's configuration
+       (``jelcal:bench_time``). No extracted run exists yet
+       (``calosc:spec:*``).
    * - R12
      - Magic's extraction counts 0.084 fF/µm² of met4-over-met3 overlap inside
        the MIM area as top-to-bottom capacitance beside the device: 35.8 fF on
@@ -232,3 +240,92 @@ been simulated here. Their rules are part of the count logic's pending row
      - ``osc`` clocks a toggle flip-flop whose output is synchronised and
        counted on both edges, so each level lasts a whole ``osc`` period.
      - An Icarus case at 16 MHz with a 45/55 duty cycle, counted without loss.
+
+Third review
+------------
+
+Before the oscillator's layout, the changed parts of the plan (leaf cells and
+wiring, the CI budget and the bench changes, the oscillator faults under
+layout, the Verilog-A comparison) were reviewed once more by a reviewer who
+saw only the requirements, the plan, the schematic and the sign-off tool's
+help pages. T5 was found by a grid of schematic runs at corners outside the
+lock. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - T1
+     - Magic's generator puts gate-contact met1 pads at both ends of every
+       device, 0.05 µm from the ends of the source and drain stripes, so a
+       met1 strap from a source or drain passes under the 0.14 µm met1
+       spacing and fails DRC on every device.
+     - high
+     - Gate contacts at the channel end only, gates up on met1, sources and
+       drains on met2, tracks on met3, a channel for each row, and every leaf
+       cell listed alone in the oscillator's signoff configuration.
+     - drc and lvs of every leaf cell in ``signoff run signoff/calosc.toml``.
+       Not built: the leaf cells and the row builder
+       (``jelcal:calosc_layout``).
+   * - T2
+     - The MOS-reference fault renames the array, which the oscillator's
+       signoff cell list does not hold, so signoff would stop on a missing
+       subcircuit (a crash). A patch of the schematic view alone would leave
+       the extracted netlist at full length after layout.
+     - high
+     - The patch changes the length in cells.toml and in every place that
+       names the cell, and its build redraws the array, its views and the
+       block.
+     - On the schematic the present patch (the view's lengths) is caught by
+       spec:ratio_error, not by a crash, in the CI run of 5e8ebb7 (78.8 % to
+       92.5 % at every point). The form that renames the
+       cell waits for the layout (``jelcal:calosc_layout``).
+   * - T3
+     - Drawing parallel units as fingers saves no extracted run time, since
+       Magic extracts a device for each finger and signoff merges none. At an
+       extraction factor of 1.4 the runs would take about 3,800 s of one
+       core, past the oscillator's share, and a clean clone of 7ebdb1e on two
+       busy cores was stopped by the 60-minute limit.
+     - medium
+     - The finger lever is dropped. The benches take one reference deck for
+       each netlist, measure the MOS periods soon after the mode change, end
+       the ``startup`` run once settled and take a 2 ns step there.
+     - Run (oscillator design document, Run time): the reference deck is
+       kept, the ``startup`` run ends once settled (37.6 s against 56.3 s at
+       tt on one core, figures unchanged), and the 2 ns step was dropped
+       (0.054 µs off at tt, no time saved). The MOS periods could not follow
+       the mode change after two periods (0.053 % off at the fastest point),
+       and the MIM periods of the old bench were found 0.16 % short of their
+       periodic state at the hot corners, so both modes are now measured ten
+       periods in, and one ``osc`` run takes 20.9 s at tt, not 11 s. CI on a
+       clean clone of 5e8ebb7 on two cores: 40 min 39 s in all, 37 min 21 s of
+       it the oscillator, against 20 minutes planned. Open:
+       ``jelcal:bench_time``.
+   * - T4
+     - At tt with mim = 1 the two modes run at nearly the same period, so a
+       Verilog-A model with ``sel_mim`` or the capacitors swapped passes a
+       comparison there, and a delay fitted where it is compared makes the
+       comparison circular.
+     - medium
+     - t_d is fitted at one point, and each mode's period is compared at tt
+       with mim = 0.85 and 1.15 within 2 %.
+     - A deliberate-bug patch that swaps ``sel_mim`` in the model must fail
+       that comparison. Not built: ``jelcal:verilog_a``.
+   * - T5
+     - The nine corners first locked missed the oscillator's worst points:
+       on the schematic of 7ebdb1e, ss_hot_3v0_low at mim = 0.85 read 5.19 %
+       of ratio error and 14.73 MHz, against 3.65 % and 12.07 MHz at the
+       locked corners.
+     - high
+     - ss_hot_3v0_low is a locked corner, and the design is held to 4 % at
+       every locked point and at every point of the grid on the schematic.
+     - The corner is locked and runs in CI (913af5a). The CI run of 5e8ebb7
+       reads 5.31 % there at mim = 0.85, the worst of the 30 points and the
+       only one over 5 %, and 14.71 MHz.
+       The design's margin is open (``jelcal:ratio_margin``), and the grid is
+       not rerun yet (``jelcal:full_grid``).

@@ -142,12 +142,12 @@ A missing or unreadable cells.toml, an unknown primitive, device or cell, a para
 
 ## Calibration oscillator
 
-The oscillator's schematic is `blocks/calosc/calosc.spice` (subcircuit `calosc vdd vss en sel_mim osc` and the cells it uses). Until its layout is drawn, `signoff run signoff/calosc.toml` holds the schematic to every row of the oscillator's specification at the nine locked corners and the three MIM points, runs 40 mismatch samples and plants both oscillator faults. Its two benches are commands:
+The oscillator's schematic is `blocks/calosc/calosc.spice` (subcircuit `calosc vdd vss en sel_mim osc` and the cells it uses). Until its layout is drawn, `signoff run signoff/calosc.toml` holds the schematic to every row of the oscillator's specification at the ten locked corners and the three MIM points, runs 40 mismatch samples and plants both oscillator faults. Its two benches are commands:
 
-    python3 -m jelcal.oscbench osc
+    python3 -m jelcal.oscbench osc [--cache DIR]
     python3 -m jelcal.oscbench startup
 
-Each reads the variables that signoff sets for a run (`SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_DIR`, `SIGNOFF_VDD`, `SIGNOFF_MIM`), writes its decks into the run folder, prints its figures as `name = number`, and exits 2 with a one-line reason when a variable, file, probed net or figure is missing or a simulation fails.
+Each reads the variables that signoff sets for a run (`SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_DIR`, `SIGNOFF_VDD`, `SIGNOFF_MIM`), writes its decks into the run folder, prints its figures as `name = number`, and exits 2 with a one-line reason when a variable, file, probed net or figure is missing or a simulation fails. The `osc` bench keeps the nominal MIM capacitance of each netlist under `--cache` (default `build/oscbench`), so its reference deck runs once for each netlist; a cached result that cannot be read fails the run.
 
     python3 -m jelcal.characterise [BENCH ...] [-j JOBS]
 
