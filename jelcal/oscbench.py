@@ -272,6 +272,22 @@ ven en 0 {enable}
 vsel sel_mim 0 dc {vdd!r}"""
 
 
+def next_edge(half: float, end: float) -> str:
+    """Loop lines that leave the loop at the horizon, or else run to the first step past the next edge of osc
+    and leave its index in last."""
+    return f"""  if time[last] ge {end!r}
+    break
+  end
+  delete all
+  if v(osc)[last] gt {half!r}
+    stop when v(osc) lt {half!r}
+  else
+    stop when v(osc) gt {half!r}
+  end
+  resume
+  let last = length(time) - 1"""
+
+
 def osc_deck(point: Point, units: list[Leaf]) -> str:
     half = point.vdd / 2
     start = START * point.vdd
@@ -295,18 +311,8 @@ let rises = 0
 let stops = 0
 let last = length(time) - 1
 while stops lt {MAX_STOPS}
-  if time[last] ge {end!r}
-    break
-  end
   let stops = stops + 1
-  delete all
-  if v(osc)[last] gt {half!r}
-    stop when v(osc) lt {half!r}
-  else
-    stop when v(osc) gt {half!r}
-  end
-  resume
-  let last = length(time) - 1
+{next_edge(half, end)}
   if v(osc)[last] gt {half!r}
     let rises = rises + 1
     if mode eq 1
@@ -351,17 +357,7 @@ let edges = vector({STARTUP_EDGES})
 let count = 0
 let last = length(time) - 1
 while count lt {STARTUP_EDGES}
-  if time[last] ge {end!r}
-    break
-  end
-  delete all
-  if v(osc)[last] gt {half!r}
-    stop when v(osc) lt {half!r}
-  else
-    stop when v(osc) gt {half!r}
-  end
-  resume
-  let last = length(time) - 1
+{next_edge(half, end)}
   if time[last] lt {end!r}
     if v(osc)[last] gt {half!r}
       let before = last - 1
