@@ -974,7 +974,7 @@ Repeated runs of one bench on one core differ by about 10 % in time
      -
    * - one reference deck for each netlist
      - 19.7
-     - none: R_ideal is equal at every point to six digits
+     - none: every figure equal at the three points
      - yes; the deck costs 0.6 s
    * - MOS periods two periods after the mode change
      - 8.6 (busy)
@@ -1016,7 +1016,7 @@ Repeated runs of one bench on one core differ by about 10 % in time
      - 57.2
      - startup_us -0.054, -0.005, +0.0001 µs
      - no: over 0.05 µs at tt and no time saved
-   * - 2 ns largest step with the settle rule
+   * - 2 ns largest step with the half-share settle rule
      - 37.4
      - startup_us -0.054 µs at tt
      - no
@@ -1031,9 +1031,9 @@ replaced by two periods as planned.
 The correction concerns the MIM mode. The present bench measured the three
 MIM periods right after the first rising edge from the operating point. A run
 of 40 MIM periods at eight points shows that the periods then still move by
-up to 0.16 % at ss_hot_3v0_low, mim = 0.85 (the first reads 0.34 % short) and
+up to 0.16 % at ss_hot_3v0_low, mim = 0.85 (the first reads 0.32 % short) and
 0.11 % at ss_hot_3v6_low, and settle over about ten periods at the hot
-corners, while tt moves by under 0.01 %. The count logic counts only after
+corners, while tt moves by about 0.01 %. The count logic counts only after
 1,024 cycles of ``en`` and over 8,192 cycles, so it sees the settled periods.
 A second sign of the same fault: moving the starting voltage of ``cmim`` and
 ``sense`` by 0.02 % moved the fastest point's ratio error from 5.19 % to
@@ -1042,11 +1042,11 @@ the bench agrees with a run that skips 30 within 0.003 % of ratio error at
 tt, 0.043 % at ss_hot_3v0_low, 0.022 % at ss_hot_3v6_low and 0.008 % at
 fs_hot_3v6_low (mim = 0.85), and with one that skips fourteen within 0.002 %
 at sf_cold_3v0_high, mim = 1.15. At the fastest point one period already
-scatters by about ±0.04 % from run to run with the 1 ns step, so a 3-period
+scatters by about ±0.05 % from the next with the 1 ns step, so a 3-period
 mean is not repeatable much below 0.02 % there. The old start also put the
 idle MOS reference at the middle of the window rather than at the hold tap,
 and it had drifted only from 1.87 V to 1.80 V towards its 1.74 V hold level
-after 40 periods at ss_hot_3v0_low, so the mode change began from a state
+after some 35 periods at ss_hot_3v0_low, so the mode change began from a state
 that the oscillator never reaches in use.
 
 With the correction the ``osc`` bench costs about what it did, and only the
