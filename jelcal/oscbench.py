@@ -358,13 +358,16 @@ let count = 0
 let last = length(time) - 1
 while count lt {STARTUP_EDGES}
 {next_edge(half, end)}
-  if time[last] lt {end!r}
-    if v(osc)[last] gt {half!r}
-      let before = last - 1
-      let edges[count] = time[before] + ({half!r} - v(osc)[before])*(time[last] - time[before])/(v(osc)[last] - v(osc)[before])
-      let count = count + 1
-    end
+  * only a new rising edge, not one at the horizon, can change the settle
+  if v(osc)[last] le {half!r}
+    continue
   end
+  if time[last] ge {end!r}
+    continue
+  end
+  let before = last - 1
+  let edges[count] = time[before] + ({half!r} - v(osc)[before])*(time[last] - time[before])/(v(osc)[last] - v(osc)[before])
+  let count = count + 1
   * the settle edge ends the last period outside the tolerance of the mean of the last three
   if count gt 3
     let settled = (edges[count - 1] - edges[count - 4])/3
