@@ -21,10 +21,12 @@ XD0 pl nd vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 nf=1
 XD1 pl nd vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 nf=1
 XD2 pl nd vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 nf=1
 * steering
-XSUP pump chgb pu vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1
-XSUD vss chg pu vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1
-XSDP pump chgb pl vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1
-XSDD vdd chg pl vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1
+* the pump side follows the comparator output one inverter ahead of the dump side, which takes an
+* inverter out of the loop delay
+XSUP pump hi pu vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1
+XSUD vss lo pu vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1
+XSDP pump hi pl vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1
+XSDD vdd lo pl vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1
 
 * capacitors
 XCMIM cmim vss vss jc_mimarray_u9x9_r6c10_cc
@@ -50,18 +52,16 @@ XTHO vhold cmos mad mab vdd vss jc_tgate
 * thresholds
 XTH vdd vss en v1 v2 vhold jc_thresholds
 
-* comparators
-XCH sense v2 hi en enb vdd vss nbc jc_comparator
-XCL v1 sense lo en enb vdd vss nbc jc_comparator
-
-* reset-dominant latch
-XR hi enb rn vdd vss jc_nor2
-XS lo rn sn vdd vss jc_nand2
-XQ sn qb q vdd vss jc_nand2
-XQB rn q qb vdd vss jc_nand2
-XC1 q chgb vdd vss jc_inv
-XC2 chgb chg vdd vss jc_inv
-XO1 chgb osc vdd vss jc_inv
+* comparator with switched reference
+* the comparator and its reference switch form the latch: once hi rises the reference drops from v2
+* to v1, so the decision holds. lo switches the reference one inverter before lob, and the charge
+* that the switch's gates put on vref then pushes it away from sense at both thresholds, never back
+XCMP sense vref hi en enb vdd vss nbc jc_comparator
+XRH v2 vref lo lob vdd vss jc_tgate
+XRL v1 vref lob lo vdd vss jc_tgate
+XC1 hi lo vdd vss jc_inv
+XC2 lo lob vdd vss jc_inv
+XO1 lob osc vdd vss jc_inv
 .ends calosc
 
 .subckt jc_thresholds vdd vss en v1 v2 vhold
@@ -128,43 +128,33 @@ XCV22 vss v2 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=20 L=18 nf=1
 
 .subckt jc_comparator inp inn out en enb vdd vss nbias
 
-* input stage
-XA0 da inn tail vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1
-XA1 da inn tail vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1
-XB0 x inp tail vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1
-XB1 x inp tail vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1
-XLR da da vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 nf=1
-XLO x da vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 nf=1
+* input pair with diode loads
+XA a inn tail vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1
+XB b inp tail vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1
+XLA a a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=0.5 nf=1
+XLB b b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=0.5 nf=1
 
-* tail
+* tail, two I_REF units
 XT0 tail nbias te vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=4 nf=1
 XT1 tail nbias te vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=4 nf=1
-XTE te en vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1
+XTE te en vss vss sky130_fd_pr__nfet_g5v0d10v5 W=6 L=0.5 nf=1
 
-* second stage
-XG y x vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1
-XS y nbias se vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=2 nf=1
-XSE se en vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1
-
-* armed current
-* a third tail unit and two short sinks are switched in while out is low. y is then low with XG
-* off, so the sinks conduct only during a crossing, and once out is high the static current falls
-* back to two tail units and XS.
-XTA tail nbias ta vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=4 nf=1
-XTW ta armed vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1
-XSR0 y nbias sr vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 nf=1
-XSR1 y nbias sr vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 nf=1
-XSW sr armed vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=0.5 nf=1
-XAN armed out vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 nf=1
-XAP armed out vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 nf=1
+* output stage, both load currents mirrored twofold onto y
+* the diode loads hold both first-stage nodes within a few hundred millivolts, so y is the only node
+* that slews, and it is driven as hard in both directions
+XMA c a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1
+XMB y b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1
+XNC c c vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 nf=1
+XNY y c vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 nf=1
 
 * off state
-XXO x en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 nf=1
+XAO a en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 nf=1
+XBO b en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 nf=1
 XYO y enb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 nf=1
 
 * output
 XI1N z y vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 nf=1
-XI1P z y vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 nf=1
+XI1P z y vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.84 L=0.5 nf=1
 XI2N out z vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 nf=1
 XI2P out z vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.84 L=0.5 nf=1
 
@@ -174,13 +164,6 @@ XI2P out z vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.84 L=0.5 nf=1
 XN y a vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1
 XP y a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1
 .ends jc_inv
-
-.subckt jc_nand2 a b y vdd vss
-XNA y a m vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1
-XNB m b vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1
-XPA y a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1
-XPB y b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1
-.ends jc_nand2
 
 .subckt jc_nor2 a b y vdd vss
 XNA y a vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1
