@@ -27,6 +27,15 @@ and 202.97 µm, and the off error 6.230 %. The tables below hold the nine
 corners of the first run, and the bank switches drawn in the primitive
 library (48 µm, 96 µm and 192 µm) follow the first widths.
 
+An eleventh corner, fs_hot_3v0_low, followed. The same command on the tree
+of commit ca3dd69 (``-j 6``) chose the same window and gave for it: V_T0 =
+0.410 V and n = 1.780, a window error of 0.0063 % (fit) and 0.0040 %
+(simulation), the largest of the eleven corners, a mean window capacitance
+0.816 % under tt, inside the drift of -0.866 % to +0.678 %, and
+K_R = 3255.2 Ω·µm, now the highest. With that K_R the switch widths for
+Q = 40 become 49.02 µm, 100.03 µm and 204.15 µm, and the off error 6.342 %
+(``jelcal:bank_switch_widths``).
+
 Period and loop delay
 ---------------------
 

@@ -4,10 +4,13 @@ Calibration oscillator
 ``calosc`` is a charge-pump relaxation oscillator that compares the MIM
 capacitor with a MOS reference capacitor. One capacitor at a time is
 connected to the pump. A current I_B charges it from V1 to V2 and discharges
-it back to V1, two comparators and a latch reverse the current at the
-thresholds, and ``osc`` is high while the capacitor charges. Because the same
-current, thresholds and comparators serve both modes, the ratio of the two
-periods estimates C_MIM / C_MOS. The schematic is
+it back to V1. One comparator watches the capacitor against a reference that
+is switched to V2 while the capacitor charges and to V1 while it discharges,
+so the comparator's output reverses the current at both thresholds and
+``osc`` is high while the capacitor charges. Because the same current,
+thresholds and comparator serve both modes, the ratio of the two periods
+estimates C_MIM / C_MOS, and the comparator's offset moves both thresholds
+alike and leaves the window. The schematic is
 ``blocks/calosc/calosc.spice``. The layout is the next build step, so the
 figures below are schematic figures.
 
@@ -63,7 +66,9 @@ Circuit
    * - pump steering
      - XSUP, XSUD (pfet W = 2 µm, L = 0.5 µm); XSDP, XSDD (nfet W = 1 µm, L = 0.5 µm)
      - both sources run all the time; the up current goes to ``pump`` or to
-       vss, the down current comes from ``pump`` or from vdd
+       vss, the down current comes from ``pump`` or from vdd. The switches to
+       ``pump`` take ``hi`` and the dump switches take ``lo``, one inverter
+       later
    * - capacitors
      - XCMIM, XCMOS
      - ``jc_mimarray_u9x9_r6c10_cc`` (top plate on ``cmim``, bottom plate on
@@ -77,15 +82,32 @@ Circuit
    * - thresholds
      - XTH
      - ``jc_thresholds``, two split triode ladders (Threshold generator)
-   * - comparators
-     - XCH (``sense`` against ``v2``, output ``hi``), XCL (``v1`` against
-       ``sense``, output ``lo``)
-     - ``jc_comparator`` (Comparator)
-   * - latch and output
-     - XR, XS, XQ, XQB, XC1, XC2, XO1
-     - reset-dominant NAND latch: ``hi`` or ``en`` low resets it, ``lo`` sets it
-       only while no reset is asserted; ``chg`` and ``chgb`` drive the
-       steering switches and ``osc`` is an inverter on ``chgb``
+   * - comparator
+     - XCMP (``sense`` against ``vref``, output ``hi``)
+     - ``jc_comparator`` (Comparator); ``hi`` is high once ``sense`` is
+       above ``vref``, and the pump then discharges
+   * - reference switch
+     - XRH (``v2`` to ``vref``), XRL (``v1`` to ``vref``)
+     - ``jc_tgate`` driven by ``lo`` and ``lob``, so ``vref`` is V2 while the
+       pump charges and V1 while it discharges
+   * - output and inverters
+     - XC1 (``hi`` to ``lo``), XC2 (``lo`` to ``lob``), XO1 (``lob`` to
+       ``osc``)
+     - ``jc_inv``; ``osc`` is high while the pump charges
+
+The comparator and its reference switch form the latch of the loop. When
+``hi`` rises at V2, the reference drops to V1, so the comparator's input swings 0.2 V the way it has just decided, one inverter
+after ``hi``, and the decision holds while ``sense`` turns. With ``en`` low the comparator holds ``hi`` low,
+so the loop rests in its charging state with the reference at V2, while the
+pump's sources are off. Two orderings matter in the switch. ``lo`` switches it
+one inverter before ``lob``, and the charge that its gates couple into ``vref``
+then pushes the reference away from ``sense`` at both thresholds. With the
+order reversed, or with the switch driven from the comparator's first
+inverter, the loop chattered at about 1 ns after each decision in trials on
+the working tree (below, Comparator). The overlap of the two gates during a
+switch moves a little charge between V1 and V2 at every reversal, which shows
+as a ripple of up to 5.3 mV on V1 in the ``osc`` bench's disturb figures
+(Mode change).
 
 .. list-table:: Logic cells
    :header-rows: 1
@@ -96,9 +118,6 @@ Circuit
    * - jc_inv
      - 1 / 0.5
      - 2 / 0.5
-   * - jc_nand2
-     - 2 / 0.5, two in series
-     - 2 / 0.5, two in parallel
    * - jc_nor2
      - 1 / 0.5, two in parallel
      - 4 / 0.5, two in series
@@ -123,19 +142,20 @@ Results.
 Charge pump and frequency
 -------------------------
 
-The pump current sets the fastest frequency, which must stay at or under
-16 MHz and must pass 16 MHz when the charging mirror is doubled. In trial
-runs outside the repository, with the thresholds from ideal sources, an
-output leg of one whole I_REF unit and the comparator studied first put the
-fastest point at 20.6 MHz, and a leg of about half a unit (L = 8 µm) with a
-later comparator at 6.9 MHz. With the comparator of this design, whose trip
-point lies closer to its threshold and so widens the swing, a whole unit puts
-the fastest point at 12.07 MHz (fs_hot_3v6_low, mim = 0.85, MIM mode), and
-the doubled leg at 22.41 MHz, over the nine corners first locked (run of
-commit 7ebdb1e). The tenth corner, ss_hot_3v0_low, is the fastest point now,
-at 14.71 MHz with mim = 0.85 in the MIM mode and 25.37 MHz with the mirror
-doubled (Results and Planted faults). The slowest mode runs at 3.97 MHz
-(sf_cold_3v0_high, mim = 1.15, MIM mode).
+The pump current and the window set the fastest frequency, which must stay
+at or under 16 MHz and must pass 16 MHz when the charging mirror is doubled.
+The pump is unchanged from the design with two comparators: one whole I_REF
+unit as the charging mirror and three units in each pump source. With two
+comparators the swept window at ss_hot_3v0_low was 0.147 V of the ladder's
+0.191 V, because each comparator tripped some 20 mV before its threshold, and
+the fastest point ran at 14.71 MHz. With one comparator its trip offset moves
+both thresholds alike, so the swept window is the ladder's own window plus the
+overshoot of the loop delay, 0.203 V there, and the fastest point fell to
+11.91 MHz (fs_hot_3v0_low, mim = 0.85, MIM mode) with a loop delay of 1.49 ns
+per threshold. That lies inside the 11 MHz to 13.6 MHz of the plan
+(architecture, Budgets), so the pump current was not lowered. The charging
+mirror doubled gives 22.41 MHz at that point (Planted faults). The slowest
+mode runs at 5.56 MHz (sf_cold_3v0_high, mim = 1.15, MIM mode).
 
 .. list-table:: Operating point at tt, 3.3 V, with the sense node held at 0.625 vdd
    :header-rows: 1
@@ -143,28 +163,30 @@ doubled (Results and Planted faults). The slowest mode runs at 3.97 MHz
    * - Net
      - Voltage (V)
    * - nbc, nbp (bias outputs)
-     - 1.2492
+     - 1.2482
    * - pd (pump pfet diode)
-     - 1.9675
+     - 1.9676
    * - nd (pump nfet diode)
-     - 1.1123
+     - 1.1114
    * - v1, v2
-     - 1.9244, 2.1320
+     - 1.9243, 2.1320
    * - vhold
-     - 1.9228
-   * - comparator tail (XCH)
-     - 0.9182
-   * - comparator first-stage output (XCH)
-     - 2.4705
+     - 1.9229
+   * - comparator tail
+     - 1.0329
+   * - comparator first-stage nodes a (``vref`` side), b (``sense`` side)
+     - 1.8269, 1.8004
    * - pump source mirror gate (XBP)
-     - 1.7814
+     - 1.7824
    * - pump source start-up node (XBP)
      - 0.0000
 
 The operating point comes from ``python3 blocks/calosc/study/loop.py
 operating`` and the pump currents from its ``period`` part, which holds the
 pump node at the middle of the window with the steering gates driven from
-sources.
+sources. The comparator's output node is left out of the table: with the
+sense node held, the DC solution of the loop puts it at its balance point
+(1.51 V), which the running oscillator only passes through.
 
 .. list-table:: Supply current by branch, MIM mode, mim = 1.0 (µA)
    :header-rows: 1
@@ -180,47 +202,45 @@ sources.
      - 15.87
      - 12.34
    * - charging mirror and pump
-     - 60
+     - 50
      - 66.98
-     - 80.56
-     - 57.70
+     - 80.55
+     - 57.71
    * - comparator bias source
      - 20
      - 14.07
      - 15.87
-     - 12.33
-   * - two comparators
-     - 70
-     - 60.38
-     - 71.88
-     - 51.59
+     - 12.34
+   * - comparator
+     - 75
+     - 50.97
+     - 62.61
+     - 43.24
    * - threshold generator with hold ladder
      - 20
-     - 10.97
+     - 10.98
      - 10.97
      - 9.78
-   * - latch, select gates and output
+   * - reference switch, select gates and output
      - 20
-     - 1.93
-     - 2.40
-     - 1.56
+     - 0.73
+     - 0.99
+     - 0.54
    * - total
-     - 220
-     - 168.40
-     - 197.55
-     - 145.30
+     - 215
+     - 157.81
+     - 186.87
+     - 135.95
 
 Each branch has its own 0 V source in a copy of the top cell made by
 ``python3 blocks/calosc/study/loop.py supply``, and its current is averaged
-over three whole periods after 1 µs. Two branches are over their budgets at
-ff_hot_3v6_high. The charging mirror and pump draw 80.6 µA against 60 µA,
-because both pump currents run all the time and one of them is dumped to a
-rail. The comparators draw 71.9 µA against 70 µA, because each spends most of
-a period armed with three tail units. The total is under the 220 µA budget at
-both corners, and the supply_current row (at most 250 µA) reads 194.6 µA at
-worst over the ten locked corners (Results). The totals agree with the ``osc`` bench's supply_ua at the same points
-(193.3 µA at ff_hot_3v6_high, 145.3 µA at ss_cold_3v0_high, mim = 1.0) within
-2.2 %.
+over three whole periods after 1 µs, on the headers of the run named in
+Results. The charging mirror and pump draw 80.6 µA at ff_hot_3v6_high against
+the 50 µA of the plan's table, because both pump currents run all the time and
+one of them is dumped to a rail (``jelcal:supply_branches``). The comparator
+draws 62.6 µA there against 75 µA, and the total, 186.9 µA, is under the
+215 µA budget. The supply_current row (at most 250 µA) reads 182.7 µA at worst
+over the eleven locked corners (Results).
 
 Loop delay
 ----------
@@ -230,19 +250,28 @@ does not scale with the capacitor. The oscillator's own periods give it: at
 one corner, T_MIM = 2 (mim · τ + 2 t_d) is a straight line in mim, and its
 intercept is four loop delays. The waveforms also give, for each reversal,
 the time from the sense node crossing the threshold to the edge of ``osc``.
-That time includes the comparators' trip offset, which is the same in both
+That time includes the comparator's trip offset, which is the same in both
 modes and cancels in the ratio, so only its change with the slope counts.
-Both figures come from ``python3 blocks/calosc/study/loop.py delay`` on the
-``osc`` bench's waveforms. Over the nine corners first locked, the fastest
-point of this design is at fs_hot_3v6_low and the largest ratio error at
-ss_hot_3v6_low, and the table below is from the run of commit 7ebdb1e. The
-tenth corner, ss_hot_3v0_low, is faster and worse: in the CI run of commit
-5e8ebb7 the fit gives 2.75 ns per threshold there, a MOS half period of
-38.11 ns without delay, and 4.39 % of ratio error from the delay alone at
-k = 0.742, while fs_hot_3v6_low reads 2.27 ns and 2.92 % in the same run
-(``loop.py --run`` on that run's folder).
+Both figures come from ``python3 blocks/calosc/study/loop.py --corner CORNER
+delay`` on the ``osc`` waveforms of the run named in Results.
 
-.. list-table:: Loop delay at fs_hot_3v6_low
+.. list-table:: Loop delay per threshold from T_MIM at the three MIM points
+   :header-rows: 1
+
+   * - Corner
+     - t_d (ns)
+     - MOS half period without delay (ns)
+     - Ratio error from the delay alone at k = 0.742 (%)
+   * - ss_hot_3v0_low
+     - 1.53
+     - 56.92
+     - 1.78
+   * - fs_hot_3v0_low
+     - 1.49
+     - 52.16
+     - 1.88
+
+.. list-table:: Delay from the sense node's crossing to the edge of osc at ss_hot_3v0_low
    :header-rows: 1
 
    * - Point
@@ -252,69 +281,69 @@ k = 0.742, while fs_hot_3v6_low reads 2.27 ns and 2.92 % in the same run
      - Lower threshold (ns)
    * - mim 0.85
      - MIM
-     - 4.57 to 4.84
-     - -2.30
-     - -1.99
+     - 4.37 and 4.69
+     - 2.27
+     - 2.76
    * - mim 0.85
      - MOS
-     - 3.41 to 3.61
-     - -3.84
-     - -3.33
+     - 3.27 and 3.52
+     - 2.37
+     - 3.04
    * - mim 1.15
      - MIM
-     - 3.39 to 3.58
-     - -3.86
-     - -3.34
+     - 3.23 and 3.47
+     - 2.37
+     - 3.06
 
-.. list-table:: Loop delay per threshold from T_MIM at the three MIM points
+The delay is 1.2 times the 1.25 ns budget of findings R1 and U2, and alone
+gives 1.78 % to 1.88 % of ratio error at k = 0.742, against the 1.8 % line of
+the budget (``jelcal:loop_delay``). With two comparators and the NAND latch it
+was 2.75 ns at ss_hot_3v0_low and gave 4.39 % (CI run of 5e8ebb7).
+
+The loop was changed in steps, each run through the ``osc`` bench at
+ss_hot_3v0_low with mim = 0.85 and 1.15 on the working tree, with the fit
+above taken from the two MIM periods. These trials are not in the repository
+and were not rerun. A ramp bench of the loop without its capacitors (the
+sense node driven at 4 mV/ns and 6 mV/ns, the pump node held by a source)
+served to find where the delay lies; with an ideal comparator its logic and
+steering gave 0.4 ns to 0.6 ns of effective delay.
+
+.. list-table:: Loop delay trials at ss_hot_3v0_low
    :header-rows: 1
 
-   * - Corner
+   * - Loop
      - t_d (ns)
-     - MOS half period without delay (ns)
-     - Ratio error from the delay alone at k = 0.742 (%)
-   * - fs_hot_3v6_low
-     - 2.28
-     - 49.48
-     - 2.94
-   * - ss_hot_3v6_low
-     - 2.39
-     - 51.79
-     - 2.94
-   * - ff_hot_3v0_low
-     - 2.13
-     - 55.74
-     - 2.46
+     - Supply at ss_hot_3v0_low, mim 0.85 (µA)
+   * - two comparators and the NAND latch (0a9f216)
+     - 2.75
+     - 184.0
+   * - one comparator of the old design (armed current) with a switched
+       reference and four inverters
+     - 2.47 (1.88 upper, 3.41 lower)
+     - 143.5
+   * - diode-loaded input pair and a twofold to fourfold mirrored output
+       stage, 22 µA to 33 µA of tail current, four inverters
+     - 1.49 to 1.72
+     - 185.7 to 246.7
+   * - the same with a diode-loaded preamplifier ahead
+     - no gain on the ramp bench (1.88 ns to 1.95 ns against 1.83 ns)
+     -
+   * - larger inverters after the comparator (1 µm to 3 µm nfets)
+     - 1.75 to 2.06, slower than the smallest
+     -
+   * - two inverters after the comparator, reference switch on the first
+     - chatter at about 1 ns after each decision
+     -
+   * - steering on the comparator output, dump switches one inverter later
+       (present)
+     - 1.36 with 44 µA of tail, 1.45 to 1.48 with 33 µA, 1.52 with 22 µA
+     - 172.8 to 222.8
 
-At fs_hot_3v6_low the upper trip point moves by 2.6 mV for 1.16 mV/ns of
-slope, an effective delay of 2.2 ns, against 2.28 ns from the fit. The delay
-is 1.8 to 1.9 times the 1.25 ns budget of finding R1, and alone gives 2.9 % of
-ratio error at k = 0.742, against 1.5 % budgeted. At ss_hot_3v0_low the delay
-is 2.2 times the budget and gives 4.4 %.
-
-The comparator was changed twice for it, each time with ramp benches and
-oscillator runs outside the repository. The first input stage (pfet load
-W = 0.6 µm, L = 1 µm) had 2.2 ns of slope-dependent delay on its own and a
-trip offset that grew from 21 mV at tt to 50 mV at ff_hot_3v0_low, which
-narrowed the window and raised the fastest frequency to 20.6 MHz. A load of
-W = 0.42 µm, L = 0.5 µm held the offset to 5 mV to 11 mV, and that design
-went through a whole configuration run and CI (commit 0d82724): 3.24 ns of
-delay at ff_hot_3v0_low, 4.61 % of ratio error at worst, 10.95 MHz at the
-fastest point and 161.6 µA at worst. The present comparator, with a smaller
-pair and armed current (Comparator, below), cut the delay to 2.1 ns to 2.4 ns.
-A cross-coupled load with positive feedback was slower (3.4 ns to 4.0 ns in
-the oscillator at tt).
-
-The first run of the present comparator used a 2 ns largest time step in the
-benches and missed the startup row at the ff_cold corners (21 µs to 29 µs),
-with settled periods that seemed to wander by 2.3 %. With a 0.5 ns step the
-same point starts in 1.5 µs with a steady period. The wander was a step
-artefact, so the benches now use 1 ns, which agrees with 0.5 ns within 0.01 %
-of ratio error and 0.002 µs of start-up at both ff_cold corners. With 2 ns the
-design of commit 0d82724 also gave MOS periods that differed by 0.75 % between
-MIM points at ff_cold_3v6_low, where they must be equal, and its ratio error
-there read 2.42 % at mim = 0.85 against 1.66 % with 0.5 ns. Its worst point
-moved by under 0.01 %.
+The delay does not fall much with the comparator's current: 44 µA of tail
+bought 0.16 ns over 22 µA for 50 µA more supply. Larger inverters after
+the comparator made the loop slower, since they load the comparator's output
+node, which is the one node that slews. The present design takes the 22 µA
+tail (two I_REF units) for its current, so the loop delay stays open.
 
 Period equation
 ---------------
@@ -340,14 +369,17 @@ the window, C(v) from an AC sweep of the reference and the delays from the
    * - I_up, I_down
      - 29.997 µA, 31.509 µA
    * - t_upper, t_lower
-     - 0.68 ns, 0.75 ns
+     - 4.33 ns, 0.84 ns
    * - period from the equation
-     - 138.50 ns
+     - 145.97 ns
    * - period from the transient
-     - 140.86 ns (-1.68 %)
+     - 144.16 ns (+1.26 %)
 
-The equation leaves out the 0.045 pF on the pump and sense nodes (0.45 %) and
-the charge that the steering switches move at each reversal.
+The delays here are the whole time from the crossing of the threshold to the
+edge of ``osc``, the comparator's trip offset included, so they widen the
+window alike in both modes. The equation leaves out the 0.039 pF on the pump
+and sense nodes (0.39 %) and the charge that the steering switches move at
+each reversal.
 
 Ratio budget
 ------------
@@ -360,25 +392,25 @@ Ratio budget
      - Found (%)
      - Source
    * - loop delay, both thresholds
-     - 1.5
-     - 4.39 at ss_hot_3v0_low (2.94 at ss_hot_3v6_low)
-     - loop delay above
+     - 1.8
+     - 1.88 at fs_hot_3v0_low (1.78 at ss_hot_3v0_low)
+     - Loop delay
    * - MOS reference over the window
      - 0.9
      - -0.87 to +0.68
-     - calibration arithmetic, window drift over the ten locked corners;
-       inside the schematic figures
+     - calibration arithmetic, window drift over the ten corners first
+       locked; inside the schematic figures
    * - parasitic on the shared nodes
      - 0.5
-     - 0.16 (0.045 pF)
+     - 0.14 (0.039 pF)
      - ``loop.py nodes``, schematic devices only
-   * - mismatch, 40 samples
+   * - mismatch, 40 samples at the fastest corner
      - 1.0
-     - 0.30 (3 sigma of 0.098)
-     - ratio_error_mc at tt, mim = 0.85
+     - 0.18 (3 sigma of 0.061 at ss_hot_3v0_low; 0.098 at tt)
+     - ratio_error_mc_fastest and ratio_error_mc, mim = 0.85
    * - count quantization
      - 0.3
-     - 0.075 at the fastest point, 0.17 at the slowest
+     - 0.076 at the fastest point, 0.125 at the slowest
      - ratio_error_pct
    * - residual offset at tt
      - 0.3
@@ -389,9 +421,9 @@ Ratio budget
      - 0.75 (2.2 % of the device)
      - primitives run; not in the schematic
    * - total
-     - 5.25
-     - 5.31 simulated, about 6.1 with the wiring term
-     - ratio_error at ss_hot_3v0_low, mim = 0.85
+     - 5.55
+     - 2.82 simulated, about 3.6 with the wiring term
+     - ratio_error at fs_hot_3v0_low, mim = 0.85
 
 The shared-node capacitance is measured with both arrays taken out of a copy
 of the top cell, by an AC source on the pump node at 0.625 vdd. It has not been
@@ -401,37 +433,126 @@ nodes. The extracted value follows with the layout.
 The wiring term of finding R12 is 2.2 % of the MIM device in the extracted
 array, against 1.6 % estimated. Because the reference is sized to the
 extracted array at tt, it adds w (1 - k) / (k (1 + w)) with w = 0.022, that
-is 0.75 % at k = 0.742, in the same direction as the delay term. Over the
-nine corners first locked, the worst schematic point (3.65 %) would then reach
-about 4.4 %. At the tenth corner, ss_hot_3v0_low, the schematic reads 5.31 %,
-which would reach about 6.1 %, over the 6 % limit, before the layout's
-shared-node capacitance and extra loop delay. The design therefore needs
-margin at that corner before layout (``jelcal:ratio_margin``).
+is 0.75 % at k = 0.742, in the same direction as the delay term. The worst
+schematic point, 2.82 % at fs_hot_3v0_low, would then reach about 3.6 %
+before the layout's shared-node capacitance and extra loop delay, which
+leaves 2.4 % of the 6 % limit for them. The plan holds the schematic to 4 % at
+every locked point and at every point of the grid (finding T5), and it reads
+2.82 % at worst at both (Results, Corner grid).
 
 Mode change
 -----------
 
 The ``osc`` bench changes ``sel_mim`` within 5 ns after an upper crossing at
-every point. In the run of commit 7ebdb1e, whose bench waited 2 µs after the
-change, V1 moved by 0.64 mV at most (sf_cold_3v0_high, mim = 0.85) and V2 by
-0.51 mV over those 2 µs, and the two comparator outputs were high together
-for 1.6 ns at most (ss_cold_3v0_high, mim = 0.85), far less than one period.
-The present bench watches from the change to the end of the MOS periods and
-starts the idle reference at the hold tap (Results). The reset-dominant latch
-holds a defined direction meanwhile. The idle capacitor sits
-on the hold ladder, so the newly selected one starts inside the window.
+every point. The idle capacitor sits on the hold ladder, at the level of V1,
+so the newly selected one starts at the lower threshold, and the loop, which
+has just turned to discharge, turns back to charge within a few
+nanoseconds. Over the run named in Results, ``hi`` and ``lo`` are never high
+together for more than 0.24 ns, the crossover of one inverter. The bench's
+disturb figures read up to 5.3 mV on V1 and 4.0 mV on V2 (ff_hot_3v6_high);
+they are now the ripple that the reference switch leaves on the two taps at
+every reversal (Circuit), about 5 mV from peak to peak and the same in
+every period, not a disturbance of the mode change.
+
+The comparator's offset moves the effective thresholds, and with it the
+distance between the hold level and the effective lower threshold. A 3-sigma
+offset is about 45 mV, so ``python3 blocks/calosc/study/loop.py offset``
+puts an ideal source of +45 mV and of -45 mV in series with the comparator's
+reference input of a copy of the run's netlist and runs both benches on it.
+At +45 mV the capacitor starts 45 mV below the effective lower threshold, and
+at -45 mV inside the window. The oscillator runs on in every case; only the
+first half period after the change is longer or shorter.
+
+.. list-table:: Comparator offset at the mode change (study, run named in Results)
+   :header-rows: 1
+
+   * - Point
+     - Offset
+     - First MOS charging half period against the settled one
+     - Ratio error (%)
+     - Start-up (µs)
+   * - ss_hot_3v0_low, mim 0.85
+     - none
+     - 63.01 ns against 62.34 ns (+1.1 %)
+     - 2.80
+     - 3.52
+   * - ss_hot_3v0_low, mim 0.85
+     - +45 mV
+     - 75.44 ns against 62.55 ns (+20.6 %)
+     - 2.76
+     - 3.50
+   * - ss_hot_3v0_low, mim 0.85
+     - -45 mV
+     - 61.77 ns against 62.14 ns (-0.6 %), after a 15.4 ns discharge
+     - 2.89
+     - 3.45
+   * - tt, mim 1.0
+     - none
+     - 76.85 ns against 74.40 ns (+3.3 %)
+     - 0.19
+     - 1.83
+   * - tt, mim 1.0
+     - +45 mV
+     - 91.31 ns against 74.61 ns (+22.4 %)
+     - 0.14
+     - 1.76
+   * - tt, mim 1.0
+     - -45 mV
+     - 73.95 ns against 74.19 ns (-0.3 %), after a 14.2 ns discharge
+     - 0.25
+     - 1.76
+
+Settling
+~~~~~~~~
+
+``python3 blocks/calosc/study/loop.py settle`` runs the ``osc`` deck with 40
+periods skipped in each mode at tt (mim 1.0) and at ss_hot_3v0_low (mim
+0.85), and compares each period with the mean of the mode's last five.
+
+.. list-table:: Periods before every later period lies within a tolerance of the settled one
+   :header-rows: 1
+
+   * - Point
+     - Mode
+     - Within 0.05 %
+     - Within 0.02 %
+     - First period off by
+   * - tt, mim 1.0
+     - MIM, from the operating point
+     - 0
+     - 1
+     - +0.037 %
+   * - tt, mim 1.0
+     - MOS, after the mode change
+     - 1
+     - 1
+     - +1.68 %
+   * - ss_hot_3v0_low, mim 0.85
+     - MIM, from the operating point
+     - 2
+     - never; the periods scatter by ±0.025 % to the end
+     - +0.39 %
+   * - ss_hot_3v0_low, mim 0.85
+     - MOS, after the mode change
+     - 1
+     - 2
+     - +0.43 %
+
+The design settles within two periods in both cases at both points, against
+about ten for the design with two comparators. At ss_hot_3v0_low single
+periods scatter by about ±0.025 % (18 ps) from the next to the end of the run
+with the 1 ns step, so a tolerance of 0.02 % is never held there. The bench
+still skips ten periods in each mode; the next issue takes the time.
 
 Results
 -------
 
-Every figure of this section comes from the CI run of commit 5e8ebb7:
-``.ci/run`` on a clean clone with an empty HOME, pinned to two cores, which
-ran ``signoff run signoff/calosc.toml`` (schematic, the ten locked corners,
-MIM points 0.85, 1.0 and 1.15, 40 mismatch samples and both faults). The MOS
-window drift is the only figure taken from another run (calibration
-arithmetic). The same design read 5.19 % of ratio error at ss_hot_3v0_low,
-mim = 0.85, with the bench before 5e8ebb7, whose MIM periods had not settled
-(Run time).
+Every figure of this section comes from ``signoff run signoff/calosc.toml -j
+6`` on the schematic of commit ca3dd69 (the ten locked corners and
+fs_hot_3v0_low, MIM points 0.85, 1.0 and 1.15, 40 mismatch samples at tt and
+at ss_hot_3v0_low, and both faults). ``signoff sim`` of the ``osc`` and
+``startup`` benches on the same tree gave the same figures. The MOS window
+drift is the only figure taken from another run (calibration arithmetic).
 
 .. list-table:: Rows on the schematic
    :header-rows: 1
@@ -442,32 +563,40 @@ mim = 0.85, with the bench before 5e8ebb7, whose MIM periods had not settled
      - Where
    * - ratio_error
      - ≤ 6 %
-     - 5.31 %
-     - ss_hot_3v0_low, mim = 0.85
+     - 2.82 %
+     - fs_hot_3v0_low, mim = 0.85
    * - ratio_error_mc (40 samples)
      - ≤ 6 %
-     - 1.62 % (1.01 % to 1.62 %)
+     - 0.99 % (0.86 % to 0.99 %)
      - tt, mim = 0.85
+   * - ratio_error_mc_fastest (40 samples)
+     - ≤ 6 %
+     - 2.93 % (2.68 % to 2.93 %)
+     - ss_hot_3v0_low, mim = 0.85
+   * - max_frequency_mc_fastest (40 samples)
+     - ≤ 16 MHz
+     - 11.84 MHz (9.81 MHz to 11.84 MHz)
+     - ss_hot_3v0_low, mim = 0.85
    * - mos_nonlinearity
      - ≤ 1 %
-     - 0.0049 %
-     - ff_hot_3v0_low
+     - 0.0051 %
+     - ss_hot_3v0_low, mim = 0.85
    * - max_frequency
      - ≤ 16 MHz
-     - 14.71 MHz
-     - ss_hot_3v0_low, mim = 0.85
+     - 11.91 MHz
+     - fs_hot_3v0_low, mim = 0.85
    * - startup
      - ≤ 20 µs
-     - 4.03 µs
-     - ss_hot_3v0_low, mim = 1.15
+     - 4.39 µs
+     - fs_hot_3v0_low, mim = 1.0
    * - supply_current
      - ≤ 250 µA
-     - 194.6 µA
+     - 182.7 µA
      - fs_hot_3v6_low, mim = 0.85
    * - ratio_error_5pct (stretch)
      - ≤ 5 %
-     - 5.31 %, missed
-     - ss_hot_3v0_low, mim = 0.85
+     - 2.82 %
+     - fs_hot_3v0_low, mim = 0.85
    * - ratio_error_5pct_yield (stretch)
      - ≥ 0.96
      - 1.00 (40 of 40)
@@ -477,13 +606,39 @@ mim = 0.85, with the bench before 5e8ebb7, whose MIM periods had not settled
      - no layout
      -
 
-The worst point, ss_hot_3v0_low at mim = 0.85, misses the 5 % stretch row on
-the schematic and is the only point of the 30 over 5 %. With the 0.75 % of
-the MIM array's top-plate wiring (Ratio budget) it would reach about 6.1 %,
-over the 6 % limit, before the layout's own parasitics, so the design needs
-margin there before layout (``jelcal:ratio_margin``).
+Every row is met on the schematic, the stretch rows too. The targets of the
+plan for this design (architecture, Budgets; findings U1 to U3) are met as
+well, but for the loop delay.
 
-.. list-table:: The 30 points on the schematic
+.. list-table:: Targets of the switched-reference design on the schematic
+   :header-rows: 1
+
+   * - Target
+     - Found
+   * - ratio error ≤ 4.0 % at the 33 locked points and the 135 grid corners
+       (mim = 0.85)
+     - 2.82 % and 2.82 % (fs_hot_3v0_low)
+   * - fastest point between 11 MHz and 13.6 MHz
+     - 11.91 MHz (fs_hot_3v0_low, mim = 0.85)
+   * - charging mirror doubled ≥ 17.6 MHz at the fastest point
+     - 22.41 MHz
+   * - loop delay ≤ 1.25 ns at ss_hot_3v0_low and fs_hot_3v0_low
+     - 1.53 ns and 1.49 ns, missed (``jelcal:loop_delay``)
+   * - period's standard deviation ≤ 4.5 % over the 40 samples at
+       ss_hot_3v0_low
+     - 4.17 % (MIM) and 4.21 % (MOS) (Mismatch at the fastest corner)
+   * - frequency ≤ 15 MHz over those samples
+     - 11.84 MHz
+   * - ratio error ≤ 4.5 % over those samples
+     - 2.93 %
+   * - ratio error ≤ 3 % over the 40 samples at tt
+     - 0.99 %
+   * - supply current ≤ 215 µA
+     - 182.7 µA
+   * - start-up ≤ 10 µs
+     - 4.39 µs
+
+.. list-table:: The 33 points on the schematic
    :header-rows: 1
 
    * - Corner
@@ -498,318 +653,436 @@ margin there before layout (``jelcal:ratio_margin``).
      - Start-up (µs)
    * - tt
      - 0.85
-     - 8.26
-     - 7.10
-     - 0.8594
+     - 8.09
+     - 6.94
+     - 0.8569
      - 0.8500
-     - 1.21
-     - 1.921 to 2.134
-     - 168.4
-     - 1.83
+     - 0.91
+     - 1.925 to 2.143
+     - 157.6
+     - 1.74
    * - tt
      - 1.0
-     - 7.09
-     - 7.10
+     - 6.93
+     - 6.94
      - 1.0008
      - 1.0000
      - 0.19
-     - 1.921 to 2.134
-     - 167.9
-     - 1.87
+     - 1.925 to 2.143
+     - 157.4
+     - 1.83
    * - tt
      - 1.15
-     - 6.21
-     - 7.10
-     - 1.1425
+     - 6.06
+     - 6.94
+     - 1.1444
      - 1.1500
-     - 0.77
-     - 1.921 to 2.134
-     - 167.8
-     - 1.80
+     - 0.61
+     - 1.925 to 2.143
+     - 157.3
+     - 1.73
    * - ss_cold_3v0_high
      - 0.85
-     - 8.26
-     - 8.01
-     - 0.9687
+     - 7.63
+     - 7.38
+     - 0.9682
      - 0.9675
-     - 0.22
-     - 1.906 to 2.068
-     - 145.4
-     - 1.72
+     - 0.17
+     - 1.900 to 2.076
+     - 136.1
+     - 1.65
    * - ss_cold_3v0_high
      - 1.0
-     - 7.10
-     - 8.00
-     - 1.1276
+     - 6.53
+     - 7.38
+     - 1.1303
      - 1.1383
-     - 1.04
-     - 1.906 to 2.068
-     - 145.3
-     - 1.66
+     - 0.81
+     - 1.900 to 2.076
+     - 136.0
+     - 1.57
    * - ss_cold_3v0_high
      - 1.15
-     - 6.22
-     - 8.00
-     - 1.2861
+     - 5.71
+     - 7.38
+     - 1.2920
      - 1.3090
-     - 1.86
-     - 1.906 to 2.068
-     - 145.2
-     - 1.71
+     - 1.42
+     - 1.900 to 2.076
+     - 135.9
+     - 1.54
    * - ss_hot_3v6_low
      - 0.85
-     - 11.53
-     - 8.84
-     - 0.7663
+     - 9.60
+     - 7.26
+     - 0.7561
      - 0.7409
-     - 3.51
-     - 2.049 to 2.248
-     - 191.9
-     - 3.37
+     - 2.15
+     - 2.035 to 2.278
+     - 182.5
+     - 3.14
    * - ss_hot_3v6_low
      - 1.0
-     - 9.96
-     - 8.84
-     - 0.8868
+     - 8.23
+     - 7.26
+     - 0.8819
      - 0.8716
-     - 1.83
-     - 2.049 to 2.248
-     - 191.2
-     - 3.38
+     - 1.28
+     - 2.035 to 2.278
+     - 182.2
+     - 3.17
    * - ss_hot_3v6_low
      - 1.15
-     - 8.77
-     - 8.84
-     - 1.0071
+     - 7.21
+     - 7.26
+     - 1.0073
      - 1.0024
-     - 0.56
-     - 2.049 to 2.248
-     - 190.8
-     - 3.33
+     - 0.60
+     - 2.035 to 2.278
+     - 181.9
+     - 3.13
    * - ff_hot_3v0_low
      - 0.85
-     - 10.91
-     - 8.34
-     - 0.7643
+     - 11.22
+     - 8.50
+     - 0.7581
      - 0.7409
-     - 3.24
-     - 1.719 to 1.922
-     - 187.1
-     - 3.66
+     - 2.40
+     - 1.728 to 1.927
+     - 173.9
+     - 3.70
    * - ff_hot_3v0_low
+     - 1.0
+     - 9.62
+     - 8.50
+     - 0.8838
+     - 0.8716
+     - 1.49
+     - 1.728 to 1.927
+     - 173.6
+     - 3.73
+   * - ff_hot_3v0_low
+     - 1.15
+     - 8.42
+     - 8.50
+     - 1.0092
+     - 1.0024
+     - 0.78
+     - 1.728 to 1.927
+     - 173.3
+     - 3.75
+   * - ff_cold_3v0_low
+     - 0.85
+     - 9.38
+     - 7.03
+     - 0.7494
+     - 0.7409
+     - 1.25
+     - 1.856 to 2.037
+     - 134.5
+     - 1.63
+   * - ff_cold_3v0_low
+     - 1.0
+     - 8.04
+     - 7.03
+     - 0.8745
+     - 0.8716
+     - 0.44
+     - 1.856 to 2.037
+     - 134.3
+     - 1.55
+   * - ff_cold_3v0_low
+     - 1.15
+     - 7.03
+     - 7.03
+     - 0.9992
+     - 1.0024
+     - 0.42
+     - 1.856 to 2.037
+     - 134.1
+     - 1.62
+   * - ff_cold_3v6_low
+     - 0.85
+     - 7.55
+     - 5.63
+     - 0.7456
+     - 0.7409
+     - 0.75
+     - 2.094 to 2.327
+     - 145.6
+     - 1.53
+   * - ff_cold_3v6_low
+     - 1.0
+     - 6.46
+     - 5.63
+     - 0.8711
+     - 0.8716
+     - 0.19
+     - 2.094 to 2.327
+     - 145.3
+     - 1.60
+   * - ff_cold_3v6_low
+     - 1.15
+     - 5.65
+     - 5.63
+     - 0.9965
+     - 1.0024
+     - 0.72
+     - 2.094 to 2.327
+     - 145.1
+     - 1.63
+   * - ff_hot_3v6_high
+     - 0.85
+     - 7.56
+     - 7.34
+     - 0.9715
+     - 0.9675
+     - 0.52
+     - 2.044 to 2.280
+     - 182.5
+     - 3.09
+   * - ff_hot_3v6_high
+     - 1.0
+     - 6.47
+     - 7.34
+     - 1.1352
+     - 1.1383
+     - 0.39
+     - 2.044 to 2.280
+     - 182.2
+     - 3.07
+   * - ff_hot_3v6_high
+     - 1.15
+     - 5.66
+     - 7.34
+     - 1.2986
+     - 1.3090
+     - 0.92
+     - 2.044 to 2.280
+     - 182.2
+     - 3.06
+   * - sf_cold_3v0_high
+     - 0.85
+     - 7.43
+     - 7.18
+     - 0.9661
+     - 0.9675
+     - 0.26
+     - 1.928 to 2.099
+     - 131.4
+     - 1.63
+   * - sf_cold_3v0_high
+     - 1.0
+     - 6.36
+     - 7.18
+     - 1.1284
+     - 1.1383
+     - 0.98
+     - 1.928 to 2.099
+     - 131.3
+     - 1.76
+   * - sf_cold_3v0_high
+     - 1.15
+     - 5.56
+     - 7.18
+     - 1.2905
+     - 1.3090
+     - 1.54
+     - 1.928 to 2.099
+     - 131.2
+     - 1.64
+   * - ss_hot_3v0_low
+     - 0.85
+     - 10.95
+     - 8.34
+     - 0.7610
+     - 0.7409
+     - 2.80
+     - 1.733 to 1.936
+     - 172.5
+     - 3.52
+   * - ss_hot_3v0_low
      - 1.0
      - 9.40
      - 8.34
-     - 0.8867
+     - 0.8865
      - 0.8716
-     - 1.82
-     - 1.719 to 1.922
-     - 186.6
-     - 3.67
-   * - ff_hot_3v0_low
+     - 1.80
+     - 1.733 to 1.936
+     - 172.2
+     - 3.52
+   * - ss_hot_3v0_low
      - 1.15
-     - 8.26
+     - 8.24
      - 8.34
-     - 1.0091
+     - 1.0116
      - 1.0024
-     - 0.77
-     - 1.719 to 1.922
-     - 186.3
-     - 3.73
-   * - ff_cold_3v0_low
-     - 0.85
-     - 8.53
-     - 6.40
-     - 0.7509
-     - 0.7409
-     - 1.46
-     - 1.843 to 2.042
-     - 146.7
-     - 1.59
-   * - ff_cold_3v0_low
-     - 1.0
-     - 7.31
-     - 6.40
-     - 0.8753
-     - 0.8716
-     - 0.53
-     - 1.843 to 2.042
-     - 146.2
-     - 1.67
-   * - ff_cold_3v0_low
-     - 1.15
-     - 6.41
-     - 6.40
-     - 0.9993
-     - 1.0024
-     - 0.42
-     - 1.843 to 2.042
-     - 145.9
-     - 1.57
-   * - ff_cold_3v6_low
-     - 0.85
-     - 7.10
-     - 5.30
-     - 0.7469
-     - 0.7409
-     - 0.94
-     - 2.077 to 2.325
-     - 156.4
-     - 1.58
-   * - ff_cold_3v6_low
-     - 1.0
-     - 6.08
-     - 5.30
-     - 0.8718
-     - 0.8716
-     - 0.16
-     - 2.077 to 2.325
-     - 155.9
-     - 1.53
-   * - ff_cold_3v6_low
-     - 1.15
-     - 5.32
-     - 5.30
-     - 0.9967
-     - 1.0024
-     - 0.71
-     - 2.077 to 2.325
-     - 155.5
-     - 1.59
-   * - ff_hot_3v6_high
-     - 0.85
-     - 7.47
-     - 7.26
-     - 0.9721
-     - 0.9675
-     - 0.58
-     - 2.028 to 2.267
-     - 193.6
-     - 3.12
-   * - ff_hot_3v6_high
-     - 1.0
-     - 6.41
-     - 7.26
-     - 1.1332
-     - 1.1383
-     - 0.56
-     - 2.028 to 2.267
-     - 193.3
-     - 3.17
-   * - ff_hot_3v6_high
-     - 1.15
-     - 5.61
-     - 7.26
-     - 1.2942
-     - 1.3090
-     - 1.25
-     - 2.028 to 2.267
-     - 193.3
-     - 3.08
-   * - sf_cold_3v0_high
-     - 0.85
-     - 5.30
-     - 5.12
-     - 0.9660
-     - 0.9675
-     - 0.31
-     - 1.910 to 2.150
-     - 144.1
-     - 1.34
-   * - sf_cold_3v0_high
-     - 1.0
-     - 4.54
-     - 5.12
-     - 1.1279
-     - 1.1383
-     - 1.07
-     - 1.910 to 2.150
-     - 144.0
-     - 1.43
-   * - sf_cold_3v0_high
-     - 1.15
-     - 3.97
-     - 5.12
-     - 1.2896
-     - 1.3090
-     - 1.66
-     - 1.910 to 2.150
-     - 144.0
-     - 1.26
-   * - ss_hot_3v0_low
-     - 0.85
-     - 14.71
-     - 11.47
-     - 0.7798
-     - 0.7409
-     - 5.31
-     - 1.758 to 1.906
-     - 184.0
-     - 3.98
-   * - ss_hot_3v0_low
-     - 1.0
-     - 12.80
-     - 11.47
-     - 0.8959
-     - 0.8716
-     - 2.85
-     - 1.758 to 1.906
-     - 183.5
-     - 3.98
-   * - ss_hot_3v0_low
-     - 1.15
-     - 11.35
-     - 11.47
-     - 1.0107
-     - 1.0024
-     - 0.90
-     - 1.758 to 1.906
-     - 183.1
-     - 4.03
-   * - fs_hot_3v6_low
-     - 0.85
-     - 12.09
-     - 9.25
-     - 0.7656
-     - 0.7409
-     - 3.41
-     - 2.092 to 2.281
-     - 194.6
-     - 3.50
-   * - fs_hot_3v6_low
-     - 1.0
-     - 10.44
-     - 9.25
-     - 0.8860
-     - 0.8716
-     - 1.73
-     - 2.092 to 2.281
-     - 193.9
-     - 3.50
-   * - fs_hot_3v6_low
-     - 1.15
-     - 9.20
-     - 9.25
-     - 1.0062
-     - 1.0024
-     - 0.46
-     - 2.092 to 2.281
-     - 193.4
+     - 1.02
+     - 1.733 to 1.936
+     - 172.0
      - 3.55
+   * - fs_hot_3v0_low
+     - 0.85
+     - 11.91
+     - 9.07
+     - 0.7612
+     - 0.7409
+     - 2.82
+     - 1.766 to 1.954
+     - 173.6
+     - 4.35
+   * - fs_hot_3v0_low
+     - 1.0
+     - 10.23
+     - 9.07
+     - 0.8863
+     - 0.8716
+     - 1.77
+     - 1.766 to 1.954
+     - 173.3
+     - 4.39
+   * - fs_hot_3v0_low
+     - 1.15
+     - 8.97
+     - 9.07
+     - 1.0109
+     - 1.0024
+     - 0.94
+     - 1.766 to 1.954
+     - 173.1
+     - 4.34
+   * - fs_hot_3v6_low
+     - 0.85
+     - 10.28
+     - 7.77
+     - 0.7560
+     - 0.7409
+     - 2.13
+     - 2.084 to 2.310
+     - 182.7
+     - 3.38
+   * - fs_hot_3v6_low
+     - 1.0
+     - 8.82
+     - 7.77
+     - 0.8813
+     - 0.8716
+     - 1.21
+     - 2.084 to 2.310
+     - 182.4
+     - 3.32
+   * - fs_hot_3v6_low
+     - 1.15
+     - 7.72
+     - 7.77
+     - 1.0064
+     - 1.0024
+     - 0.50
+     - 2.084 to 2.310
+     - 182.1
+     - 3.29
 
 The start-up time is the time from ``en`` rising to the first edge after
 which every period lies within 2 % of the settled period. The threshold
-ladders settle slowest at 125 °C, which gives the 3.1 µs to 4.0 µs of the hot
-corners. After the mode change V1 moves by 0.61 mV at most (ff_cold_3v6_low,
-mim = 0.85) and V2 by 0.46 mV (ff_hot_3v6_high, mim = 0.85) until the end of
-the MOS periods, and ``hi`` and ``lo`` are high together for 1.45 ns at most
-(ss_hot_3v6_low, mim = 0.85).
+ladders settle slowest at 125 °C, which gives the 3.1 µs to 4.4 µs of the hot
+corners.
+
+Mismatch at the fastest corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With two comparators the window's spread at ss_hot_3v0_low was the two
+comparators' offsets, 21 mV or 14.7 % over 40 samples of a new seed (finding
+U1). With one comparator the window comes from the ladder alone, and
+``python3 blocks/calosc/study/loop.py spread`` on the 40 locked samples of
+the run named in Results gives:
+
+.. list-table:: Spread over the 40 locked samples at ss_hot_3v0_low, mim = 0.85
+   :header-rows: 1
+
+   * - Figure
+     - Standard deviation (% of the mean)
+   * - MIM period
+     - 4.17
+   * - MOS period
+     - 4.21
+   * - window on ``cmos`` (high less low)
+     - 0.48
+   * - the rest, sqrt(sd_T² - sd_window²), taken as the pump current's share
+     - 4.14 (MIM), 4.18 (MOS)
+
+The period's spread meets the 4.5 % of finding U3 and is now almost all pump
+current, which is common to both modes and leaves the ratio. It comes from
+the pump's bias source and its mirrors; the bias source's own study, which was
+not rerun, gave 4.1 % of I_REF at tt.
+
+Two further draws were run with ``signoff sim signoff/calosc.toml osc
+--samples 40`` on the schematic of ca3dd69: a new seed at ss_hot_3v0_low
+(``--corner ss_hot_3v0_low --seed 11``) and the locked draw at
+fs_hot_3v0_low (``--corner fs_hot_3v0_low``), the fastest locked corner of
+this design (Corner grid). Every sample of the three draws meets every row.
+
+.. list-table:: 40-sample draws at mim = 0.85
+   :header-rows: 1
+
+   * - Draw
+     - Ratio error (%)
+     - freq_max_mhz
+   * - locked, ss_hot_3v0_low
+     - 2.68 to 2.93
+     - 9.81 to 11.84
+   * - seed 11, ss_hot_3v0_low
+     - 2.76 to 2.95
+     - 10.50 to 11.84
+   * - locked, fs_hot_3v0_low
+     - 2.71 to 2.96
+     - 10.65 to 12.88
+   * - locked, tt
+     - 0.86 to 0.99
+     - 6.95 to 9.07
+
+Corner grid
+~~~~~~~~~~~
+
+``python3 blocks/calosc/study/grid.py -j 7`` writes a signoff configuration
+of 135 corners (five processes, three passive corners, 3.0 V, 3.3 V and 3.6 V,
+-40 °C, 27 °C and 125 °C) into ``build/grid``, runs the ``osc`` bench at
+mim = 0.85 on each with ``signoff sim``, and prints each point sorted by ratio
+error with the worst, fastest and slowest points. It is run outside CI. On the
+schematic of ca3dd69 it took 5 min 40 s on seven cores.
+
+.. list-table:: Grid at mim = 0.85, schematic of ca3dd69
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - worst ratio error
+     - 2.82 % (fs_hot_3v0_low)
+   * - next
+     - 2.80 % (ss_hot_3v0_low), 2.62 % (tt_hot_3v0_low), 2.46 %
+       (fs_hot_3v3_low and ss_hot_3v3_low), 2.44 % (sf_hot_3v0_low),
+       2.40 % (ff_hot_3v0_low)
+   * - points over 4 %
+     - none
+   * - points within 5 %
+     - 135 of 135
+   * - fastest point
+     - 11.91 MHz (fs_hot_3v0_low)
+   * - slowest point
+     - 5.84 MHz (ff_cold_3v6_high)
+
+The fastest point of the grid is a locked corner, fs_hot_3v0_low, and it now
+runs faster than ss_hot_3v0_low (10.95 MHz), because its ladder window is
+narrower (0.188 V against 0.203 V). Finding U5 gives the Monte Carlo rows to
+the fastest corner, so they belong at fs_hot_3v0_low; the lock holds them at
+ss_hot_3v0_low, and its 40 samples at fs_hot_3v0_low meet both rows with
+margin (above).
 
 Planted faults
 --------------
 
 Both oscillator faults are ``[[fault]]`` entries of ``signoff/calosc.toml``
-and were caught in the run above, each by a figure and not by a crash.
+and were caught in the run named in Results, each by a figure and not by a
+crash.
 
 .. list-table:: Oscillator faults
    :header-rows: 1
@@ -821,19 +1094,17 @@ and were caught in the run above, each by a figure and not by a crash.
    * - charging mirror doubled
      - ``tests/faults/doubled_mirror.patch`` (XCM0 W = 8 µm)
      - max_frequency
-     - 25.37 MHz at ss_hot_3v0_low, mim = 0.85, over 16 MHz at 13 of 30
+     - 22.41 MHz at fs_hot_3v0_low, mim = 0.85, over 16 MHz at 12 of 33
        points
    * - MOS reference length halved
      - ``tests/faults/short_mos_reference.patch`` (every unit L = 4.9625 µm)
      - ratio_error
-     - 78.8 % to 92.5 % at every point
+     - 87.7 % to 94.5 % at every point
 
-The doubled-mirror patch was first run with ``signoff sim signoff/calosc.toml
-osc --schematic --samples 0`` on a patched copy of the design of commit
-0d82724, before its entry was added: 19.74 MHz at the fastest point, above the
-17.6 MHz that finding R2 asks for. The table below is the fault's own run on
-the present design, 25.37 MHz at the fastest point, so the design did not
-have to move for it.
+The doubled mirror reaches 22.41 MHz at the fastest point, above the
+17.6 MHz that findings R2 and U2 ask for, so the design did not have to move
+for it. With two comparators the same fault read 25.37 MHz at ss_hot_3v0_low
+(CI run of 5e8ebb7).
 
 .. list-table:: Highest frequency with the charging mirror doubled (MHz)
    :header-rows: 1
@@ -843,45 +1114,49 @@ have to move for it.
      - mim 1.0
      - mim 1.15
    * - tt
-     - 15.92
-     - 13.78
-     - 13.78
+     - 15.87
+     - 13.66
+     - 13.66
    * - ss_cold_3v0_high
-     - 16.00
-     - 15.53
-     - 15.54
+     - 15.07
+     - 14.61
+     - 14.60
    * - ss_hot_3v6_low
-     - 21.24
-     - 18.54
-     - 16.57
+     - 18.49
+     - 15.93
+     - 14.10
    * - ff_hot_3v0_low
-     - 20.09
-     - 17.46
-     - 15.58
+     - 21.24
+     - 18.30
+     - 16.23
    * - ff_cold_3v0_low
-     - 16.48
-     - 14.23
-     - 12.52
+     - 18.24
+     - 15.71
+     - 13.80
    * - ff_cold_3v6_low
-     - 13.86
-     - 11.93
-     - 10.48
+     - 14.82
+     - 12.73
+     - 11.16
    * - ff_hot_3v6_high
-     - 14.28
-     - 13.90
-     - 13.90
+     - 14.67
+     - 14.27
+     - 14.26
    * - sf_cold_3v0_high
-     - 10.35
-     - 10.00
-     - 10.00
+     - 14.53
+     - 14.06
+     - 14.06
    * - ss_hot_3v0_low
-     - 25.37
-     - 22.33
-     - 20.16
+     - 20.24
+     - 17.47
+     - 15.55
+   * - fs_hot_3v0_low
+     - 22.41
+     - 19.36
+     - 17.23
    * - fs_hot_3v6_low
-     - 22.44
-     - 19.59
-     - 17.49
+     - 19.91
+     - 17.18
+     - 15.19
 
 Benches
 -------
@@ -1082,12 +1357,21 @@ plan asks for on the schematic.
    * - whole run
      - 40 min 39 s
 
+With one comparator (ca3dd69) the flat netlist holds 265 transistors, 44
+fewer. One ``osc`` run takes 20.3 s and 21.5 s in two runs and one
+``startup`` run 20.5 s at tt on one core (``taskset`` to one free core, the
+header of the run named in Results). The ``osc`` run costs what it did,
+because its periods are as long and it still skips ten in each mode, while
+the ``startup`` run is shorter by half, since the design settles at 1.8 µs
+at tt and its run ends ten settled periods later. The design now settles
+within two periods (Settling), so the skipped periods are the next lever.
+
 Bias source
 -----------
 
 ``jc_bias en vdd vss nbias`` in ``blocks/calosc/calosc.spice`` is the
 self-biased current source of MOS devices alone. Two copies serve the
-oscillator, one for the comparators and one for the charge pump. Its output
+oscillator, one for the comparator and one for the charge pump. Its output
 is the diode-connected nfet W = 4 µm, L = 4 µm on ``nbias``, which carries
 I_REF; every consumer mirrors it with the same unit.
 
@@ -1383,21 +1667,19 @@ the MOS reference is in strong inversion there. A threshold that does not
 follow vdd exactly only moves the window, which the ratio cancels, and the
 frequency, which the max_frequency row holds.
 
-Comparator study
-
 Comparator
 ----------
 
-``jc_comparator inp inn out en enb vdd vss nbias`` is an nfet input pair with
-a pfet mirror load, a pfet common-source second stage against a bias sink, and
-two inverters. While ``out`` is low (the comparator waits for its crossing) an
-inverter of ``out`` switches in a third tail unit and two short sinks on the
-second stage. The second stage is then off, so those sinks conduct only during
-the crossing and speed up the falling edge of its node. Once ``out`` is high,
-the static current falls back to two tail units and the long sink. Every
-current is a mirror of I_REF, so none grows with the first stage's resting
-level. With ``en`` low the tail and the sinks are cut, the first stage's
-output is pulled to vdd and the second stage's output to vss.
+``jc_comparator inp inn out en enb vdd vss nbias`` is an nfet input pair
+with diode-connected pfet loads, an output stage that mirrors both load
+currents twofold onto one node, and two inverters. The pfet on the ``inp``
+side drives the output node ``y`` up, and the pfet on the ``inn`` side drives
+it down through an nfet mirror. The diode loads hold both first-stage nodes
+within a few hundred millivolts of their balance, so ``y`` is the only node
+that slews, and it is driven as hard in either direction. That matters here,
+because the one comparator meets a rising ramp at V2 and a falling ramp at V1.
+With ``en`` low the tail is cut, both loads are pulled to vdd and ``y`` to
+vss, so ``out`` (``hi`` in the oscillator) is low.
 
 .. list-table:: Devices of jc_comparator
    :header-rows: 1
@@ -1407,100 +1689,70 @@ output is pulled to vdd and the second stage's output to vss.
      - W (µm)
      - L (µm)
      - Count
-   * - input pair, two units for each side
+   * - input pair
      - nfet
-     - 1
-     - 0.5
      - 4
-   * - mirror load
-     - pfet
-     - 0.42
      - 0.5
      - 2
-   * - tail, two units always and one while armed
+   * - diode loads
+     - pfet
+     - 0.5
+     - 0.5
+     - 2
+   * - tail, two I_REF units
      - nfet
      - 4
      - 4
+     - 2
+   * - tail enable
+     - nfet
+     - 6
+     - 0.5
+     - 1
+   * - output mirrors
+     - pfet
+     - 1
+     - 0.5
+     - 2
+   * - output stage nfet mirror
+     - nfet
+     - 0.5
+     - 0.5
+     - 2
+   * - off-state pull-ups and pull-down
+     - pfet, nfet
+     - 0.42
+     - 0.5
      - 3
-   * - tail enable, armed tail switch
-     - nfet
-     - 4, 2
-     - 0.5
-     - 1 each
-   * - second stage
-     - pfet
-     - 1
-     - 0.5
-     - 1
-   * - second-stage sink, always on
-     - nfet
-     - 0.42
-     - 2
-     - 1
-   * - second-stage sinks while armed, and their switch
-     - nfet
-     - 0.42, 1.5
-     - 0.5
-     - 2 and 1
-   * - sink enable
-     - nfet
-     - 1
-     - 0.5
-     - 1
-   * - armed inverter, off-state pull-up and pull-down
-     - nfet, pfet
-     - 0.42
-     - 0.5
-     - 4
    * - output inverters
      - nfet, pfet
-     - 0.42; 0.42 and 0.84
+     - 0.42 and 0.84
      - 0.5
      - 4
 
-The comparator was chosen in a helper's study on a ramp bench outside the
-repository: ``inn`` at 0.65 vdd, ``inp`` ramped at 2.8 mV/ns and 3.9 mV/ns
-(the MOS and MIM slopes at the fastest corner of the design before it), and
-the effective delay taken as the change of the trip point over the change of
-slope. Those figures were not rerun here. Over the nine corners the effective
-delay is 1.11 ns to 1.50 ns, against 1.94 ns to 2.42 ns for the comparator
-that the oscillator used before (input pair of W = 3 µm, load of
-W = 0.42 µm, L = 0.5 µm, one W = 4 µm, L = 4 µm sink and no armed current).
-The trip point lies between -23 mV and +21 mV of balance over the corners,
-the comparator releases 25 mV to 59 mV below its trip point, and it draws
-23.7 µA to 34.0 µA while armed, 18.3 µA to 24.4 µA once tripped and under
-2.1 nA with ``en`` low. The offset is the same in both modes and cancels in
-the ratio. Cross-coupled loads with hysteresis, a current-starved latch and
-positive feedback from the first inverter were all slower on the same bench
-(1.6 ns to 3.9 ns), because they raise the impedance of the node that must
-move first. In the oscillator the loop delay is 2.1 ns to 2.4 ns (Loop delay),
-above the 1.25 ns budget; the study found no sizing of this structure below
-about 1.2 ns on the ramp bench within 35 µA.
+It draws 43.2 µA to 62.6 µA in the oscillator (Charge pump and frequency), against the
+75 µA of the plan. In the loop its delay and the inverters' give the loop
+delay of 1.49 ns to 1.53 ns per threshold at the fastest corners (Loop
+delay). The trials that led to it are in the Loop delay section. The
+comparator's own offset is the same at both thresholds but for the change of
+its common mode by the 0.2 V of the window, so it moves the window little:
+the window's spread over 40 samples at ss_hot_3v0_low is 0.48 % (Mismatch at
+the fastest corner).
 
-Comparator studied first
-~~~~~~~~~~~~~~~~~~~~~~~~
+Comparators of the design with two comparators
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A comparator of the planned topology was sized in a study outside the
-repository, on the schematic only: an NMOS input pair from the pair primitive
-(four units of 3 µm × 0.5 µm in ABBA) with a PMOS mirror load, a PMOS
-common-source second stage against one ``nbias`` unit, and two inverters,
-about 2 I_REF of supply. None of it is in the repository, and its figures were
-not rerun here. They bear on the loop-delay budget, so they are recorded.
-
-* At I_REF = 10 µA the delay from the input crossing to the output at vdd / 2
-  meets 1.25 ns at 5.8 mV/ns at most corners, but only because the second
-  stage trips 9 mV to 20 mV before balance.
-* That offset shifts the trip point equally in both modes and cancels in the
-  ratio. The part of the delay that grows with the ramp slope does not cancel,
-  and the study found it at 2.3 ns to 3.1 ns on the schematic and 3.0 ns to
-  4.4 ns with estimated junction and wiring capacitance.
-* At 0.6 I_REF the measured delay misses 1.25 ns at every corner. Offset
-  sigma over 30 mismatch copies at tt is 7 mV to 8 mV.
-* Minimum-size devices gave about 2.0 ns and four times the current about
-  1.8 ns of slope-dependent delay.
-
-The budget of finding R1 (1.25 ns per threshold) should therefore be read as a
-budget on the slope-dependent delay, and this topology misses it by about a
-factor of two. A faster structure (positive feedback or hysteresis in the
-first stage, or fewer high-gain nodes) is needed. The choice is open, like the
-threshold generator's, and the oscillator's design must take both.
+Until commit ca3dd69 the oscillator had two comparators, one at each
+threshold, and a reset-dominant NAND latch. Each comparator was an nfet pair
+with a pfet mirror load, a pfet common-source second stage against a bias
+sink, and extra tail and sink current switched in while it waited for its
+crossing. Their loop delay was 2.1 ns to 2.75 ns, and their offsets, which
+moved the two window edges independently, spread the window by 14.7 % over
+40 samples at ss_hot_3v0_low (finding U1). A helper's ramp-bench study outside
+the repository, not rerun, found no sizing of that structure under about
+1.2 ns of effective delay within 35 µA, and found cross-coupled loads with
+hysteresis, a current-starved latch and positive feedback from the first
+inverter slower (1.6 ns to 3.9 ns), because they raise the impedance of the
+node that must move first. A comparator of the planned topology studied
+before it, with a second stage that tripped 9 mV to 20 mV before balance,
+had 2.3 ns to 3.1 ns of slope-dependent delay on the schematic.

@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed twice before design work began, and its changed parts
-once more before the oscillator's layout. The first review had
+The plan was reviewed twice before design work began, its changed parts
+once more before the oscillator's layout, and once more after a mismatch draw
+at the fastest corner. The first review had
 three reviewers, who hunted faults of ordinary operation, of limits and mode
 changes, and of budgets. Their findings are R1 to R11, and R12 was found
 afterwards by a trial extraction. The second review read the plan and the
@@ -45,11 +46,13 @@ First review
        fs_hot_3v6_low, the fastest point, and 2.1 ns to 2.4 ns at the other
        hot low-capacitance corners, over the 1.25 ns budget; alone it gives
        2.94 % of ratio error at k = 0.742 (run of 7ebdb1e). At the tenth
-       corner, ss_hot_3v0_low, it is 2.75 ns and 4.39 % (CI run of
-       5e8ebb7). Row ratio_error at all 30 points reads 5.31 % at worst
-       there (oscillator design document, Loop delay and Results). Open:
-       ``jelcal:loop_delay``, ``jelcal:ratio_margin``, and the rows after
-       layout (``calosc:spec:ratio_error``).
+       corner, ss_hot_3v0_low, it was 2.75 ns and 4.39 % (CI run of
+       5e8ebb7). With one switched-reference comparator (finding U2) it is
+       1.53 ns at ss_hot_3v0_low and 1.49 ns at fs_hot_3v0_low, 1.78 % and
+       1.88 % of ratio error alone, and row ratio_error reads 2.82 % at worst
+       over the 33 points (signoff run of ca3dd69; oscillator design
+       document, Loop delay and Results). Open: ``jelcal:loop_delay`` and the
+       rows after layout (``calosc:spec:ratio_error``).
    * - R2
      - Doubling the charging mirror halves the ramp time but not the loop
        delay. A design whose fastest point is 8.5 MHz faults only to 15.5 MHz,
@@ -64,7 +67,9 @@ First review
        19.74 MHz in the trial with ``signoff sim``; over the ten locked
        corners the present design's fastest point is 14.71 MHz
        (ss_hot_3v0_low) and its entry catches the fault at 25.37 MHz there,
-       over 16 MHz at 13 of 30 points (CI run of 5e8ebb7; oscillator design
+       over 16 MHz at 13 of 30 points (CI run of 5e8ebb7). With one
+       comparator the fastest point is 11.91 MHz (fs_hot_3v0_low), and the
+       fault reads 22.41 MHz there (signoff run of ca3dd69; oscillator design
        document, Planted faults).
    * - R3
      - Holding the idle capacitor at the comparators' V1 dumps about 2 pC onto
@@ -79,8 +84,12 @@ First review
        (CI of 5e8ebb7, idle reference starting at the hold tap): V1 moves by
        0.61 mV and V2 by 0.46 mV at most up to the end of the MOS periods,
        and the comparators are asserted together for 1.45 ns at most, far
-       less than a period (oscillator design document, Results). Not built:
-       ``jelcal:count_logic``.
+       less than a period. With one comparator (ca3dd69) there is no second
+       comparator to assert; ``hi`` and its inverse overlap for 0.24 ns at
+       most, and a ±45 mV offset of the comparator against the hold level
+       lengthens the first half period by up to 22 % and never stops the
+       oscillator (``loop.py offset``; oscillator design document, Mode
+       change). Not built: ``jelcal:count_logic``.
    * - R4
      - The ratio figure was taken from three analog periods and could not see
        count quantization, which reaches 2.7 % at 2.3 MHz with a 1,024-cycle
@@ -159,7 +168,11 @@ First review
        in the run of 7ebdb1e, 197.6 µA in all at ff_hot_3v6_high and
        145.3 µA at ss_cold_3v0_high; the charging mirror and pump
        draw 80.6 µA against their 60 µA and the comparators 71.9 µA against
-       70 µA (``jelcal:supply_branches``).
+       70 µA. With one comparator (signoff run of ca3dd69): 182.7 µA at worst
+       over the 33 points, and 186.9 µA by branch at ff_hot_3v6_high, with
+       the comparator at 62.6 µA against 75 µA and the charging mirror and
+       pump at 80.6 µA against the 50 µA of the present plan
+       (``jelcal:supply_branches``).
    * - R10
      - The ratio budget left out the MOS reference's capacitance drift as the
        window follows the supply (-0.9 % to +0.7 %) and the parasitic
@@ -170,9 +183,9 @@ First review
        switched node, and the shared-node parasitics are held to 0.15 pF.
      - The ``osc`` bench's nonlinearity and ratio figures at every point, and
        the extracted shared-node capacitance in the oscillator's design
-       document. Run on the schematic: nonlinearity 0.0049 % at worst, and
-       0.045 pF on the pump and sense nodes from the schematic's devices
-       (``loop.py nodes``). The extracted value waits for the layout
+       document. Run on the schematic of ca3dd69: nonlinearity 0.0051 % at
+       worst, and 0.039 pF on the pump and sense nodes from the schematic's
+       devices (``loop.py nodes``). The extracted value waits for the layout
        (``calosc:spec:ratio_error``).
    * - R11
      - 112 oscillator runs of 28 s each and three extractions take about
@@ -325,7 +338,103 @@ lock. No requirement was eased.
      - ss_hot_3v0_low is a locked corner, and the design is held to 4 % at
        every locked point and at every point of the grid on the schematic.
      - The corner is locked and runs in CI (913af5a). The CI run of 5e8ebb7
-       reads 5.31 % there at mim = 0.85, the worst of the 30 points and the
-       only one over 5 %, and 14.71 MHz.
-       The design's margin is open (``jelcal:ratio_margin``), and the grid is
-       not rerun yet (``jelcal:full_grid``).
+       read 5.31 % there at mim = 0.85, the worst of the 30 points and the
+       only one over 5 %, and 14.71 MHz. With one comparator (ca3dd69) the
+       33 locked points read 2.82 % at worst, and the grid of 135 corners at
+       mim = 0.85 (``blocks/calosc/study/grid.py``) reads 2.82 % at worst,
+       none over 4 % (oscillator design document, Results and Corner grid).
+       The grid at mim = 1.0 and 1.15 is open (``jelcal:full_grid``).
+
+Review of the oscillator under mismatch
+---------------------------------------
+
+A new seed draw of 40 samples at the fastest corner, run on the schematic of
+0a9f216, found U1. The changed plan (one comparator, a budget for the
+period's spread, the loop delay and the pump current set together, two Monte
+Carlo rows at ss_hot_3v0_low, the CI budget) was reviewed once by a reviewer
+who saw only the requirements, the plan, the locked limits and the measured
+samples. No requirement was eased. The runs below are on the schematic of
+ca3dd69, the design with one switched-reference comparator (oscillator design
+document).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - U1
+     - At ss_hot_3v0_low, mim = 0.85, 40 samples of a new seed: the window's
+       standard deviation was 21 mV (14.7 %), the frequency ran from 11.4 MHz
+       to 19.4 MHz and the ratio error from 4.20 % to 7.01 %, while the locked
+       draw at tt stayed within 1.62 %.
+     - high
+     - Rows ratio_error_mc_fastest and max_frequency_mc_fastest with 40
+       fixed-seed samples at ss_hot_3v0_low, and one comparator.
+     - Both rows are locked and run in CI. Signoff run of ca3dd69: 2.68 % to
+       2.93 % and 9.81 MHz to 11.84 MHz over the locked draw; a new seed (11)
+       reads 2.76 % to 2.95 % and 10.50 MHz to 11.84 MHz, every sample
+       within every row. The window's spread is 0.48 %. Open until the
+       layout: ``calosc:spec:ratio_error_mc_fastest``,
+       ``calosc:spec:max_frequency_mc_fastest``.
+   * - U2
+     - At ss_hot_3v0_low the loop delay of 2.75 ns gave 4.41 % of the 5.31 %
+       of ratio error, and cutting it to 1.25 ns at the same current would
+       put the fastest point at 16.1 MHz.
+     - high
+     - The loop delay and the pump current are set together, with 1.8 % of
+       delay error in the budget and the fastest point at 11 MHz to
+       13.6 MHz.
+     - Run: the loop delay is 1.53 ns at ss_hot_3v0_low and 1.49 ns at
+       fs_hot_3v0_low, over the 1.25 ns target, with 1.78 % and 1.88 % of
+       ratio error from it. The swept window widened to the ladder's own, so
+       the fastest point fell to 11.91 MHz without a change of the pump
+       current, and the doubled mirror reads 22.41 MHz there. Row
+       ratio_error: 2.82 % at worst. Open: ``jelcal:loop_delay``, with seven
+       recorded loops (oscillator design document, Loop delay).
+   * - U3
+     - The pump current's spread, 3.35 %, common to both modes, was not in the
+       budget; with the window at 3 % the period spread 4.5 %, and the
+       largest of 40 samples at 14.7 MHz would reach 16.2 MHz.
+     - high
+     - The period's spread is budgeted whole at 4.5 % at the fastest corner,
+       and the 40-sample frequency at 15 MHz.
+     - ``loop.py spread`` on the locked draw at ss_hot_3v0_low: 4.17 % (MIM)
+       and 4.21 % (MOS), of which 0.48 % is the window and 4.14 % the rest,
+       taken as the pump current; the highest frequency is 11.84 MHz.
+   * - U4
+     - V1 and V2 come from one ladder with one device between them, so the
+       window's spread was the two comparators' offsets, and halving the
+       delay of two comparators would take the total to about 276 µA.
+     - medium
+     - One comparator whose reference is switched between V1 and V2,
+       budgeted at 75 µA.
+     - Built in ca3dd69: the comparator draws 62.6 µA at ff_hot_3v6_high, the
+       total 186.9 µA by branch and 182.7 µA at worst over the 33 points. The
+       latch is the comparator with its reference switch (oscillator design
+       document, Circuit).
+   * - U5
+     - One draw holds each Monte Carlo row, and fs_hot_3v0_low, then
+       unlocked, could overtake ss_hot_3v0_low as the fastest corner.
+     - medium
+     - fs_hot_3v0_low is locked, the grid is run on each redesigned
+       schematic, and a corner that overtakes gets the Monte Carlo rows.
+     - The grid of ca3dd69 finds fs_hot_3v0_low the fastest point
+       (11.91 MHz, 2.82 %), ahead of ss_hot_3v0_low (10.95 MHz), so the Monte
+       Carlo rows belong at fs_hot_3v0_low; the lock holds them at
+       ss_hot_3v0_low. The locked draw at fs_hot_3v0_low reads 2.71 % to
+       2.96 % and 10.65 MHz to 12.88 MHz (``signoff sim ... --corner
+       fs_hot_3v0_low --samples 40``).
+   * - U6
+     - At 20.9 s for an ``osc`` run and 37.6 s for a ``startup`` run, the
+       113 ``osc``, 33 ``startup`` and 66 fault runs pass 70 minutes of CI.
+     - medium
+     - The CI table carries the counts; the next levers are a design that
+       settles within three periods and fewer devices.
+     - The design settles within two periods after the operating point and
+       after a mode change (``loop.py settle``). One ``osc`` run takes 20.3 s
+       to 21.5 s and one ``startup`` run 20.5 s of one core at tt. The bench
+       still skips ten periods (``jelcal:bench_time``).

@@ -288,11 +288,15 @@ def next_edge(half: float, end: float) -> str:
   let last = length(time) - 1"""
 
 
-def osc_deck(point: Point, units: list[Leaf]) -> str:
+def osc_deck(point: Point, units: list[Leaf], skipped: int = SKIPPED) -> str:
     half = point.vdd / 2
     start = START * point.vdd
     probes = " ".join(f"v(xdut.{net})" for net in ("cmim", "cmos", "sense", "v1", "v2", "hi", "lo"))
-    end = OSC_HORIZON * (1 - 1e-9)
+    # the horizon and the stops grow with the periods waited for
+    scale = (skipped + PERIODS) / (SKIPPED + PERIODS)
+    horizon = OSC_HORIZON * scale
+    stops = math.ceil(MAX_STOPS * scale)
+    end = horizon * (1 - 1e-9)
     return f"""calosc osc bench at {point.title}
 .include {point.header}
 .include {point.netlist}
@@ -305,24 +309,24 @@ def osc_deck(point: Point, units: list[Leaf]) -> str:
 
 * each stop lands on the first step past an edge of osc
 stop when time gt {PRINT_STEP!r}
-tran {PRINT_STEP!r} {OSC_HORIZON!r} 0 {MAX_STEP!r}
+tran {PRINT_STEP!r} {horizon!r} 0 {MAX_STEP!r}
 let mode = 0
 let rises = 0
 let stops = 0
 let last = length(time) - 1
-while stops lt {MAX_STOPS}
+while stops lt {stops}
   let stops = stops + 1
 {next_edge(half, end)}
   if v(osc)[last] gt {half!r}
     let rises = rises + 1
     if mode eq 1
-      if rises gt {SKIPPED + PERIODS}
+      if rises gt {skipped + PERIODS}
         break
       end
     end
   else
     if mode eq 0
-      if rises gt {SKIPPED + PERIODS}
+      if rises gt {skipped + PERIODS}
         * the upper crossing after the MIM periods: select the MOS reference
         alter vsel dc = 0
         let mode = 1

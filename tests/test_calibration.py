@@ -347,4 +347,4 @@ def test_corners_file_missing_or_garbled(tmp_path):
 def test_locked_corners_are_read():
     corners = report.load_corners(ROOT / "signoff" / "calosc.limits.toml")
     assert [corner.name for corner in corners][:2] == ["tt", "ss_cold_3v0_high"]
-    assert len(corners) == 10
+    assert len(corners) == 11

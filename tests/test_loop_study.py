@@ -1,10 +1,12 @@
 import importlib.util
+import shutil
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 spec = importlib.util.spec_from_file_location("loop", ROOT / "blocks/calosc/study/loop.py")
 loop = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(loop)
@@ -102,3 +104,110 @@ def test_fastest_corner_of_a_missing_or_garbled_run(tmp_path):
     run = osc_run(tmp_path / "garbled", {"tt_mim_1.0": "fast"})
     with pytest.raises(loop.StudyError, match="not a number"):
         loop.fastest_corner(run)
+
+
+@pytest.mark.parametrize("part, reason", [("settle", "spiceinit is missing"), ("offset", "spiceinit is missing"),
+                                          ("spread", "holds no mismatch sample")])
+def test_new_parts_on_a_missing_run_exit_2(tmp_path, capsys, part, reason):
+    assert loop.main(["--run", str(tmp_path / "none"), "--build", str(tmp_path / "build"), part]) == 2
+    assert reason in capsys.readouterr().err
+
+
+# settling
+
+def test_settles_at_a_known_index():
+    # 0.5 %, 0.2 %, 0.1 % and 0.03 % out, then on the mean of the last five
+    periods = [100.5, 100.2, 100.1, 100.03] + [100.0] * 8
+    assert loop.settled_after(periods, 2e-4) == 4
+    assert loop.settled_after(periods, 5e-4) == 3
+    assert loop.deviations(periods)[:5] == pytest.approx([5e-3, 2e-3, 1e-3, 3e-4, 0], abs=1e-12)
+
+
+@pytest.mark.parametrize("tolerance, deviation, count", [
+    (2e-4, 2.1e-4, 1), (2e-4, 1.9e-4, 0), (5e-4, 5.1e-4, 1), (5e-4, 4.9e-4, 0)])
+def test_settle_tolerance_just_over_and_under(tolerance, deviation, count):
+    assert loop.settled_after([100 * (1 + deviation)] + [100.0] * 6, tolerance) == count
+
+
+def test_periods_that_never_settle():
+    # a drift of 0.1 % a period puts the last five 0.2 % apart
+    with pytest.raises(loop.StudyError, match="never settle"):
+        loop.settled_after([100 * 1.001 ** number for number in range(12)], 5e-4)
+
+
+@pytest.mark.parametrize("periods", [[], [100.0] * 5])
+def test_too_few_periods_to_settle(periods):
+    with pytest.raises(loop.StudyError, match="too few"):
+        loop.settled_after(periods, 2e-4)
+
+
+# comparator offset
+
+def test_offset_goes_in_series_with_inn_once():
+    text = (CASES / "loop_offset.spice").read_text()
+    edited = loop.offset_netlist(text, -0.045)
+    before, after = text.splitlines(), edited.splitlines()
+    index = before.index("XCMP sense vref hi en enb vdd vss nbc jc_comparator",
+                         before.index(".subckt calosc vdd vss en sel_mim osc"))
+    assert after[index:index + 2] == ["XCMP sense vref_offset hi en enb vdd vss nbc jc_comparator",
+                                      "voffset vref_offset vref dc -0.045"]
+    assert after[:index] + after[index + 2:] == before[:index] + before[index + 1:]
+    assert edited.count("vref_offset") == 2 and edited.endswith("\n")
+
+
+def test_offset_needs_the_comparator():
+    with pytest.raises(loop.StudyError, match="no instance XCMP"):
+        loop.offset_netlist((CASES / "loop_offset_without_comparator.spice").read_text(), 0.045)
+
+
+def test_half_periods_after_the_mode_change():
+    # MIM periods of 100 ns, the switch 2 ns after the fall at 160 ns, then 5 ns of discharge, one charge of
+    # 90 ns and settled halves of 60 ns charging and 40 ns discharging
+    edges = [0, 60, 100, 160, 165, 255]
+    for _ in range(9):
+        edges += [edges[-1] + 40, edges[-1] + 100]
+    time = np.arange(0, edges[-1] + 20, 0.01) * 1e-9
+    osc = np.where(np.searchsorted(np.array(edges) * 1e-9, time, side="right") % 2 == 1, 3.3, 0.0)
+    select = np.where(time < 162e-9, 3.3, 0.0)
+    halves, settled = loop.half_periods(time, osc, select, 3.3)
+    assert [kind for kind, _ in halves[:4]] == ["discharge", "charge", "discharge", "charge"]
+    assert [value for _, value in halves[:4]] == pytest.approx([5e-9, 90e-9, 40e-9, 60e-9], abs=0.02e-9)
+    assert settled == pytest.approx({"charge": 60e-9, "discharge": 40e-9}, abs=0.02e-9)
+
+
+# mismatch spread
+
+def sample_run(root: Path, names: list[str], corner: str = "ss_hot_3v0_low") -> Path:
+    for number, name in enumerate(names, 1):
+        folder = root / "spec" / "osc" / f"{corner}_mim_0.85_sample_{number}"
+        folder.mkdir(parents=True)
+        shutil.copy(CASES / f"loop_spread_{name}.txt", folder / "command.log")
+    return root
+
+
+def test_spread_by_hand(tmp_path, capsys):
+    run = sample_run(tmp_path, ["a", "b", "c"])
+    # samples at another corner and the nominal point stay out
+    sample_run(tmp_path, ["garbled"], corner="tt")
+    shutil.copytree(run / "spec/osc/ss_hot_3v0_low_mim_0.85_sample_1", run / "spec/osc/ss_hot_3v0_low_mim_0.85")
+
+    # T_MIM 102, 98, 100 ns: 2 ns of 100 ns; T_MOS 123, 117, 120 ns: 3 ns of 120 ns; window 202, 198, 200 mV
+    found = loop.spread_figures(loop.read_samples(run, "ss_hot_3v0_low", "0.85"))
+    assert (found["t_mim_ns"], found["t_mos_ns"], found["window"]) == pytest.approx((2.0, 2.5, 1.0))
+    assert found["t_mim_ns_current"] == pytest.approx(3 ** 0.5)
+    assert found["t_mos_ns_current"] == pytest.approx(5.25 ** 0.5)
+
+    assert loop.main(["--run", str(run), "spread"]) == 0
+    assert "spread over 3 mismatch samples" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("names, worst, fastest", [(["a", "b", "c"], 1, 2), (["b", "a", "c"], 2, 1)])
+def test_spread_worst_either_way_round(tmp_path, names, worst, fastest):
+    found = loop.spread_figures(loop.read_samples(sample_run(tmp_path, names), "ss_hot_3v0_low", "0.85"))
+    assert (found["worst"], found["fastest"]) == (worst, fastest)
+
+
+@pytest.mark.parametrize("name, reason", [("missing", "holds no window_high_v"), ("garbled", "not a number")])
+def test_spread_of_a_bad_log(tmp_path, name, reason):
+    with pytest.raises(loop.StudyError, match=reason):
+        loop.read_samples(sample_run(tmp_path, ["a", name]), "ss_hot_3v0_low", "0.85")

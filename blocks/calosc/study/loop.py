@@ -1,6 +1,9 @@
 import argparse
+import math
+import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -10,7 +13,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[3]))
 from jelcal import calibration as cal  # noqa: E402
 from jelcal.measure import MeasureError, read_table  # noqa: E402
 from jelcal.ngspice import CONTROL, NgspiceError, run_deck, sweep_control  # noqa: E402
-from jelcal.oscbench import BenchError, crossings  # noqa: E402
+from jelcal import oscbench  # noqa: E402
+from jelcal.netlist import NetlistError  # noqa: E402
+from jelcal.oscbench import BenchError, Point, crossings  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[3]
 SCHEMATIC = ROOT / "blocks/calosc/calosc.spice"
@@ -24,10 +29,10 @@ BRANCHES = {
     "charging mirror and pump": ("XCM0", "XPD", "XPC", "XND", "XPEN", "XNEN", "XU0", "XU1", "XU2",
                                  "XD0", "XD1", "XD2", "XSUP", "XSUD", "XSDP", "XSDD"),
     "comparator bias source": ("XBC",),
-    "comparators": ("XCH", "XCL"),
+    "comparator": ("XCMP",),
     "threshold generator": ("XTH",),
 }
-OTHERS = "latch, select gates and output"
+OTHERS = "reference switch, select gates and output"
 PUMP = BRANCHES["charging mirror and pump"]
 
 
@@ -87,12 +92,18 @@ def prepared(run: Path, build: Path, corner: str, name: str) -> tuple[Path, floa
     return header, vdd_of(header), folder
 
 
-def osc_waveform(run: Path, corner: str, mim: str) -> dict[str, np.ndarray]:
-    path = run / "spec" / "osc" / f"{corner}_mim_{mim}" / "osc" / "osc.dat"
-    names, rows = read_table(path)
+def waveform(path: Path) -> dict[str, np.ndarray]:
+    try:
+        names, rows = read_table(path)
+    except MeasureError as error:
+        raise StudyError(str(error)) from None
     data = np.array(rows)
     time = data[:, 0]
     return {"time": time, **{name: data[:, index] for index, name in enumerate(names) if name != "time"}}
+
+
+def osc_waveform(run: Path, corner: str, mim: str) -> dict[str, np.ndarray]:
+    return waveform(run / "spec" / "osc" / f"{corner}_mim_{mim}" / "osc" / "osc.dat")
 
 
 def loop_delays(wave: dict[str, np.ndarray], vdd: float) -> dict[str, dict[str, float]]:
@@ -196,16 +207,16 @@ def pump_deck(header: Path, vdd: float, level: float, charging: bool) -> str:
     return f"""pump currents
 .include {header}
 .include {SCHEMATIC}
-.subckt pump_only vdd vss en enb chg chgb pump
+.subckt pump_only vdd vss en enb lo hi pump
 XBP en vdd vss nbp jc_bias
 {chr(10).join(pump)}
 .ends pump_only
-x1 vdd 0 en enb chg chgb pump pump_only
+x1 vdd 0 en enb lo hi pump pump_only
 vsupply vdd 0 {vdd}
 ven en 0 {vdd}
 venb enb 0 0
-vchg chg 0 {high}
-vchgb chgb 0 {low}
+vlo lo 0 {high}
+vhi hi 0 {low}
 vpump pump 0 {level}
 .control
 {CONTROL}
@@ -379,7 +390,8 @@ def node_table(run: Path, build: Path, fastest: str) -> list[str]:
     return lines
 
 
-OPERATING_NETS = ("nbc", "nbp", "pd", "nd", "v1", "v2", "vhold", "xch.tail", "xch.x", "xbp.pg", "xbp.z")
+OPERATING_NETS = ("nbc", "nbp", "pd", "nd", "v1", "v2", "vhold", "xcmp.tail", "xcmp.a", "xcmp.b", "xcmp.y", "xbp.pg",
+                  "xbp.z")
 
 
 def operating_deck(header: Path, vdd: float) -> str:
@@ -410,24 +422,301 @@ def operating_point(run: Path, build: Path) -> list[str]:
     return lines
 
 
+# settling, comparator offset and mismatch spread
+
+SETTLE_POINTS = (("tt", "1.0"), ("ss_hot_3v0_low", "0.85"))
+SETTLE_SKIPPED = 40
+SETTLE_TOLERANCES = (2e-4, 5e-4)
+SETTLED_REFERENCE = 5
+SHOWN_DEVIATIONS = 10
+
+OFFSET_POINTS = (("ss_hot_3v0_low", "0.85"), ("tt", "1.0"))
+OFFSET_VOLTS = (0.045, -0.045)
+OFFSET_NET = "vref_offset"
+SHOWN_HALVES = 4
+SETTLED_HALVES = 3
+
+SPREAD_CORNER = "ss_hot_3v0_low"
+SPREAD_MIM = "0.85"
+SPREAD_FIGURES = ("t_mim_ns", "t_mos_ns", "window_low_v", "window_high_v", "ratio_error_pct", "freq_max_mhz")
+
+
+def spice_init(run: Path) -> Path:
+    folder = run / "spice"
+    if not (folder / ".spiceinit").is_file():
+        raise StudyError(f"{folder / '.spiceinit'} is missing; the decks must run in the run's compatibility mode")
+    return folder.resolve()
+
+
+def run_netlist(run: Path) -> Path:
+    path = run / "netlists" / "calosc.schematic.spice"
+    if not path.is_file():
+        raise StudyError(f"{path} is missing; run signoff on signoff/calosc.toml first")
+    return path.resolve()
+
+
+def run_point(run: Path, corner: str, mim: str, netlist: Path, folder: Path) -> Point:
+    header = corner_header(run, corner, mim)
+    folder.mkdir(parents=True, exist_ok=True)
+    return Point(header, netlist, folder.resolve(), vdd_of(header), float(mim), f"{corner}, mim {mim}")
+
+
+def parallel(jobs: int, tasks: list) -> list:
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return list(pool.map(lambda task: task(), tasks))
+
+
+def wanted(data: dict[str, np.ndarray], name: str, where: Path) -> np.ndarray:
+    if name not in data:
+        raise StudyError(f"{where}: no column {name}")
+    return data[name]
+
+
+def switch_time(time: np.ndarray, select: np.ndarray, vdd: float) -> float:
+    falls = crossings(time, select, vdd / 2, rising=False)
+    if len(falls) == 0:
+        raise StudyError("sel_mim never switched to the MOS reference")
+    return float(falls[0])
+
+
+def deviations(periods) -> np.ndarray:
+    """Each period's departure from the mean of the last five, as a fraction."""
+    periods = np.asarray(periods, dtype=float)
+    if len(periods) <= SETTLED_REFERENCE:
+        raise StudyError(f"{len(periods)} periods, too few to judge settling against the last {SETTLED_REFERENCE}")
+    return periods / periods[-SETTLED_REFERENCE:].mean() - 1
+
+
+def settled_after(periods, tolerance: float) -> int:
+    """How many periods pass before every period lies within tolerance of the mean of the last five."""
+    outside = np.nonzero(np.abs(deviations(periods)) > tolerance)[0]
+    count = 0 if len(outside) == 0 else int(outside[-1]) + 1
+    if count > len(periods) - SETTLED_REFERENCE:
+        raise StudyError(f"the periods never settle within {100 * tolerance:g} % of the mean of the last "
+                         f"{SETTLED_REFERENCE}")
+    return count
+
+
+def mode_periods(data: dict[str, np.ndarray], vdd: float, where: Path) -> dict[str, np.ndarray]:
+    time, osc, select = (wanted(data, name, where) for name in ("time", "v(osc)", "v(sel_mim)"))
+    switch = switch_time(time, select, vdd)
+    rising = crossings(time, osc, vdd / 2)
+    return {"MIM": np.diff(rising[rising < switch]), "MOS": np.diff(rising[rising > switch])}
+
+
+def settle_point(run: Path, netlist: Path, build: Path, corner: str, mim: str) -> list[str]:
+    point = run_point(run, corner, mim, netlist, build / f"settle_{corner}_mim_{mim}")
+    _, found = oscbench.prepare(point)
+    units, _ = oscbench.mim_devices(found)
+    where = point.folder / "osc"
+    data = oscbench.simulate(oscbench.osc_deck(point, units, SETTLE_SKIPPED), where, "osc.dat")
+    lines = []
+    for mode, periods in mode_periods(data, point.vdd, where).items():
+        departures = deviations(periods)
+        counts = []
+        for tolerance in SETTLE_TOLERANCES:
+            # a run that never settles within one tolerance still has its other figures printed
+            try:
+                counts.append(f"within {100 * tolerance:g} % after {settled_after(periods, tolerance)}")
+            except StudyError:
+                counts.append(f"never within {100 * tolerance:g} %")
+        settled = periods[-SETTLED_REFERENCE:].mean()
+        largest = np.abs(departures[len(periods) // 2:]).max()
+        lines.append(f"  {corner} mim {mim} {mode}: {len(periods)} periods, settled {settled * 1e9:.4f} ns,"
+                     f" {', '.join(counts)}; largest deviation over the second half {100 * largest:.4f} %")
+        shown = " ".join(f"{100 * value:+.4f}" for value in departures[:SHOWN_DEVIATIONS])
+        lines.append(f"    first deviations (%): {shown}")
+    return lines
+
+
+def settle_study(run: Path, build: Path, jobs: int) -> list[str]:
+    spice_init(run)
+    netlist = run_netlist(run)
+    tasks = [lambda corner=corner, mim=mim: settle_point(run, netlist, build, corner, mim)
+             for corner, mim in SETTLE_POINTS]
+    lines = [f"settling of the osc bench's periods, {SETTLE_SKIPPED} skipped in each mode, against the mean of the "
+             f"mode's last {SETTLED_REFERENCE} (counted in periods before the settled run)"]
+    for result in parallel(jobs, tasks):
+        lines += result
+    return lines
+
+
+def offset_netlist(text: str, volts: float) -> str:
+    """The netlist with a source of volts in series with the inn input of XCMP in calosc."""
+    if re.search(rf"\b{OFFSET_NET}\b", text):
+        raise StudyError(f"the netlist already holds a net {OFFSET_NET}")
+    lines = text.splitlines()
+    start = next((index for index, line in enumerate(lines) if re.match(r"\.subckt\s+calosc\s", line, re.I)), None)
+    if start is None:
+        raise StudyError("no calosc subcircuit")
+    for index in range(start + 1, len(lines)):
+        words = lines[index].split()
+        if words and words[0].lower() == ".ends":
+            break
+        if words and words[0].upper() == "XCMP":
+            if len(words) < 3 or words[2] != "vref":
+                raise StudyError("XCMP does not take vref on its second node")
+            words[2] = OFFSET_NET
+            edited = [" ".join(words), f"voffset {OFFSET_NET} vref dc {volts!r}"]
+            return "\n".join(lines[:index] + edited + lines[index + 1:]) + "\n" * text.endswith("\n")
+    raise StudyError("the calosc subcircuit holds no instance XCMP")
+
+
+def half_periods(time, osc, select, vdd: float) -> tuple[list[tuple[str, float]], dict[str, float]]:
+    """MOS half periods from the edge of osc that led to the mode change, each named by the pump's direction
+    (osc is high while it charges), and each direction's settled half period, the mean of its last three."""
+    switch = switch_time(time, select, vdd)
+    edges = sorted([(edge, "charge") for edge in crossings(time, osc, vdd / 2)]
+                   + [(edge, "discharge") for edge in crossings(time, osc, vdd / 2, rising=False)])
+    before = [index for index, (edge, _) in enumerate(edges) if edge <= switch]
+    if not before:
+        raise StudyError("no edge of osc before the mode change")
+    edges = edges[before[-1]:]
+    halves = [(kind, later - edge) for (edge, kind), (later, _) in zip(edges[:-1], edges[1:])]
+    settled = {}
+    for kind in ("charge", "discharge"):
+        values = [value for name, value in halves if name == kind]
+        if len(values) < SHOWN_HALVES + SETTLED_HALVES:
+            raise StudyError(f"{len(values)} MOS {kind} half periods, too few to compare with the settled one")
+        settled[kind] = float(np.mean(values[-SETTLED_HALVES:]))
+    return halves, settled
+
+
+def halves_line(wave: dict[str, np.ndarray], vdd: float, where: Path) -> str:
+    time, osc, select = (wanted(wave, name, where) for name in ("time", "v(osc)", "v(sel_mim)"))
+    halves, settled = half_periods(time, osc, select, vdd)
+    first = ", ".join(f"{kind} {value * 1e9:.2f} ({100 * (value / settled[kind] - 1):+.1f} %)"
+                      for kind, value in halves[:SHOWN_HALVES])
+    return (f"    first MOS half periods (ns): {first}; settled charge {settled['charge'] * 1e9:.2f},"
+            f" discharge {settled['discharge'] * 1e9:.2f}")
+
+
+def offset_study(run: Path, build: Path, jobs: int) -> list[str]:
+    spice_init(run)
+    text = run_netlist(run).read_text()
+    copies = build / "offset_netlists"
+    copies.mkdir(parents=True, exist_ok=True)
+    points = []
+    for volts in OFFSET_VOLTS:
+        name = f"{'plus' if volts > 0 else 'minus'}_{abs(volts) * 1e3:.0f}mv"
+        netlist = copies / f"calosc_{name}.spice"
+        netlist.write_text(offset_netlist(text, volts))
+        for corner, mim in OFFSET_POINTS:
+            points.append((corner, mim, volts, run_point(run, corner, mim, netlist.resolve(),
+                                                         build / f"offset_{corner}_mim_{mim}_{name}")))
+    cache = build / "oscbench"
+    tasks = []
+    for *_, point in points:
+        tasks += [lambda point=point: oscbench.osc_bench(point, cache), lambda point=point: oscbench.startup_bench(point)]
+    results = parallel(jobs, tasks)
+
+    lines = ["comparator offset as an ideal source in series with inn, osc and startup benches"]
+    for (corner, mim) in OFFSET_POINTS:
+        found = figures(run, corner, mim)
+        vdd = vdd_of(corner_header(run, corner, mim))
+        lines.append(f"  {corner} mim {mim}, no offset (the run): t_mim_ns {found['t_mim_ns']:.4f},"
+                     f" t_mos_ns {found['t_mos_ns']:.4f}, ratio_error_pct {found['ratio_error_pct']:.4f}")
+        where = run / "spec" / "osc" / f"{corner}_mim_{mim}" / "osc"
+        lines.append(halves_line(osc_waveform(run, corner, mim), vdd, where))
+        for index, (at, at_mim, volts, point) in enumerate(points):
+            if (at, at_mim) != (corner, mim):
+                continue
+            osc, startup = results[2 * index], results[2 * index + 1]
+            lines.append(f"  {corner} mim {mim}, {volts * 1e3:+.0f} mV: t_mim_ns {osc['t_mim_ns']:.4f},"
+                         f" t_mos_ns {osc['t_mos_ns']:.4f}, ratio_error_pct {osc['ratio_error_pct']:.4f},"
+                         f" startup_us {startup['startup_us']:.4f}")
+            where = point.folder / "osc"
+            lines.append(halves_line(waveform(where / "osc.dat"), point.vdd, where))
+    return lines
+
+
+def spread_figures(samples: dict[int, dict[str, float]]) -> dict:
+    """Sample standard deviations in % of the mean, the part of each period's that the window does not explain,
+    and the samples of the worst ratio error and the highest frequency."""
+    if len(samples) < 2:
+        raise StudyError(f"{len(samples)} mismatch samples, too few for a spread")
+    numbers = sorted(samples)
+
+    def relative(values: list[float]) -> float:
+        return float(100 * np.std(values, ddof=1) / np.mean(values))
+
+    result = {name: relative([samples[number][name] for number in numbers]) for name in ("t_mim_ns", "t_mos_ns")}
+    result["window"] = relative([samples[number]["window_high_v"] - samples[number]["window_low_v"]
+                                 for number in numbers])
+    for name in ("t_mim_ns", "t_mos_ns"):
+        rest = result[name] ** 2 - result["window"] ** 2
+        result[f"{name}_current"] = math.sqrt(rest) if rest >= 0 else None
+    result["worst"] = max(numbers, key=lambda number: samples[number]["ratio_error_pct"])
+    result["fastest"] = max(numbers, key=lambda number: samples[number]["freq_max_mhz"])
+    return result
+
+
+def read_samples(run: Path, corner: str, mim: str) -> dict[int, dict[str, float]]:
+    pattern = re.compile(rf"{re.escape(corner)}_mim_{re.escape(mim)}_sample_(\d+)")
+    samples = {}
+    for folder in (run / "spec" / "osc").glob(f"{corner}_mim_{mim}_sample_*"):
+        match = pattern.fullmatch(folder.name)
+        if not match:
+            continue
+        log = folder / "command.log"
+        found = read_figures(log)
+        missing = [name for name in SPREAD_FIGURES if name not in found]
+        if missing:
+            raise StudyError(f"{log} holds no {', '.join(missing)}")
+        garbled = [name for name in SPREAD_FIGURES if not math.isfinite(found[name])]
+        if garbled:
+            raise StudyError(f"{log}: {', '.join(garbled)} is not a number")
+        samples[int(match.group(1))] = found
+    if not samples:
+        raise StudyError(f"{run / 'spec' / 'osc'} holds no mismatch sample at {corner}, mim {mim}")
+    return samples
+
+
+def spread_study(run: Path, corner: str) -> list[str]:
+    samples = read_samples(run, corner, SPREAD_MIM)
+    found = spread_figures(samples)
+    share = lambda name: "none" if found[name] is None else f"{found[name]:.4f} %"
+    worst, fastest = found["worst"], found["fastest"]
+    return [
+        f"spread over {len(samples)} mismatch samples at {corner}, mim {SPREAD_MIM}"
+        " (sample standard deviation in % of the mean)",
+        f"  T_MIM {found['t_mim_ns']:.4f} %, T_MOS {found['t_mos_ns']:.4f} %,"
+        f" window (high - low) {found['window']:.4f} %",
+        f"  current's share, the part that the window does not explain, sqrt(sd_T^2 - sd_window^2):"
+        f" T_MIM {share('t_mim_ns_current')}, T_MOS {share('t_mos_ns_current')}",
+        f"  worst ratio_error_pct {samples[worst]['ratio_error_pct']:.4f} at sample {worst},"
+        f" highest freq_max_mhz {samples[fastest]['freq_max_mhz']:.5f} at sample {fastest}",
+    ]
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(description="loop delay, period equation and supply branches of the oscillator")
     parser.add_argument("--run", type=Path, default=ROOT / "build/signoff/calosc")
     parser.add_argument("--build", type=Path, default=ROOT / "build/study/loop")
-    parser.add_argument("--corner", help="corner of the delay study (default: the run's fastest)")
-    parser.add_argument("parts", nargs="*", default=["operating", "delay", "period", "supply", "nodes"])
+    parser.add_argument("--corner", help="corner of the delay study (default: the run's fastest) and of the spread "
+                                         f"(default: {SPREAD_CORNER})")
+    parser.add_argument("--jobs", "-j", type=int, default=3, help="simulations at once in settle and offset")
+    parser.add_argument("parts", nargs="*", default=["operating", "delay", "period", "supply", "nodes", "spread"],
+                        help="also settle and offset, which simulate for about a minute")
     args = parser.parse_args(argv)
+    # the run's start-up file selects the compatibility mode its decks ran in
+    if (args.run / "spice" / ".spiceinit").is_file():
+        os.environ["SPICE_USERINIT_DIR"] = str((args.run / "spice").resolve())
     studies = {"delay": lambda: delay_study(args.run, args.corner or fastest_corner(args.run)),
                "period": lambda: period_check(args.run, args.build),
                "supply": lambda: supply_table(args.run, args.build),
                "nodes": lambda: node_table(args.run, args.build, fastest_corner(args.run)),
-               "operating": lambda: operating_point(args.run, args.build)}
+               "operating": lambda: operating_point(args.run, args.build),
+               "settle": lambda: settle_study(args.run, args.build, args.jobs),
+               "offset": lambda: offset_study(args.run, args.build, args.jobs),
+               "spread": lambda: spread_study(args.run, args.corner or SPREAD_CORNER)}
     try:
         for part in args.parts:
             if part not in studies:
                 raise StudyError(f"no study {part}")
             print("\n".join(studies[part]()))
-    except (StudyError, BenchError, MeasureError, NgspiceError, cal.CalibrationError, OSError) as error:
+    except (StudyError, BenchError, MeasureError, NetlistError, NgspiceError, cal.CalibrationError,
+            OSError) as error:
         print(f"loop study: {error}", file=sys.stderr)
         return 2
     return 0

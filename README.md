@@ -142,7 +142,7 @@ A missing or unreadable cells.toml, an unknown primitive, device or cell, a para
 
 ## Calibration oscillator
 
-The oscillator's schematic is `blocks/calosc/calosc.spice` (subcircuit `calosc vdd vss en sel_mim osc` and the cells it uses). Until its layout is drawn, `signoff run signoff/calosc.toml` holds the schematic to every row of the oscillator's specification at the ten locked corners and the three MIM points, runs 40 mismatch samples and plants both oscillator faults. Its two benches are commands:
+The oscillator's schematic is `blocks/calosc/calosc.spice` (subcircuit `calosc vdd vss en sel_mim osc` and the cells it uses). Until its layout is drawn, `signoff run signoff/calosc.toml` holds the schematic to every row of the oscillator's specification at the eleven locked corners and the three MIM points, runs 40 mismatch samples at tt and 40 at ss_hot_3v0_low, and plants both oscillator faults. Its two benches are commands:
 
     python3 -m jelcal.oscbench osc [--cache DIR]
     python3 -m jelcal.oscbench startup
@@ -153,9 +153,13 @@ Each reads the variables that signoff sets for a run (`SIGNOFF_HEADER`, `SIGNOFF
 
 runs the bias source's benches under `blocks/calosc/benches` at every corner of `signoff/calosc.limits.toml`, and
 
-    python3 blocks/calosc/study/loop.py [--run DIR] [--corner CORNER] [operating delay period supply nodes]
+    python3 blocks/calosc/study/loop.py [--run DIR] [--corner CORNER] [-j JOBS] [operating delay period supply nodes spread settle offset]
 
-reads the waveforms of a finished `signoff run` or `signoff sim` of the `osc` bench (default `build/signoff/calosc`) and prints the operating point, the loop delay (at `--corner`, by default the corner of the run's highest freq_max_mhz), the period equation against the transient, the supply by branch and the pump node's capacitance of the design document.
+reads the waveforms of a finished `signoff run` or `signoff sim` of the `osc` bench (default `build/signoff/calosc`) and prints the operating point, the loop delay (at `--corner`, by default the corner of the run's highest freq_max_mhz), the period equation against the transient, the supply by branch, the pump node's capacitance and the spread of the periods over the run's mismatch samples (at `--corner`, by default ss_hot_3v0_low) of the design document. `settle` and `offset` simulate for about a minute and are left out unless named: `settle` runs the `osc` deck with 40 periods skipped in each mode and prints how many periods each mode needs to settle, and `offset` runs both benches on copies of the netlist with a ±45 mV source in series with the comparator's reference input.
+
+    python3 blocks/calosc/study/grid.py [run | report] [--build DIR] [--corner CORNERS] [-j JOBS]
+
+runs the `osc` bench at mim = 0.85 on a grid of 135 corners (five processes, three passive corners, three supplies and three temperatures) through `signoff sim`, from a configuration that it writes into `--build` (default `build/grid`), and prints every point sorted by ratio error with the worst, fastest and slowest points; `report` reads a finished run again. It runs outside CI and takes about 6 minutes on seven cores.
 
 ## Layout checks
 
