@@ -51,7 +51,7 @@ Circuit
      - Instances
      - Design
    * - bias sources
-     - XBC (comparators), XBP (pump)
+     - XBC (comparator), XBP (pump)
      - two copies of ``jc_bias``, each with its own start-up circuit (Bias
        source, below); I_REF = 10.08 µA at tt
    * - charging mirror
@@ -96,18 +96,19 @@ Circuit
      - ``jc_inv``; ``osc`` is high while the pump charges
 
 The comparator and its reference switch form the latch of the loop. When
-``hi`` rises at V2, the reference drops to V1, so the comparator's input swings 0.2 V the way it has just decided, one inverter
-after ``hi``, and the decision holds while ``sense`` turns. With ``en`` low the comparator holds ``hi`` low,
+``hi`` rises at V2, the reference drops to V1 one inverter later, so the
+comparator's input swings 0.2 V the way it has just decided, and the decision
+holds while ``sense`` turns. With ``en`` low the comparator holds ``hi`` low,
 so the loop rests in its charging state with the reference at V2, while the
 pump's sources are off. Two orderings matter in the switch. ``lo`` switches it
-one inverter before ``lob``, and the charge that its gates couple into ``vref``
-then pushes the reference away from ``sense`` at both thresholds. With the
-order reversed, or with the switch driven from the comparator's first
-inverter, the loop chattered at about 1 ns after each decision in trials on
-the working tree (below, Comparator). The overlap of the two gates during a
-switch moves a little charge between V1 and V2 at every reversal, which shows
-as a ripple of up to 5.3 mV on V1 in the ``osc`` bench's disturb figures
-(Mode change).
+one inverter before ``lob``, and the charge that its gates couple into
+``vref`` then pushes the reference away from ``sense`` at both thresholds.
+With the switch driven from the comparator's first inverter, which reverses
+that order, the loop chattered at about 1 ns after each decision in trials on
+the working tree (Loop delay). The overlap of the two gates during a switch
+moves a little charge between V1 and V2 at every reversal, which shows as a
+ripple of up to 5.3 mV on V1 in the ``osc`` bench's disturb figures (Mode
+change).
 
 .. list-table:: Logic cells
    :header-rows: 1
@@ -1201,7 +1202,10 @@ netlist's cards and the deck, and every later run reads its result.
        reference's C(v) at 21 biases over that window (a third deck)
    * - disturb_v1_mv, disturb_v2_mv, both_asserted_ns
      - the largest change of V1 and V2 from the mode change to the end of the
-       MOS periods, and the longest time with ``hi`` and ``lo`` both high
+       MOS periods, which with one comparator is the reference switch's
+       ripple (Mode change), and the longest time with ``hi`` and ``lo``
+       both above vdd / 2; ``lo`` is the inverse of ``hi``, so this is one
+       inverter's crossover unless the loop stalls between its states
 
 The ``osc`` deck starts from the operating point with ``cmim`` and ``sense``
 held at the middle of the window and the idle MOS reference at the hold tap,
@@ -1366,6 +1370,34 @@ the ``startup`` run is shorter by half, since the design settles at 1.8 µs
 at tt and its run ends ten settled periods later. The design now settles
 within two periods (Settling), so the skipped periods are the next lever.
 
+``.ci/run`` on a clean clone of commit 5b55655, with an empty HOME and pinned
+to cores 0 and 1 (``taskset -c 0,1``), passed in 34 min 47 s. The
+oscillator's configuration, now with 113 ``osc``, 33 ``startup`` and 66
+fault runs, took 22 min 1 s of spec and 8 min 8 s of faults, 30 min 9 s in
+all, against 37 min 21 s for 70 ``osc`` runs at 5e8ebb7; the spec table is
+the one of Results. The ``startup`` runs are shorter, and the faulted runs
+of the doubled mirror run fastest.
+
+.. list-table:: CI of commit 5b55655 on two cores
+   :header-rows: 1
+
+   * - Stage
+     - Time
+   * - system packages, tools
+     - 0 s
+   * - build (``make -j2``, with the venv)
+     - 49 s
+   * - test: layout checks, calibration arithmetic, pytest (651 tests,
+       106 s), ``signoff run signoff/primitives.toml`` and the oscillator's
+       drc, lvs and pex of its two arrays
+     - 3 min 49 s
+   * - test: ``signoff run signoff/calosc.toml``, spec
+     - 22 min 1 s
+   * - test: ``signoff run signoff/calosc.toml``, faults
+     - 8 min 8 s
+   * - whole run
+     - 34 min 47 s
+
 Bias source
 -----------
 
@@ -1516,7 +1548,7 @@ every node at 0 V, to the last moment I_REF lies outside 2 % of its value at
 12 µs. The start-up injection device carries under 1.4 pA once the loop runs at
 every corner. The supply is 1.40 times I_REF at every corner, the ratio of the
 mirror's branches, and the supply budget of 30 µA for the pump's source and
-20 µA for the comparators' source holds with 16.0 µA at worst. A consumer draws
+20 µA for the comparator's source holds with 16.0 µA at worst. A consumer draws
 under 7 pA with ``en`` low (``bias_off``).
 
 Open points of the bias source, from the study and not rerun here: I_REF
@@ -1538,7 +1570,7 @@ draws no current and every tap rises to vdd. V2 and V1 are the two ends of the
 ninth pfet of the first ladder, which sets the window. The second ladder, at
 three quarters of the width, gives ``vhold`` at the level of V1 and shares only
 the supplies and ``en`` with the first, so the charge that a mode change puts
-on ``vhold`` does not reach the comparators. Two nfet gate capacitors of
+on ``vhold`` does not reach the comparator. Two nfet gate capacitors of
 W = 20 µm, L = 18 µm (about 2 pF) sit on each of V1 and V2.
 
 .. list-table:: Devices of jc_thresholds
@@ -1645,7 +1677,7 @@ any inversion level, because they carry one current at one operating point.
 With thick-oxide devices at 3.0 V and -40 °C each device of a five-step ladder
 sits 0.6 V from a threshold near 1.1 V, so the ladder carries under a
 picoampere. It could not charge the comparator inputs and the hold tap's
-gate within the 20 µs start-up limit, nor hold them against the comparators'
+gate within the 20 µs start-up limit, nor hold them against the comparator's
 kickback. Ladders that carry a useful current (transmission gates, triode
 devices) divide vdd by a ratio that moves by about 0.1 vdd over the corners,
 because each device's resistance follows its own gate voltage and body bias.

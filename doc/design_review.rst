@@ -201,7 +201,10 @@ First review
        5e8ebb7, against 20.1 s and 56.3 s before the bench changes, not the
        8 s planned. CI on a clean clone of 5e8ebb7 on two cores took
        40 min 39 s, 37 min 21 s of it the oscillator's configuration
-       (``jelcal:bench_time``). No extracted run exists yet
+       (``jelcal:bench_time``). With one comparator (5b55655) one ``osc``
+       run takes 20.3 s to 21.5 s and one ``startup`` run 20.5 s, and CI on
+       a clean clone on two cores took 34 min 47 s, 30 min 9 s of it the
+       oscillator with 113 ``osc`` runs. No extracted run exists yet
        (``calosc:spec:*``).
    * - R12
      - Magic's extraction counts 0.084 fF/µm² of met4-over-met3 overlap inside
@@ -436,5 +439,7 @@ document).
        settles within three periods and fewer devices.
      - The design settles within two periods after the operating point and
        after a mode change (``loop.py settle``). One ``osc`` run takes 20.3 s
-       to 21.5 s and one ``startup`` run 20.5 s of one core at tt. The bench
-       still skips ten periods (``jelcal:bench_time``).
+       to 21.5 s and one ``startup`` run 20.5 s of one core at tt, and the
+       oscillator's configuration took 30 min 9 s of a 34 min 47 s CI run on
+       two cores (5b55655). The bench still skips ten periods
+       (``jelcal:bench_time``).
