@@ -466,12 +466,6 @@ def parallel(jobs: int, tasks: list) -> list:
         return list(pool.map(lambda task: task(), tasks))
 
 
-def wanted(data: dict[str, np.ndarray], name: str, where: Path) -> np.ndarray:
-    if name not in data:
-        raise StudyError(f"{where}: no column {name}")
-    return data[name]
-
-
 def switch_time(time: np.ndarray, select: np.ndarray, vdd: float) -> float:
     falls = crossings(time, select, vdd / 2, rising=False)
     if len(falls) == 0:
@@ -498,7 +492,7 @@ def settled_after(periods, tolerance: float) -> int:
 
 
 def mode_periods(data: dict[str, np.ndarray], vdd: float, where: Path) -> dict[str, np.ndarray]:
-    time, osc, select = (wanted(data, name, where) for name in ("time", "v(osc)", "v(sel_mim)"))
+    time, osc, select = (oscbench.column(data, name, where) for name in ("time", "v(osc)", "v(sel_mim)"))
     switch = switch_time(time, select, vdd)
     rising = crossings(time, osc, vdd / 2)
     return {"MIM": np.diff(rising[rising < switch]), "MOS": np.diff(rising[rising > switch])}
@@ -583,7 +577,7 @@ def half_periods(time, osc, select, vdd: float) -> tuple[list[tuple[str, float]]
 
 
 def halves_line(wave: dict[str, np.ndarray], vdd: float, where: Path) -> str:
-    time, osc, select = (wanted(wave, name, where) for name in ("time", "v(osc)", "v(sel_mim)"))
+    time, osc, select = (oscbench.column(wave, name, where) for name in ("time", "v(osc)", "v(sel_mim)"))
     halves, settled = half_periods(time, osc, select, vdd)
     first = ", ".join(f"{kind} {value * 1e9:.2f} ({100 * (value / settled[kind] - 1):+.1f} %)"
                       for kind, value in halves[:SHOWN_HALVES])
