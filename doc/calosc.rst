@@ -199,47 +199,47 @@ sense node held, the DC solution of the loop puts it at its balance point
      - ss_cold_3v0_high
    * - pump bias source and its start-up
      - 30
-     - 14.07
-     - 15.87
-     - 12.34
+     - 14.02
+     - 15.81
+     - 12.28
    * - charging mirror and pump
      - 50
-     - 66.98
-     - 80.55
-     - 57.71
+     - 66.73
+     - 76.41
+     - 57.80
    * - comparator bias source
      - 20
-     - 14.07
-     - 15.87
-     - 12.34
+     - 14.02
+     - 15.81
+     - 12.28
    * - comparator
      - 75
-     - 50.97
-     - 62.61
-     - 43.24
+     - 50.79
+     - 61.97
+     - 43.21
    * - threshold generator with hold ladder
      - 20
      - 10.98
-     - 10.97
+     - 10.98
      - 9.78
    * - reference switch, select gates and output
      - 20
-     - 0.73
-     - 0.99
+     - 0.72
+     - 0.96
      - 0.54
    * - total
      - 215
-     - 157.81
-     - 186.87
-     - 135.95
+     - 157.25
+     - 181.94
+     - 135.88
 
 Each branch has its own 0 V source in a copy of the top cell made by
 ``python3 blocks/calosc/study/loop.py supply``, and its current is averaged
 over three whole periods after 1 µs, on the headers of the run named in
-Results. The charging mirror and pump draw 80.6 µA at ff_hot_3v6_high against
+Results and in its compatibility mode. The charging mirror and pump draw 76.4 µA at ff_hot_3v6_high against
 the 50 µA of the plan's table, because both pump currents run all the time and
 one of them is dumped to a rail (``jelcal:supply_branches``). The comparator
-draws 62.6 µA there against 75 µA, and the total, 186.9 µA, is under the
+draws 62.0 µA there against 75 µA, and the total, 181.9 µA, is under the
 215 µA budget. The supply_current row (at most 250 µA) reads 182.7 µA at worst
 over the eleven locked corners (Results).
 
@@ -368,13 +368,13 @@ the window, C(v) from an AC sweep of the reference and the delays from the
    * - mean C over the window
      - 10.0378 pF
    * - I_up, I_down
-     - 29.997 µA, 31.509 µA
+     - 29.883 µA, 31.392 µA
    * - t_upper, t_lower
      - 4.33 ns, 0.84 ns
    * - period from the equation
-     - 145.97 ns
+     - 146.48 ns
    * - period from the transient
-     - 144.16 ns (+1.26 %)
+     - 144.16 ns (+1.61 %)
 
 The delays here are the whole time from the crossing of the threshold to the
 edge of ``osc``, the comparator's trip offset included, so they widen the
@@ -1762,7 +1762,7 @@ vss, so ``out`` (``hi`` in the oscillator) is low.
      - 0.5
      - 4
 
-It draws 43.2 µA to 62.6 µA in the oscillator (Charge pump and frequency), against the
+It draws 43.2 µA to 62.0 µA in the oscillator (Charge pump and frequency), against the
 75 µA of the plan. In the loop its delay and the inverters' give the loop
 delay of 1.49 ns to 1.53 ns per threshold at the fastest corners (Loop
 delay). The trials that led to it are in the Loop delay section. The

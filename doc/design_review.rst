@@ -169,9 +169,9 @@ First review
        145.3 µA at ss_cold_3v0_high; the charging mirror and pump
        draw 80.6 µA against their 60 µA and the comparators 71.9 µA against
        70 µA. With one comparator (signoff run of ca3dd69): 182.7 µA at worst
-       over the 33 points, and 186.9 µA by branch at ff_hot_3v6_high, with
-       the comparator at 62.6 µA against 75 µA and the charging mirror and
-       pump at 80.6 µA against the 50 µA of the present plan
+       over the 33 points, and 181.9 µA by branch at ff_hot_3v6_high, with
+       the comparator at 62.0 µA against 75 µA and the charging mirror and
+       pump at 76.4 µA against the 50 µA of the present plan
        (``jelcal:supply_branches``).
    * - R10
      - The ratio budget left out the MOS reference's capacitance drift as the
@@ -415,8 +415,8 @@ document).
      - medium
      - One comparator whose reference is switched between V1 and V2,
        budgeted at 75 µA.
-     - Built in ca3dd69: the comparator draws 62.6 µA at ff_hot_3v6_high, the
-       total 186.9 µA by branch and 182.7 µA at worst over the 33 points. The
+     - Built in ca3dd69: the comparator draws 62.0 µA at ff_hot_3v6_high, the
+       total 181.9 µA by branch and 182.7 µA at worst over the 33 points. The
        latch is the comparator with its reference switch (oscillator design
        document, Circuit).
    * - U5
