@@ -29,10 +29,10 @@ GROUNDS = ("vss", *GLOBAL)
 START = (WINDOW[0] + WINDOW[1]) / 2
 
 PERIODS = 3
-# each mode's three periods are measured after this many, in place of the count logic's wait. From the
-# operating point the MIM periods settle into their periodic state over about ten periods at the hot
-# corners (0.16 % at ss_hot_3v0_low after one), and after the mode change the MOS periods settle alike
-SKIPPED = 10
+# each mode's three periods are measured after this many, in place of the count logic's wait. The
+# periods settle within three, from the operating point and after the mode change alike, and with three
+# skipped the figures agree with a run that skips thirty within 0.007 % of ratio error
+SKIPPED = 3
 SWITCH_LATE = 5e-9
 WITHIN_LIMIT = 5.0
 OSC_HORIZON = 12e-6
@@ -498,7 +498,7 @@ def prepare(point: Point) -> tuple[dict[str, Subcircuit], list[Leaf]]:
     return cells, found
 
 
-def osc_bench(point: Point, cache: Path = CACHE) -> dict:
+def osc_bench(point: Point, cache: Path = CACHE, skipped: int = SKIPPED) -> dict:
     _, found = prepare(point)
     units, under_test = mim_devices(found)
     devices = mos_reference(found)
@@ -506,7 +506,7 @@ def osc_bench(point: Point, cache: Path = CACHE) -> dict:
 
     nominal = nominal_farads(point.netlist, units, cache)
     run = point.folder / "osc"
-    data = simulate(osc_deck(point, units), run, "osc.dat")
+    data = simulate(osc_deck(point, units, skipped), run, "osc.dat")
     scaled = point.mim * mim_farads(run, len(units))
     r_ideal = float(scaled[selected].sum() / nominal[selected].sum())
 
@@ -523,12 +523,12 @@ def osc_bench(point: Point, cache: Path = CACHE) -> dict:
         raise BenchError(f"{run}: sel_mim never switched to the MOS reference")
     switch, switched = float(time[low_select[0] - 1]), float(time[low_select[0]])
     rising = crossings(time, osc, half)
-    mim_edges = whole_periods(rising[rising < switch][SKIPPED:])
+    mim_edges = whole_periods(rising[rising < switch][skipped:])
     upper_crossing = crossings(time, osc, half, rising=False)
     upper_crossing = upper_crossing[(upper_crossing > mim_edges[-1]) & (upper_crossing <= switch)]
     if len(upper_crossing) == 0 or switched - upper_crossing[0] > SWITCH_LATE:
         raise BenchError(f"{run}: sel_mim switched more than {SWITCH_LATE * 1e9:g} ns after the upper crossing")
-    mos_edges = whole_periods(rising[rising > switch][SKIPPED:])
+    mos_edges = whole_periods(rising[rising > switch][skipped:])
 
     t_mim, t_mos = mean_period(mim_edges), mean_period(mos_edges)
     swept = (time >= mos_edges[0]) & (time <= mos_edges[-1])

@@ -107,6 +107,7 @@ def test_fastest_corner_of_a_missing_or_garbled_run(tmp_path):
 
 
 @pytest.mark.parametrize("part, reason", [("settle", "spiceinit is missing"), ("offset", "spiceinit is missing"),
+                                          ("drift", "spiceinit is missing"), ("skips", "spiceinit is missing"),
                                           ("spread", "holds no mismatch sample")])
 def test_new_parts_on_a_missing_run_exit_2(tmp_path, capsys, part, reason):
     assert loop.main(["--run", str(tmp_path / "none"), "--build", str(tmp_path / "build"), part]) == 2
@@ -139,6 +140,66 @@ def test_periods_that_never_settle():
 def test_too_few_periods_to_settle(periods):
     with pytest.raises(loop.StudyError, match="too few"):
         loop.settled_after(periods, 2e-4)
+
+
+# node drift
+
+DECK = "calosc osc bench\n.control\nwrdata osc.dat v(osc) v(xdut.v1)\n.endc\n"
+
+
+def test_drift_deck_adds_only_new_nets():
+    deck = loop.drift_deck(DECK, ("v1", "xbc.pg"))
+    assert "wrdata osc.dat v(osc) v(xdut.v1) v(xdut.xbc.pg)\n" in deck
+
+
+@pytest.mark.parametrize("deck", [DECK.replace("wrdata osc.dat", "wrdata other.dat"), DECK + "wrdata osc.dat v(osc)\n"])
+def test_drift_deck_needs_one_osc_wrdata(deck):
+    with pytest.raises(loop.StudyError, match="single wrdata"):
+        loop.drift_deck(deck, ("v1",))
+
+
+def test_period_means_by_hand():
+    # a ramp of 1 V/s has the mean of each period at its middle
+    time = np.linspace(0, 10, 101)
+    assert loop.period_means(time, time, [0, 2, 5, 10]) == pytest.approx([1.0, 3.5, 7.5])
+
+
+def test_drift_rows_by_hand():
+    settled, departures = loop.drift_rows(np.array([1.3, 1.1, 1.0, 1.0, 1.0, 1.0, 1.0]))
+    assert settled == pytest.approx(1.0)
+    assert departures[:3] == pytest.approx([0.3, 0.1, 0.0])
+
+
+def test_drift_rows_too_few_periods():
+    with pytest.raises(loop.StudyError, match="too few"):
+        loop.drift_rows(np.ones(5))
+
+
+def test_recovery_by_hand():
+    # halving every period is 1 / ln 2 periods an e-fold
+    assert loop.recovery([8.0, 4.0, 2.0, 1.0]) == pytest.approx(1 / np.log(2))
+
+
+@pytest.mark.parametrize("departures", [[1.0, 2.0], [1.0, -0.5], [-1.0, -1.0], [1.0]])
+def test_recovery_needs_a_decay(departures):
+    with pytest.raises(loop.StudyError, match="do not decay"):
+        loop.recovery(departures)
+
+
+# skipped periods
+
+@pytest.mark.parametrize("ratio, frequency", [(2.51, 10.01), (2.49, 9.99)])
+def test_skip_changes_either_sense(ratio, frequency):
+    figures = {30: {"ratio_error_pct": 2.50, "freq_max_mhz": 10.0}, 2: {"ratio_error_pct": ratio, "freq_max_mhz": frequency}}
+    change = loop.skip_changes(figures)
+    assert list(change) == [2]
+    assert change[2][0] == pytest.approx(ratio - 2.50)
+    assert change[2][1] == pytest.approx(10 * (frequency - 10.0))
+
+
+def test_skip_changes_need_the_reference_run():
+    with pytest.raises(loop.StudyError, match="skips 30"):
+        loop.skip_changes({2: {"ratio_error_pct": 2.5, "freq_max_mhz": 10.0}})
 
 
 # comparator offset

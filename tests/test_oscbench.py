@@ -145,10 +145,10 @@ def test_osc_deck_waits_for_the_periods_asked():
     default = oscbench.osc_deck(point, units)
     assert default == oscbench.osc_deck(point, units, oscbench.SKIPPED)
     assert "tran 1e-09 1.2e-05 0 1e-09" in default and "while stops lt 100" in default
-    # 43 periods in place of 13 stretch the horizon and the stops alike
+    # 43 periods in place of 6 stretch the horizon and the stops alike
     longer = oscbench.osc_deck(point, units, 40)
     assert longer.count("rises gt 43") == 2
-    assert f"tran 1e-09 {12e-6 * (43 / 13)!r} 0 1e-09" in longer and "while stops lt 331" in longer
+    assert f"tran 1e-09 {12e-6 * (43 / 6)!r} 0 1e-09" in longer and "while stops lt 717" in longer
 
 
 def test_hierarchy_walk_of_a_flat_netlist():

@@ -5,6 +5,7 @@ import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from time import perf_counter
 
 import numpy as np
 
@@ -535,6 +536,136 @@ def settle_study(run: Path, build: Path, jobs: int) -> list[str]:
     return lines
 
 
+DRIFT_POINTS = SETTLE_POINTS
+DRIFT_SKIPPED = 20
+DRIFT_NETS = ("nbc", "nbp", "xbc.pg", "xbc.na", "xbp.pg", "xbp.na", "pd", "nd", "pu", "pl", "xcmp.tail", "v1", "v2",
+              "vhold", "vref")
+# the idle capacitor, held at vhold
+IDLE = {"MIM": "cmos", "MOS": "cmim"}
+SHOWN_PERIODS = (1, 2, 3, 4, 6, 10)
+
+
+def drift_deck(deck: str, nets: tuple[str, ...]) -> str:
+    """The osc deck with every net of nets that it does not probe yet written beside its own probes."""
+    found = re.findall(r"^wrdata osc\.dat .*$", deck, re.M)
+    if len(found) != 1:
+        raise StudyError("the osc deck has no single wrdata line for osc.dat")
+    present = found[0].split()
+    extra = [f"v(xdut.{net})" for net in nets if f"v(xdut.{net})" not in present]
+    return deck.replace(found[0], " ".join([found[0], *extra]), 1)
+
+
+def period_means(time, values, edges) -> np.ndarray:
+    """The mean of values over each period between successive edges."""
+    return np.array([oscbench.mean_between(time, values, start, end) for start, end in zip(edges[:-1], edges[1:])])
+
+
+def drift_rows(means: np.ndarray) -> tuple[float, np.ndarray]:
+    """The settled level (the mean of the last five periods' means) and each period's departure from it."""
+    if len(means) <= SETTLED_REFERENCE:
+        raise StudyError(f"{len(means)} periods, too few to judge drift against the last {SETTLED_REFERENCE}")
+    settled = float(means[-SETTLED_REFERENCE:].mean())
+    return settled, means - settled
+
+
+def recovery(departures) -> float:
+    """Periods for each e-fold of a decay, from its first and last departures, which must share a sign."""
+    departures = np.asarray(departures, dtype=float)
+    if len(departures) < 2 or not departures[0] * departures[-1] > 0 or abs(departures[-1]) >= abs(departures[0]):
+        raise StudyError("the departures do not decay towards the level")
+    return (len(departures) - 1) / math.log(departures[0] / departures[-1])
+
+
+def drift_point(run: Path, netlist: Path, build: Path, corner: str, mim: str) -> list[str]:
+    point = run_point(run, corner, mim, netlist, build / f"drift_{corner}_mim_{mim}")
+    _, found = oscbench.prepare(point)
+    units, _ = oscbench.mim_devices(found)
+    where = point.folder / "osc"
+    nets = DRIFT_NETS + tuple(IDLE.values())
+    data = oscbench.simulate(drift_deck(oscbench.osc_deck(point, units, DRIFT_SKIPPED), nets), where, "osc.dat")
+    time, osc, select = (oscbench.column(data, name, where) for name in ("time", "v(osc)", "v(sel_mim)"))
+    switch = switch_time(time, select, point.vdd)
+    rising = crossings(time, osc, point.vdd / 2)
+    heading = " ".join(f"{k:>8d}" for k in SHOWN_PERIODS)
+    lines = []
+    for mode, edges in (("MIM", rising[rising < switch]), ("MOS", rising[rising > switch])):
+        lines.append(f"  {corner} mim {mim} {mode} ({len(edges) - 1} periods): departure of each period's mean "
+                     f"from the settled level (mV) after period {heading}")
+        for net in (*DRIFT_NETS, IDLE[mode]):
+            settled, departures = drift_rows(period_means(time, oscbench.column(data, f"v(xdut.{net})", where),
+                                                           edges))
+            shown = " ".join(f"{1e3 * departures[k - 1]:+8.3f}" for k in SHOWN_PERIODS if k <= len(departures))
+            lines.append(f"    {net:10s} settled {settled:.4f} V {shown}")
+        if mode == "MOS":
+            # vhold returns to its level before the change, to which the drift rows' last five are no guide
+            level = oscbench.mean_between(time, oscbench.column(data, "v(xdut.vhold)", where), held[0], held[-1])
+            back = period_means(time, oscbench.column(data, "v(xdut.vhold)", where), edges) - level
+            lines.append(f"    vhold against its level of {level:.4f} V before the change (mV): first period "
+                         f"{1e3 * back[0]:+.3f}, last {1e3 * back[-1]:+.3f}, {recovery(back):.2f} periods an e-fold")
+        held = edges
+        periods = np.diff(edges)
+        settled, departures = drift_rows(periods)
+        shown = " ".join(f"{100 * departures[k - 1] / settled:+8.4f}" for k in SHOWN_PERIODS if k <= len(departures))
+        lines.append(f"    {'period':10s} settled {1e9 * settled:.4f} ns (departure in %) {shown}")
+    return lines
+
+
+def drift_study(run: Path, build: Path, jobs: int) -> list[str]:
+    spice_init(run)
+    netlist = run_netlist(run)
+    tasks = [lambda corner=corner, mim=mim: drift_point(run, netlist, build, corner, mim)
+             for corner, mim in DRIFT_POINTS]
+    lines = [f"node drift over the osc bench's periods, {DRIFT_SKIPPED} skipped in each mode; each period's mean "
+             f"against the mean of the mode's last {SETTLED_REFERENCE}"]
+    for result in parallel(jobs, tasks):
+        lines += result
+    return lines
+
+
+SKIP_POINTS = (("tt", "1.0"), ("ss_hot_3v0_low", "0.85"), ("sf_cold_3v0_high", "1.15"))
+SKIP_COUNTS = (1, 2, 3, 5, 10)
+SKIP_REFERENCE = 30
+SKIP_FIGURES = ("ratio_error_pct", "freq_max_mhz")
+
+
+def skip_point(run: Path, netlist: Path, build: Path, corner: str, mim: str, skipped: int) -> dict:
+    point = run_point(run, corner, mim, netlist, build / f"skip_{corner}_mim_{mim}_{skipped}")
+    started = perf_counter()
+    figures = oscbench.osc_bench(point, build / "cache", skipped)
+    return {**figures, "seconds": perf_counter() - started}
+
+
+def skip_changes(figures: dict[int, dict], reference: int = SKIP_REFERENCE) -> dict[int, tuple[float, float]]:
+    """For each count of skipped periods but the reference, the change of ratio error (absolute, in % points) and
+    of the highest frequency (in %) against the run that skips the reference count."""
+    if reference not in figures:
+        raise StudyError(f"no run that skips {reference} periods to compare with")
+    base = figures[reference]
+    return {count: (values["ratio_error_pct"] - base["ratio_error_pct"],
+                    100 * (values["freq_max_mhz"] / base["freq_max_mhz"] - 1))
+            for count, values in figures.items() if count != reference}
+
+
+def skip_study(run: Path, build: Path, jobs: int) -> list[str]:
+    spice_init(run)
+    netlist = run_netlist(run)
+    counts = (*SKIP_COUNTS, SKIP_REFERENCE)
+    tasks = [lambda corner=corner, mim=mim, count=count: skip_point(run, netlist, build, corner, mim, count)
+             for corner, mim in SKIP_POINTS for count in counts]
+    results = iter(parallel(jobs, tasks))
+    lines = [f"osc bench figures against a run that skips {SKIP_REFERENCE} periods in each mode (ratio error in % "
+             f"points, frequency in %; seconds of each run beside {jobs - 1} others)"]
+    for corner, mim in SKIP_POINTS:
+        figures = {count: next(results) for count in counts}
+        base = figures[SKIP_REFERENCE]
+        lines.append(f"  {corner} mim {mim}: {SKIP_REFERENCE} skipped, ratio error {base['ratio_error_pct']:.4f} %, "
+                     f"{base['freq_max_mhz']:.5f} MHz, {base['seconds']:.1f} s")
+        for count, (ratio, frequency) in skip_changes(figures).items():
+            lines.append(f"    {count:2d} skipped: ratio error {ratio:+.4f}, frequency {frequency:+.4f} %, "
+                         f"{figures[count]['seconds']:.1f} s")
+    return lines
+
+
 def offset_netlist(text: str, volts: float) -> str:
     """The netlist with a source of volts in series with the inn input of XCMP in calosc."""
     if re.search(rf"\b{OFFSET_NET}\b", text):
@@ -691,7 +822,7 @@ def main(argv: list[str] | None = None) -> int:
                                          f"(default: {SPREAD_CORNER})")
     parser.add_argument("--jobs", "-j", type=int, default=3, help="simulations at once in settle and offset")
     parser.add_argument("parts", nargs="*", default=["operating", "delay", "period", "supply", "nodes", "spread"],
-                        help="also settle and offset, which simulate for about a minute")
+                        help="also settle, drift, skips and offset, which simulate for minutes")
     args = parser.parse_args(argv)
     # the run's start-up file selects the compatibility mode its decks ran in
     if (args.run / "spice" / ".spiceinit").is_file():
@@ -702,6 +833,8 @@ def main(argv: list[str] | None = None) -> int:
                "nodes": lambda: node_table(args.run, args.build, fastest_corner(args.run)),
                "operating": lambda: operating_point(args.run, args.build),
                "settle": lambda: settle_study(args.run, args.build, args.jobs),
+               "drift": lambda: drift_study(args.run, args.build, args.jobs),
+               "skips": lambda: skip_study(args.run, args.build, args.jobs),
                "offset": lambda: offset_study(args.run, args.build, args.jobs),
                "spread": lambda: spread_study(args.run, args.corner or SPREAD_CORNER)}
     try:

@@ -155,7 +155,7 @@ runs the bias source's benches under `blocks/calosc/benches` at every corner of 
 
     python3 blocks/calosc/study/loop.py [--run DIR] [--corner CORNER] [-j JOBS] [operating delay period supply nodes spread settle offset]
 
-reads the waveforms of a finished `signoff run` or `signoff sim` of the `osc` bench (default `build/signoff/calosc`) and prints the operating point, the loop delay (at `--corner`, by default the corner of the run's highest freq_max_mhz), the period equation against the transient, the supply by branch, the pump node's capacitance and the spread of the periods over the run's mismatch samples (at `--corner`, by default ss_hot_3v0_low) of the design document. `settle` and `offset` simulate for about a minute and are left out unless named: `settle` runs the `osc` deck with 40 periods skipped in each mode and prints how many periods each mode needs to settle, and `offset` runs both benches on copies of the netlist with a ±45 mV source in series with the comparator's reference input.
+reads the waveforms of a finished `signoff run` or `signoff sim` of the `osc` bench (default `build/signoff/calosc`) and prints the operating point, the loop delay (at `--corner`, by default the corner of the run's highest freq_max_mhz), the period equation against the transient, the supply by branch, the pump node's capacitance and the spread of the periods over the run's mismatch samples (at `--corner`, by default ss_hot_3v0_low) of the design document. `settle`, `drift`, `skips` and `offset` simulate for a minute or more and are left out unless named. `settle` runs the `osc` deck with 40 periods skipped in each mode and prints how many periods each mode needs to settle. `drift` runs it with 20 skipped at tt and ss_hot_3v0_low and prints each bias, pump and threshold net's mean over each period against its settled level, and how fast `vhold` returns after the mode change. `skips` runs the `osc` bench at tt, ss_hot_3v0_low (mim 0.85) and sf_cold_3v0_high (mim 1.15) with 1, 2, 3, 5 and 10 periods skipped and prints each run's ratio error and frequency against a run that skips 30, with its time. `offset` runs both benches on copies of the netlist with a ±45 mV source in series with the comparator's reference input.
 
     python3 blocks/calosc/study/grid.py [run | report] [--build DIR] [--corner CORNERS] [-j JOBS]
 
