@@ -75,7 +75,7 @@ check: $(GDS)
 	$(JELCAL) check
 
 # C-V fits, window, bank and switch constants at every oscillator corner; fails if the window moved
-calibration: views/jc_mosarray_n_w10l10_r5c7.spice
+calibration: blocks/calosc/calosc.spice
 	$(PYTHON) -m jelcal.calibration_report run -j 2 --out build/calibration/report.txt
 
 test: check calibration

@@ -14,7 +14,8 @@ from .measure import MeasureError, read_table
 from .ngspice import CONTROL, NgspiceError, kit_library, run_deck, sweep_control
 
 LIMITS = Path("signoff/calosc.limits.toml")
-REFERENCE = "jc_mosarray_n_w10l10_r5c7"
+SCHEMATIC = Path("blocks/calosc/calosc.spice")
+REFERENCE_INSTANCE = "XCMOS"
 SWEEP_STEP = 0.02
 SWEEP_TOP = 3.6
 WINDOW_WIDTH = 0.2 / 3.3
@@ -69,16 +70,32 @@ def load_corners(path: Path = LIMITS) -> list[Corner]:
     return corners
 
 
+def reference_cell(path: Path = SCHEMATIC) -> str:
+    """The cell of the oscillator's MOS reference, from its one instance line in the schematic."""
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise cal.CalibrationError(f"{path}: no such file") from None
+    found = [line.split() for line in text.splitlines()
+             if line.split() and line.split()[0].upper() == REFERENCE_INSTANCE]
+    if len(found) != 1:
+        raise cal.CalibrationError(f"{path}: {len(found)} {REFERENCE_INSTANCE} lines, expected one")
+    words = found[0]
+    if len(words) != 4 or not words[3].startswith("jc_mosarray_"):
+        raise cal.CalibrationError(f"{path}: {REFERENCE_INSTANCE} is not a mosarray on two nets: {' '.join(words)}")
+    return words[3]
+
+
 def header(corner: Corner) -> str:
     return "\n".join([f".lib {kit_library()} {corner.process}", f".temp {corner.temp:g}"])
 
 
 def cv_deck(corner: Corner, view: Path) -> str:
     points = round(SWEEP_TOP / SWEEP_STEP) + 1
-    return f"""calibration C-V sweep of {REFERENCE} at {corner.name}
+    return f"""calibration C-V sweep of {view.stem} at {corner.name}
 {header(corner)}
 .include {view.resolve()}
-xref gate 0 {REFERENCE}
+xref gate 0 {view.stem}
 vgate gate 0 dc 0 ac 1
 .control
 {sweep_control(points, f"{SWEEP_STEP}*k")}
@@ -201,12 +218,12 @@ def characterise(corners: list[Corner], view: Path, build: Path, workers: int) -
         switches = dict(zip([corner.name for corner in corners],
                             pool.map(lambda corner: switch_constants(corner, build), corners)))
     fits = {corner.name: cal.fit_acm(*sweeps[corner.name], corner.temp) for corner in corners}
-    return {"sweeps": sweeps, "switches": switches, "fits": fits}
+    return {"reference": view.stem, "sweeps": sweeps, "switches": switches, "fits": fits}
 
 
 def report(corners: list[Corner], results: dict) -> list[str]:
     fits, sweeps, switches = results["fits"], results["sweeps"], results["switches"]
-    lines = ["C-V fit of the MOS reference, eq. (21) to (23)",
+    lines = [f"C-V fit of the MOS reference {results['reference']}, eq. (21) to (23)",
              f"{'corner':18} {'C_ox (pF)':>10} {'V_T0 (V)':>9} {'n':>6} {'range (V)':>12} {'rms %':>7} {'max %':>7}"]
     for corner in corners:
         fit = fits[corner.name]
@@ -332,7 +349,8 @@ def main(argv: list[str] | None = None) -> int:
     sub = parser.add_subparsers(dest="command", required=True)
     run = sub.add_parser("run", help="simulate at every corner and print the calibration tables")
     run.add_argument("--limits", type=Path, default=LIMITS)
-    run.add_argument("--view", type=Path, default=Path("views") / f"{REFERENCE}.spice")
+    run.add_argument("--view", type=Path, help="the reference's view (default: views/CELL.spice of the schematic's "
+                     f"{REFERENCE_INSTANCE})")
     run.add_argument("--build", type=Path, default=Path("build") / "calibration")
     run.add_argument("-j", "--jobs", type=int, default=2)
     run.add_argument("--out", type=Path, help="also write the tables to this file")
@@ -345,10 +363,11 @@ def main(argv: list[str] | None = None) -> int:
             write_header(args.path, cal.make_bank(EPSILON, K_MAX))
             print(args.path)
             return 0
-        if not args.view.is_file():
-            raise cal.CalibrationError(f"{args.view}: no such file")
+        view = args.view or Path("views") / f"{reference_cell()}.spice"
+        if not view.is_file():
+            raise cal.CalibrationError(f"{view}: no such file")
         corners = load_corners(args.limits)
-        results = characterise(corners, args.view, args.build, max(1, args.jobs))
+        results = characterise(corners, view, args.build, max(1, args.jobs))
         lines = report(corners, results)
         if args.plot:
             plot_window_error(args.plot, corners, results["fits"])

@@ -133,13 +133,44 @@ def test_fit_refuses_bad_data(bias, cap, words):
 
 
 def test_fit_against_ngspice_at_one_bias(tmp_path):
-    view = ROOT / "views" / f"{report.REFERENCE}.spice"
+    view = ROOT / "views" / f"{report.reference_cell(ROOT / report.SCHEMATIC)}.spice"
     bias, cap = report.sweep(TT, view, tmp_path)
     fit = cal.fit_acm(bias, cap, TT.temp)
     middle = round(sum(cal.WINDOW) / 2 * TT.vdd / report.SWEEP_STEP)
     assert fit.cap(bias[middle]) / cap[middle] == pytest.approx(1, abs=0.005)
-    # 35 units of 10 um x 10 um at the thick oxide's 3.45 fF/um2, less the depletion share
-    assert 9.5e-12 < cap[middle] < 12.1e-12
+    # 9 units of 21 um x 18.65 um at the thick oxide's 3.45 fF/um2 (12.16 pF), less the depletion share
+    assert 9.5e-12 < cap[middle] < 12.16e-12
+
+
+# the reference's cell
+
+def test_reference_is_the_oscillators():
+    assert report.reference_cell(ROOT / report.SCHEMATIC) == "jc_mosarray_n_w21l18p65_r3c3"
+
+
+@pytest.mark.parametrize("text, words", [
+    ("XCMIM cmim vss vss jc_mimarray_u9x9_r6c10_cc\n", "0 XCMOS lines"),
+    ("XCMOS cmos vss jc_mosarray_n_w5l4_r4c4\nxcmos cmos vss jc_mosarray_n_w5l4_r4c4\n", "2 XCMOS lines"),
+    ("XCMOS cmos vss\n", "not a mosarray"),
+    ("XCMOS cmos vss vss jc_mimarray_u9x9_r6c10_cc\n", "not a mosarray"),
+])
+def test_reference_line_missing_or_garbled(tmp_path, text, words):
+    schematic = tmp_path / "calosc.spice"
+    schematic.write_text(text)
+    with pytest.raises(CalibrationError, match=words):
+        report.reference_cell(schematic)
+
+
+def test_reference_without_schematic_fails(tmp_path):
+    with pytest.raises(CalibrationError, match="no such file"):
+        report.reference_cell(tmp_path / "calosc.spice")
+
+
+def test_reference_view_is_swept(tmp_path):
+    view = tmp_path / "jc_mosarray_n_w5l4_r4c4.spice"
+    deck = report.cv_deck(TT, view)
+    assert "\nxref gate 0 jc_mosarray_n_w5l4_r4c4\n" in deck
+    assert f".include {view.resolve()}" in deck
 
 
 # window error of eq. (24) to (26)
@@ -324,7 +355,7 @@ def test_garbled_output_fails(tmp_path):
 def test_sweep_with_the_wrong_biases_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(report, "SWEEP_STEP", 0.05)
     with pytest.raises(CalibrationError, match="biases"):
-        view = ROOT / "views" / f"{report.REFERENCE}.spice"
+        view = ROOT / "views" / f"{report.reference_cell(ROOT / report.SCHEMATIC)}.spice"
         names = ["bias", "cap"]
         rows = [[0.02 * k, 1e-11] for k in range(73)]
         monkeypatch.setattr(report, "run_ngspice", lambda deck, folder, output: (names, rows))

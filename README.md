@@ -138,7 +138,7 @@ A missing or unreadable cells.toml, an unknown primitive, device or cell, a para
     python3 -m jelcal.calibration_report run [-j JOBS] [--out FILE] [--plot PNG]
     python3 -m jelcal.calibration_report header rtl/cal_thresholds.vh
 
-`run` simulates the MOS reference and a switch device at every corner of `signoff/calosc.limits.toml`, one ngspice thread for each run and one folder for each run under `build/calibration/`, prints every table of the calibration document, and exits 2 if a run fails, an output is missing or garbled, or the window it chooses differs from `jelcal.calibration.WINDOW`. `header` writes the thresholds and the window length as Verilog localparams; the committed header is held equal to a fresh one by the tests. `--plot` needs the `doc` extra.
+`run` simulates the MOS reference and a switch device at every corner of `signoff/calosc.limits.toml`, one ngspice thread for each run and one folder for each run under `build/calibration/`, prints every table of the calibration document, and exits 2 if a run fails, an output is missing or garbled, or the window it chooses differs from `jelcal.calibration.WINDOW`. The MOS reference is the cell of instance XCMOS in `blocks/calosc/calosc.spice`, swept on its view under `views/` (`--view` names another). `header` writes the thresholds and the window length as Verilog localparams; the committed header is held equal to a fresh one by the tests. `--plot` needs the `doc` extra.
 
 ## Calibration oscillator
 
