@@ -12,29 +12,25 @@ filter with MIM calibration, sections 3.1 to 3.4.
 ``python3 -m jelcal.calibration_report run`` simulates the MOS reference and a
 switch device at every corner of the oscillator's locked limits and prints
 every table below. ``make calibration`` runs it in CI and fails if the window
-that it chooses is not the project's. All figures here come from that command
-on commit 9138718, run as ``python3 -m jelcal.calibration_report run -j 4
---plot doc/calibration_window.png``. The PNG is written by the same command.
+that it chooses is not the project's.
 
-The locked limits gained a tenth corner, ss_hot_3v0_low, after that run. The
-same command on commit d376e2d (``-j 1``) chose the same window and gave for
-the new corner: V_T0 = 0.394 V and n = 1.872 (fit rms 0.231 %), a window
-error of 0.0061 % (fit) and 0.0038 % (simulation), the largest of the ten
-corners, a mean window capacitance 0.866 % under tt, which widens the MOS
-window drift to -0.866 % to +0.678 %, and K_R = 3236.4 Ω·µm, the highest of
-the ten. With that K_R the switch widths for Q = 40 become 48.73 µm, 99.45 µm
-and 202.97 µm, and the off error 6.230 %. The tables below hold the nine
-corners of the first run, and the bank switches drawn in the primitive
-library (48 µm, 96 µm and 192 µm) follow the first widths.
+The C-V fit, the window tables and the figure come from that command on
+commit 1131351, run as ``python3 -m jelcal.calibration_report run -j 3 --out
+build/calibration/report.txt --plot doc/calibration_window.png``, which fits
+the oscillator's own reference at all eleven corners of the locked limits. The
+PNG is written by the same command. The bank, threshold and switch tables do
+not depend on the reference and come from the same command on commit 9138718
+(``-j 4``), at the nine corners that the limits held then. The run on 1131351
+gives the same values at those nine corners.
 
-An eleventh corner, fs_hot_3v0_low, followed. The same command on the tree
-of commit ca3dd69 (``-j 6``) chose the same window and gave for it: V_T0 =
-0.410 V and n = 1.780, a window error of 0.0063 % (fit) and 0.0040 %
-(simulation), the largest of the eleven corners, a mean window capacitance
-0.816 % under tt, inside the drift of -0.866 % to +0.678 %, and
-K_R = 3255.2 Ω·µm, now the highest. With that K_R the switch widths for
-Q = 40 become 49.02 µm, 100.03 µm and 204.15 µm, and the off error 6.342 %
-(``jelcal:bank_switch_widths``).
+The tenth and eleventh corners, ss_hot_3v0_low and fs_hot_3v0_low, came after
+the run on 9138718. Their K_R, 3236.4 Ω·µm and 3255.2 Ω·µm, are the highest of
+all corners, as first found on commit d376e2d and on the tree of commit ca3dd69.
+With 3255.2 Ω·µm the switch widths for Q = 40 become 49.02 µm, 100.03 µm and
+204.15 µm, the off error 6.342 % and the Q for a 2 % off error 10.66
+(``jelcal:bank_switch_widths``). The switch tables below hold the first nine
+corners, and the bank switches drawn in the primitive library (48 µm, 96 µm and
+192 µm) follow the first widths.
 
 Period and loop delay
 ---------------------
@@ -72,11 +68,12 @@ so the term stays under 0.3 %.
 MOS reference C-V fit
 ---------------------
 
-The MOS reference is jc_mosarray_n_w10l10_r5c7 (35 units of
-nfet_g5v0d10v5, W = 10 µm, L = 10 µm) with source, drain and bulk grounded.
-Its schematic view is swept in ngspice from 0 V to 3.6 V in 20 mV steps, with
-the small-signal gate capacitance taken at 1 MHz, at each of the nine corners
-of the oscillator's locked limits. Each corner uses the kit's combined model
+The MOS reference is the cell of instance XCMOS in the oscillator's
+schematic, jc_mosarray_n_w21l18p65_r3c3 (9 units of nfet_g5v0d10v5,
+W = 21 µm, L = 18.65 µm), with source, drain and bulk grounded. Its schematic
+view is swept in ngspice from 0 V to 3.6 V in 20 mV steps, with the
+small-signal gate capacitance taken at 1 MHz, at each of the eleven corners of
+the oscillator's locked limits. Each corner uses the kit's combined model
 library at the corner's process and temperature. The passive corner does not
 change a MOS capacitance, and the supply only moves the window, so corners
 that differ in supply alone give the same curve.
@@ -90,6 +87,14 @@ largest misfit, 0.8 % to 0.9 %, lies near the threshold at the low end of the
 range. Inside the window the fit lies 0.13 % to 0.20 % above the simulated
 capacitance.
 
+Until commit 1131351 the fit was made to jc_mosarray_n_w10l10_r5c7 (35 units,
+W = 10 µm, L = 10 µm), the library's first reference, although the oscillator
+used jc_mosarray_n_w10l9p925_r5c7. The same command with ``--view
+views/jc_mosarray_n_w10l10_r5c7.spice`` on 1131351 gives the former tables'
+values at the nine corners. Against that cell the 3 × 3 reference fits with
+V_T0 within 6 mV, n within 0.09 and C_ox 0.2 % to 0.3 % higher at every
+corner, and gives the same window.
+
 .. list-table:: Fit at each corner
    :header-rows: 1
 
@@ -101,68 +106,82 @@ capacitance.
      - rms error (%)
      - largest error (%)
    * - tt
-     - 10.3100
-     - 0.463
-     - 1.758
+     - 10.3399
+     - 0.467
+     - 1.775
      - 0.48 to 3.60
-     - 0.248
-     - 0.895
+     - 0.247
+     - 0.892
    * - ss_cold_3v0_high
-     - 10.3014
-     - 0.540
-     - 1.505
+     - 10.3359
+     - 0.541
+     - 1.519
      - 0.58 to 3.60
-     - 0.237
-     - 0.822
+     - 0.235
+     - 0.807
    * - ss_hot_3v6_low
-     - 10.2962
-     - 0.394
-     - 1.872
+     - 10.3302
+     - 0.397
+     - 1.883
      - 0.40 to 3.60
-     - 0.231
-     - 0.854
+     - 0.228
+     - 0.837
    * - ff_hot_3v0_low
-     - 10.3166
-     - 0.355
-     - 1.872
-     - 0.36 to 3.60
-     - 0.232
-     - 0.863
+     - 10.3395
+     - 0.351
+     - 1.784
+     - 0.38 to 3.60
+     - 0.214
+     - 0.812
    * - ff_cold_3v0_low
-     - 10.3220
-     - 0.501
-     - 1.511
+     - 10.3478
+     - 0.506
+     - 1.558
      - 0.54 to 3.60
-     - 0.239
-     - 0.837
+     - 0.241
+     - 0.829
    * - ff_cold_3v6_low
-     - 10.3220
-     - 0.501
-     - 1.511
+     - 10.3478
+     - 0.506
+     - 1.558
      - 0.54 to 3.60
-     - 0.239
-     - 0.837
+     - 0.241
+     - 0.829
    * - ff_hot_3v6_high
-     - 10.3166
-     - 0.355
-     - 1.872
-     - 0.36 to 3.60
-     - 0.232
-     - 0.863
+     - 10.3395
+     - 0.351
+     - 1.784
+     - 0.38 to 3.60
+     - 0.214
+     - 0.812
    * - sf_cold_3v0_high
-     - 10.3117
-     - 0.475
-     - 1.453
+     - 10.3423
+     - 0.481
+     - 1.516
      - 0.52 to 3.60
-     - 0.233
-     - 0.801
-   * - fs_hot_3v6_low
-     - 10.3034
-     - 0.410
-     - 1.780
+     - 0.236
+     - 0.815
+   * - ss_hot_3v0_low
+     - 10.3302
+     - 0.397
+     - 1.883
+     - 0.40 to 3.60
+     - 0.228
+     - 0.837
+   * - fs_hot_3v0_low
+     - 10.3330
+     - 0.411
+     - 1.787
      - 0.44 to 3.60
-     - 0.216
-     - 0.825
+     - 0.213
+     - 0.806
+   * - fs_hot_3v6_low
+     - 10.3330
+     - 0.411
+     - 1.787
+     - 0.44 to 3.60
+     - 0.213
+     - 0.806
 
 Window
 ------
@@ -179,7 +198,7 @@ cancels. ``window_error_pct`` integrates the fitted C(v) by Simpson's rule.
    chosen window as vdd runs from 3.0 V to 3.6 V.
 
 Over V1 from 1.0 V to 2.6 V the largest error at any corner is 0.026 % for a
-0.1 V window, 0.081 % for 0.2 V and 0.147 % for 0.3 V. The window is 0.2 V
+0.1 V window, 0.081 % for 0.2 V and 0.148 % for 0.3 V. The window is 0.2 V
 wide at 3.3 V and follows the supply, because the threshold generator is a
 fraction of vdd. A position is allowed when the error is under 0.05 % (a tenth
 of the 0.5 % bound) at every corner at its own supply, when V1 lies at least
@@ -200,13 +219,14 @@ PMOS side. On a 0.005 vdd grid the allowed bottoms run from 0.450 vdd to
    * - headroom under vdd at 3.0 V
      - 1.033 V
    * - largest error, fitted C(v)
-     - 0.0057 % (ff_hot_3v0_low)
+     - 0.0064 % (fs_hot_3v0_low)
    * - largest error, simulated C(v)
-     - 0.0035 %
+     - 0.0040 % (fs_hot_3v0_low)
 
 ``jelcal.calibration.WINDOW`` holds this choice, and the ``moscap`` bench of the
 primitives configuration sweeps the same window. The first moscap bench swept
-0.545 vdd to 0.606 vdd. The MOS reference keeps its size.
+0.545 vdd to 0.606 vdd. The window did not move when the oscillator's reference
+became the 3 × 3 array.
 
 .. list-table:: The window at each corner
    :header-rows: 1
@@ -222,77 +242,93 @@ primitives configuration sweeps the same window. The first moscap bench swept
    * - tt
      - 1.963
      - 2.163
-     - 1.500
-     - 0.0045
+     - 1.497
+     - 0.0046
      - 0.0032
-     - 10.1173
+     - 10.1462
      - 0
    * - ss_cold_3v0_high
      - 1.785
      - 1.967
-     - 1.245
+     - 1.244
      - 0.0050
-     - 0.0035
-     - 10.1197
-     - +0.024
+     - 0.0036
+     - 10.1532
+     - +0.069
    * - ss_hot_3v6_low
      - 2.142
      - 2.360
-     - 1.748
-     - 0.0045
+     - 1.745
+     - 0.0046
      - 0.0032
-     - 10.0808
-     - -0.361
+     - 10.1137
+     - -0.320
    * - ff_hot_3v0_low
      - 1.785
      - 1.967
-     - 1.430
-     - 0.0057
-     - 0.0035
-     - 10.0556
-     - -0.609
+     - 1.434
+     - 0.0056
+     - 0.0036
+     - 10.0787
+     - -0.665
    * - ff_cold_3v0_low
      - 1.785
      - 1.967
-     - 1.284
-     - 0.0046
+     - 1.279
+     - 0.0047
      - 0.0033
-     - 10.1448
-     - +0.272
+     - 10.1692
+     - +0.226
    * - ff_cold_3v6_low
      - 2.142
      - 2.360
-     - 1.641
+     - 1.636
      - 0.0032
      - 0.0027
-     - 10.1858
-     - +0.678
+     - 10.2108
+     - +0.636
    * - ff_hot_3v6_high
      - 2.142
      - 2.360
-     - 1.787
+     - 1.791
      - 0.0043
      - 0.0030
-     - 10.1051
-     - -0.121
+     - 10.1289
+     - -0.170
    * - sf_cold_3v0_high
      - 1.785
      - 1.967
-     - 1.310
+     - 1.304
      - 0.0044
-     - 0.0031
-     - 10.1382
-     - +0.207
+     - 0.0032
+     - 10.1670
+     - +0.205
+   * - ss_hot_3v0_low
+     - 1.785
+     - 1.967
+     - 1.388
+     - 0.0061
+     - 0.0038
+     - 10.0620
+     - -0.830
+   * - fs_hot_3v0_low
+     - 1.785
+     - 1.967
+     - 1.374
+     - 0.0064
+     - 0.0040
+     - 10.0630
+     - -0.820
    * - fs_hot_3v6_low
      - 2.142
      - 2.360
-     - 1.732
+     - 1.731
      - 0.0047
      - 0.0033
-     - 10.0869
+     - 10.1157
      - -0.301
 
-The mean capacitance over the window moves by -0.61 % to +0.68 % from tt over
+The mean capacitance over the window moves by -0.83 % to +0.64 % from tt over
 the corners (schematic values). This is the MOS window drift of the ratio
 budget, which carries 0.9 % for it. The fit's error stays above the simulated
 one because a constant slope factor gives the fitted curve more curvature than

@@ -355,9 +355,10 @@ rule). Row moscap_nonlinearity allows 1 %.
      - 0.9866
 
 The schematic of jc_mosarray_n_w10l10_r5c7 gives 10.117 pF over the same
-window at tt (calibration arithmetic, Window), so the extracted gate net carries
-0.23 pF (2.3 %) of wiring, mostly the met2 gate buses over the met1 source and
-drain straps. With the first window (0.545 · vdd to 0.606 · vdd) the figures
+window at tt (``python3 -m jelcal.calibration_report run --view
+views/jc_mosarray_n_w10l10_r5c7.spice``, mean C of the window table), so the
+extracted gate net carries 0.23 pF (2.3 %) of wiring, mostly the met2 gate
+buses over the met1 source and drain straps. With the first window (0.545 · vdd to 0.606 · vdd) the figures
 were 0.004058 % and 10.324 pF at tt. The oscillator's MOS reference is
 sized against the extracted MIM value in the oscillator's own work.
 
