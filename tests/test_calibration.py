@@ -138,14 +138,14 @@ def test_fit_against_ngspice_at_one_bias(tmp_path):
     fit = cal.fit_acm(bias, cap, TT.temp)
     middle = round(sum(cal.WINDOW) / 2 * TT.vdd / report.SWEEP_STEP)
     assert fit.cap(bias[middle]) / cap[middle] == pytest.approx(1, abs=0.005)
-    # 9 units of 21 um x 18.65 um at the thick oxide's 3.45 fF/um2 (12.16 pF), less the depletion share
-    assert 9.5e-12 < cap[middle] < 12.16e-12
+    # 9 units of 21 um x 18.70 um at the thick oxide's 3.45 fF/um2 (12.19 pF), less the depletion share
+    assert 9.5e-12 < cap[middle] < 12.19e-12
 
 
 # the reference's cell
 
 def test_reference_is_the_oscillators():
-    assert report.reference_cell(ROOT / report.SCHEMATIC) == "jc_mosarray_n_w21l18p65_r3c3"
+    assert report.reference_cell(ROOT / report.SCHEMATIC) == "jc_mosarray_n_w21l18p7_r3c3"
 
 
 @pytest.mark.parametrize("text, words", [

@@ -30,7 +30,7 @@ XSDD vdd lo pl vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1
 
 * capacitors
 XCMIM cmim vss vss jc_mimarray_u9x9_r6c10_cc
-XCMOS cmos vss jc_mosarray_n_w21l18p65_r3c3
+XCMOS cmos vss jc_mosarray_n_w21l18p7_r3c3
 
 * select, break before make
 XSI sel_mim selb vdd vss jc_inv

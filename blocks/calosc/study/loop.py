@@ -19,8 +19,8 @@ from jelcal.oscbench import BenchError, Point, crossings  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[3]
 SCHEMATIC = ROOT / "blocks/calosc/calosc.spice"
-VIEWS = (ROOT / "views/jc_mimarray_u9x9_r6c10_cc.spice", ROOT / "views/jc_mosarray_n_w21l18p65_r3c3.spice")
-MOS_REFERENCE = "jc_mosarray_n_w21l18p65_r3c3"
+VIEWS = (ROOT / "views/jc_mimarray_u9x9_r6c10_cc.spice", ROOT / "views/jc_mosarray_n_w21l18p7_r3c3.spice")
+MOS_REFERENCE = "jc_mosarray_n_w21l18p7_r3c3"
 K_WORST = 0.742
 
 # instances of the top cell by supply branch, for the supply table

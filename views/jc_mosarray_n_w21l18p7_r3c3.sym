@@ -3,7 +3,7 @@ G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
 template="name=x1"
-spice_sym_def="tcleval(.include [file normalize [abs_sym_path jc_mosarray_n_w21l18p65_r3c3.spice]])"
+spice_sym_def="tcleval(.include [file normalize [abs_sym_path jc_mosarray_n_w21l18p7_r3c3.spice]])"
 generator="jelcal.symbol from cells.toml, mosarray"
 }
 V {}
