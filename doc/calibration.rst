@@ -15,12 +15,12 @@ every table below. ``make calibration`` runs it in CI and fails if the window
 that it chooses is not the project's.
 
 The C-V fit, the window tables and the figure come from that command on
-commit 1131351, run as ``python3 -m jelcal.calibration_report run -j 3 --out
+commit ac44591, run as ``python3 -m jelcal.calibration_report run -j 3 --out
 build/calibration/report.txt --plot doc/calibration_window.png``, which fits
 the oscillator's own reference at all eleven corners of the locked limits. The
 PNG is written by the same command. The bank, threshold and switch tables do
 not depend on the reference and come from the same command on commit 9138718
-(``-j 4``), at the nine corners that the limits held then. The run on 1131351
+(``-j 4``), at the nine corners that the limits held then. The run on ac44591
 gives the same values at those nine corners.
 
 The tenth and eleventh corners, ss_hot_3v0_low and fs_hot_3v0_low, came after
@@ -69,8 +69,8 @@ MOS reference C-V fit
 ---------------------
 
 The MOS reference is the cell of instance XCMOS in the oscillator's
-schematic, jc_mosarray_n_w21l18p65_r3c3 (9 units of nfet_g5v0d10v5,
-W = 21 µm, L = 18.65 µm), with source, drain and bulk grounded. Its schematic
+schematic, jc_mosarray_n_w21l18p7_r3c3 (9 units of nfet_g5v0d10v5,
+W = 21 µm, L = 18.70 µm), with source, drain and bulk grounded. Its schematic
 view is swept in ngspice from 0 V to 3.6 V in 20 mV steps, with the
 small-signal gate capacitance taken at 1 MHz, at each of the eleven corners of
 the oscillator's locked limits. Each corner uses the kit's combined model
@@ -92,8 +92,11 @@ W = 10 µm, L = 10 µm), the library's first reference, although the oscillator
 used jc_mosarray_n_w10l9p925_r5c7. The same command with ``--view
 views/jc_mosarray_n_w10l10_r5c7.spice`` on 1131351 gives the former tables'
 values at the nine corners. Against that cell the 3 × 3 reference fits with
-V_T0 within 6 mV, n within 0.09 and C_ox 0.2 % to 0.3 % higher at every
-corner, and gives the same window.
+V_T0 within 6 mV, n within 0.09 and C_ox 0.5 % to 0.6 % higher at every
+corner, and gives the same window. In the run on 1131351 the 3 × 3 reference
+had L = 18.65 µm. Its C_ox was 0.27 % lower at every corner, its V_T0, n and
+window errors were the same, and its largest error at ff_cold_3v0_low and
+ff_cold_3v6_low was 0.829 %.
 
 .. list-table:: Fit at each corner
    :header-rows: 1
@@ -106,77 +109,77 @@ corner, and gives the same window.
      - rms error (%)
      - largest error (%)
    * - tt
-     - 10.3399
+     - 10.3675
      - 0.467
      - 1.775
      - 0.48 to 3.60
      - 0.247
      - 0.892
    * - ss_cold_3v0_high
-     - 10.3359
+     - 10.3635
      - 0.541
      - 1.519
      - 0.58 to 3.60
      - 0.235
      - 0.807
    * - ss_hot_3v6_low
-     - 10.3302
+     - 10.3577
      - 0.397
      - 1.883
      - 0.40 to 3.60
      - 0.228
      - 0.837
    * - ff_hot_3v0_low
-     - 10.3395
+     - 10.3671
      - 0.351
      - 1.784
      - 0.38 to 3.60
      - 0.214
      - 0.812
    * - ff_cold_3v0_low
-     - 10.3478
+     - 10.3753
      - 0.506
      - 1.558
      - 0.54 to 3.60
      - 0.241
-     - 0.829
+     - 0.830
    * - ff_cold_3v6_low
-     - 10.3478
+     - 10.3753
      - 0.506
      - 1.558
      - 0.54 to 3.60
      - 0.241
-     - 0.829
+     - 0.830
    * - ff_hot_3v6_high
-     - 10.3395
+     - 10.3671
      - 0.351
      - 1.784
      - 0.38 to 3.60
      - 0.214
      - 0.812
    * - sf_cold_3v0_high
-     - 10.3423
+     - 10.3699
      - 0.481
      - 1.516
      - 0.52 to 3.60
      - 0.236
      - 0.815
    * - ss_hot_3v0_low
-     - 10.3302
+     - 10.3577
      - 0.397
      - 1.883
      - 0.40 to 3.60
      - 0.228
      - 0.837
    * - fs_hot_3v0_low
-     - 10.3330
+     - 10.3605
      - 0.411
      - 1.787
      - 0.44 to 3.60
      - 0.213
      - 0.806
    * - fs_hot_3v6_low
-     - 10.3330
+     - 10.3605
      - 0.411
      - 1.787
      - 0.44 to 3.60
@@ -245,7 +248,7 @@ became the 3 × 3 array.
      - 1.497
      - 0.0046
      - 0.0032
-     - 10.1462
+     - 10.1732
      - 0
    * - ss_cold_3v0_high
      - 1.785
@@ -253,15 +256,15 @@ became the 3 × 3 array.
      - 1.244
      - 0.0050
      - 0.0036
-     - 10.1532
-     - +0.069
+     - 10.1803
+     - +0.070
    * - ss_hot_3v6_low
      - 2.142
      - 2.360
      - 1.745
      - 0.0046
      - 0.0032
-     - 10.1137
+     - 10.1407
      - -0.320
    * - ff_hot_3v0_low
      - 1.785
@@ -269,7 +272,7 @@ became the 3 × 3 array.
      - 1.434
      - 0.0056
      - 0.0036
-     - 10.0787
+     - 10.1056
      - -0.665
    * - ff_cold_3v0_low
      - 1.785
@@ -277,7 +280,7 @@ became the 3 × 3 array.
      - 1.279
      - 0.0047
      - 0.0033
-     - 10.1692
+     - 10.1963
      - +0.226
    * - ff_cold_3v6_low
      - 2.142
@@ -285,7 +288,7 @@ became the 3 × 3 array.
      - 1.636
      - 0.0032
      - 0.0027
-     - 10.2108
+     - 10.2380
      - +0.636
    * - ff_hot_3v6_high
      - 2.142
@@ -293,7 +296,7 @@ became the 3 × 3 array.
      - 1.791
      - 0.0043
      - 0.0030
-     - 10.1289
+     - 10.1559
      - -0.170
    * - sf_cold_3v0_high
      - 1.785
@@ -301,7 +304,7 @@ became the 3 × 3 array.
      - 1.304
      - 0.0044
      - 0.0032
-     - 10.1670
+     - 10.1942
      - +0.205
    * - ss_hot_3v0_low
      - 1.785
@@ -309,15 +312,15 @@ became the 3 × 3 array.
      - 1.388
      - 0.0061
      - 0.0038
-     - 10.0620
-     - -0.830
+     - 10.0889
+     - -0.829
    * - fs_hot_3v0_low
      - 1.785
      - 1.967
      - 1.374
      - 0.0064
      - 0.0040
-     - 10.0630
+     - 10.0898
      - -0.820
    * - fs_hot_3v6_low
      - 2.142
@@ -325,7 +328,7 @@ became the 3 × 3 array.
      - 1.731
      - 0.0047
      - 0.0033
-     - 10.1157
+     - 10.1427
      - -0.301
 
 The mean capacitance over the window moves by -0.83 % to +0.64 % from tt over
