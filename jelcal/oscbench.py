@@ -58,6 +58,10 @@ STARTUP_EDGES = 1000
 PRINT_STEP = 1e-9
 MAX_STEP = 1e-9
 RELTOL = 1e-4
+# with the default trtol of 7 the osc periods wander by up to 0.03 % at ss_hot_3v0_low as the threshold
+# crossings slide along the 1 ns steps; trtol = 3 holds them within about 0.002 % for an eighth more
+# steps, while trtol = 1 stops on a time step too small at the mode change
+OSC_TRTOL = 3
 
 CV_POINTS = 21
 
@@ -300,7 +304,7 @@ def osc_deck(point: Point, units: list[Leaf], skipped: int = SKIPPED) -> str:
     return f"""calosc osc bench at {point.title}
 .include {point.header}
 .include {point.netlist}
-.option reltol={RELTOL}
+.option reltol={RELTOL} trtol={OSC_TRTOL}
 {ports(point.vdd, f"dc {point.vdd!r}")}
 .ic v(xdut.cmim)={start:.6g} v(xdut.sense)={start:.6g}
 .control
