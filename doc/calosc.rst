@@ -1361,8 +1361,9 @@ plan asks for on the schematic.
    * - whole run
      - 40 min 39 s
 
-With one comparator (ca3dd69) the flat netlist holds 265 transistors, 44
-fewer. One ``osc`` run takes 20.3 s and 21.5 s in two runs and one
+With one comparator (ca3dd69) the flat netlist held 265 transistors, 44
+fewer, and with the threshold ladders of 31 devices it holds 248. One
+``osc`` run takes 20.3 s and 21.5 s in two runs and one
 ``startup`` run 20.5 s at tt on one core (``taskset`` to one free core, the
 header of the run named in Results). The ``osc`` run costs what it did,
 because its periods are as long and it still skips ten in each mode, while
@@ -1563,15 +1564,15 @@ Threshold generator
 -------------------
 
 ``jc_thresholds vdd vss en v1 v2 vhold`` holds two split triode ladders
-between vdd and vss. Each has eleven pfets at the top, with their gates on vss
-and each well on its own source, and eleven long nfets below, with their gates
-on ``en``. The nfets cut the ladder when ``en`` is low, so the generator then
+between vdd and vss. Each ladder is a column of pfets with their gates on vss
+and each well on its own source, above six long nfets with their gates on
+``en``. The nfets cut the ladder when ``en`` is low, so the generator then
 draws no current and every tap rises to vdd. V2 and V1 are the two ends of the
-ninth pfet of the first ladder, which sets the window. The second ladder, at
-three quarters of the width, gives ``vhold`` at the level of V1 and shares only
-the supplies and ``en`` with the first, so the charge that a mode change puts
-on ``vhold`` does not reach the comparator. Two nfet gate capacitors of
-W = 20 µm, L = 18 µm (about 2 pF) sit on each of V1 and V2.
+fifth pfet of the first ladder, which sets the window. The second ladder, at
+three quarters of the width, gives ``vhold`` at the level of V1 and shares
+only the supplies and ``en`` with the first, so the charge that a mode change
+puts on ``vhold`` does not reach the comparator. Two nfet gate capacitors of W
+= 20 µm, L = 18 µm (about 2 pF) sit on each of V1 and V2.
 
 .. list-table:: Devices of jc_thresholds
    :header-rows: 1
@@ -1584,62 +1585,395 @@ W = 20 µm, L = 18 µm (about 2 pF) sit on each of V1 and V2.
    * - upper ladder, vdd to V2
      - pfet
      - 4
-     - 5
-     - 8
+     - 9.62
+     - 4
    * - window, V2 to V1
      - pfet
      - 4
-     - 4.6
+     - 4.555
      - 1
    * - under V1
      - pfet
      - 4
-     - 4.5
+     - 4.455
      - 2
    * - enable and lower ladder
      - nfet
      - 4
-     - 10
-     - 11
-   * - hold ladder, vdd to its window
+     - 18.02
+     - 6
+   * - hold ladder, vdd to vhold
      - pfet
      - 3
-     - 5, 4.6
-     - 8, 1
+     - 8.17, 4.09
+     - 5, 1
    * - hold ladder, under vhold
      - pfet
      - 3
-     - 4.54
+     - 4.65
      - 2
    * - hold ladder, enable and lower part
      - nfet
      - 3
-     - 10
-     - 11
+     - 18.705
+     - 6
    * - decoupling on V1 and on V2
      - nfet
      - 20
      - 18
      - 2 each
 
-The window that the oscillator actually swept on ``cmos`` runs from 1.719 V to
-1.922 V at ff_hot_3v0_low and from 2.077 V to 2.325 V at ff_cold_3v6_low, and
-its width stays between 0.162 V and 0.249 V at every point (Results). The
-thresholds follow vdd roughly, not in proportion: at tt V1 is 1.924 V, 0.583
-vdd. The ratio does not need them to be exact, because a threshold only moves
-the window, and the MOS reference's nonlinearity over every swept window is
-under 0.005 %.
+The generator holds 31 devices. The second pfet under V1 runs close to
+saturation (at tt its source sits at 1.67 V and its drain at 0.88 V), so it
+sets the ladder's current, and the two pfets under V1 carry almost all of the
+mismatch of the taps. In the former ladders of 48 devices the sigma of V1 at
+tt is 2.14 mV, and 0.30 mV with the mismatch of the pfets under V1 and
+``vhold`` switched off, 2.11 mV without that of the upper pfets and 2.14 mV
+without that of the nfets. The nfets and the upper pfets therefore only need
+their squares and their gate area, and fewer, longer devices serve there. Each
+former ladder had eight upper pfets of L = 5 µm and eleven nfets of L = 10 µm
+at its own width. The nfets became six of the same width and about the same
+total length, in the same model bin. The upper pfets became four, and five in
+the hold ladder, of about the same total gate area. Every length was trimmed
+again, because a long pfet in one well sees more body effect than a stack of
+short ones, and the bins of the kit's 5 V models end at L = 20.2 µm.
 
-The ladder was sized in a study outside the repository, on the schematic at
-the nine corners and at tt with 3.0 V and 3.6 V. Those figures were not rerun
-here. They were: V1 within -0.107 V to +0.144 V of 0.595 vdd, the window
-0.163 V to 0.234 V, 7.4 µA to 18.1 µA for both ladders, under 10 nA with
-``en`` low, settling within 2 mV in 1.5 µs to 4.9 µs after ``en`` rises,
-``vhold`` within 2.4 mV of V1, and a window sigma of 0.6 mV over 20 mismatch
-seeds at tt. A 2 V step through 20 fF into V1 or V2 moves it by about 18 mV
-and takes 0.4 µs to 1.7 µs to return within 1 mV. More decoupling would
-reduce the step but delays the settling after ``en`` beyond 10 µs. In the
-oscillator, V1 moves by 0.64 mV at most after a mode change (Mode change).
+The lengths come from ``python3 blocks/calosc/study/threshold_trim.py
+--reference BEFORE --top 4 --hold-top 5 --current ceiling``, where BEFORE is
+``blocks/calosc/calosc.spice`` of commit 3cb6c94, the ladders of 48 devices.
+It searches the lengths of the upper pfets, the window pfet, the pfets under
+the lower tap and the nfets of each ladder on the 5 nm grid for the smallest
+largest error over the eleven locked corners and tt at 3.0 V and 3.6 V. Each
+tap's change counts against 2 mV and ``vhold`` - V1 against 2.3 mV. Any rise
+of the current counts against 0.1 %, because the supply current is a row of
+the specification, and any rise of the small-signal resistance at V1 and at V2
+against 0.4 %, because that resistance and the decoupling set the settling.
+The search on the other structures below, with the same options, leaves a
+larger error on a tap or between ``vhold`` and V1.
+
+.. list-table:: Structures of jc_thresholds trimmed by threshold_trim.py
+   :header-rows: 1
+
+   * - Structure (options)
+     - Devices
+     - Largest change of a tap (mV)
+     - vhold - V1 (mV)
+     - Change of current; of resistance at V1 and V2 (%)
+   * - this generator (``--top 4 --hold-top 5``)
+     - 31
+     - 2.18
+     - -2.10 to +2.11
+     - -0.8 to +0.1; -2.1 to +0.4
+   * - four upper pfets in both ladders (``--top 4``)
+     - 30
+     - 2.15
+     - -2.53 to +2.42
+     - -0.9 to +0.1; -2.1 to +0.4
+   * - three upper pfets, five in the hold ladder (``--top 3 --hold-top 5``)
+     - 30
+     - 2.28
+     - -2.31 to +2.39
+     - -1.0 to +0.1; -3.5 to +0.4
+   * - one pfet under each lower tap (``--under 1``)
+     - 29
+     - 10.73
+     - -3.03 to +9.94
+     - -3.4 to -1.7; -5.7 to +2.1
+   * - three nfets of half the width (``--nfets 3 --nfet-share 0.5``)
+     - 25
+     - 10.82
+     - -12.52 to +9.92
+     - -1.3 to -0.2; -5.6 to +2.1
+
+Three upper pfets in the comparator ladder would save one more device, but
+they leave 2.28 mV on a tap and 2.39 mV between ``vhold`` and V1, against the
+2.4 mV that ``vhold`` must keep, so four were kept.
+
+The figures below come from ``python3 blocks/calosc/study/thresholds.py
+--netlist BEFORE --netlist blocks/calosc/calosc.spice --seeds 40`` on the tree
+of this change. The study simulates the generator alone at the eleven locked
+corners and at tt with 3.0 V and 3.6 V, in the compatibility mode of the
+benches. Its mismatch part runs 40 seeds with ten copies of the cell each (400
+samples at tt). The sigmas of the former ladders above come from its
+``spread`` part on BEFORE with ``--quiet XMPB --quiet XHPB``, with ``--quiet``
+for each of XMP1 to XMP8 and XHP1 to XHP8, and with ``--quiet XMN --quiet
+XHN``.
+
+.. list-table:: Taps of jc_thresholds and their change against the ladders of 48 devices
+   :header-rows: 1
+
+   * - Corner
+     - V1 (V)
+     - V2 (V)
+     - vhold - V1 (mV), former value in parentheses
+     - Change of V1, V2, vhold (mV)
+     - Current (µA), change in parentheses
+   * - tt
+     - 1.9246
+     - 2.1325
+     - -1.43 (-1.44)
+     - +0.29, +0.55, +0.31
+     - 11.01 (-0.4 %)
+   * - ss_cold_3v0_high
+     - 1.9038
+     - 2.0700
+     - -1.59 (-2.29)
+     - -0.90, -0.94, -0.19
+     - 9.70 (-0.6 %)
+   * - ss_hot_3v6_low
+     - 2.0356
+     - 2.2672
+     - +1.97 (+1.54)
+     - +1.03, +2.18, +1.46
+     - 10.38 (+0.1 %)
+   * - ff_hot_3v0_low
+     - 1.7259
+     - 1.9156
+     - +0.10 (+0.29)
+     - -0.02, +0.71, -0.21
+     - 7.42 (-0.2 %)
+   * - ff_cold_3v0_low
+     - 1.8535
+     - 2.0263
+     - -0.60 (-1.66)
+     - -1.88, -2.14, -0.82
+     - 11.03 (-0.8 %)
+   * - ff_cold_3v6_low
+     - 2.0861
+     - 2.3115
+     - +0.55 (-0.37)
+     - -1.67, -1.82, -0.75
+     - 17.96 (-0.7 %)
+   * - ff_hot_3v6_high
+     - 2.0350
+     - 2.2614
+     - +1.81 (+1.05)
+     - -0.01, +0.99, +0.76
+     - 11.22 (-0.1 %)
+   * - sf_cold_3v0_high
+     - 1.9282
+     - 2.0908
+     - -1.66 (-2.36)
+     - -1.06, -1.15, -0.36
+     - 9.36 (-0.7 %)
+   * - ss_hot_3v0_low
+     - 1.7416
+     - 1.9330
+     - -1.05 (-0.62)
+     - +1.30, +2.05, +0.87
+     - 6.73 (-0.0 %)
+   * - fs_hot_3v0_low
+     - 1.7666
+     - 1.9448
+     - +1.08 (+1.56)
+     - -1.67, -0.34, -2.15
+     - 7.38 (+0.1 %)
+   * - fs_hot_3v6_low
+     - 2.0794
+     - 2.2943
+     - +2.11 (+1.58)
+     - -0.74, +0.69, -0.21
+     - 11.11 (+0.1 %)
+   * - tt, 3.0 V
+     - 1.8060
+     - 1.9876
+     - -2.10 (-2.17)
+     - +0.09, +0.27, +0.17
+     - 8.55 (-0.4 %)
+   * - tt, 3.6 V
+     - 2.0427
+     - 2.2768
+     - -0.82 (-0.74)
+     - +0.46, +0.80, +0.38
+     - 13.71 (-0.4 %)
+
+Every tap stays within 2.18 mV of its former value, and ``vhold`` within 2.11
+mV of V1 (2.36 mV before). The current of both ladders changes by -0.8 % to
++0.1 % and lies between 6.73 µA and 17.96 µA. With ``en`` low the generator
+draws under 10 pA and every tap sits within 1 µV of vdd, as before.
+
+.. list-table:: Mismatch, settling and kicks of jc_thresholds
+   :header-rows: 1
+
+   * - Figure
+     - 48 devices
+     - 31 devices
+   * - V2 - V1 at tt, mean and sigma over 400 samples
+     - 207.72 mV, 0.802 mV
+     - 207.88 mV, 0.786 mV
+   * - V1 - vhold at tt, mean and sigma over 400 samples
+     - 1.23 mV, 3.115 mV
+     - 1.80 mV, 2.932 mV
+   * - V1 at tt, sigma over 400 samples
+     - 2.139 mV
+     - 2.052 mV
+   * - V1 and V2 within 2 mV after ``en`` rises
+     - 1.41 µs to 6.83 µs
+     - 1.38 µs to 6.68 µs, a change of -0.15 µs to -0.02 µs
+   * - ``vhold`` within 2 mV after ``en`` rises
+     - 0.20 µs to 1.22 µs
+     - 0.20 µs to 1.26 µs
+   * - largest move of V1 or V2 after a 2 V step through 20 fF
+     - 18.19 mV to 18.74 mV
+     - 18.09 mV to 18.75 mV
+   * - V1 or V2 back within 1 mV of its level
+     - 0.38 µs to 2.16 µs
+     - 0.38 µs to 2.12 µs, a change of -0.04 µs to +0.00 µs
+
+The spreads of the window and of V1 - ``vhold`` are no larger, to within the
+sampling error of 400 samples (about 3.5 % of a sigma). V1 and V2 settle after
+``en`` rises and return after a kick no later than before at any of the
+thirteen points. ``vhold`` settles up to 0.04 µs later, in 1.26 µs at most,
+and the kick's largest move is the same within 0.01 mV. The figures differ
+from those of the first sizing study, which ran outside the repository and
+whose decks were not kept (1.5 µs to 4.9 µs of settling and a window sigma of
+0.6 mV over 20 seeds). More decoupling would reduce the step but delays the
+settling after ``en`` beyond 10 µs. In the oscillator, V1 moves by 0.64 mV at
+most after a mode change (Mode change).
+
+The thresholds follow vdd roughly, not in proportion: at tt V1 is 1.925 V,
+0.583 vdd. The ratio does not need them to be exact, because a threshold only
+moves the window, and the MOS reference's nonlinearity over every swept window
+is under 0.006 %. The ``osc`` bench was run with ``signoff sim
+signoff/calosc.toml osc --samples 0 -j 2`` at the eleven locked corners with
+mim = 0.85 and at tt with mim = 1.0, on the tree of this change and on a copy
+of commit 3cb6c94. The swept window on ``cmos`` now runs from 1.728 V to 1.928
+V at ff_hot_3v0_low and from 2.092 V to 2.326 V at ff_cold_3v6_low, and its
+width stays between 0.171 V and 0.244 V. Each cell of the table gives the
+figure with 48 devices first and with 31 devices second, and every point is at
+mim = 0.85 but the last.
+
+.. list-table:: The osc bench with 48 and with 31 devices in jc_thresholds
+   :header-rows: 1
+
+   * - Point
+     - Ratio error (%)
+     - freq_max_mhz
+     - Swept window (V)
+     - Supply (µA)
+   * - tt
+     - 0.9121, 0.9256
+     - 8.095, 8.085
+     - 1.9249 to 2.1425; 1.9251 to 2.1431
+     - 157.62, 157.55
+   * - ss_cold_3v0_high
+     - 0.1705, 0.1681
+     - 7.626, 7.628
+     - 1.9005 to 2.0761; 1.8996 to 2.0751
+     - 136.07, 136.01
+   * - ss_hot_3v6_low
+     - 2.1529, 2.1563
+     - 9.600, 9.553
+     - 2.0352 to 2.2776; 2.0362 to 2.2798
+     - 182.49, 182.43
+   * - ff_hot_3v0_low
+     - 2.4044, 2.3920
+     - 11.216, 11.175
+     - 1.7276 to 1.9269; 1.7275 to 1.9276
+     - 173.91, 173.86
+   * - ff_cold_3v0_low
+     - 1.2525, 1.2684
+     - 9.379, 9.392
+     - 1.8560 to 2.0375; 1.8541 to 2.0353
+     - 134.55, 134.45
+   * - ff_cold_3v6_low
+     - 0.7525, 0.7575
+     - 7.547, 7.552
+     - 2.0937 to 2.3275; 2.0920 to 2.3256
+     - 145.59, 145.48
+   * - ff_hot_3v6_high
+     - 0.5153, 0.5159
+     - 7.560, 7.528
+     - 2.0440 to 2.2801; 2.0440 to 2.2811
+     - 182.55, 182.48
+   * - sf_cold_3v0_high
+     - 0.2557, 0.2562
+     - 7.430, 7.434
+     - 1.9280 to 2.0993; 1.9269 to 2.0981
+     - 131.38, 131.32
+   * - ss_hot_3v0_low
+     - 2.8024, 2.8282
+     - 10.953, 10.908
+     - 1.7332 to 1.9358; 1.7344 to 1.9378
+     - 172.49, 172.45
+   * - fs_hot_3v0_low
+     - 2.8209, 2.8307
+     - 11.914, 11.828
+     - 1.7656 to 1.9540; 1.7639 to 1.9536
+     - 173.64, 173.55
+   * - fs_hot_3v6_low
+     - 2.1276, 2.1234
+     - 10.282, 10.216
+     - 2.0845 to 2.3095; 2.0837 to 2.3102
+     - 182.74, 182.65
+   * - tt, mim 1.0
+     - 0.1941, 0.1882
+     - 6.937, 6.928
+     - 1.9249 to 2.1425; 1.9251 to 2.1431
+     - 157.38, 157.32
+
+The largest ratio error goes from 2.8209 % to 2.8307 %, the highest frequency
+from 11.914 MHz to 11.828 MHz and the largest supply current from 182.74 µA to
+182.65 µA. The changes of the ratio error, -0.0124 % to +0.0258 %, are noise
+of the bench. With only the first upper pfet of the former ladders made 1 nm
+longer (a copy of commit 3cb6c94), which moves the taps by microvolts, the
+same runs give ratio errors +0.0094 % to +0.0272 % from those of the table at
+tt, ss_hot_3v0_low and fs_hot_3v0_low. The locked 40-sample draws (``--samples
+40``) were run the same way with both netlists.
+
+.. list-table:: 40-sample draws at mim = 0.85 with 48 and with 31 devices in jc_thresholds
+   :header-rows: 1
+
+   * - Draw
+     - Ratio error (%)
+     - freq_max_mhz
+   * - tt, 48 devices
+     - 0.8607 to 0.9908
+     - 6.9473 to 9.0652
+   * - tt, 31 devices
+     - 0.8726 to 0.9996
+     - 6.9832 to 9.0688
+   * - ss_hot_3v0_low, 48 devices
+     - 2.6803 to 2.9289
+     - 9.8068 to 11.837
+   * - ss_hot_3v0_low, 31 devices
+     - 2.7319 to 2.9375
+     - 9.8558 to 11.824
+
+Every sample of both draws meets every row. The kit draws the mismatch of
+every device in the order of the flat netlist, so with fewer devices the
+comparator, the reference switch and the logic after ``XTH`` take other draws
+in each sample, while the bias sources and the pump keep theirs (a correlation
+of 0.99 or more of the MIM period between the two draws of a sample). Over the
+40 samples the mean ratio error moves by +0.0057 % at tt and by +0.0048 % at
+ss_hot_3v0_low. ``signoff sim signoff/calosc.toml startup`` was run on both
+trees at five corners with mim = 1.0.
+
+.. list-table:: Start-up at mim = 1.0 with 48 and with 31 devices in jc_thresholds
+   :header-rows: 1
+
+   * - Corner
+     - 48 devices (µs)
+     - 31 devices (µs)
+   * - tt
+     - 1.828
+     - 1.830
+   * - ss_hot_3v0_low
+     - 3.517
+     - 3.343
+   * - fs_hot_3v0_low
+     - 4.392
+     - 4.226
+   * - ff_hot_3v0_low
+     - 3.730
+     - 3.615
+   * - ss_cold_3v0_high
+     - 1.573
+     - 1.633
+
+The slowest start-up, at fs_hot_3v0_low, is 0.17 µs shorter. It is longer at
+tt (+0.002 µs) and ss_cold_3v0_high (+0.060 µs), both far under the 20 µs of
+the row.
 
 Ladders studied first
 ~~~~~~~~~~~~~~~~~~~~~

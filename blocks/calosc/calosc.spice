@@ -68,55 +68,39 @@ XO1 lob osc vdd vss jc_inv
 
 * comparator ladder
 * every pfet sits in its own well tied to its source, and the nfets are the enable switch:
-* with en low they cut the ladder and every tap rises to vdd
-XMP1 m1 vss vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=4 L=5 nf=1
-XMP2 m2 vss m1 m1 sky130_fd_pr__pfet_g5v0d10v5 W=4 L=5 nf=1
-XMP3 m3 vss m2 m2 sky130_fd_pr__pfet_g5v0d10v5 W=4 L=5 nf=1
-XMP4 m4 vss m3 m3 sky130_fd_pr__pfet_g5v0d10v5 W=4 L=5 nf=1
-XMP5 m5 vss m4 m4 sky130_fd_pr__pfet_g5v0d10v5 W=4 L=5 nf=1
-XMP6 m6 vss m5 m5 sky130_fd_pr__pfet_g5v0d10v5 W=4 L=5 nf=1
-XMP7 m7 vss m6 m6 sky130_fd_pr__pfet_g5v0d10v5 W=4 L=5 nf=1
-XMP8 v2 vss m7 m7 sky130_fd_pr__pfet_g5v0d10v5 W=4 L=5 nf=1
-XMPW v1 vss v2 v2 sky130_fd_pr__pfet_g5v0d10v5 W=4 L=4.6 nf=1
-XMPB1 mb1 vss v1 v1 sky130_fd_pr__pfet_g5v0d10v5 W=4 L=4.5 nf=1
-XMPB2 mb2 vss mb1 mb1 sky130_fd_pr__pfet_g5v0d10v5 W=4 L=4.5 nf=1
-XMN1 mb2 en mn1 vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=10 nf=1
-XMN2 mn1 en mn2 vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=10 nf=1
-XMN3 mn2 en mn3 vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=10 nf=1
-XMN4 mn3 en mn4 vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=10 nf=1
-XMN5 mn4 en mn5 vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=10 nf=1
-XMN6 mn5 en mn6 vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=10 nf=1
-XMN7 mn6 en mn7 vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=10 nf=1
-XMN8 mn7 en mn8 vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=10 nf=1
-XMN9 mn8 en mn9 vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=10 nf=1
-XMN10 mn9 en mn10 vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=10 nf=1
-XMN11 mn10 en vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=10 nf=1
+* with en low they cut the ladder and every tap rises to vdd. XMPB2 runs near saturation and sets
+* the current, so the pfets under v1 carry nearly all of the taps' mismatch
+XMP1 m1 vss vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=4 L=9.62 nf=1
+XMP2 m2 vss m1 m1 sky130_fd_pr__pfet_g5v0d10v5 W=4 L=9.62 nf=1
+XMP3 m3 vss m2 m2 sky130_fd_pr__pfet_g5v0d10v5 W=4 L=9.62 nf=1
+XMP4 v2 vss m3 m3 sky130_fd_pr__pfet_g5v0d10v5 W=4 L=9.62 nf=1
+XMPW v1 vss v2 v2 sky130_fd_pr__pfet_g5v0d10v5 W=4 L=4.555 nf=1
+XMPB1 mb1 vss v1 v1 sky130_fd_pr__pfet_g5v0d10v5 W=4 L=4.455 nf=1
+XMPB2 mb2 vss mb1 mb1 sky130_fd_pr__pfet_g5v0d10v5 W=4 L=4.455 nf=1
+XMN1 mb2 en mn1 vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=18.02 nf=1
+XMN2 mn1 en mn2 vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=18.02 nf=1
+XMN3 mn2 en mn3 vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=18.02 nf=1
+XMN4 mn3 en mn4 vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=18.02 nf=1
+XMN5 mn4 en mn5 vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=18.02 nf=1
+XMN6 mn5 en vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=18.02 nf=1
 
 * hold ladder, the comparator ladder at three quarters of the width
-* its two pfets under vhold are 4.54 um long rather than 4.5 um, which trims the narrower ladder
-* onto v1 to within 2.4 mV over the corners
-XHP1 h1 vss vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=3 L=5 nf=1
-XHP2 h2 vss h1 h1 sky130_fd_pr__pfet_g5v0d10v5 W=3 L=5 nf=1
-XHP3 h3 vss h2 h2 sky130_fd_pr__pfet_g5v0d10v5 W=3 L=5 nf=1
-XHP4 h4 vss h3 h3 sky130_fd_pr__pfet_g5v0d10v5 W=3 L=5 nf=1
-XHP5 h5 vss h4 h4 sky130_fd_pr__pfet_g5v0d10v5 W=3 L=5 nf=1
-XHP6 h6 vss h5 h5 sky130_fd_pr__pfet_g5v0d10v5 W=3 L=5 nf=1
-XHP7 h7 vss h6 h6 sky130_fd_pr__pfet_g5v0d10v5 W=3 L=5 nf=1
-XHP8 hw vss h7 h7 sky130_fd_pr__pfet_g5v0d10v5 W=3 L=5 nf=1
-XHPW vhold vss hw hw sky130_fd_pr__pfet_g5v0d10v5 W=3 L=4.6 nf=1
-XHPB1 hb1 vss vhold vhold sky130_fd_pr__pfet_g5v0d10v5 W=3 L=4.54 nf=1
-XHPB2 hb2 vss hb1 hb1 sky130_fd_pr__pfet_g5v0d10v5 W=3 L=4.54 nf=1
-XHN1 hb2 en hn1 vss sky130_fd_pr__nfet_g5v0d10v5 W=3 L=10 nf=1
-XHN2 hn1 en hn2 vss sky130_fd_pr__nfet_g5v0d10v5 W=3 L=10 nf=1
-XHN3 hn2 en hn3 vss sky130_fd_pr__nfet_g5v0d10v5 W=3 L=10 nf=1
-XHN4 hn3 en hn4 vss sky130_fd_pr__nfet_g5v0d10v5 W=3 L=10 nf=1
-XHN5 hn4 en hn5 vss sky130_fd_pr__nfet_g5v0d10v5 W=3 L=10 nf=1
-XHN6 hn5 en hn6 vss sky130_fd_pr__nfet_g5v0d10v5 W=3 L=10 nf=1
-XHN7 hn6 en hn7 vss sky130_fd_pr__nfet_g5v0d10v5 W=3 L=10 nf=1
-XHN8 hn7 en hn8 vss sky130_fd_pr__nfet_g5v0d10v5 W=3 L=10 nf=1
-XHN9 hn8 en hn9 vss sky130_fd_pr__nfet_g5v0d10v5 W=3 L=10 nf=1
-XHN10 hn9 en hn10 vss sky130_fd_pr__nfet_g5v0d10v5 W=3 L=10 nf=1
-XHN11 hn10 en vss vss sky130_fd_pr__nfet_g5v0d10v5 W=3 L=10 nf=1
+* its fifth upper pfet keeps vhold within 2.4 mV of v1 over the corners. The lengths of both
+* ladders come from blocks/calosc/study/threshold_trim.py
+XHP1 h1 vss vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=3 L=8.17 nf=1
+XHP2 h2 vss h1 h1 sky130_fd_pr__pfet_g5v0d10v5 W=3 L=8.17 nf=1
+XHP3 h3 vss h2 h2 sky130_fd_pr__pfet_g5v0d10v5 W=3 L=8.17 nf=1
+XHP4 h4 vss h3 h3 sky130_fd_pr__pfet_g5v0d10v5 W=3 L=8.17 nf=1
+XHP5 hw vss h4 h4 sky130_fd_pr__pfet_g5v0d10v5 W=3 L=8.17 nf=1
+XHPW vhold vss hw hw sky130_fd_pr__pfet_g5v0d10v5 W=3 L=4.09 nf=1
+XHPB1 hb1 vss vhold vhold sky130_fd_pr__pfet_g5v0d10v5 W=3 L=4.65 nf=1
+XHPB2 hb2 vss hb1 hb1 sky130_fd_pr__pfet_g5v0d10v5 W=3 L=4.65 nf=1
+XHN1 hb2 en hn1 vss sky130_fd_pr__nfet_g5v0d10v5 W=3 L=18.705 nf=1
+XHN2 hn1 en hn2 vss sky130_fd_pr__nfet_g5v0d10v5 W=3 L=18.705 nf=1
+XHN3 hn2 en hn3 vss sky130_fd_pr__nfet_g5v0d10v5 W=3 L=18.705 nf=1
+XHN4 hn3 en hn4 vss sky130_fd_pr__nfet_g5v0d10v5 W=3 L=18.705 nf=1
+XHN5 hn4 en hn5 vss sky130_fd_pr__nfet_g5v0d10v5 W=3 L=18.705 nf=1
+XHN6 hn5 en vss vss sky130_fd_pr__nfet_g5v0d10v5 W=3 L=18.705 nf=1
 
 * decoupling on v1 and v2
 XCV11 vss v1 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=20 L=18 nf=1
