@@ -72,7 +72,8 @@ Circuit
    * - capacitors
      - XCMIM, XCMOS
      - ``jc_mimarray_u9x9_r6c10_cc`` (top plate on ``cmim``, bottom plate on
-       vss) and ``jc_mosarray_n_w10l9p925_r5c7`` (gate on ``cmos``)
+       vss) and ``jc_mosarray_n_w21l18p7_r3c3`` (gate on ``cmos``), a 3 × 3
+       array of W = 21 µm, L = 18.70 µm units in a ring of 16 dummies
    * - select gates
      - XTPM, XTPO (pump), XTSM, XTSO (sense), XTHM, XTHO (hold)
      - ``jc_tgate``, nfet W = 2 µm and pfet W = 4 µm, L = 0.5 µm; a
@@ -126,14 +127,25 @@ change).
      - 2 / 0.5
      - 4 / 0.5
 
-The MOS reference is sized on extracted values. The oscillator's MIM array
-extracts to 10.267 pF (primitives run), and the first reference,
-``jc_mosarray_n_w10l10_r5c7``, to 10.345 pF at tt and 0.625 vdd. At
-L = 9.95 µm the extracted value was 10.294 pF, and at L = 9.925 µm it is
-10.274 pF, 0.07 % above the MIM array. These three values come from an AC
-deck at 0.625 vdd on the extracted netlists of ``signoff sim`` at tt, run on
-the working tree of this change. On the schematic the two arrays are 10.047 pF
-and 10.038 pF.
+The MOS reference is sized on extracted values, to the capacitance that the
+loop charges on ``cmim``. The oscillator's MIM array extracts to 10.267 pF
+between its plates (primitives run), and its top plate has another 27.5 fF to
+vss in the same extraction, so the loop charges 10.2946 pF. The reference is a
+3 × 3 array of W = 21 µm units with its ring of 16 dummies, 25 devices where
+the earlier 5 × 7 array of W = 10 µm, L = 9.925 µm units had 63 and extracted
+to 10.274 pF. W = 21 µm lies in the kit's model bin from 20 µm up and L in the
+bin from 8 µm to 20.2 µm, both clear of a bin edge. At L = 18.65 µm the array
+extracted to 10.265 pF, which matched the plates alone and lay 0.28 % under
+what the loop charges. At L = 18.70 µm it extracts to 10.293 pF, 0.02 % under.
+These values come from an AC deck at tt, 0.625 vdd (2.0625 V) and 1 MHz on the
+extracted netlists of ``signoff run signoff/calosc.toml --only drc,lvs,pex``
+on commit ac44591. On the schematic the two arrays are 10.047 pF and
+10.173 pF, so the schematic runs of the oscillator see the reference 1.26 %
+above the MIM array, which adds about 1.26 points to the ratio error where
+the estimate reads low and takes as much off where it reads high (Results).
+The larger units take 12,654 µm² (106.65 µm × 118.65 µm in the built GDS)
+against 9,681 µm² for the 5 × 7 array, 31 % more, because the dummies grow
+with them.
 
 Every study figure below (operating point, pump currents, supply by branch,
 loop delay, period equation and pump node) comes from ``python3
@@ -152,11 +164,11 @@ comparators the swept window at ss_hot_3v0_low was 0.147 V of the ladder's
 the fastest point ran at 14.71 MHz. With one comparator its trip offset moves
 both thresholds alike, so the swept window is the ladder's own window plus the
 overshoot of the loop delay, 0.203 V there, and the fastest point fell to
-11.91 MHz (fs_hot_3v0_low, mim = 0.85, MIM mode) with a loop delay of 1.49 ns
+11.82 MHz (fs_hot_3v0_low, mim = 0.85, MIM mode) with a loop delay of 1.52 ns
 per threshold. That lies inside the 11 MHz to 13.6 MHz of the plan
 (architecture, Budgets), so the pump current was not lowered. The charging
-mirror doubled gives 22.41 MHz at that point (Planted faults). The slowest
-mode runs at 5.56 MHz (sf_cold_3v0_high, mim = 1.15, MIM mode).
+mirror doubled gives 22.23 MHz at that point (Planted faults). The slowest
+mode runs at 5.56 MHz (ff_cold_3v6_low, MOS mode).
 
 .. list-table:: Operating point at tt, 3.3 V, with the sense node held at 0.625 vdd
    :header-rows: 1
@@ -170,11 +182,11 @@ mode runs at 5.56 MHz (sf_cold_3v0_high, mim = 1.15, MIM mode).
    * - nd (pump nfet diode)
      - 1.1114
    * - v1, v2
-     - 1.9243, 2.1320
+     - 1.9246, 2.1325
    * - vhold
-     - 1.9229
+     - 1.9232
    * - comparator tail
-     - 1.0329
+     - 1.0334
    * - comparator first-stage nodes a (``vref`` side), b (``sense`` side)
      - 1.8269, 1.8004
    * - pump source mirror gate (XBP)
@@ -214,24 +226,24 @@ sense node held, the DC solution of the loop puts it at its balance point
      - 12.28
    * - comparator
      - 75
-     - 50.79
-     - 61.97
+     - 50.78
+     - 61.91
      - 43.21
    * - threshold generator with hold ladder
      - 20
-     - 10.98
-     - 10.98
-     - 9.78
+     - 10.93
+     - 10.97
+     - 9.72
    * - reference switch, select gates and output
      - 20
-     - 0.72
+     - 0.73
      - 0.96
-     - 0.54
+     - 0.55
    * - total
      - 215
-     - 157.25
-     - 181.94
-     - 135.88
+     - 157.21
+     - 181.88
+     - 135.83
 
 Each branch has its own 0 V source in a copy of the top cell made by
 ``python3 blocks/calosc/study/loop.py supply``, and its current is averaged
@@ -239,8 +251,8 @@ over three whole periods after 1 µs, on the headers of the run named in
 Results and in its compatibility mode. The charging mirror and pump draw 76.4 µA at ff_hot_3v6_high against
 the 50 µA of the plan's table, because both pump currents run all the time and
 one of them is dumped to a rail (``jelcal:supply_branches``). The comparator
-draws 62.0 µA there against 75 µA, and the total, 181.9 µA, is under the
-215 µA budget. The supply_current row (at most 250 µA) reads 182.7 µA at worst
+draws 61.9 µA there against 75 µA, and the total, 181.9 µA, is under the
+215 µA budget. The supply_current row (at most 250 µA) reads 182.6 µA at worst
 over the eleven locked corners (Results).
 
 Loop delay
@@ -264,12 +276,12 @@ delay`` on the ``osc`` waveforms of the run named in Results.
      - MOS half period without delay (ns)
      - Ratio error from the delay alone at k = 0.742 (%)
    * - ss_hot_3v0_low
-     - 1.53
-     - 56.92
-     - 1.78
+     - 1.57
+     - 57.86
+     - 1.79
    * - fs_hot_3v0_low
-     - 1.49
-     - 52.16
+     - 1.52
+     - 53.19
      - 1.88
 
 .. list-table:: Delay from the sense node's crossing to the edge of osc at ss_hot_3v0_low
@@ -284,21 +296,26 @@ delay`` on the ``osc`` waveforms of the run named in Results.
      - MIM
      - 4.37 and 4.69
      - 2.27
-     - 2.76
+     - 2.77
    * - mim 0.85
      - MOS
-     - 3.27 and 3.52
-     - 2.37
-     - 3.04
+     - 3.23 and 3.47
+     - 2.38
+     - 3.07
    * - mim 1.15
      - MIM
      - 3.23 and 3.47
      - 2.37
-     - 3.06
+     - 3.07
 
-The delay is 1.2 times the 1.25 ns budget of findings R1 and U2, and alone
-gives 1.78 % to 1.88 % of ratio error at k = 0.742, against the 1.8 % line of
-the budget (``jelcal:loop_delay``). With two comparators and the NAND latch it
+The delay is 1.26 times the 1.25 ns budget of findings R1 and U2, and alone
+gives 1.79 % to 1.88 % of ratio error at k = 0.742, against the 1.8 % line of
+the budget (``jelcal:loop_delay``). It read 1.53 ns at ss_hot_3v0_low and
+1.49 ns at fs_hot_3v0_low in the run of ca3dd69. At ss_hot_3v0_low the same
+fit on the present tree gives 1.552 ns with the ``osc`` deck's former trtol
+and 1.566 ns with trtol = 3 (``osc`` bench at the three MIM points, run beside
+this document), so the tighter step control adds 0.014 ns and the new threshold
+ladders the rest. With two comparators and the NAND latch it
 was 2.75 ns at ss_hot_3v0_low and gave 4.39 % (CI run of 5e8ebb7).
 
 The loop was changed in steps, each run through the ``osc`` bench at
@@ -364,17 +381,17 @@ the window, C(v) from an AC sweep of the reference and the delays from the
    * - Quantity
      - Value
    * - V1, V2
-     - 1.9243 V, 2.1320 V
+     - 1.9246 V, 2.1325 V
    * - mean C over the window
-     - 10.0378 pF
+     - 10.1689 pF
    * - I_up, I_down
      - 29.883 µA, 31.392 µA
    * - t_upper, t_lower
-     - 4.33 ns, 0.84 ns
+     - 4.37 ns, 0.84 ns
    * - period from the equation
-     - 146.48 ns
+     - 148.51 ns
    * - period from the transient
-     - 144.16 ns (+1.61 %)
+     - 146.15 ns (+1.61 %)
 
 The delays here are the whole time from the crossing of the threshold to the
 edge of ``osc``, the comparator's trip offset included, so they widen the
@@ -394,7 +411,7 @@ Ratio budget
      - Source
    * - loop delay, both thresholds
      - 1.8
-     - 1.88 at fs_hot_3v0_low (1.78 at ss_hot_3v0_low)
+     - 1.88 at fs_hot_3v0_low (1.79 at ss_hot_3v0_low)
      - Loop delay
    * - MOS reference over the window
      - 0.9
@@ -407,7 +424,7 @@ Ratio budget
      - ``loop.py nodes``, schematic devices only
    * - mismatch, 40 samples at the fastest corner
      - 1.0
-     - 0.18 (3 sigma of 0.061 at ss_hot_3v0_low; 0.098 at tt)
+     - 0.18 (3 sigma of 0.059 at ss_hot_3v0_low; 0.041 at tt)
      - ratio_error_mc_fastest and ratio_error_mc, mim = 0.85
    * - count quantization
      - 0.3
@@ -415,7 +432,8 @@ Ratio budget
      - ratio_error_pct
    * - residual offset at tt
      - 0.3
-     - 0.08 (schematic)
+     - 1.15 on the schematic, of which 1.26 is the reference's sizing on
+       extracted values (-0.02 extracted, Circuit)
      - tt, mim = 1.0, less its quantization term
    * - top-plate wiring of the MIM array
      - 0.75
@@ -423,8 +441,10 @@ Ratio budget
      - primitives run; not in the schematic
    * - total
      - 5.55
-     - 2.82 simulated, about 3.6 with the wiring term
-     - ratio_error at fs_hot_3v0_low, mim = 0.85
+     - 2.76 simulated (sf_cold_3v0_high, mim = 1.15); about 3.6 at
+       fs_hot_3v0_low, mim = 0.85, without the sizing offset and with the
+       wiring term
+     - ratio_error
 
 The shared-node capacitance is measured with both arrays taken out of a copy
 of the top cell, by an AC source on the pump node at 0.625 vdd. It has not been
@@ -434,12 +454,15 @@ nodes. The extracted value follows with the layout.
 The wiring term of finding R12 is 2.2 % of the MIM device in the extracted
 array, against 1.6 % estimated. Because the reference is sized to the
 extracted array at tt, it adds w (1 - k) / (k (1 + w)) with w = 0.022, that
-is 0.75 % at k = 0.742, in the same direction as the delay term. The worst
-schematic point, 2.82 % at fs_hot_3v0_low, would then reach about 3.6 %
-before the layout's shared-node capacitance and extra loop delay, which
-leaves 2.4 % of the 6 % limit for them. The plan holds the schematic to 4 % at
-every locked point and at every point of the grid (finding T5), and it reads
-2.82 % at worst at both (Results, Corner grid).
+is 0.75 % at k = 0.742, in the same direction as the delay term. On the
+schematic fs_hot_3v0_low at mim = 0.85 reads 1.61 %, because the reference's
+sizing offset of 1.26 % lowers the estimate there, which reads high. With
+the offset gone and the wiring term added, as in the extracted arrays, that
+point would reach about 3.6 % before the layout's shared-node capacitance and
+extra loop delay, which leaves 2.4 % of the 6 % limit for them. The plan
+holds the schematic to 4 % at every locked point and at every point of the
+grid (finding T5), and it reads 2.76 % and 1.81 % at worst (Results, Corner
+grid).
 
 Mode change
 -----------
@@ -450,7 +473,7 @@ so the newly selected one starts at the lower threshold, and the loop, which
 has just turned to discharge, turns back to charge within a few
 nanoseconds. Over the run named in Results, ``hi`` and ``lo`` are never high
 together for more than 0.24 ns, the crossover of one inverter. The bench's
-disturb figures read up to 5.3 mV on V1 and 4.0 mV on V2 (ff_hot_3v6_high);
+disturb figures read up to 5.2 mV on V1 and 4.0 mV on V2 (ff_hot_3v6_high);
 they are now the ripple that the reference switch leaves on the two taps at
 every reversal (Circuit), about 5 mV from peak to peak and the same in
 every period, not a disturbance of the mode change.
@@ -464,7 +487,7 @@ At +45 mV the capacitor starts 45 mV below the effective lower threshold, and
 at -45 mV inside the window. The oscillator runs on in every case; only the
 first half period after the change is longer or shorter.
 
-.. list-table:: Comparator offset at the mode change (study, run named in Results)
+.. list-table:: Comparator offset at the mode change (study, ``osc`` bench with ten periods skipped)
    :header-rows: 1
 
    * - Point
@@ -474,41 +497,179 @@ first half period after the change is longer or shorter.
      - Start-up (µs)
    * - ss_hot_3v0_low, mim 0.85
      - none
-     - 63.01 ns against 62.34 ns (+1.1 %)
-     - 2.80
-     - 3.52
+     - 64.14 ns against 63.38 ns (+1.2 %)
+     - 1.55
+     - 3.38
    * - ss_hot_3v0_low, mim 0.85
      - +45 mV
-     - 75.44 ns against 62.55 ns (+20.6 %)
-     - 2.76
-     - 3.50
+     - 76.78 ns against 63.59 ns (+20.7 %)
+     - 1.48
+     - 3.36
    * - ss_hot_3v0_low, mim 0.85
      - -45 mV
-     - 61.77 ns against 62.14 ns (-0.6 %), after a 15.4 ns discharge
-     - 2.89
-     - 3.45
+     - 62.83 ns against 63.18 ns (-0.6 %), after a 15.4 ns discharge
+     - 1.62
+     - 3.40
    * - tt, mim 1.0
      - none
-     - 76.85 ns against 74.40 ns (+3.3 %)
-     - 0.19
+     - 77.91 ns against 75.43 ns (+3.3 %)
+     - 1.27
      - 1.83
    * - tt, mim 1.0
      - +45 mV
-     - 91.31 ns against 74.61 ns (+22.4 %)
-     - 0.14
+     - 92.55 ns against 75.64 ns (+22.4 %)
+     - 1.32
      - 1.76
    * - tt, mim 1.0
      - -45 mV
-     - 73.95 ns against 74.19 ns (-0.3 %), after a 14.2 ns discharge
-     - 0.25
-     - 1.76
+     - 74.97 ns against 75.21 ns (-0.3 %), after a 14.4 ns discharge
+     - 1.21
+     - 1.77
+
+The study runs the ``osc`` bench with ten periods skipped in each mode, since
+its half periods after the mode change need more than the bench's three, on
+copies of the netlist with a source of 0 V, +45 mV and -45 mV, on the tree of
+50a4cec.
 
 Settling
 ~~~~~~~~
 
-``python3 blocks/calosc/study/loop.py settle`` runs the ``osc`` deck with 40
-periods skipped in each mode at tt (mim 1.0) and at ss_hot_3v0_low (mim
-0.85), and compares each period with the mean of the mode's last five.
+The oscillator settles into its periodic state within three periods, from
+the operating point and after a mode change alike. ``python3
+blocks/calosc/study/loop.py drift`` runs the ``osc`` deck with 20 periods
+skipped in each mode at tt (mim 1.0) and at ss_hot_3v0_low (mim 0.85) and
+takes the mean of every bias, pump and threshold net over each period, and
+of the idle capacitor, which the select gates hold at ``vhold``. The table
+gives each mean's departure from the mean of the mode's last five periods
+after the first, second and third period. The MIM mode starts from the
+operating point and the MOS mode from the mode change.
+
+.. list-table:: Departure of each net's mean over periods 1, 2 and 3 from its settled level (mV; period in %)
+   :header-rows: 1
+
+   * - Net
+     - tt, MIM
+     - tt, MOS
+     - ss_hot_3v0_low, MIM
+     - ss_hot_3v0_low, MOS
+   * - period
+     - +0.0399, +0.0021, +0.0001
+     - +1.6916, -0.0035, +0.0017
+     - +0.3581, +0.0658, +0.0171
+     - +0.5201, -0.0386, +0.0004
+   * - ``nbc``
+     - +0.006, +0.004, +0.003
+     - -0.051, -0.001, -0.001
+     - +0.007, +0.006, +0.005
+     - -0.086, -0.002, -0.001
+   * - ``nbp``
+     - 0.000, 0.000, 0.000
+     - +0.001, 0.000, 0.000
+     - 0.000, 0.000, 0.000
+     - +0.001, 0.000, 0.000
+   * - ``xbc.pg``
+     - -0.007, -0.005, -0.003
+     - +0.003, +0.001, +0.001
+     - -0.007, -0.006, -0.005
+     - +0.001, +0.002, +0.001
+   * - ``xbc.na``
+     - +0.001, +0.001, +0.001
+     - +0.001, 0.000, 0.000
+     - +0.001, +0.001, +0.001
+     - +0.002, 0.000, 0.000
+   * - ``xbp.pg``
+     - 0.000, 0.000, 0.000
+     - 0.000, 0.000, 0.000
+     - 0.000, 0.000, 0.000
+     - 0.000, 0.000, 0.000
+   * - ``xbp.na``
+     - 0.000, 0.000, 0.000
+     - 0.000, 0.000, 0.000
+     - 0.000, 0.000, 0.000
+     - 0.000, 0.000, 0.000
+   * - ``pd``
+     - 0.000, 0.000, 0.000
+     - -0.229, 0.000, 0.000
+     - 0.000, 0.000, 0.000
+     - -0.233, 0.000, 0.000
+   * - ``nd``
+     - 0.000, 0.000, 0.000
+     - +0.280, +0.001, 0.000
+     - +0.001, 0.000, +0.001
+     - +0.334, -0.001, 0.000
+   * - ``pu``
+     - +0.046, +0.001, -0.012
+     - +3.107, -0.011, 0.000
+     - +0.294, +0.051, +0.009
+     - +1.536, -0.063, -0.028
+   * - ``pl``
+     - +0.028, -0.012, -0.009
+     - +0.838, +0.017, +0.002
+     - +0.162, +0.020, +0.013
+     - +0.052, -0.017, -0.006
+   * - ``xcmp.tail``
+     - +0.002, -0.010, -0.006
+     - +0.221, +0.001, +0.002
+     - +0.188, +0.065, +0.028
+     - -0.195, -0.087, -0.055
+   * - ``v1``
+     - -0.050, -0.011, -0.006
+     - +0.167, +0.005, +0.001
+     - -0.255, -0.010, +0.014
+     - +0.289, -0.058, -0.066
+   * - ``v2``
+     - +0.005, -0.011, -0.007
+     - -0.141, +0.003, +0.004
+     - +0.426, +0.124, +0.051
+     - -0.524, -0.130, -0.069
+   * - ``vref``
+     - +0.033, -0.008, -0.009
+     - +1.575, 0.000, +0.003
+     - +0.369, +0.101, +0.038
+     - +0.308, -0.124, -0.068
+   * - ``vhold``
+     - 0.000, 0.000, 0.000
+     - +180.480, +155.243, +134.051
+     - 0.000, 0.000, 0.000
+     - +123.928, +112.613, +103.110
+   * - idle capacitor (``cmos``, then ``cmim``)
+     - 0.000, 0.000, 0.000
+     - +188.073, +160.750, +138.741
+     - 0.000, 0.000, 0.000
+     - +128.833, +115.133, +105.053
+
+The bias nets of both bias sources (``nbc``, ``nbp``, and ``pg`` and ``na``
+inside each) and the pump mirror's gates ``pd`` and ``nd`` move by less than
+0.34 mV at the mode change, are within 2 µV from the second period on after
+it, and drift by at most 7 µV from the operating point. The steering nodes
+``pu`` and ``pl`` and the comparator's ``tail`` follow the duty cycle, and
+they settle with the period. V1, V2 and ``vref`` take up to 0.53 mV from the
+reference switch's first reversals and are within 0.07 mV after three
+periods, which moves the window by under 0.04 %. No net that sets the period
+drifts after the third period.
+
+The one slow net is the hold tap. At the mode change the capacitor that
+leaves the loop is at V2 (the change follows an upper crossing), and the
+select gates hand it to ``vhold``, so the hold ladder discharges about
+10 pF by some 0.2 V. ``vhold`` and that capacitor then return to their level
+before the change with one e-fold in 6.7 periods at tt (0.98 µs) and in
+16.2 periods at ss_hot_3v0_low (1.98 µs), and they are still 7.2 mV and
+45 mV above it after 23 periods. A small-signal deck of ``jc_thresholds``
+alone, with an AC current into ``vhold`` on the headers of that run (run
+beside this document, not kept in the repository), gives 91.8 kΩ at ``vhold`` at tt and 208 kΩ at ss_hot_3v0_low, so
+with the MIM array's 10.05 pF (8.54 pF at mim 0.85) the time constants are
+0.92 µs and 1.78 µs, within 11 % of the transient's. The hold level only
+sets where the capacitor starts when it is next selected, and the count
+logic waits 64 cycles of its clock (2 µs) after ``sel_mim`` changes and
+then counts for 256 µs, so this recovery does not reach a count. The MOS
+mode's periods settle within two periods of the change while ``vhold`` is
+still 0.18 V away, which shows that the idle capacitor does not load the
+loop.
+
+``python3 blocks/calosc/study/loop.py settle`` runs the ``osc`` deck with
+40 periods skipped in each mode at the same two points and compares each
+period with the mean of the mode's last five. Both studies ran on the tree
+of 50a4cec with the headers of the run named in Results.
 
 .. list-table:: Periods before every later period lies within a tolerance of the settled one
    :header-rows: 1
@@ -522,38 +683,38 @@ periods skipped in each mode at tt (mim 1.0) and at ss_hot_3v0_low (mim
      - MIM, from the operating point
      - 0
      - 1
-     - +0.037 %
+     - +0.042 %
    * - tt, mim 1.0
      - MOS, after the mode change
      - 1
      - 1
-     - +1.68 %
+     - +1.69 %
    * - ss_hot_3v0_low, mim 0.85
      - MIM, from the operating point
      - 2
-     - never; the periods scatter by ±0.025 % to the end
-     - +0.39 %
+     - 2
+     - +0.36 %
    * - ss_hot_3v0_low, mim 0.85
      - MOS, after the mode change
      - 1
      - 2
-     - +0.43 %
+     - +0.52 %
 
-The design settles within two periods in both cases at both points, against
-about ten for the design with two comparators. At ss_hot_3v0_low single
-periods scatter by about ±0.025 % (18 ps) from the next to the end of the run
-with the 1 ns step, so a tolerance of 0.02 % is never held there. The bench
-still skips ten periods in each mode; the next issue takes the time.
+Over the second half of each run single periods stay within 0.01 % of the
+settled one. Before the ``osc`` deck took trtol = 3 they scattered by about
+±0.025 % at ss_hot_3v0_low (Run time), and 0.02 % was never held there. The
+bench skips three periods in each mode (Benches).
 
 Results
 -------
 
 Every figure of this section comes from ``signoff run signoff/calosc.toml -j
-6`` on the schematic of commit ca3dd69 (the ten locked corners and
+7`` on the schematic of commit 50a4cec (the ten locked corners and
 fs_hot_3v0_low, MIM points 0.85, 1.0 and 1.15, 40 mismatch samples at tt and
-at ss_hot_3v0_low, and both faults). ``signoff sim`` of the ``osc`` and
-``startup`` benches on the same tree gave the same figures. The MOS window
-drift is the only figure taken from another run (calibration arithmetic).
+at ss_hot_3v0_low, and both faults), with the 3 × 3 MOS reference, the
+threshold ladders of 31 devices and the ``osc`` bench that skips three
+periods with trtol = 3. The MOS window drift is the only figure taken from
+another run (calibration arithmetic).
 
 .. list-table:: Rows on the schematic
    :header-rows: 1
@@ -564,40 +725,40 @@ drift is the only figure taken from another run (calibration arithmetic).
      - Where
    * - ratio_error
      - ≤ 6 %
-     - 2.82 %
-     - fs_hot_3v0_low, mim = 0.85
+     - 2.76 %
+     - sf_cold_3v0_high, mim = 1.15
    * - ratio_error_mc (40 samples)
      - ≤ 6 %
-     - 0.99 % (0.86 % to 0.99 %)
+     - 0.61 % (0.45 % to 0.61 %)
      - tt, mim = 0.85
    * - ratio_error_mc_fastest (40 samples)
      - ≤ 6 %
-     - 2.93 % (2.68 % to 2.93 %)
+     - 1.67 % (1.42 % to 1.67 %)
      - ss_hot_3v0_low, mim = 0.85
    * - max_frequency_mc_fastest (40 samples)
      - ≤ 16 MHz
-     - 11.84 MHz (9.81 MHz to 11.84 MHz)
+     - 11.77 MHz (9.75 MHz to 11.77 MHz)
      - ss_hot_3v0_low, mim = 0.85
    * - mos_nonlinearity
      - ≤ 1 %
      - 0.0051 %
-     - ss_hot_3v0_low, mim = 0.85
+     - ss_hot_3v0_low, mim = 1.15
    * - max_frequency
      - ≤ 16 MHz
-     - 11.91 MHz
+     - 11.82 MHz
      - fs_hot_3v0_low, mim = 0.85
    * - startup
      - ≤ 20 µs
-     - 4.39 µs
+     - 4.23 µs
      - fs_hot_3v0_low, mim = 1.0
    * - supply_current
      - ≤ 250 µA
-     - 182.7 µA
+     - 182.6 µA
      - fs_hot_3v6_low, mim = 0.85
    * - ratio_error_5pct (stretch)
      - ≤ 5 %
-     - 2.82 %
-     - fs_hot_3v0_low, mim = 0.85
+     - 2.76 %
+     - sf_cold_3v0_high, mim = 1.15
    * - ratio_error_5pct_yield (stretch)
      - ≥ 0.96
      - 1.00 (40 of 40)
@@ -609,7 +770,11 @@ drift is the only figure taken from another run (calibration arithmetic).
 
 Every row is met on the schematic, the stretch rows too. The targets of the
 plan for this design (architecture, Budgets; findings U1 to U3) are met as
-well, but for the loop delay.
+well, but for the loop delay. The worst point is now sf_cold_3v0_high at
+mim = 1.15, where the estimate reads low, rather than the fast hot corners at
+mim = 0.85, where it reads high. The 3 × 3 MOS reference is sized on
+extracted values and so stands 1.26 % above the MIM array on the schematic,
+which lowers every estimate by about that much (Circuit).
 
 .. list-table:: Targets of the switched-reference design on the schematic
    :header-rows: 1
@@ -618,26 +783,26 @@ well, but for the loop delay.
      - Found
    * - ratio error ≤ 4.0 % at the 33 locked points and the 135 grid corners
        (mim = 0.85)
-     - 2.82 % and 2.82 % (fs_hot_3v0_low)
+     - 2.76 % (sf_cold_3v0_high, mim = 1.15) and 1.81 % (sf_cold_3v6_high)
    * - fastest point between 11 MHz and 13.6 MHz
-     - 11.91 MHz (fs_hot_3v0_low, mim = 0.85)
+     - 11.82 MHz (fs_hot_3v0_low, mim = 0.85)
    * - charging mirror doubled ≥ 17.6 MHz at the fastest point
-     - 22.41 MHz
+     - 22.23 MHz
    * - loop delay ≤ 1.25 ns at ss_hot_3v0_low and fs_hot_3v0_low
-     - 1.53 ns and 1.49 ns, missed (``jelcal:loop_delay``)
+     - 1.57 ns and 1.52 ns, missed (``jelcal:loop_delay``)
    * - period's standard deviation ≤ 4.5 % over the 40 samples at
        ss_hot_3v0_low
-     - 4.17 % (MIM) and 4.21 % (MOS) (Mismatch at the fastest corner)
+     - 4.26 % (MIM) and 4.31 % (MOS) (Mismatch at the fastest corner)
    * - frequency ≤ 15 MHz over those samples
-     - 11.84 MHz
+     - 11.77 MHz
    * - ratio error ≤ 4.5 % over those samples
-     - 2.93 %
+     - 1.67 %
    * - ratio error ≤ 3 % over the 40 samples at tt
-     - 0.99 %
+     - 0.61 %
    * - supply current ≤ 215 µA
-     - 182.7 µA
+     - 182.6 µA
    * - start-up ≤ 10 µs
-     - 4.39 µs
+     - 4.23 µs
 
 .. list-table:: The 33 points on the schematic
    :header-rows: 1
@@ -654,339 +819,339 @@ well, but for the loop delay.
      - Start-up (µs)
    * - tt
      - 0.85
-     - 8.09
-     - 6.94
-     - 0.8569
+     - 8.08
+     - 6.84
+     - 0.8465
      - 0.8500
-     - 0.91
+     - 0.52
      - 1.925 to 2.143
-     - 157.6
-     - 1.74
+     - 157.5
+     - 1.80
    * - tt
      - 1.0
-     - 6.93
-     - 6.94
-     - 1.0008
+     - 6.92
+     - 6.84
+     - 0.9885
      - 1.0000
-     - 0.19
+     - 1.27
      - 1.925 to 2.143
-     - 157.4
+     - 157.3
      - 1.83
    * - tt
      - 1.15
-     - 6.06
-     - 6.94
-     - 1.1444
+     - 6.05
+     - 6.84
+     - 1.1303
      - 1.1500
-     - 0.61
+     - 1.83
      - 1.925 to 2.143
-     - 157.3
+     - 157.1
      - 1.73
    * - ss_cold_3v0_high
      - 0.85
      - 7.63
-     - 7.38
-     - 0.9682
+     - 7.29
+     - 0.9557
      - 0.9675
-     - 0.17
-     - 1.900 to 2.076
-     - 136.1
-     - 1.65
+     - 1.33
+     - 1.900 to 2.075
+     - 136.0
+     - 1.58
    * - ss_cold_3v0_high
      - 1.0
      - 6.53
-     - 7.38
-     - 1.1303
+     - 7.29
+     - 1.1158
      - 1.1383
-     - 0.81
-     - 1.900 to 2.076
-     - 136.0
-     - 1.57
+     - 2.09
+     - 1.900 to 2.075
+     - 135.8
+     - 1.63
    * - ss_cold_3v0_high
      - 1.15
      - 5.71
-     - 7.38
-     - 1.2920
+     - 7.29
+     - 1.2757
      - 1.3090
-     - 1.42
-     - 1.900 to 2.076
-     - 135.9
-     - 1.54
+     - 2.67
+     - 1.900 to 2.075
+     - 135.7
+     - 1.57
    * - ss_hot_3v6_low
      - 0.85
-     - 9.60
-     - 7.26
-     - 0.7561
+     - 9.55
+     - 7.13
+     - 0.7466
      - 0.7409
-     - 2.15
-     - 2.035 to 2.278
-     - 182.5
-     - 3.14
+     - 0.87
+     - 2.036 to 2.280
+     - 182.4
+     - 3.00
    * - ss_hot_3v6_low
      - 1.0
-     - 8.23
-     - 7.26
-     - 0.8819
+     - 8.19
+     - 7.13
+     - 0.8707
      - 0.8716
-     - 1.28
-     - 2.035 to 2.278
-     - 182.2
-     - 3.17
+     - 0.21
+     - 2.036 to 2.280
+     - 182.1
+     - 3.01
    * - ss_hot_3v6_low
      - 1.15
-     - 7.21
-     - 7.26
-     - 1.0073
+     - 7.17
+     - 7.13
+     - 0.9946
      - 1.0024
-     - 0.60
-     - 2.035 to 2.278
-     - 181.9
+     - 0.89
+     - 2.036 to 2.280
+     - 181.8
      - 3.13
    * - ff_hot_3v0_low
      - 0.85
-     - 11.22
-     - 8.50
-     - 0.7581
+     - 11.17
+     - 8.37
+     - 0.7493
      - 0.7409
-     - 2.40
-     - 1.728 to 1.927
-     - 173.9
-     - 3.70
+     - 1.22
+     - 1.727 to 1.928
+     - 173.8
+     - 3.58
    * - ff_hot_3v0_low
      - 1.0
-     - 9.62
-     - 8.50
-     - 0.8838
+     - 9.58
+     - 8.37
+     - 0.8736
      - 0.8716
-     - 1.49
-     - 1.728 to 1.927
-     - 173.6
-     - 3.73
+     - 0.31
+     - 1.728 to 1.928
+     - 173.5
+     - 3.62
    * - ff_hot_3v0_low
      - 1.15
-     - 8.42
-     - 8.50
-     - 1.0092
+     - 8.39
+     - 8.37
+     - 0.9976
      - 1.0024
-     - 0.78
-     - 1.728 to 1.927
+     - 0.57
+     - 1.728 to 1.928
      - 173.3
-     - 3.75
+     - 3.65
    * - ff_cold_3v0_low
      - 0.85
-     - 9.38
-     - 7.03
-     - 0.7494
+     - 9.39
+     - 6.95
+     - 0.7407
      - 0.7409
-     - 1.25
-     - 1.856 to 2.037
-     - 134.5
-     - 1.63
+     - 0.12
+     - 1.854 to 2.035
+     - 134.4
+     - 1.57
    * - ff_cold_3v0_low
      - 1.0
-     - 8.04
-     - 7.03
-     - 0.8745
+     - 8.05
+     - 6.95
+     - 0.8642
      - 0.8716
-     - 0.44
-     - 1.856 to 2.037
-     - 134.3
-     - 1.55
+     - 0.96
+     - 1.854 to 2.035
+     - 134.2
+     - 1.64
    * - ff_cold_3v0_low
      - 1.15
-     - 7.03
-     - 7.03
-     - 0.9992
+     - 7.04
+     - 6.95
+     - 0.9874
      - 1.0024
-     - 0.42
-     - 1.856 to 2.037
-     - 134.1
+     - 1.60
+     - 1.854 to 2.035
+     - 134.0
      - 1.62
    * - ff_cold_3v6_low
      - 0.85
      - 7.55
-     - 5.63
-     - 0.7456
+     - 5.56
+     - 0.7367
      - 0.7409
-     - 0.75
-     - 2.094 to 2.327
-     - 145.6
-     - 1.53
+     - 0.69
+     - 2.092 to 2.326
+     - 145.4
+     - 1.51
    * - ff_cold_3v6_low
      - 1.0
      - 6.46
-     - 5.63
-     - 0.8711
+     - 5.56
+     - 0.8607
      - 0.8716
-     - 0.19
-     - 2.094 to 2.327
-     - 145.3
-     - 1.60
+     - 1.38
+     - 2.092 to 2.326
+     - 145.2
+     - 1.57
    * - ff_cold_3v6_low
      - 1.15
      - 5.65
-     - 5.63
-     - 0.9965
+     - 5.56
+     - 0.9846
      - 1.0024
-     - 0.72
-     - 2.094 to 2.327
-     - 145.1
-     - 1.63
+     - 1.91
+     - 2.092 to 2.326
+     - 144.9
+     - 1.60
    * - ff_hot_3v6_high
      - 0.85
-     - 7.56
-     - 7.34
-     - 0.9715
+     - 7.53
+     - 7.22
+     - 0.9601
      - 0.9675
-     - 0.52
-     - 2.044 to 2.280
+     - 0.88
+     - 2.044 to 2.281
      - 182.5
-     - 3.09
+     - 3.08
    * - ff_hot_3v6_high
      - 1.0
-     - 6.47
-     - 7.34
-     - 1.1352
+     - 6.44
+     - 7.22
+     - 1.1218
      - 1.1383
-     - 0.39
-     - 2.044 to 2.280
-     - 182.2
+     - 1.56
+     - 2.044 to 2.281
+     - 182.1
      - 3.07
    * - ff_hot_3v6_high
      - 1.15
-     - 5.66
-     - 7.34
-     - 1.2986
+     - 5.63
+     - 7.22
+     - 1.2833
      - 1.3090
-     - 0.92
-     - 2.044 to 2.280
-     - 182.2
+     - 2.09
+     - 2.044 to 2.281
+     - 182.0
      - 3.06
    * - sf_cold_3v0_high
      - 0.85
      - 7.43
-     - 7.18
-     - 0.9661
+     - 7.09
+     - 0.9543
      - 0.9675
-     - 0.26
-     - 1.928 to 2.099
-     - 131.4
-     - 1.63
+     - 1.48
+     - 1.927 to 2.098
+     - 131.3
+     - 1.67
    * - sf_cold_3v0_high
      - 1.0
      - 6.36
-     - 7.18
-     - 1.1284
+     - 7.09
+     - 1.1145
      - 1.1383
-     - 0.98
-     - 1.928 to 2.099
-     - 131.3
-     - 1.76
+     - 2.21
+     - 1.927 to 2.098
+     - 131.1
+     - 1.63
    * - sf_cold_3v0_high
      - 1.15
      - 5.56
-     - 7.18
-     - 1.2905
+     - 7.09
+     - 1.2746
      - 1.3090
-     - 1.54
-     - 1.928 to 2.099
-     - 131.2
+     - 2.76
+     - 1.927 to 2.098
+     - 131.0
      - 1.64
    * - ss_hot_3v0_low
      - 0.85
-     - 10.95
-     - 8.34
-     - 0.7610
+     - 10.91
+     - 8.20
+     - 0.7517
      - 0.7409
-     - 2.80
-     - 1.733 to 1.936
-     - 172.5
-     - 3.52
-   * - ss_hot_3v0_low
-     - 1.0
-     - 9.40
-     - 8.34
-     - 0.8865
-     - 0.8716
-     - 1.80
-     - 1.733 to 1.936
-     - 172.2
-     - 3.52
-   * - ss_hot_3v0_low
-     - 1.15
-     - 8.24
-     - 8.34
-     - 1.0116
-     - 1.0024
-     - 1.02
-     - 1.733 to 1.936
-     - 172.0
-     - 3.55
-   * - fs_hot_3v0_low
-     - 0.85
-     - 11.91
-     - 9.07
-     - 0.7612
-     - 0.7409
-     - 2.82
-     - 1.766 to 1.954
-     - 173.6
-     - 4.35
-   * - fs_hot_3v0_low
-     - 1.0
-     - 10.23
-     - 9.07
-     - 0.8863
-     - 0.8716
-     - 1.77
-     - 1.766 to 1.954
-     - 173.3
-     - 4.39
-   * - fs_hot_3v0_low
-     - 1.15
-     - 8.97
-     - 9.07
-     - 1.0109
-     - 1.0024
-     - 0.94
-     - 1.766 to 1.954
-     - 173.1
-     - 4.34
-   * - fs_hot_3v6_low
-     - 0.85
-     - 10.28
-     - 7.77
-     - 0.7560
-     - 0.7409
-     - 2.13
-     - 2.084 to 2.310
-     - 182.7
+     - 1.55
+     - 1.734 to 1.938
+     - 172.4
      - 3.38
+   * - ss_hot_3v0_low
+     - 1.0
+     - 9.36
+     - 8.20
+     - 0.8755
+     - 0.8716
+     - 0.54
+     - 1.734 to 1.938
+     - 172.2
+     - 3.34
+   * - ss_hot_3v0_low
+     - 1.15
+     - 8.21
+     - 8.20
+     - 0.9990
+     - 1.0024
+     - 0.43
+     - 1.734 to 1.938
+     - 172.0
+     - 3.46
+   * - fs_hot_3v0_low
+     - 0.85
+     - 11.82
+     - 8.89
+     - 0.7522
+     - 0.7409
+     - 1.61
+     - 1.764 to 1.953
+     - 173.5
+     - 4.21
+   * - fs_hot_3v0_low
+     - 1.0
+     - 10.16
+     - 8.89
+     - 0.8756
+     - 0.8716
+     - 0.54
+     - 1.764 to 1.953
+     - 173.2
+     - 4.23
+   * - fs_hot_3v0_low
+     - 1.15
+     - 8.90
+     - 8.89
+     - 0.9987
+     - 1.0024
+     - 0.45
+     - 1.764 to 1.954
+     - 173.0
+     - 4.22
+   * - fs_hot_3v6_low
+     - 0.85
+     - 10.21
+     - 7.63
+     - 0.7468
+     - 0.7409
+     - 0.89
+     - 2.084 to 2.310
+     - 182.6
+     - 3.23
    * - fs_hot_3v6_low
      - 1.0
-     - 8.82
-     - 7.77
-     - 0.8813
+     - 8.76
+     - 7.63
+     - 0.8705
      - 0.8716
-     - 1.21
+     - 0.22
      - 2.084 to 2.310
-     - 182.4
-     - 3.32
+     - 182.3
+     - 3.24
    * - fs_hot_3v6_low
      - 1.15
-     - 7.72
-     - 7.77
-     - 1.0064
+     - 7.67
+     - 7.63
+     - 0.9940
      - 1.0024
-     - 0.50
+     - 0.93
      - 2.084 to 2.310
-     - 182.1
-     - 3.29
+     - 182.0
+     - 3.32
 
 The start-up time is the time from ``en`` rising to the first edge after
 which every period lies within 2 % of the settled period. The threshold
-ladders settle slowest at 125 °C, which gives the 3.1 µs to 4.4 µs of the hot
-corners.
+ladders settle slowest at 125 °C, which gives the 3.0 µs to 4.2 µs of the hot
+corners, against 1.5 µs to 1.8 µs elsewhere.
 
 Mismatch at the fastest corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1003,13 +1168,13 @@ the run named in Results gives:
    * - Figure
      - Standard deviation (% of the mean)
    * - MIM period
-     - 4.17
+     - 4.26
    * - MOS period
-     - 4.21
+     - 4.31
    * - window on ``cmos`` (high less low)
-     - 0.48
+     - 0.42
    * - the rest, sqrt(sd_T² - sd_window²), taken as the pump current's share
-     - 4.14 (MIM), 4.18 (MOS)
+     - 4.24 (MIM), 4.29 (MOS)
 
 The period's spread meets the 4.5 % of finding U3 and is now almost all pump
 current, which is common to both modes and leaves the ratio. It comes from
@@ -1017,7 +1182,7 @@ the pump's bias source and its mirrors; the bias source's own study, which was
 not rerun, gave 4.1 % of I_REF at tt.
 
 Two further draws were run with ``signoff sim signoff/calosc.toml osc
---samples 40`` on the schematic of ca3dd69: a new seed at ss_hot_3v0_low
+--samples 40 --at mim=0.85`` on the schematic of 50a4cec: a new seed at ss_hot_3v0_low
 (``--corner ss_hot_3v0_low --seed 11``) and the locked draw at
 fs_hot_3v0_low (``--corner fs_hot_3v0_low``), the fastest locked corner of
 this design (Corner grid). Every sample of the three draws meets every row.
@@ -1029,17 +1194,17 @@ this design (Corner grid). Every sample of the three draws meets every row.
      - Ratio error (%)
      - freq_max_mhz
    * - locked, ss_hot_3v0_low
-     - 2.68 to 2.93
-     - 9.81 to 11.84
+     - 1.42 to 1.67
+     - 9.75 to 11.77
    * - seed 11, ss_hot_3v0_low
-     - 2.76 to 2.95
-     - 10.50 to 11.84
+     - 1.44 to 1.65
+     - 10.47 to 11.82
    * - locked, fs_hot_3v0_low
-     - 2.71 to 2.96
-     - 10.65 to 12.88
+     - 1.49 to 1.73
+     - 10.54 to 12.77
    * - locked, tt
-     - 0.86 to 0.99
-     - 6.95 to 9.07
+     - 0.45 to 0.61
+     - 6.91 to 9.04
 
 Corner grid
 ~~~~~~~~~~~
@@ -1049,32 +1214,37 @@ of 135 corners (five processes, three passive corners, 3.0 V, 3.3 V and 3.6 V,
 -40 °C, 27 °C and 125 °C) into ``build/grid``, runs the ``osc`` bench at
 mim = 0.85 on each with ``signoff sim``, and prints each point sorted by ratio
 error with the worst, fastest and slowest points. It is run outside CI. On the
-schematic of ca3dd69 it took 5 min 40 s on seven cores.
+schematic of 50a4cec it took about 4 min on seven cores.
 
-.. list-table:: Grid at mim = 0.85, schematic of ca3dd69
+.. list-table:: Grid at mim = 0.85, schematic of 50a4cec
    :header-rows: 1
 
    * - Figure
      - Value
    * - worst ratio error
-     - 2.82 % (fs_hot_3v0_low)
+     - 1.81 % (sf_cold_3v6_high)
    * - next
-     - 2.80 % (ss_hot_3v0_low), 2.62 % (tt_hot_3v0_low), 2.46 %
-       (fs_hot_3v3_low and ss_hot_3v3_low), 2.44 % (sf_hot_3v0_low),
-       2.40 % (ff_hot_3v0_low)
+     - 1.78 % (ff_cold_3v6_high), 1.72 % (tt_cold_3v6_high), 1.66 %
+       (ss_cold_3v6_high and sf_cold_3v3_high), 1.63 % (fs_cold_3v6_high
+       and ff_cold_3v3_high), 1.61 % (fs_hot_3v0_low)
    * - points over 4 %
      - none
    * - points within 5 %
      - 135 of 135
    * - fastest point
-     - 11.91 MHz (fs_hot_3v0_low)
+     - 11.82 MHz (fs_hot_3v0_low)
    * - slowest point
-     - 5.84 MHz (ff_cold_3v6_high)
+     - 5.85 MHz (ff_cold_3v6_high)
 
-The fastest point of the grid is a locked corner, fs_hot_3v0_low, and it now
-runs faster than ss_hot_3v0_low (10.95 MHz), because its ladder window is
-narrower (0.188 V against 0.203 V). Finding U5 gives the Monte Carlo rows to
-the fastest corner, so they belong at fs_hot_3v0_low; the lock holds them at
+At mim = 0.85 the worst points are now cold and at the high passive corner,
+where the estimate reads low, since the MOS reference stands 1.26 % above the
+MIM array on the schematic (Circuit). The grid runs at mim = 0.85 only, and
+the locked points show that mim = 1.15 is worse at these corners (2.76 % at
+sf_cold_3v0_high), so the grid at mim = 1.0 and 1.15 stays open
+(``jelcal:full_grid``). The fastest point of the grid is still the locked
+corner fs_hot_3v0_low, ahead of ss_hot_3v0_low (10.91 MHz), because its
+ladder window is narrower. Finding U5 gives the Monte Carlo rows to the
+fastest corner, so they belong at fs_hot_3v0_low; the lock holds them at
 ss_hot_3v0_low, and its 40 samples at fs_hot_3v0_low meet both rows with
 margin (above).
 
@@ -1095,14 +1265,14 @@ crash.
    * - charging mirror doubled
      - ``tests/faults/doubled_mirror.patch`` (XCM0 W = 8 µm)
      - max_frequency
-     - 22.41 MHz at fs_hot_3v0_low, mim = 0.85, over 16 MHz at 12 of 33
+     - 22.23 MHz at fs_hot_3v0_low, mim = 0.85, over 16 MHz at 12 of 33
        points
    * - MOS reference length halved
-     - ``tests/faults/short_mos_reference.patch`` (every unit L = 4.9625 µm)
+     - ``tests/faults/short_mos_reference.patch`` (every unit L = 9.35 µm)
      - ratio_error
-     - 87.7 % to 94.5 % at every point
+     - 85.9 % to 92.9 % at every point
 
-The doubled mirror reaches 22.41 MHz at the fastest point, above the
+The doubled mirror reaches 22.23 MHz at the fastest point, above the
 17.6 MHz that findings R2 and U2 ask for, so the design did not have to move
 for it. With two comparators the same fault read 25.37 MHz at ss_hot_3v0_low
 (CI run of 5e8ebb7).
@@ -1115,49 +1285,49 @@ for it. With two comparators the same fault read 25.37 MHz at ss_hot_3v0_low
      - mim 1.0
      - mim 1.15
    * - tt
-     - 15.87
-     - 13.66
-     - 13.66
+     - 15.84
+     - 13.62
+     - 13.47
    * - ss_cold_3v0_high
      - 15.07
-     - 14.61
-     - 14.60
+     - 14.42
+     - 14.42
    * - ss_hot_3v6_low
-     - 18.49
-     - 15.93
-     - 14.10
+     - 18.39
+     - 15.85
+     - 13.93
    * - ff_hot_3v0_low
-     - 21.24
-     - 18.30
-     - 16.23
+     - 21.14
+     - 18.22
+     - 16.02
    * - ff_cold_3v0_low
-     - 18.24
-     - 15.71
-     - 13.80
+     - 18.27
+     - 15.73
+     - 13.81
    * - ff_cold_3v6_low
-     - 14.82
+     - 14.83
      - 12.73
      - 11.16
    * - ff_hot_3v6_high
-     - 14.67
-     - 14.27
-     - 14.26
+     - 14.60
+     - 14.03
+     - 14.03
    * - sf_cold_3v0_high
      - 14.53
-     - 14.06
-     - 14.06
+     - 13.89
+     - 13.89
    * - ss_hot_3v0_low
-     - 20.24
-     - 17.47
-     - 15.55
+     - 20.15
+     - 17.39
+     - 15.30
    * - fs_hot_3v0_low
-     - 22.41
-     - 19.36
-     - 17.23
+     - 22.23
+     - 19.21
+     - 16.92
    * - fs_hot_3v6_low
-     - 19.91
-     - 17.18
-     - 15.19
+     - 19.78
+     - 17.06
+     - 15.00
 
 Benches
 -------
@@ -1209,11 +1379,13 @@ netlist's cards and the deck, and every later run reads its result.
 
 The ``osc`` deck starts from the operating point with ``cmim`` and ``sense``
 held at the middle of the window and the idle MOS reference at the hold tap,
-where the operating point puts it. It runs ten MIM periods after the first
+where the operating point puts it. It runs three MIM periods after the first
 rising edge of ``osc``, measures the next three, sets ``sel_mim`` low within
 5 ns after the next falling edge of ``osc`` (the upper crossing), and in the
-MOS mode again lets ten periods pass after the first rising edge and measures
-three. The ``startup`` deck starts from an operating point with ``en`` low and
+MOS mode again lets three periods pass after the first rising edge and measures
+three. Three periods are what the design needs to settle (Settling). Both
+decks take steps of at most 1 ns with reltol = 1e-4, and the ``osc`` deck also
+takes trtol = 3 in place of the default 7 (Run time). The ``startup`` deck starts from an operating point with ``en`` low and
 raises ``en`` at 100 ns. It keeps the interpolated time of every rising edge
 of ``osc`` and ends the run at the first edge where the settle is clear: at
 least ten periods follow the settle edge, they last at least as long as the
@@ -1362,7 +1534,7 @@ plan asks for on the schematic.
      - 40 min 39 s
 
 With one comparator (ca3dd69) the flat netlist held 265 transistors, 44
-fewer, and with the threshold ladders of 31 devices it holds 248. One
+fewer. One
 ``osc`` run takes 20.3 s and 21.5 s in two runs and one
 ``startup`` run 20.5 s at tt on one core (``taskset`` to one free core, the
 header of the run named in Results). The ``osc`` run costs what it did,
@@ -1398,6 +1570,146 @@ of the doubled mirror run fastest.
      - 8 min 8 s
    * - whole run
      - 34 min 47 s
+
+Three periods skipped, fewer devices
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Once the design settled within three periods (Settling), the ``osc`` bench
+was cut to three skipped periods in each mode, and the oscillator lost 55 of
+its 265 transistors: the MOS reference became a 3 × 3 array with 16 dummies
+(25 devices against 63, Circuit) and the two threshold ladders 31 devices
+against 48 (Threshold generator). The flat netlist now holds 210
+transistors. Each change was held to a run of the same tree that skips 30
+periods, with ``python3 blocks/calosc/study/loop.py skips``, at tt
+(mim = 1.0), ss_hot_3v0_low (mim = 0.85) and sf_cold_3v0_high
+(mim = 1.15). The bar is 0.02 % of ratio error (absolute) and 0.05 % of
+freq_max_mhz. Times in this table ran beside two or three other runs and
+are only a guide; the benchmark follows it.
+
+.. list-table:: Skipped periods against a run that skips 30 (tt; ss_hot_3v0_low; sf_cold_3v0_high)
+   :header-rows: 1
+
+   * - Tree and skipped periods
+     - Ratio error change (% points)
+     - freq_max_mhz change (%)
+     - Kept
+   * - 5 × 7 reference, ladders of 48, default trtol, 10 skipped (the
+       former bench, run of ca3dd69)
+     - -0.031 at ss_hot_3v0_low (2.8024 % against 2.8334 %)
+     -
+     - no
+   * - the same schematic with the bench of a803a06, 2 skipped
+     - +0.0031; +0.0146; +0.0043
+     - -0.0005; -0.0111; -0.0026
+     - no
+   * - the same, 3 skipped
+     - +0.0011; +0.0066; -0.0031
+     - -0.0032; -0.0061; +0.0040
+     - as part of the next rows
+   * - 3 × 3 reference (aec0980), 3 skipped
+     - -0.0005; +0.0361; +0.0032
+     - -0.0042; -0.0327; +0.0026
+     - no: 0.036 % at ss_hot_3v0_low, from the simulator (below)
+   * - the same, 5 and 10 skipped
+     - +0.0194 and +0.0301 at ss_hot_3v0_low
+     - -0.0184 and -0.0216
+     - no
+   * - 3 × 3 reference with trtol = 1 in the ``osc`` deck
+     - stops on a time step too small at the mode change at tt
+     -
+     - no
+   * - 3 × 3 reference with trtol = 3 (5a1e033), 3 skipped
+     - +0.0046; +0.0072; -0.0028
+     - +0.0023; -0.0072; +0.0033
+     - yes
+   * - the same, 1, 2 and 5 skipped
+     - +0.0564, +0.0133 and +0.0047 at ss_hot_3v0_low
+     - -0.0381, -0.0132 and -0.0051
+     - 2 would pass; 3 keeps a margin
+
+With the default trtol of 7 the periods at ss_hot_3v0_low wander by about
+±0.025 % over stretches of ten to twenty periods. A run of 63 periods in each
+mode shows the wander in the crossings of ``sense`` as well as of ``osc``, so
+it is the simulated loop and not the measurement, and it comes from the
+threshold crossing sliding along the 1 ns grid of steps. The three periods
+after three skipped gave a ratio 0.013 % above that of the mean of the last
+20, and the three after 30 skipped one 0.026 % below it, which is about the
+0.036 % of the table.
+The same 63-period run, with its three-period means from the tenth period
+on, gave these standard deviations:
+
+.. list-table:: Wander of the MIM periods at ss_hot_3v0_low, mim = 0.85, 63 periods (schematic of aec0980)
+   :header-rows: 1
+
+   * - Deck
+     - Time points
+     - Standard deviation of three-period means (%)
+     - Ratio against the 0.5 ns run (%)
+   * - 1 ns steps, default trtol
+     - 19,349
+     - 0.0116
+     - -0.0045
+   * - 0.7 ns steps
+     - 24,736
+     - 0.0051
+     - -0.0098
+   * - 0.5 ns steps
+     - 31,893
+     - under 0.001
+     -
+   * - 1 ns steps, ``method = gear``
+     - 22,414
+     - 0.0007
+     - -0.018
+   * - 1 ns steps, trtol = 1
+     - 26,244
+     - 0.0004
+     - -0.0032
+   * - 1 ns steps, trtol = 2
+     - 23,244
+     - 0.0016
+     - -0.0003
+   * - 1 ns steps, trtol = 3
+     - 21,843
+     - 0.0014
+     - -0.0007
+
+Gear integration shifts the ratio, trtol = 1 stops at the mode change, and
+trtol = 3 costs the fewest time points of the rest, so the ``osc`` deck
+takes it. The ``startup`` deck keeps the default, because its 2 % tolerance
+does not see the wander.
+
+The benchmark ran each tree's own bench code at tt (mim = 1.0) with the
+header and netlist of that tree's ``signoff run``, one after the other on one
+core (``taskset -c 5``) with nothing else running, three ``osc`` runs and two
+``startup`` runs each. The former bench was timed again here, and on this
+machine state it took 13.3 s to 13.7 s, against the 20.3 s to 21.5 s recorded
+for the same tree above.
+
+.. list-table:: One run at tt on one core
+   :header-rows: 1
+
+   * - Tree
+     - ``osc`` run (s)
+     - ``startup`` run (s)
+   * - ten skipped periods, 265 transistors (3cb6c94)
+     - 13.3, 13.7, 13.7
+     - 16.3, 14.9
+   * - three skipped periods, 265 transistors (a803a06)
+     - 7.1, 7.1, 7.2
+     -
+   * - three skipped periods, trtol = 3, 210 transistors (50a4cec)
+     - 6.4, 6.4, 6.3
+     - 12.7, 11.9
+   * - target
+     - at most 10
+     - at most 25
+
+Both targets are met. The three skipped periods halve the ``osc`` run, and
+with trtol = 3 and 55 fewer transistors together it takes 6.4 s; the two
+were not timed apart. The ``startup`` run keeps its rule and is shorter by a fifth
+with the fewer devices. ``signoff run signoff/calosc.toml -j 7`` on 50a4cec
+took 4 min 16 s on seven cores (3 min 8 s of spec, 1 min 6 s of faults).
 
 Bias source
 -----------
@@ -2096,13 +2408,13 @@ vss, so ``out`` (``hi`` in the oscillator) is low.
      - 0.5
      - 4
 
-It draws 43.2 µA to 62.0 µA in the oscillator (Charge pump and frequency), against the
+It draws 43.2 µA to 61.9 µA in the oscillator (Charge pump and frequency), against the
 75 µA of the plan. In the loop its delay and the inverters' give the loop
-delay of 1.49 ns to 1.53 ns per threshold at the fastest corners (Loop
+delay of 1.52 ns to 1.57 ns per threshold at the fastest corners (Loop
 delay). The trials that led to it are in the Loop delay section. The
 comparator's own offset is the same at both thresholds but for the change of
 its common mode by the 0.2 V of the window, so it moves the window little:
-the window's spread over 40 samples at ss_hot_3v0_low is 0.48 % (Mismatch at
+the window's spread over 40 samples at ss_hot_3v0_low is 0.42 % (Mismatch at
 the fastest corner).
 
 Comparators of the design with two comparators

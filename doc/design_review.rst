@@ -438,8 +438,10 @@ document).
      - The CI table carries the counts; the next levers are a design that
        settles within three periods and fewer devices.
      - The design settles within two periods after the operating point and
-       after a mode change (``loop.py settle``). One ``osc`` run takes 20.3 s
-       to 21.5 s and one ``startup`` run 20.5 s of one core at tt, and the
-       oscillator's configuration took 30 min 9 s of a 34 min 47 s CI run on
-       two cores (5b55655). The bench still skips ten periods
-       (``jelcal:bench_time``).
+       after a mode change (``loop.py settle`` and ``drift``), and the ``osc``
+       bench skips three, with trtol = 3, within 0.0072 % of ratio error of
+       a run that skips 30. The MOS reference is a 3 × 3 array and the
+       ladders hold 31 devices, 210 transistors in all. One ``osc`` run takes
+       6.3 s to 6.4 s and one ``startup`` run 11.9 s to 12.7 s of one core at
+       tt on 50a4cec (Run time); the CI time on two cores is in the
+       ``jelcal:bench_time`` row until it is measured.

@@ -432,7 +432,9 @@ SETTLED_REFERENCE = 5
 SHOWN_DEVIATIONS = 10
 
 OFFSET_POINTS = (("ss_hot_3v0_low", "0.85"), ("tt", "1.0"))
-OFFSET_VOLTS = (0.045, -0.045)
+OFFSET_VOLTS = (0.0, 0.045, -0.045)
+# the half periods after the mode change need more periods than the bench's three
+OFFSET_SKIPPED = 10
 OFFSET_NET = "vref_offset"
 SHOWN_HALVES = 4
 SETTLED_HALVES = 3
@@ -723,7 +725,7 @@ def offset_study(run: Path, build: Path, jobs: int) -> list[str]:
     copies.mkdir(parents=True, exist_ok=True)
     points = []
     for volts in OFFSET_VOLTS:
-        name = f"{'plus' if volts > 0 else 'minus'}_{abs(volts) * 1e3:.0f}mv"
+        name = "none" if volts == 0 else f"{'plus' if volts > 0 else 'minus'}_{abs(volts) * 1e3:.0f}mv"
         netlist = copies / f"calosc_{name}.spice"
         netlist.write_text(offset_netlist(text, volts))
         for corner, mim in OFFSET_POINTS:
@@ -732,17 +734,13 @@ def offset_study(run: Path, build: Path, jobs: int) -> list[str]:
     cache = build / "oscbench"
     tasks = []
     for *_, point in points:
-        tasks += [lambda point=point: oscbench.osc_bench(point, cache), lambda point=point: oscbench.startup_bench(point)]
+        tasks += [lambda point=point: oscbench.osc_bench(point, cache, OFFSET_SKIPPED),
+                  lambda point=point: oscbench.startup_bench(point)]
     results = parallel(jobs, tasks)
 
-    lines = ["comparator offset as an ideal source in series with inn, osc and startup benches"]
+    lines = [f"comparator offset as an ideal source in series with inn, osc bench with {OFFSET_SKIPPED} periods skipped "
+             "and startup bench"]
     for (corner, mim) in OFFSET_POINTS:
-        found = figures(run, corner, mim)
-        vdd = vdd_of(corner_header(run, corner, mim))
-        lines.append(f"  {corner} mim {mim}, no offset (the run): t_mim_ns {found['t_mim_ns']:.4f},"
-                     f" t_mos_ns {found['t_mos_ns']:.4f}, ratio_error_pct {found['ratio_error_pct']:.4f}")
-        where = run / "spec" / "osc" / f"{corner}_mim_{mim}" / "osc"
-        lines.append(halves_line(osc_waveform(run, corner, mim), vdd, where))
         for index, (at, at_mim, volts, point) in enumerate(points):
             if (at, at_mim) != (corner, mim):
                 continue
