@@ -1711,6 +1711,34 @@ were not timed apart. The ``startup`` run keeps its rule and is shorter by a fif
 with the fewer devices. ``signoff run signoff/calosc.toml -j 7`` on 50a4cec
 took 4 min 16 s on seven cores (3 min 8 s of spec, 1 min 6 s of faults).
 
+``.ci/run`` on a clean clone of commit ebca425, with an empty HOME and pinned
+to cores 0 and 1 (``taskset -c 0,1``), passed in 17 min 23 s. The
+oscillator's configuration, with the same 113 ``osc``, 33 ``startup`` and 66
+fault runs as before, took 10 min 40 s of spec, 3 min 10 s of faults and
+13 s of drc, lvs and pex of its two arrays, 14 min 3 s in all, against the
+26 minutes asked and 30 min 9 s for 5b55655. The spec table is the one of
+Results.
+
+.. list-table:: CI of commit ebca425 on two cores
+   :header-rows: 1
+
+   * - Stage
+     - Time
+   * - system packages, tools
+     - 0 s
+   * - build (``make -j2``, with the venv)
+     - 36 s
+   * - test: layout checks, calibration arithmetic, pytest (713 tests,
+       79 s), ``signoff run signoff/primitives.toml`` and the oscillator's
+       drc, lvs and pex of its two arrays
+     - 2 min 57 s
+   * - test: ``signoff run signoff/calosc.toml``, spec
+     - 10 min 40 s
+   * - test: ``signoff run signoff/calosc.toml``, faults
+     - 3 min 10 s
+   * - whole run
+     - 17 min 23 s
+
 Bias source
 -----------
 
@@ -2003,7 +2031,7 @@ they leave 2.28 mV on a tap and 2.39 mV between ``vhold`` and V1, against the
 
 The figures below come from ``python3 blocks/calosc/study/thresholds.py
 --netlist BEFORE --netlist blocks/calosc/calosc.spice --seeds 40`` on the tree
-of this change. The study simulates the generator alone at the eleven locked
+of commit 6d84b7d. The study simulates the generator alone at the eleven locked
 corners and at tt with 3.0 V and 3.6 V, in the compatibility mode of the
 benches. Its mismatch part runs 40 seeds with ten copies of the cell each (400
 samples at tt). The sigmas of the former ladders above come from its
@@ -2148,8 +2176,8 @@ The thresholds follow vdd roughly, not in proportion: at tt V1 is 1.925 V,
 moves the window, and the MOS reference's nonlinearity over every swept window
 is under 0.006 %. The ``osc`` bench was run with ``signoff sim
 signoff/calosc.toml osc --samples 0 -j 2`` at the eleven locked corners with
-mim = 0.85 and at tt with mim = 1.0, on the tree of this change and on a copy
-of commit 3cb6c94. The swept window on ``cmos`` now runs from 1.728 V to 1.928
+mim = 0.85 and at tt with mim = 1.0, on the tree of commit 6d84b7d (with
+the 5 × 7 reference and the bench of 3cb6c94) and on a copy of commit 3cb6c94. The swept window on ``cmos`` now runs from 1.728 V to 1.928
 V at ff_hot_3v0_low and from 2.092 V to 2.326 V at ff_cold_3v6_low, and its
 width stays between 0.171 V and 0.244 V. Each cell of the table gives the
 figure with 48 devices first and with 31 devices second, and every point is at

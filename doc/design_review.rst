@@ -204,7 +204,11 @@ First review
        (``jelcal:bench_time``). With one comparator (5b55655) one ``osc``
        run takes 20.3 s to 21.5 s and one ``startup`` run 20.5 s, and CI on
        a clean clone on two cores took 34 min 47 s, 30 min 9 s of it the
-       oscillator with 113 ``osc`` runs. No extracted run exists yet
+       oscillator with 113 ``osc`` runs. With three skipped periods and 210
+       transistors (ebca425) one ``osc`` run takes 6.3 s to 6.4 s and one
+       ``startup`` run 11.9 s to 12.7 s, and CI on a clean clone on two cores
+       took 17 min 23 s, 14 min 3 s of it the oscillator, so
+       ``jelcal:bench_time`` is closed. No extracted run exists yet
        (``calosc:spec:*``).
    * - R12
      - Magic's extraction counts 0.084 fF/µm² of met4-over-met3 overlap inside
@@ -320,8 +324,9 @@ lock. No requirement was eased.
        periodic state at the hot corners, so both modes are now measured ten
        periods in, and one ``osc`` run takes 20.9 s at tt, not 11 s. CI on a
        clean clone of 5e8ebb7 on two cores: 40 min 39 s in all, 37 min 21 s of
-       it the oscillator, against 20 minutes planned. Open:
-       ``jelcal:bench_time``.
+       it the oscillator, against 20 minutes planned. The bench now skips
+       three periods with trtol = 3 and the oscillator's configuration took
+       14 min 3 s of CI on two cores at ebca425 (row U6).
    * - T4
      - At tt with mim = 1 the two modes run at nearly the same period, so a
        Verilog-A model with ``sel_mim`` or the capacitors swapped passes a
@@ -443,5 +448,5 @@ document).
        a run that skips 30. The MOS reference is a 3 × 3 array and the
        ladders hold 31 devices, 210 transistors in all. One ``osc`` run takes
        6.3 s to 6.4 s and one ``startup`` run 11.9 s to 12.7 s of one core at
-       tt on 50a4cec (Run time); the CI time on two cores is in the
-       ``jelcal:bench_time`` row until it is measured.
+       tt on 50a4cec, and the oscillator's configuration took 14 min 3 s of
+       a 17 min 23 s clean-clone CI run on two cores (ebca425; Run time).

@@ -526,16 +526,21 @@ def settle_point(run: Path, netlist: Path, build: Path, corner: str, mim: str) -
     return lines
 
 
-def settle_study(run: Path, build: Path, jobs: int) -> list[str]:
+def point_study(run: Path, build: Path, jobs: int, part, points, heading: str) -> list[str]:
+    """The heading, then the lines of part at each point, run in parallel on the run's netlist."""
     spice_init(run)
     netlist = run_netlist(run)
-    tasks = [lambda corner=corner, mim=mim: settle_point(run, netlist, build, corner, mim)
-             for corner, mim in SETTLE_POINTS]
-    lines = [f"settling of the osc bench's periods, {SETTLE_SKIPPED} skipped in each mode, against the mean of the "
-             f"mode's last {SETTLED_REFERENCE} (counted in periods before the settled run)"]
+    tasks = [lambda corner=corner, mim=mim: part(run, netlist, build, corner, mim) for corner, mim in points]
+    lines = [heading]
     for result in parallel(jobs, tasks):
         lines += result
     return lines
+
+
+def settle_study(run: Path, build: Path, jobs: int) -> list[str]:
+    return point_study(run, build, jobs, settle_point, SETTLE_POINTS,
+                       f"settling of the osc bench's periods, {SETTLE_SKIPPED} skipped in each mode, against the mean "
+                       f"of the mode's last {SETTLED_REFERENCE} (counted in periods before the settled run)")
 
 
 DRIFT_POINTS = SETTLE_POINTS
@@ -613,21 +618,14 @@ def drift_point(run: Path, netlist: Path, build: Path, corner: str, mim: str) ->
 
 
 def drift_study(run: Path, build: Path, jobs: int) -> list[str]:
-    spice_init(run)
-    netlist = run_netlist(run)
-    tasks = [lambda corner=corner, mim=mim: drift_point(run, netlist, build, corner, mim)
-             for corner, mim in DRIFT_POINTS]
-    lines = [f"node drift over the osc bench's periods, {DRIFT_SKIPPED} skipped in each mode; each period's mean "
-             f"against the mean of the mode's last {SETTLED_REFERENCE}"]
-    for result in parallel(jobs, tasks):
-        lines += result
-    return lines
+    return point_study(run, build, jobs, drift_point, DRIFT_POINTS,
+                       f"node drift over the osc bench's periods, {DRIFT_SKIPPED} skipped in each mode; each period's "
+                       f"mean against the mean of the mode's last {SETTLED_REFERENCE}")
 
 
 SKIP_POINTS = (("tt", "1.0"), ("ss_hot_3v0_low", "0.85"), ("sf_cold_3v0_high", "1.15"))
 SKIP_COUNTS = (1, 2, 3, 5, 10)
 SKIP_REFERENCE = 30
-SKIP_FIGURES = ("ratio_error_pct", "freq_max_mhz")
 
 
 def skip_point(run: Path, netlist: Path, build: Path, corner: str, mim: str, skipped: int) -> dict:

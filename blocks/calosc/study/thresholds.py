@@ -2,16 +2,16 @@ import argparse
 import math
 import re
 import sys
-import tomllib
 from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[3]))
 
+from jelcal.calibration import CalibrationError  # noqa: E402
+from jelcal.calibration_report import Corner, load_corners  # noqa: E402
 from jelcal.measure import MeasureError, read_table  # noqa: E402
 from jelcal.ngspice import CONTROL, NgspiceError, kit_section, run_deck  # noqa: E402
 
@@ -51,24 +51,12 @@ class StudyError(Exception):
     pass
 
 
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-
-
 def corners(limits: Path = LIMITS) -> list[Corner]:
     """The locked corners of the oscillator, then tt at both ends of the supply."""
     try:
-        table = tomllib.loads(limits.read_text())
-        found = [Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
-                 for entry in table.get("corner", [])]
-    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
-        raise StudyError(f"{limits}: no corners ({error})") from None
-    if not found:
-        raise StudyError(f"{limits}: no corners")
+        found = load_corners(limits)
+    except CalibrationError as error:
+        raise StudyError(str(error)) from None
     return found + [Corner(*row) for row in SUPPLY_ENDS]
 
 
