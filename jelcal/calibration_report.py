@@ -11,10 +11,12 @@ import numpy as np
 from . import calibration as cal
 from .calibration import WINDOW
 from .measure import MeasureError, read_table
+from .netlist import NetlistError, read_netlist
 from .ngspice import CONTROL, NgspiceError, kit_library, run_deck, sweep_control
 
 LIMITS = Path("signoff/calosc.limits.toml")
 SCHEMATIC = Path("blocks/calosc/calosc.spice")
+TOP = "calosc"
 REFERENCE_INSTANCE = "XCMOS"
 SWEEP_STEP = 0.02
 SWEEP_TOP = 3.6
@@ -71,19 +73,23 @@ def load_corners(path: Path = LIMITS) -> list[Corner]:
 
 
 def reference_cell(path: Path = SCHEMATIC) -> str:
-    """The cell of the oscillator's MOS reference, from its one instance line in the schematic."""
+    """The cell of the oscillator's MOS reference, from its one instance in the schematic's top cell."""
+    if not Path(path).is_file():
+        raise cal.CalibrationError(f"{path}: no such file")
     try:
-        text = Path(path).read_text()
-    except FileNotFoundError:
-        raise cal.CalibrationError(f"{path}: no such file") from None
-    found = [line.split() for line in text.splitlines()
-             if line.split() and line.split()[0].upper() == REFERENCE_INSTANCE]
+        cells = read_netlist(path)
+    except NetlistError as error:
+        raise cal.CalibrationError(str(error)) from None
+    if TOP not in cells:
+        raise cal.CalibrationError(f"{path}: no subcircuit {TOP}")
+    found = [instance for instance in cells[TOP].instances if instance.name.upper() == REFERENCE_INSTANCE]
     if len(found) != 1:
         raise cal.CalibrationError(f"{path}: {len(found)} {REFERENCE_INSTANCE} lines, expected one")
-    words = found[0]
-    if len(words) != 4 or not words[3].startswith("jc_mosarray_"):
-        raise cal.CalibrationError(f"{path}: {REFERENCE_INSTANCE} is not a mosarray on two nets: {' '.join(words)}")
-    return words[3]
+    instance = found[0]
+    if len(instance.nodes) != 2 or not instance.cell.startswith("jc_mosarray_"):
+        raise cal.CalibrationError(f"{path}: {REFERENCE_INSTANCE} is not a mosarray on two nets: "
+                                   f"{' '.join(instance.nodes)} {instance.cell}")
+    return instance.cell
 
 
 def header(corner: Corner) -> str:

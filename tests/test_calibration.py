@@ -156,8 +156,15 @@ def test_reference_is_the_oscillators():
 ])
 def test_reference_line_missing_or_garbled(tmp_path, text, words):
     schematic = tmp_path / "calosc.spice"
-    schematic.write_text(text)
+    schematic.write_text(f".subckt calosc vdd vss en sel_mim osc\n{text}.ends calosc\n")
     with pytest.raises(CalibrationError, match=words):
+        report.reference_cell(schematic)
+
+
+def test_reference_outside_the_top_cell_fails(tmp_path):
+    schematic = tmp_path / "calosc.spice"
+    schematic.write_text(".subckt other a b\nXCMOS a b jc_mosarray_n_w5l4_r4c4\n.ends other\n")
+    with pytest.raises(CalibrationError, match="no subcircuit calosc"):
         report.reference_cell(schematic)
 
 

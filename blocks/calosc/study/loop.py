@@ -494,11 +494,16 @@ def settled_after(periods, tolerance: float) -> int:
     return count
 
 
-def mode_periods(data: dict[str, np.ndarray], vdd: float, where: Path) -> dict[str, np.ndarray]:
+def mode_edges(data: dict[str, np.ndarray], vdd: float, where: Path) -> dict[str, np.ndarray]:
+    """The rising edges of osc in each mode, split at the change of sel_mim."""
     time, osc, select = (oscbench.column(data, name, where) for name in ("time", "v(osc)", "v(sel_mim)"))
     switch = switch_time(time, select, vdd)
     rising = crossings(time, osc, vdd / 2)
-    return {"MIM": np.diff(rising[rising < switch]), "MOS": np.diff(rising[rising > switch])}
+    return {"MIM": rising[rising < switch], "MOS": rising[rising > switch]}
+
+
+def mode_periods(data: dict[str, np.ndarray], vdd: float, where: Path) -> dict[str, np.ndarray]:
+    return {mode: np.diff(edges) for mode, edges in mode_edges(data, vdd, where).items()}
 
 
 def settle_point(run: Path, netlist: Path, build: Path, corner: str, mim: str) -> list[str]:
@@ -590,12 +595,12 @@ def drift_point(run: Path, netlist: Path, build: Path, corner: str, mim: str) ->
     where = point.folder / "osc"
     nets = DRIFT_NETS + tuple(IDLE.values())
     data = oscbench.simulate(drift_deck(oscbench.osc_deck(point, units, DRIFT_SKIPPED), nets), where, "osc.dat")
-    time, osc, select = (oscbench.column(data, name, where) for name in ("time", "v(osc)", "v(sel_mim)"))
-    switch = switch_time(time, select, point.vdd)
-    rising = crossings(time, osc, point.vdd / 2)
+    time = oscbench.column(data, "time", where)
+    hold = oscbench.column(data, "v(xdut.vhold)", where)
+    modes = mode_edges(data, point.vdd, where)
     heading = " ".join(f"{k:>8d}" for k in SHOWN_PERIODS)
     lines = []
-    for mode, edges in (("MIM", rising[rising < switch]), ("MOS", rising[rising > switch])):
+    for mode, edges in modes.items():
         lines.append(f"  {corner} mim {mim} {mode} ({len(edges) - 1} periods): departure of each period's mean "
                      f"from the settled level (mV) after period {heading}")
         for net in (*DRIFT_NETS, IDLE[mode]):
@@ -605,11 +610,10 @@ def drift_point(run: Path, netlist: Path, build: Path, corner: str, mim: str) ->
             lines.append(f"    {net:10s} settled {settled:.4f} V {shown}")
         if mode == "MOS":
             # vhold returns to its level before the change, to which the drift rows' last five are no guide
-            level = oscbench.mean_between(time, oscbench.column(data, "v(xdut.vhold)", where), held[0], held[-1])
-            back = period_means(time, oscbench.column(data, "v(xdut.vhold)", where), edges) - level
+            level = oscbench.mean_between(time, hold, modes["MIM"][0], modes["MIM"][-1])
+            back = period_means(time, hold, edges) - level
             lines.append(f"    vhold against its level of {level:.4f} V before the change (mV): first period "
                          f"{1e3 * back[0]:+.3f}, last {1e3 * back[-1]:+.3f}, {recovery(back):.2f} periods an e-fold")
-        held = edges
         periods = np.diff(edges)
         settled, departures = drift_rows(periods)
         shown = " ".join(f"{100 * departures[k - 1] / settled:+8.4f}" for k in SHOWN_PERIODS if k <= len(departures))

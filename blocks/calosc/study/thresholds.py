@@ -12,8 +12,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[3]))
 
 from jelcal.calibration import CalibrationError  # noqa: E402
 from jelcal.calibration_report import Corner, load_corners  # noqa: E402
-from jelcal.measure import MeasureError, read_table  # noqa: E402
-from jelcal.ngspice import CONTROL, NgspiceError, kit_section, run_deck  # noqa: E402
+from jelcal import oscbench  # noqa: E402
+from jelcal.measure import MeasureError  # noqa: E402
+from jelcal.ngspice import CONTROL, NgspiceError, kit_section  # noqa: E402
+from jelcal.oscbench import BenchError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[3]
 SCHEMATIC = ROOT / "blocks/calosc/calosc.spice"
@@ -190,13 +192,10 @@ wrdata kick.dat v(a1) v(b2)
 def simulate(deck: str, folder: Path, output: str) -> dict[str, np.ndarray]:
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICE_INIT)
-    run_deck(deck, folder, "*.dat")
     try:
-        names, rows = read_table(folder / output)
-    except MeasureError as error:
+        return oscbench.simulate(deck, folder, output)
+    except BenchError as error:
         raise StudyError(str(error)) from None
-    table = np.array(rows)
-    return {name.lower(): table[:, column] for column, name in enumerate(names)}
 
 
 def column(data: dict[str, np.ndarray], name: str) -> np.ndarray:
