@@ -39,6 +39,7 @@ CELLS := $(shell $(PYTHON) -m jelcal list)
 ifneq ($(.SHELLSTATUS),0)
 $(error jelcal list failed: cells.toml cannot be read)
 endif
+LEAVES := $(shell $(PYTHON) -m jelcal list --primitive leaf)
 endif
 
 JELCAL := $(PYTHON) -m jelcal
@@ -63,6 +64,9 @@ build/sym/%.sym: $(SOURCES)
 
 build/ext/%.spice: build/gds/%.gds
 	$(JELCAL) ext $*
+
+# leaf cells are drawn from the oscillator's schematic
+$(LEAVES:%=build/gds/%.gds) $(LEAVES:%=build/spice/%.spice) $(LEAVES:%=build/sym/%.sym): blocks/calosc/calosc.spice
 
 # copies under views/ are held to the built ones by signoff's rebuilt check
 views: $(SPICE) $(SYM)

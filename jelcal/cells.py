@@ -498,8 +498,131 @@ def _capswitch(params: dict) -> CapSwitch:
     return CapSwitch(w, l, fingers, pull_w, pull_l)
 
 
+@dataclass(frozen=True)
+class LeafDevice:
+    name: str
+    device: str
+    d: str
+    g: str
+    s: str
+    b: str
+    w: float
+    l: float
+    fingers: int
+
+    @property
+    def model(self) -> str:
+        return DEVICES[self.device]
+
+    @property
+    def nets(self) -> tuple[str, str, str, str]:
+        return self.d, self.g, self.s, self.b
+
+
+@dataclass(frozen=True)
+class Leaf:
+    subcircuit: str
+    schematic: str
+    pins: tuple[str, ...]
+    devices: tuple[LeafDevice, ...]
+    primitive: str = field(default="leaf", init=False)
+
+    @property
+    def name(self) -> str:
+        return self.subcircuit
+
+    @property
+    def ports(self) -> list[str]:
+        return list(self.pins)
+
+
+# the ring of a leaf cell is on this net, which every nfet's bulk must be
+LEAF_RING = "vss"
+
+
+def _size(text: str, what: str, where: str) -> float:
+    try:
+        value = float(text)
+    except ValueError:
+        raise ParameterError(f"{where}: {what} = {text} is not a number in um") from None
+    if value != value or value in (float("inf"), float("-inf")):
+        raise ParameterError(f"{where}: {what} = {text} is not a number in um")
+    return value
+
+
+def leaf_device(instance, where: str) -> LeafDevice:
+    kinds = {model: kind for kind, model in DEVICES.items()}
+    if instance.cell not in kinds:
+        raise ParameterError(f"{where}: {instance.name} is a {instance.cell}, an unknown device; a leaf cell draws "
+                             f"{' and '.join(DEVICES.values())} only")
+    if len(instance.nodes) != 4:
+        raise ParameterError(f"{where}: {instance.name} has {len(instance.nodes)} nodes, and a MOS device needs "
+                             "drain, gate, source and bulk")
+    values = {}
+    for word in instance.parameters.split():
+        key, _, text = word.partition("=")
+        key = key.lower()
+        if key not in ("w", "l", "nf") or not text or key in values:
+            raise ParameterError(f"{where}: {instance.name} has parameter {word!r}; a leaf device takes W, L and nf once each")
+        values[key] = text
+    for key in ("w", "l"):
+        if key not in values:
+            raise ParameterError(f"{where}: {instance.name} has no {key.upper()}")
+    w = _size(values["w"], "W", where)
+    l = _size(values["l"], "L", where)
+    nf_text = values.get("nf", "1")
+    if not nf_text.isdigit() or int(nf_text) < 1:
+        raise ParameterError(f"{where}: {instance.name} has nf = {nf_text}, not a whole number of at least 1")
+    fingers = int(nf_text)
+    kind = kinds[instance.cell]
+    _within(w / fingers, MOS_W, f"{instance.name} finger w", where)
+    _within(l, MOS_L, f"{instance.name} l", where)
+    _fingers({"fingers": fingers}, w / fingers, l, where)
+    d, g, s, b = instance.nodes
+    if kind == "nfet" and b != LEAF_RING:
+        raise ParameterError(f"{where}: nfet {instance.name} has its bulk on {b}; every nfet of a leaf cell sits in "
+                             f"the substrate, on {LEAF_RING}")
+    return LeafDevice(instance.name, kind, d, g, s, b, w, l, fingers)
+
+
+def _leaf(params: dict) -> Leaf:
+    from .netlist import NetlistError, read_netlist
+    where = "leaf"
+    _known_keys(params, {"primitive", "schematic", "subcircuit", "about"}, where)
+    schematic, name = params.get("schematic"), params.get("subcircuit")
+    if not isinstance(schematic, str) or not schematic:
+        raise ParameterError(f"{where}: schematic must name a SPICE file")
+    if not isinstance(name, str) or not re.fullmatch(r"[a-z][a-z0-9_]*", name):
+        raise ParameterError(f"{where}: subcircuit {name!r} must be a lower-case name")
+    where = f"leaf {name}"
+    if not Path(schematic).is_file():
+        raise ParameterError(f"{where}: {schematic}: no such file")
+    try:
+        found = read_netlist(Path(schematic))
+    except NetlistError as error:
+        raise ParameterError(f"{where}: {error}") from None
+    if name not in found:
+        raise ParameterError(f"{where}: {schematic} holds no .subckt {name}")
+    subcircuit = found[name]
+    if subcircuit.elements:
+        line = subcircuit.elements[0]
+        raise ParameterError(f"{where}: {line.split(': ', 1)[0]}: {line.split(': ', 1)[1]!r} is not a kit MOS device")
+    devices = []
+    for instance in subcircuit.instances:
+        devices.append(leaf_device(instance, f"{where}, {instance.where}"))
+    if not devices:
+        raise ParameterError(f"{where}: {schematic} lists no device in {name}")
+    if LEAF_RING not in subcircuit.ports:
+        raise ParameterError(f"{where}: the cell's ring needs a {LEAF_RING} port")
+    used = {net for device in devices for net in device.nets} | {LEAF_RING}
+    unused = [port for port in subcircuit.ports if port not in used]
+    if unused:
+        raise ParameterError(f"{where}: port {', '.join(unused)} reaches no device")
+    return Leaf(name, schematic, subcircuit.ports, tuple(devices))
+
+
 BUILDERS = {"mimarray": _mimarray, "mosarray": _mosarray, "guardring": _guardring, "mirror": _mirror,
-            "pair": _pair, "capswitch": _capswitch}
+            "pair": _pair, "capswitch": _capswitch, "leaf": _leaf}
 
 
 def make_cell(params: dict):

@@ -67,7 +67,8 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--kit", help="kit name (default: the one cells.toml names)")
     parser.add_argument("--build", default="build", type=Path)
     sub = parser.add_subparsers(dest="command", required=True)
-    sub.add_parser("list", help="print the name of every cell")
+    listing = sub.add_parser("list", help="print the name of every cell")
+    listing.add_argument("--primitive", help="only cells of this primitive")
     check = sub.add_parser("check", help="run the layout checks on built cells")
     check.add_argument("--rules", default=",".join(RULES),
                        help=f"comma-separated rules (default: all of {', '.join(RULES)})")
@@ -81,7 +82,8 @@ def main(argv: list[str] | None = None) -> int:
     try:
         cells = load_cells(args.cells)
         if args.command == "list":
-            print("\n".join(cells))
+            print("\n".join(name for name, cell in cells.items()
+                            if args.primitive is None or cell.primitive == args.primitive))
             return 0
         if args.command == "check":
             return _check(args, cells)

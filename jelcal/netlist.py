@@ -1,6 +1,6 @@
 import hashlib
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 GLOBAL = ("0", "gnd")
@@ -20,6 +20,7 @@ class Instance:
     nodes: tuple[str, ...]
     cell: str
     parameters: str
+    where: str = field(default="", compare=False)
 
 
 @dataclass
@@ -28,6 +29,7 @@ class Subcircuit:
     ports: tuple[str, ...]
     instances: list[Instance]
     nets: set[str]
+    elements: list[str] = field(default_factory=list)
 
 
 @dataclass(frozen=True)
@@ -38,8 +40,9 @@ class Leaf:
     parameters: str
 
 
-def cards(path: Path, seen: set | None = None) -> list[tuple[str, Path]]:
-    """Logical lines of a netlist with continuations joined and comments removed, following .include."""
+def cards(path: Path, seen: set | None = None) -> list[tuple[str, Path, int]]:
+    """Logical lines of a netlist with continuations joined and comments removed, following .include,
+    each with its file and the number of its first line."""
     seen = set() if seen is None else seen
     path = Path(path).resolve()
     if path in seen:
@@ -50,28 +53,29 @@ def cards(path: Path, seen: set | None = None) -> list[tuple[str, Path]]:
     except (OSError, UnicodeDecodeError) as error:
         raise NetlistError(f"{path}: {error}") from None
     joined = []
-    for line in text.splitlines():
+    for number, line in enumerate(text.splitlines(), 1):
         line = re.split(r"\s[$;]|^[$;]", line, maxsplit=1)[0].rstrip()
         if not line.strip() or line.lstrip().startswith("*"):
             continue
         if line.lstrip().startswith("+") and joined:
-            joined[-1] = (joined[-1][0] + " " + line.lstrip()[1:].strip(), joined[-1][1])
+            card, where, first = joined[-1]
+            joined[-1] = (card + " " + line.lstrip()[1:].strip(), where, first)
         else:
-            joined.append((line.strip(), path))
+            joined.append((line.strip(), path, number))
     expanded = []
-    for card, where in joined:
+    for card, where, number in joined:
         words = card.split()
         if words[0].lower() in (".include", ".inc") and len(words) > 1:
             target = Path(words[1].strip("\"'"))
             expanded += cards(target if target.is_absolute() else where.parent / target, seen)
         else:
-            expanded.append((card, where))
+            expanded.append((card, where, number))
     return expanded
 
 
 def digest(path: Path) -> str:
     """A hash of the netlist's cards and those of every file it includes."""
-    text = "\n".join(card for card, _ in cards(path))
+    text = "\n".join(card for card, _, _ in cards(path))
     return hashlib.sha256(text.encode()).hexdigest()
 
 
@@ -83,12 +87,12 @@ def read_netlist(path: Path) -> dict[str, Subcircuit]:
     """Every subcircuit of a netlist and the files it includes; ngspice keeps the first definition."""
     cells: dict[str, Subcircuit] = {}
     current = None
-    for card, _ in cards(Path(path)):
+    for card, where, number in cards(Path(path)):
         words = _words(card)
         keyword = words[0]
         if keyword == ".subckt":
             if len(words) < 2:
-                raise NetlistError(f"{path}: a .subckt card without a name")
+                raise NetlistError(f"{where.name}:{number}: a .subckt card without a name")
             ports = tuple(word for word in words[2:] if "=" not in word and word != "params:")
             current = Subcircuit(words[1], ports, [], set(ports))
         elif keyword == ".ends":
@@ -100,12 +104,13 @@ def read_netlist(path: Path) -> dict[str, Subcircuit]:
         elif keyword.startswith("x"):
             plain = [word for word in words[1:] if "=" not in word and word != "params:"]
             if not plain:
-                raise NetlistError(f"{path}: instance {keyword} names no subcircuit")
+                raise NetlistError(f"{where.name}:{number}: instance {keyword} names no subcircuit")
             nodes = tuple(plain[:-1])
             parameters = " ".join(word for word in re.sub(r"\s*=\s*", "=", card).split()[1:] if "=" in word)
-            current.instances.append(Instance(keyword, nodes, plain[-1], parameters))
+            current.instances.append(Instance(keyword, nodes, plain[-1], parameters, f"{where.name}:{number}"))
             current.nets.update(nodes)
         else:
+            current.elements.append(f"{where.name}:{number}: {card}")
             count = ELEMENT_NODES.get(keyword[0], 2)
             current.nets.update(word for word in words[1:1 + count] if "=" not in word and "(" not in word)
     return cells

@@ -1,6 +1,6 @@
 from pathlib import Path
 
-from .cells import DEVICES, MIM, CapSwitch, GuardRing, MimArray, Mirror, MosArray, Pair, number_tag
+from .cells import DEVICES, MIM, CapSwitch, GuardRing, Leaf, MimArray, Mirror, MosArray, Pair, number_tag
 
 
 def _um(value: float) -> str:
@@ -50,6 +50,11 @@ def _capswitch(cell: CapSwitch) -> list[str]:
             f"XP d ctl vdd vdd {DEVICES['pfet']} {_fingered(cell.pull_w, cell.pull_l, 1)}"]
 
 
+def _leaf(cell: Leaf) -> list[str]:
+    return [f"{device.name.upper()} {' '.join(device.nets)} {device.model} "
+            f"{_fingered(device.w / device.fingers, device.l, device.fingers)}" for device in cell.devices]
+
+
 def subckt(cell) -> str:
     if isinstance(cell, MimArray):
         body = _mimarray(cell)
@@ -63,9 +68,12 @@ def subckt(cell) -> str:
         body = _capswitch(cell)
     elif isinstance(cell, GuardRing):
         body = []
+    elif isinstance(cell, Leaf):
+        body = _leaf(cell)
     else:
         raise TypeError(f"no SPICE writer for {type(cell).__name__}")
-    lines = [f"* {cell.name}, written by jelcal.spice from cells.toml",
+    source = cell.schematic if isinstance(cell, Leaf) else "cells.toml"
+    lines = [f"* {cell.name}, written by jelcal.spice from {source}",
              f".subckt {cell.name} {' '.join(cell.ports)}", *body, f".ends {cell.name}", ""]
     return "\n".join(lines)
 

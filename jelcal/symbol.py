@@ -1,7 +1,7 @@
 import re
 from pathlib import Path
 
-from .cells import CapSwitch, GuardRing, MimArray, Mirror, MosArray, Pair
+from .cells import CapSwitch, GuardRing, Leaf, MimArray, Mirror, MosArray, Pair
 
 HEADER = "v {xschem version=3.4.7 file_version=1.2}"
 PIN_X = -150
@@ -40,7 +40,7 @@ def _header(cell) -> list[str]:
 
 
 def symbol_text(cell) -> str:
-    if not isinstance(cell, (MimArray, MosArray, GuardRing, Mirror, Pair, CapSwitch)):
+    if not isinstance(cell, (MimArray, MosArray, GuardRing, Mirror, Pair, CapSwitch, Leaf)):
         raise TypeError(f"no symbol writer for {type(cell).__name__}")
     ports = cell.ports
     top = -PITCH

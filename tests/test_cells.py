@@ -26,6 +26,12 @@ LIBRARY = {
     "jc_capswitch_w6l0p5_f8_p0p42l4": ["d", "s", "ctl", "vdd", "vss"],
     "jc_capswitch_w6l0p5_f16_p0p42l4": ["d", "s", "ctl", "vdd", "vss"],
     "jc_capswitch_w6l0p5_f32_p0p42l4": ["d", "s", "ctl", "vdd", "vss"],
+    "jc_inv": ["a", "y", "vdd", "vss"],
+    "jc_nor2": ["a", "b", "y", "vdd", "vss"],
+    "jc_tgate": ["a", "b", "on", "onb", "vdd", "vss"],
+    "jc_comparator": ["inp", "inn", "out", "en", "enb", "vdd", "vss", "nbias"],
+    "jc_bias": ["en", "vdd", "vss", "nbias"],
+    "jc_thresholds": ["vdd", "vss", "en", "v1", "v2", "vhold"],
 }
 
 
@@ -63,7 +69,7 @@ def test_library_ports(library, name):
     assert library[name].ports == LIBRARY[name]
 
 
-@pytest.mark.parametrize("name", [name for name in sorted(LIBRARY) if "guardring" not in name and "capswitch" not in name])
+@pytest.mark.parametrize("name", [name for name in sorted(LIBRARY) if "array" in name or "mirror" in name or "pair" in name])
 def test_library_dummies(library, name):
     cell = library[name]
     assert cell.dummies == ring_of_dummies(cell.rows, cell.columns)

@@ -9,6 +9,7 @@ import pytest
 
 from jelcal.cells import MIM, Group, MosArray, load_cells, make_cell
 from jelcal.kit import find_kit
+from jelcal.netlist import read_netlist
 from jelcal.spice import subckt, write_spice
 from jelcal.symbol import SymbolError, read_pins, symbol_text, write_symbol
 
@@ -321,6 +322,11 @@ def test_spice_device_counts(name):
             ["XN", "d", "ctl", "s", "vss", "sky130_fd_pr__nfet_g5v0d10v5", f"W={raw['w'] * raw['fingers']:g}",
              f"L={raw['l']:g}", f"nf={raw['fingers']}"],
             ["XP", "d", "ctl", "vdd", "vdd", "sky130_fd_pr__pfet_g5v0d10v5", f"W={pull_w:g}", f"L={pull_l:g}", "nf=1"]]
+    elif raw["primitive"] == "leaf":
+        found = read_netlist(ROOT / raw["schematic"])[name]
+        assert [[d[0].lower(), *d[1:5]] for d in devices] == [[i.name, *i.nodes] for i in found.instances]
+        assert [[d[5], *(word.lower() for word in d[6:])] for d in devices] == \
+            [[i.cell, *i.parameters.lower().split()] for i in found.instances]
     else:
         assert devices == []
     assert len({d[0] for d in devices}) == len(devices)
@@ -345,12 +351,14 @@ def test_spice_ports(name):
         expected = ["da", "db", "ga", "gb", "s", "b"]
     elif raw["primitive"] == "capswitch":
         expected = ["d", "s", "ctl", "vdd", "vss"]
+    elif raw["primitive"] == "leaf":
+        expected = list(read_netlist(ROOT / raw["schematic"])[name].ports)
     else:
         expected = ["vss" if raw["type"] == "ptap" else "vdd"]
     text = subckt(CELLS[name])
     assert subckt_ports(text, name) == expected
     assert text.splitlines()[-1] == f".ends {name}"
-    assert "from cells.toml" in text.splitlines()[0]
+    assert f"from {raw['schematic'] if raw['primitive'] == 'leaf' else 'cells.toml'}" in text.splitlines()[0]
 
 
 @pytest.mark.parametrize("name", list(CELLS))

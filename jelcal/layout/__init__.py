@@ -1,14 +1,15 @@
 import shutil
 from pathlib import Path
 
-from ..cells import CapSwitch, GuardRing, MimArray, Mirror, MosArray, Pair
+from ..cells import CapSwitch, GuardRing, Leaf, MimArray, Mirror, MosArray, Pair
 from ..kit import Kit
 
 
 def build_gds(cell, kit: Kit, build: Path) -> Path:
-    from . import capswitch, guardring, mimarray, mosarray, mosgrid
+    from . import capswitch, guardring, mimarray, mosarray, mosgrid, rows
     writers = {MimArray: mimarray.build, MosArray: mosarray.build, GuardRing: guardring.build,
-               Mirror: mosgrid.build, Pair: mosgrid.build, CapSwitch: capswitch.build}
+               Mirror: mosgrid.build, Pair: mosgrid.build, CapSwitch: capswitch.build,
+               Leaf: rows.build}
     run = build / "run" / cell.name
     if run.exists():
         shutil.rmtree(run)
