@@ -1,7 +1,7 @@
 bias source reference current and supply current, en high, one nfet W=4 L=4 consumer into 1.5 V
-.lib {library} {process}
+{models}
 .temp {temp}
-.include {block}/calosc.spice
+.include {cells}
 
 vsupply vdd 0 dc {vdd}
 ven en 0 dc {vdd}

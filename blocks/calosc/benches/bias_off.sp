@@ -1,7 +1,7 @@
 bias source with en low
-.lib {library} {process}
+{models}
 .temp {temp}
-.include {block}/calosc.spice
+.include {cells}
 
 vsupply vdd 0 dc {vdd}
 ven en 0 dc 0

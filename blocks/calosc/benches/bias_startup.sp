@@ -1,7 +1,7 @@
 bias source start-up from en rising at 1 us, every node at 0 V
-.lib {library} {process}
+{models}
 .temp {temp}
-.include {block}/calosc.spice
+.include {cells}
 * trapezoidal integration rings on the consumer's gate and shows a false drift of a few percent
 * in the mirrored current
 .options method=gear
