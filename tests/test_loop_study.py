@@ -60,6 +60,39 @@ def test_loop_delays_without_reversals_fail():
         loop.loop_delays(wave, 3.3)
 
 
+def with_comparator(wave: dict, vdd: float = 3.3, lead: float = 0.4e-9, kick: float = 0.03) -> dict:
+    """hi as the inverse of osc lead seconds earlier, and both thresholds kicked towards sense by kick volts
+    for 1 ns at each reversal, which carries them back across it."""
+    time, osc = wave["time"], wave["v(osc)"]
+    wave = dict(wave)
+    wave["v(xdut.hi)"] = vdd - np.interp(time + lead, time, osc)
+    kicked = np.zeros_like(time)
+    for edge in np.concatenate([loop.crossings(time, osc, vdd / 2, True), loop.crossings(time, osc, vdd / 2, False)]):
+        kicked[(time > edge) & (time < edge + 1e-9)] = kick
+    wave["v(xdut.v1)"] = wave["v(xdut.v1)"] - kicked
+    wave["v(xdut.v2)"] = wave["v(xdut.v2)"] + kicked
+    return wave
+
+
+@pytest.mark.parametrize("delay", [2e-9, 3e-9])
+def test_edge_delays_take_the_level_at_the_crossing(delay):
+    wave = with_comparator(triangle(delay))
+    found = loop.edge_delays(wave, 3.3)
+    for mode in ("MIM", "MOS"):
+        for name in ("upper", "lower"):
+            assert found[mode][f"{name}_osc"] == pytest.approx(delay, abs=0.1e-9)
+            assert found[mode][f"{name}_hi"] == pytest.approx(delay - 0.4e-9, abs=0.1e-9)
+    # the kicked thresholds cross sense again after each reversal, and only the quiet window keeps them out
+    assert loop.edge_delays(wave, 3.3, quiet=0.0)["MIM"]["upper_hi"] > delay + 10e-9
+
+
+def test_edge_delays_without_edges_fail():
+    wave = with_comparator(triangle(2e-9))
+    wave["v(xdut.hi)"] = np.zeros_like(wave["time"])
+    with pytest.raises(loop.StudyError, match="no edge of hi"):
+        loop.edge_delays(wave, 3.3)
+
+
 def test_split_supplies_puts_each_branch_on_its_net():
     top = loop.top_cell(loop.SCHEMATIC.read_text())
     lines, nets = loop.split_supplies(top)

@@ -138,6 +138,40 @@ def loop_delays(wave: dict[str, np.ndarray], vdd: float) -> dict[str, dict[str, 
     return result
 
 
+# the reference switch kicks a threshold as it turns, which can carry it across sense again
+QUIET = 10e-9
+
+
+def threshold_crossings(time, sense, level, rising: bool, quiet: float = QUIET) -> np.ndarray:
+    """Crossings of sense through a threshold at the threshold's level at that moment, without those that
+    follow another crossing within quiet."""
+    difference = sense - level
+    every = np.sort(np.concatenate([crossings(time, difference, 0.0, True), crossings(time, difference, 0.0, False)]))
+    return np.array([when for when in crossings(time, difference, 0.0, rising)
+                     if not np.any((every < when) & (every > when - quiet))])
+
+
+def edge_delays(wave: dict[str, np.ndarray], vdd: float, quiet: float = QUIET) -> dict[str, dict[str, float]]:
+    """Delay from sense crossing each threshold to the comparator's output hi and to osc, in each mode, with
+    the threshold taken at the crossing, before the reference switch moves it. The first reversal of each mode
+    is left out."""
+    time, select, sense = wave["time"], wave["v(sel_mim)"], wave["v(xdut.sense)"]
+    result = {}
+    for mode, chosen in (("MIM", select > vdd / 2), ("MOS", select < vdd / 2)):
+        figures = {}
+        for name, threshold, rising in (("upper", wave["v(xdut.v2)"], True), ("lower", wave["v(xdut.v1)"], False)):
+            starts = [when for when in threshold_crossings(time, sense, threshold, rising, quiet)
+                      if chosen[np.searchsorted(time, when) - 1]][1:]
+            for node, column, edge_rising in (("hi", "v(xdut.hi)", rising), ("osc", "v(osc)", not rising)):
+                edges = crossings(time, wave[column], vdd / 2, edge_rising)
+                delays = [edges[edges > when - quiet][0] - when for when in starts if np.any(edges > when - quiet)]
+                if not delays:
+                    raise StudyError(f"no edge of {node} after a crossing of the {name} threshold in {mode} mode")
+                figures[f"{name}_{node}"] = float(np.mean(delays))
+        result[mode] = figures
+    return result
+
+
 def fitted_delay(periods: dict[float, float]) -> float:
     """Loop delay per threshold from T = 2 (k tau + 2 t_d) at three MIM points of one corner."""
     points = sorted(periods)
@@ -189,11 +223,18 @@ def delay_study(run: Path, corner: str) -> list[str]:
     slow = figures(run, corner, "0.85")
     ramp = slow["t_mos_ns"] * 1e-9 / 2 - 2 * fitted
     lines = [f"loop delay at {corner}, from the osc bench's waveforms (sense node to the reversal of osc)"]
+    edges = []
     for mim in ("0.85", "1.15"):
-        delays = loop_delays(osc_waveform(run, corner, mim), vdd)
+        wave = osc_waveform(run, corner, mim)
+        delays = loop_delays(wave, vdd)
         for mode, values in delays.items():
             lines.append(f"  mim {mim} {mode}: upper {values['upper'] * 1e9:6.2f} ns at {values['upper_slope'] * 1e-6:.2f} mV/ns,"
                          f" lower {values['lower'] * 1e9:6.2f} ns at {values['lower_slope'] * 1e-6:.2f} mV/ns")
+        for mode, values in edge_delays(wave, vdd).items():
+            edges.append(f"  mim {mim} {mode}: hi upper {values['upper_hi'] * 1e9:.3f} ns,"
+                         f" lower {values['lower_hi'] * 1e9:.3f} ns; osc upper {values['upper_osc'] * 1e9:.3f} ns, lower {values['lower_osc'] * 1e9:.3f} ns")
+    lines.append("  from the crossing at the threshold's level at that moment, to the comparator output hi and to osc")
+    lines += edges
     lines.append(f"  delay from T_MIM at mim 0.85, 1.0, 1.15: {fitted * 1e9:.2f} ns per threshold")
     lines.append(f"  MOS half period without delay: {ramp * 1e9:.2f} ns")
     lines.append(f"  ratio error from this delay alone at k = {K_WORST}: "
