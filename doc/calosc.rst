@@ -53,7 +53,7 @@ Circuit
    * - bias sources
      - XBC (comparator), XBP (pump)
      - two copies of ``jc_bias``, each with its own start-up circuit (Bias
-       source, below); I_REF = 10.08 µA at tt
+       source, below); I_REF = 10.04 µA at tt
    * - charging mirror
      - XCM0
      - nfet W = 4 µm, L = 4 µm on the pump source's output diode (the same
@@ -307,6 +307,12 @@ delay`` on the ``osc`` waveforms of the run named in Results.
      - 3.23 and 3.47
      - 2.37
      - 3.07
+
+These delays take the threshold at the edge of ``osc``, after the reference
+switch has kicked it by a few millivolts, which puts the lower threshold's
+figures 0.37 ns to 0.50 ns late and the upper threshold's 0.08 ns to 0.12 ns
+(Comparator delay). The same part of the study now also takes the threshold
+at the crossing, and the fitted delay below comes from the periods alone.
 
 The delay is 1.26 times the 1.25 ns budget of findings R1 and U2, and alone
 gives 1.79 % to 1.88 % of ratio error at k = 0.742, against the 1.8 % line of
@@ -1751,9 +1757,13 @@ I_REF; every consumer mirrors it with the same unit.
 ``python3 -m jelcal.characterise`` runs the bias source's benches under
 ``blocks/calosc/benches`` at every corner of the oscillator's locked limits,
 one ngspice thread and one folder under ``build/characterise`` for each run,
-and prints their figures. It exits 2 when a run fails or a figure is missing
-or garbled. The table below comes from that command on commit 0f31393, when
-the source sat in a file of its own. Its devices have not changed since.
+and prints their figures. The decks run in signoff's compatibility mode
+(``ngbehavior=hsa``) with the kit's section cards. The command exits 2 when a
+run fails, when a figure is missing or garbled, and when I_REF reads under
+1 µA, which is the source resting in its state without current. The table
+below comes from ``python3 -m jelcal.characterise -j 2`` on commit 567fcd0,
+which took 10 s. The compatibility mode puts I_REF 0.2 % to 0.6 % under the
+run on commit 0f31393, which lacked it (10.04 µA against 10.08 µA at tt).
 
 The core is a beta multiplier without a resistor. A 1:8 pair of nfets in weak
 to moderate inversion puts 60 mV to 100 mV across an nfet in triode whose gate
@@ -1835,62 +1845,106 @@ not rerun here and are not repeated as results. The benches below were.
    * - Corner
      - I_REF (µA)
      - Supply (µA)
+     - Injector (fA)
      - Supply, en low (nA)
+     - Consumer, en low (pA)
      - Start-up (µs)
    * - tt
-     - 10.08
-     - 14.08
+     - 10.04
+     - 14.02
+     - 0.65
      - 0.053
-     - 1.71
+     - 1.51
+     - 1.72
    * - ss_cold_3v0_high
-     - 8.834
-     - 12.34
+     - 8.791
+     - 12.28
+     - 5.2e-5
      - 0.040
-     - 1.60
+     - 1.51
+     - 1.61
    * - ss_hot_3v6_low
-     - 11.31
-     - 15.80
-     - 0.415
-     - 1.82
+     - 11.29
+     - 15.77
+     - 276
+     - 0.425
+     - 3.16
+     - 1.83
    * - ff_hot_3v0_low
-     - 11.32
-     - 15.80
-     - 1.80
+     - 11.28
+     - 15.75
+     - 1354
+     - 1.76
+     - 6.71
      - 1.80
    * - ff_cold_3v0_low
-     - 8.662
-     - 12.09
+     - 8.610
+     - 12.02
+     - 8.7e-4
      - 0.040
-     - 1.61
+     - 1.51
+     - 1.63
    * - ff_cold_3v6_low
-     - 8.723
-     - 12.17
+     - 8.667
+     - 12.09
+     - 8.8e-4
      - 0.048
-     - 1.58
+     - 1.51
+     - 1.59
    * - ff_hot_3v6_high
-     - 11.37
-     - 15.88
-     - 2.13
-     - 1.78
+     - 11.33
+     - 15.82
+     - 1381
+     - 2.09
+     - 6.71
+     - 1.79
    * - sf_cold_3v0_high
-     - 8.418
-     - 11.75
+     - 8.370
+     - 11.68
+     - 6.2e-3
      - 0.041
-     - 1.71
+     - 1.51
+     - 1.72
+   * - ss_hot_3v0_low
+     - 11.24
+     - 15.71
+     - 274
+     - 0.362
+     - 3.16
+     - 1.85
+   * - fs_hot_3v0_low
+     - 11.39
+     - 15.92
+     - 87.7
+     - 0.193
+     - 2.34
+     - 1.81
    * - fs_hot_3v6_low
-     - 11.47
-     - 16.03
+     - 11.44
+     - 15.98
+     - 88.7
      - 0.227
+     - 2.34
      - 1.78
 
 I_REF is the current of one W = 4 µm, L = 4 µm consumer with its drain at
-1.5 V (``bias_dc``). Start-up (``bias_startup``) runs from ``en`` rising, with
-every node at 0 V, to the last moment I_REF lies outside 2 % of its value at
-12 µs. The start-up injection device carries under 1.4 pA once the loop runs at
-every corner. The supply is 1.40 times I_REF at every corner, the ratio of the
-mirror's branches, and the supply budget of 30 µA for the pump's source and
-20 µA for the comparator's source holds with 16.0 µA at worst. A consumer draws
-under 7 pA with ``en`` low (``bias_off``).
+1.5 V (``bias_dc``). The injector figure is the channel current of the
+start-up injection device XNS once the loop runs. Start-up (``bias_startup``)
+runs from ``en`` rising, with every node at 0 V, to the last moment I_REF lies
+outside 2 % of its value at 12 µs. The supply is 1.40 times I_REF at every
+corner, the ratio of the mirror's branches, and the supply budget of 30 µA for
+the pump's source and 20 µA for the comparator's source holds with 16.0 µA at
+worst. The injector carries at most 1.4 pA, and a consumer draws under 7 pA
+with ``en`` low (``bias_off``).
+
+Each figure but one was checked a second way. The operating point's I_REF
+equals the start-up transient's at 12 µs within 0.05 % at every corner. At
+tt a lone nfet of W = 0.42 µm, L = 4 µm with the injector's gate and drain
+voltages (3.3 µV and 1.781 V) carries the same 0.649 fA in its channel, while
+its drain terminal draws 1.79 pA of junction leakage, which the figure leaves
+out. A lone consumer nfet with its gate at 0 V and its drain at 1.5 V draws
+the 1.512 pA of the table. The supply with ``en`` low was not checked a second
+way.
 
 Open points of the bias source, from the study and not rerun here: I_REF
 overshoots to about four times its final value for a few hundred nanoseconds
@@ -2445,6 +2499,99 @@ its common mode by the 0.2 V of the window, so it moves the window little:
 the window's spread over 40 samples at ss_hot_3v0_low is 0.42 % (Mismatch at
 the fastest corner).
 
+Comparator delay
+~~~~~~~~~~~~~~~~
+
+The ``comparator_delay`` bench of ``python3 -m jelcal.characterise``
+(``blocks/calosc/benches/comparator_delay.sp``) drives the comparator alone as
+the loop drives it in its fastest mode, MIM at mim = 0.85. A ``jc_bias``
+biases it with ``en`` high, and ``out`` carries the load of ``hi`` in the
+oscillator: XC1 and the gates of XSUP and XSDP, whose channels are held at
+the middle of the window. ``inn`` holds V1, V2 and V1 again, and ``inp`` ramps
+down through V1, up through V2 at the rising slope and down through V1 at the
+falling slope. Each ramp turns 50 mV past its threshold, where ``inn``
+switches to the other threshold in 0.5 ns. The first ramp brings ``out`` low,
+so both measured ramps follow a decision, as in the loop. A delay runs from
+``inp`` crossing ``inn`` to ``out`` crossing vdd / 2 the same way, and is
+negative for a comparator that trips early. The bench fails when ``out`` has
+not switched by the turn of the ramp, some 11 ns after the crossing, or has
+not returned from the previous decision when a ramp begins.
+
+.. list-table:: Ramps of the comparator_delay bench
+   :header-rows: 1
+
+   * - Corner
+     - V1 (V)
+     - V2 (V)
+     - Rising slope (mV/ns)
+     - Falling slope (mV/ns)
+   * - ss_hot_3v0_low
+     - 1.7416
+     - 1.9330
+     - 4.37
+     - 4.69
+   * - fs_hot_3v0_low (fastest point)
+     - 1.7666
+     - 1.9448
+     - 4.48
+     - 4.69
+
+The thresholds are the taps of ``jc_thresholds`` (Threshold generator). The
+slopes are those of the ``sense`` node that ``loop.py delay`` reads off the
+``osc`` waveforms of the run below, in MIM mode at mim = 0.85. By hand, I_B / C
+is 3 I_REF over the MIM array at mim = 0.85 plus the 0.039 pF of the shared
+nodes. These corners take the kit's low passive corner, where the osc deck
+reads 0.14595 pF for each of the 60 units, so C = 0.85 · 8.757 pF + 0.039 pF
+= 7.482 pF. With I_REF = 11.24 µA that gives 4.51 mV/ns at ss_hot_3v0_low,
+and with 11.39 µA 4.57 mV/ns at fs_hot_3v0_low. The measured slopes lie 3 %
+below and 4 % above that at ss_hot_3v0_low, as the pump's up and down
+currents lie 0.8 % below and 4.2 % above 3 I_REF at tt (Period equation).
+
+.. list-table:: Comparator delay from the threshold crossing to out (ns)
+   :header-rows: 1
+
+   * - Corner
+     - Rising, at V2
+     - Falling, at V1
+     - In the loop, to hi, at V2 and V1
+   * - ss_hot_3v0_low
+     - 1.726
+     - 1.918
+     - 1.753, 1.944
+   * - fs_hot_3v0_low
+     - 2.443
+     - 1.088
+     - 2.475, 1.103
+
+The bench figures come from ``python3 -m jelcal.characterise -j 2`` on commit
+567fcd0 (Bias source), at a step of 20 ps. Steps of 5 ps and 10 ps agree
+within 0.5 ps, and 80 mV past each threshold in place of 50 mV moves a delay
+by 1 ps at most.
+
+The second figure is the comparator inside the running oscillator. ``python3
+blocks/calosc/study/loop.py --run build/signoff/loopcheck --corner CORNER
+delay`` reads it from the ``osc`` waveforms of ``signoff sim
+signoff/calosc.toml osc --samples 0 --corner ss_hot_3v0_low,fs_hot_3v0_low -j
+2 --out build/signoff/loopcheck`` on commit 567fcd0, from the crossing of
+``sense`` through the threshold at that moment to the edge of ``hi``. The
+bench reads 0.015 ns to 0.032 ns less at all four points. In the loop the
+reference reaches the comparator through the reference switch and still
+carries the ripple of the previous reversal, where the bench's ``inn`` is a
+source. With the MOS mode's slopes in its ramps (3.23 and 3.47 mV/ns at
+ss_hot_3v0_low, 3.31 and 3.47 mV/ns at fs_hot_3v0_low) the bench gives 1.793,
+2.076, 2.794 and 0.966 ns against 1.819, 2.103, 2.829 and 0.976 ns in the
+loop, so it follows the slope as the loop does.
+
+To the edge of ``osc`` the loop adds the three inverters XC1, XC2 and XO1,
+0.39 ns to 0.46 ns, which gives 2.186 ns and 2.399 ns at ss_hot_3v0_low and
+2.900 ns and 1.495 ns at fs_hot_3v0_low. The first lines of ``loop.py delay``
+(table in Loop delay) read 2.27, 2.77, 2.91 and 1.93 ns, because they take
+the threshold at the edge of ``osc``, after the reference switch has kicked
+it. That puts the lower threshold 0.37 ns and 0.44 ns late and the upper one
+0.08 ns and 0.01 ns. The period equation's t_upper and t_lower come from the
+same lines. The fitted loop delay (1.57 ns and 1.52 ns) comes from the
+periods alone.
+
 Comparators of the design with two comparators
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -2462,3 +2609,80 @@ inverter slower (1.6 ns to 3.9 ns), because they raise the impedance of the
 node that must move first. A comparator of the planned topology studied
 before it, with a second stage that tripped 9 mV to 20 mV before balance,
 had 2.3 ns to 3.1 ns of slope-dependent delay on the schematic.
+
+Leaf cells on extracted netlists
+--------------------------------
+
+The benches of ``python3 -m jelcal.characterise`` run on an extracted netlist
+of a leaf cell as they run on the schematic. ``--netlist FILE``, which may be
+given more than once, takes every subcircuit that FILE defines and the
+schematic also defines in place of the schematic's, in a copy of
+``blocks/calosc/calosc.spice`` under ``build/characterise/netlist``, where
+those runs also go. Each such subcircuit must have the schematic's ports in
+the schematic's order and at least one device, and every cell it uses must
+be defined in the files, in the schematic or in the kit. Otherwise, and for a
+file that is missing, unreadable or holds no subcircuit of the schematic, the
+command exits 2 before any run. Without named benches it runs those whose
+cell the files hold, and a named bench whose cell they lack fails.
+``--compare`` runs the schematic as well and prints each corner and figure
+with both values, the difference (netlist less schematic) and the change in
+percent. The two cells are extracted and compared with these commands::
+
+    signoff extract signoff/calosc.toml jc_bias
+    signoff extract signoff/calosc.toml jc_comparator
+    python3 -m jelcal.characterise --netlist build/extracted/jc_bias.spice --compare
+    python3 -m jelcal.characterise --netlist build/extracted/jc_comparator.spice --compare
+    python3 -m jelcal.characterise comparator_delay --netlist build/extracted/jc_bias.spice \
+        --netlist build/extracted/jc_comparator.spice --compare
+
+The fourth command biases the extracted comparator from the schematic's
+source, which isolates the comparator, and the fifth from the extracted one.
+
+.. list-table:: Figures of the leaf cell benches
+   :header-rows: 1
+
+   * - Figure
+     - Bench
+     - Read at
+   * - iref_ua, isupply_ua
+     - bias_dc
+     - the consumer's and the supply's sources
+   * - istart_na
+     - bias_dc
+     - the injector XNS inside ``jc_bias``
+   * - isupply_na, iload_na
+     - bias_off
+     - the supply's and the consumer's sources
+   * - startup_us, iref_final_ua
+     - bias_startup
+     - the consumer's source
+   * - delay_rise_ns, delay_fall_ns
+     - comparator_delay
+     - ``inp``, ``inn`` and ``out``
+
+Every figure but one is read at ports. The injector's current names a device
+inside the cell, and an extraction renames devices, so on a netlist the
+device is found by its model, its gate (``z``), its drain and source (``pg``
+and ``s``, either way round), its bulk, and W and L within 1 %, since the
+extraction keeps the schematic's net names. When not exactly one device
+matches, as when the extraction splits it or leaves ``z`` or ``s`` without a
+label, the table prints ``not read`` for istart_na with a note that gives the
+reason, never a number. The injector carries 1.4 pA at most, so the figure
+only shows that it stays off.
+
+The decks of ``bias_dc`` and ``comparator_delay`` point the operating point
+at the source's running state with a .nodeset on its inner nets ``pg``,
+``na``, ``x`` and ``z``, because the state without current also solves the DC
+equations. A net that the netlist lacks is left out with a note, and a source
+that then rests without current fails the run (I_REF under 1 µA in
+``bias_dc``, no edge of ``out`` in ``comparator_delay``). In a trial on the
+schematic without the compatibility mode, the operating point found the
+running state without any .nodeset at tt, ss_hot_3v0_low and ff_cold_3v0_low.
+
+The options were run on ``tests/cases/characterise_bias_renamed.spice``,
+``jc_bias`` written by hand as a flat extraction gives it, with the devices
+renamed and reordered, some drains and sources swapped and 85 fF of wiring
+capacitance. At tt it gives the schematic's I_REF, supply, injector current
+and consumer current with ``en`` low, the supply with ``en`` low 0.32 % lower
+(the drain and source areas that it gives) and a start-up 2.4 % shorter. The
+comparison with the extracted netlists follows with the layout.

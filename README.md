@@ -149,9 +149,9 @@ The oscillator's schematic is `blocks/calosc/calosc.spice` (subcircuit `calosc v
 
 Each reads the variables that signoff sets for a run (`SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_DIR`, `SIGNOFF_VDD`, `SIGNOFF_MIM`), writes its decks into the run folder, prints its figures as `name = number`, and exits 2 with a one-line reason when a variable, file, probed net or figure is missing or a simulation fails. The `osc` bench keeps the nominal MIM capacitance of each netlist under `--cache` (default `build/oscbench`), so its reference deck runs once for each netlist; a cached result that cannot be read fails the run.
 
-    python3 -m jelcal.characterise [BENCH ...] [-j JOBS]
+    python3 -m jelcal.characterise [BENCH ...] [--netlist FILE ...] [--compare] [-j JOBS]
 
-runs the bias source's benches under `blocks/calosc/benches` at every corner of `signoff/calosc.limits.toml`, and
+runs the bias source's benches (`bias_dc`, `bias_off`, `bias_startup`) under `blocks/calosc/benches` at every corner of `signoff/calosc.limits.toml` and the comparator's `comparator_delay` at ss_hot_3v0_low and fs_hot_3v0_low. `--netlist` takes every subcircuit of FILE that the schematic also defines (an extracted `jc_bias` or `jc_comparator`, for example) in place of the schematic's, runs the benches whose cell it holds unless benches are named, and prints `not read` with a note for a figure whose inner device or net it cannot find. `--compare` runs the schematic as well and prints both figures with their difference. A netlist that is missing, unreadable or lacks the cell, a failed run and a missing or garbled figure exit 2. The benches on extracted netlists are described in the design document (Leaf cells on extracted netlists), and
 
     python3 blocks/calosc/study/loop.py [--run DIR] [--corner CORNER] [-j JOBS] [operating delay period supply nodes spread settle offset]
 
