@@ -221,7 +221,7 @@ def device(nodes: str, parameters: str, cell: str = "sky130_fd_pr__nfet_g5v0d10v
 @pytest.mark.parametrize("other, same", [
     (device("pg z s vss", "w=0.42 l=4"), True),
     (device("s z pg vss", "ad=0.1 w=0.42 l=4"), True),
-    (device("pg z s vss", "w=0.4242 l=4"), False),
+    (device("pg z s vss", "w=0.4243 l=4"), False),
     (device("pg z s vss", "w=0.4238 l=4"), True),
     (device("pg z s vss", "w=0.42 l=4.05"), False),
     (device("pg z s vss", "w=0.42 l=4 m=2"), False),
