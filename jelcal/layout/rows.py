@@ -147,10 +147,9 @@ def split_rows(groups: list[Group], target: int) -> list[list[Group]]:
 def channel_nets(row: Row) -> list[str]:
     """Nets that need a track above the row, in the order their terminals meet it from the left."""
     nets = []
-    strip_net = {id(placed): net for placed, net in _strip_owner(row)}
     for placed in row.placed:
         for net, kind, _ in placed.terminals():
-            if kind == "stripe" and net == strip_net[id(placed)]:
+            if kind == "stripe" and net == strip_net(row, placed):
                 continue
             if net not in nets:
                 nets.append(net)
@@ -160,11 +159,8 @@ def channel_nets(row: Row) -> list[str]:
     return nets
 
 
-def _strip_owner(row: Row) -> list[tuple[Placed, str]]:
-    owners = []
-    for placed in row.placed:
-        owners.append((placed, LEAF_RING if row.kind == "nfet" else placed.device.b))
-    return owners
+def strip_net(row: Row, placed: Placed) -> str:
+    return LEAF_RING if row.kind == "nfet" else placed.device.b
 
 
 def assign_tracks(nets: list[str], bottom: int) -> dict[str, int]:
@@ -309,57 +305,48 @@ class Builder:
     def cut(self, layer: str, x: int, y: int, half: int) -> None:
         self.canvas.box(layer, x - half, y - half, x + half, y + half)
 
+    def strap_up(self, net: str, x: int, y: int, track: int) -> None:
+        """via1 onto met1 at (x, y) and a met2 strap from there to the net's track."""
+        canvas = self.canvas
+        self.cut("via1", x, y, VIA1_CUT)
+        for layer in ("met1", "met2"):
+            canvas.box(layer, x - VIA1_PAD[0], y - VIA1_PAD[1], x + VIA1_PAD[0], y + VIA1_PAD[1])
+        canvas.box("met2", x - STRAP // 2, y, x + STRAP // 2, track + TRACK // 2)
+        self.via_stack(net, x, track, from_met1=False)
+
     def wire_row(self, row: Row) -> None:
         canvas = self.canvas
-        strips = dict(row.strips) if row.kind == "pfet" else {}
+        kind = "ptap" if row.kind == "nfet" else "ntap"
+        strips = dict(row.strips)
         for placed in row.placed:
-            strip_net = LEAF_RING if row.kind == "nfet" else placed.device.b
-            strip = (row.strips[0][1] if row.kind == "nfet" else strips[strip_net])
-            for net, kind, shape in placed.terminals():
+            own = strip_net(row, placed)
+            for net, terminal, shape in placed.terminals():
                 x = shape.center().x
-                if kind == "gate":
+                if terminal == "gate":
                     track = row.tracks[net]
                     canvas.box("met1", x - VIA1_PAD[0], shape.bottom, x + VIA1_PAD[0],
                                track + TRACK // 2 + VIA1_PAD[1])
                     self.via_stack(net, x, track, from_met1=True)
-                elif net == strip_net:
-                    canvas.box("met1", shape.left, strip.top - 10, shape.right, shape.bottom + 10)
+                elif net == own:
+                    canvas.box("met1", shape.left, strips[own].top - 10, shape.right, shape.bottom + 10)
                 else:
-                    track = row.tracks[net]
-                    cy = shape.bottom + VIA1_PAD[1]
-                    self.cut("via1", x, cy, VIA1_CUT)
-                    canvas.box("met1", x - VIA1_PAD[0], cy - VIA1_PAD[1], x + VIA1_PAD[0], cy + VIA1_PAD[1])
-                    canvas.box("met2", x - VIA1_PAD[0], cy - VIA1_PAD[1], x + VIA1_PAD[0], cy + VIA1_PAD[1])
-                    canvas.box("met2", x - STRAP // 2, cy, x + STRAP // 2, track + TRACK // 2)
-                    self.via_stack(net, x, track, from_met1=False)
+                    self.strap_up(net, x, shape.bottom + VIA1_PAD[1], row.tracks[net])
 
         # tap columns, joined to their strip in met1
         for net, box in row.columns:
-            kind = "ptap" if row.kind == "nfet" else "ntap"
-            tap = make_tap(self.kit, self.run, canvas, f"{self.cell.name}_column_{self.taps}", kind,
-                           box.width(), box.height())
-            self.taps += 1
-            canvas.place(tap, box.left, box.bottom)
-            strip = row.strips[0][1] if row.kind == "nfet" else strips[net]
-            canvas.box("met1", box.left, strip.top - 10, box.right, box.bottom + 10)
+            self.place_tap(f"column_{self.taps}", kind, box)
+            canvas.box("met1", box.left, strips[net].top - 10, box.right, box.bottom + 10)
 
-        # tap strips, and for each well its strap up to the bulk net's track
-        for net, strip in row.strips:
-            kind = "ptap" if row.kind == "nfet" else "ntap"
-            if row.kind == "nfet":
-                continue
-            tap = make_tap(self.kit, self.run, canvas, f"{self.cell.name}_welltap_{self.taps}", kind,
-                           strip.width(), TAP)
-            self.taps += 1
-            canvas.place(tap, strip.left, strip.bottom)
-            x = strip.right - SPINE
-            cy = strip.center().y
-            track = row.tracks[net]
-            self.cut("via1", x, cy, VIA1_CUT)
-            canvas.box("met1", x - VIA1_PAD[0], cy - VIA1_PAD[1], x + VIA1_PAD[0], cy + VIA1_PAD[1])
-            canvas.box("met2", x - VIA1_PAD[0], cy - VIA1_PAD[1], x + VIA1_PAD[0], cy + VIA1_PAD[1])
-            canvas.box("met2", x - STRAP // 2, cy, x + STRAP // 2, track + TRACK // 2)
-            self.via_stack(net, x, track, from_met1=False)
+        # well taps, each strapped up to its bulk net's track; the nfet strips are drawn with the ring
+        if row.kind == "pfet":
+            for net, strip in row.strips:
+                self.place_tap(f"welltap_{self.taps}", kind, strip)
+                self.strap_up(net, strip.right - SPINE, strip.center().y, row.tracks[net])
+
+    def place_tap(self, name: str, kind: str, box: db.Box) -> None:
+        tap = make_tap(self.kit, self.run, self.canvas, f"{self.cell.name}_{name}", kind, box.width(), box.height())
+        self.taps += 1
+        self.canvas.place(tap, box.left, box.bottom)
 
     def finish(self, rows: list[Row]) -> None:
         canvas, cell = self.canvas, self.cell
