@@ -134,3 +134,29 @@ def leaves(cells: dict[str, Subcircuit], top: str, prefix: str) -> list[Leaf]:
 
     walk(cells[top], prefix, {net: net for net in cells[top].nets}, 0)
     return found
+
+
+def devices(cells: dict[str, Subcircuit], top: str, merged: tuple[str, ...] = ()) -> list[tuple]:
+    """Every leaf under top as (cell, w, l, nf, nodes), sorted, with inner nets named from top down (xbp.pg).
+    The inner nets of the instances of top named in merged lose that instance's name, as if its devices sat
+    in top itself."""
+    found = leaves(cells, top, top)
+    inner = f"{top}."
+    prefixes = [f"{inner}{name.lower()}." for name in merged]
+    rows = []
+    for leaf in found:
+        values = dict(word.lower().split("=", 1) for word in leaf.parameters.split())
+        if "w" not in values or "l" not in values:
+            raise NetlistError(f"{leaf.path} ({leaf.cell}) has no W or no L")
+        nodes = []
+        for node in leaf.nodes:
+            prefix = next((prefix for prefix in prefixes if node.startswith(prefix)), None)
+            if prefix is not None:
+                node = node[len(prefix):]
+                if node in cells[top].nets:
+                    raise NetlistError(f"{leaf.path}: the inner net {node} has the name of a net of {top}")
+            elif node.startswith(inner):
+                node = node[len(inner):]
+            nodes.append(node)
+        rows.append((leaf.cell, values["w"], values["l"], values.get("nf", ""), tuple(nodes)))
+    return sorted(rows)

@@ -6,27 +6,8 @@ XENI en enb vdd vss jc_inv
 XBC en vdd vss nbc jc_bias
 XBP en vdd vss nbp jc_bias
 
-* charging mirror: the pump source's output diode is its input, and this leg sets both pump currents
-XCM0 pd nbp vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=4 nf=1
-XPD pd pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=2 nf=1
-XPC nd pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=2 nf=1
-XND nd nd vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 nf=1
-XPEN pd en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 nf=1
-XNEN nd enb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 nf=1
-* up source and down sink, three units each
-XU0 pu pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=2 nf=1
-XU1 pu pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=2 nf=1
-XU2 pu pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=2 nf=1
-XD0 pl nd vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 nf=1
-XD1 pl nd vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 nf=1
-XD2 pl nd vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 nf=1
-* steering
-* the pump side follows the comparator output one inverter ahead of the dump side, which takes an
-* inverter out of the loop delay
-XSUP pump hi pu vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1
-XSUD vss lo pu vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1
-XSDP pump hi pl vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1
-XSDD vdd lo pl vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1
+* charge pump
+XPUMP en enb nbp hi lo pump vdd vss jc_pump
 
 * capacitors
 XCMIM cmim vss vss jc_mimarray_u9x9_r6c10_cc
@@ -63,6 +44,32 @@ XC1 hi lo vdd vss jc_inv
 XC2 lo lob vdd vss jc_inv
 XO1 lob osc vdd vss jc_inv
 .ends calosc
+
+.subckt jc_pump en enb nbias hi lo pump vdd vss
+
+* charging mirror: the pump source's output diode is its input, and this leg sets both pump currents
+XCM0 pd nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=4 nf=1
+XPD pd pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=2 nf=1
+XPC nd pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=2 nf=1
+XND nd nd vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 nf=1
+XPEN pd en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 nf=1
+XNEN nd enb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 nf=1
+* up source and down sink, three units each
+XU0 pu pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=2 nf=1
+XU1 pu pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=2 nf=1
+XU2 pu pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=2 nf=1
+XD0 pl nd vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 nf=1
+XD1 pl nd vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 nf=1
+XD2 pl nd vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 nf=1
+* steering
+* the pump side follows the comparator output one inverter ahead of the dump side, which takes an
+* inverter out of the loop delay
+XSUP pump hi pu vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1
+XSUD vss lo pu vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1
+XSDP pump hi pl vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1
+XSDD vdd lo pl vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1
+
+.ends jc_pump
 
 .subckt jc_thresholds vdd vss en v1 v2 vhold
 

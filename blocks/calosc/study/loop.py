@@ -27,8 +27,7 @@ K_WORST = 0.742
 # instances of the top cell by supply branch, for the supply table
 BRANCHES = {
     "pump bias source": ("XBP",),
-    "charging mirror and pump": ("XCM0", "XPD", "XPC", "XND", "XPEN", "XNEN", "XU0", "XU1", "XU2",
-                                 "XD0", "XD1", "XD2", "XSUP", "XSUD", "XSDP", "XSDD"),
+    "charging mirror and pump": ("XPUMP",),
     "comparator bias source": ("XBC",),
     "comparator": ("XCMP",),
     "threshold generator": ("XTH",),
@@ -391,8 +390,8 @@ def node_table(run: Path, build: Path, fastest: str) -> list[str]:
     return lines
 
 
-OPERATING_NETS = ("nbc", "nbp", "pd", "nd", "v1", "v2", "vhold", "xcmp.tail", "xcmp.a", "xcmp.b", "xcmp.y", "xbp.pg",
-                  "xbp.z")
+OPERATING_NETS = ("nbc", "nbp", "xpump.pd", "xpump.nd", "v1", "v2", "vhold", "xcmp.tail", "xcmp.a", "xcmp.b",
+                  "xcmp.y", "xbp.pg", "xbp.z")
 
 
 def operating_deck(header: Path, vdd: float) -> str:
@@ -550,8 +549,8 @@ def settle_study(run: Path, build: Path, jobs: int) -> list[str]:
 
 DRIFT_POINTS = SETTLE_POINTS
 DRIFT_SKIPPED = 20
-DRIFT_NETS = ("nbc", "nbp", "xbc.pg", "xbc.na", "xbp.pg", "xbp.na", "pd", "nd", "pu", "pl", "xcmp.tail", "v1", "v2",
-              "vhold", "vref")
+DRIFT_NETS = ("nbc", "nbp", "xbc.pg", "xbc.na", "xbp.pg", "xbp.na", "xpump.pd", "xpump.nd", "xpump.pu", "xpump.pl",
+              "xcmp.tail", "v1", "v2", "vhold", "vref")
 # the idle capacitor, held at vhold
 IDLE = {"MIM": "cmos", "MOS": "cmim"}
 SHOWN_PERIODS = (1, 2, 3, 4, 6, 10)
