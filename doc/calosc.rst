@@ -55,16 +55,16 @@ Circuit
      - two copies of ``jc_bias``, each with its own start-up circuit (Bias
        source, below); I_REF = 10.08 µA at tt
    * - charging mirror
-     - XCM0
+     - XCM0 in XPUMP
      - nfet W = 4 µm, L = 4 µm on the pump source's output diode (the same
        unit), so it carries I_REF; the one leg that sets both pump currents
    * - pump mirrors
-     - XPD, XPC, XU0 to XU2; XND, XD0 to XD2
+     - XPD, XPC, XU0 to XU2; XND, XD0 to XD2, in XPUMP
      - pfet diode and copy W = 10 µm, L = 2 µm; three pfet units as the up
        source; nfet diode W = 4 µm, L = 2 µm and three units as the down sink,
        so I_B = 3 I_REF (30.0 µA up and 31.5 µA down at tt)
    * - pump steering
-     - XSUP, XSUD (pfet W = 2 µm, L = 0.5 µm); XSDP, XSDD (nfet W = 1 µm, L = 0.5 µm)
+     - XSUP, XSUD (pfet W = 2 µm, L = 0.5 µm); XSDP, XSDD (nfet W = 1 µm, L = 0.5 µm), in XPUMP
      - both sources run all the time; the up current goes to ``pump`` or to
        vss, the down current comes from ``pump`` or from vdd. The switches to
        ``pump`` take ``hi`` and the dump switches take ``lo``, one inverter
@@ -95,6 +95,39 @@ Circuit
      - XC1 (``hi`` to ``lo``), XC2 (``lo`` to ``lob``), XO1 (``lob`` to
        ``osc``)
      - ``jc_inv``; ``osc`` is high while the pump charges
+
+Every part but the two capacitor arrays, which come from the library, is an
+instance of a leaf cell of the schematic. The charging mirror, the pump
+mirrors and the steering switches form ``jc_pump`` (instance XPUMP), whose
+inner nets are the mirror gates ``pd`` and ``nd`` and the steering nodes
+``pu`` and ``pl`` (``xpump.pd`` and so on from the top cell).
+
+.. list-table:: Ports of jc_pump
+   :header-rows: 1
+
+   * - Port
+     - Net in calosc
+     - Description
+   * - en, enb
+     - en, enb
+     - enable and its complement; en low pulls ``pd`` to vdd and enb high
+       pulls ``nd`` to vss, which stops both pump currents
+   * - nbias
+     - nbp
+     - gate of the charging mirror XCM0, from the pump bias source
+   * - hi
+     - hi
+     - gates of the switches to ``pump`` (XSUP, XSDP); low charges
+       ``pump``, high discharges it
+   * - lo
+     - lo
+     - gates of the dump switches (XSUD, XSDD)
+   * - pump
+     - pump
+     - output to the selected capacitor
+   * - vdd, vss
+     - vdd, vss
+     - supplies and bulks
 
 The comparator and its reference switch form the latch of the loop. When
 ``hi`` rises at V2, the reference drops to V1 one inverter later, so the
@@ -177,9 +210,9 @@ mode runs at 5.56 MHz (ff_cold_3v6_low, MOS mode).
      - Voltage (V)
    * - nbc, nbp (bias outputs)
      - 1.2482
-   * - pd (pump pfet diode)
+   * - xpump.pd (pump pfet diode)
      - 1.9676
-   * - nd (pump nfet diode)
+   * - xpump.nd (pump nfet diode)
      - 1.1114
    * - v1, v2
      - 1.9246, 2.1325
@@ -587,22 +620,22 @@ operating point and the MOS mode from the mode change.
      - 0.000, 0.000, 0.000
      - 0.000, 0.000, 0.000
      - 0.000, 0.000, 0.000
-   * - ``pd``
+   * - ``xpump.pd``
      - 0.000, 0.000, 0.000
      - -0.229, 0.000, 0.000
      - 0.000, 0.000, 0.000
      - -0.233, 0.000, 0.000
-   * - ``nd``
+   * - ``xpump.nd``
      - 0.000, 0.000, 0.000
      - +0.280, +0.001, 0.000
      - +0.001, 0.000, +0.001
      - +0.334, -0.001, 0.000
-   * - ``pu``
+   * - ``xpump.pu``
      - +0.046, +0.001, -0.012
      - +3.107, -0.011, 0.000
      - +0.294, +0.051, +0.009
      - +1.536, -0.063, -0.028
-   * - ``pl``
+   * - ``xpump.pl``
      - +0.028, -0.012, -0.009
      - +0.838, +0.017, +0.002
      - +0.162, +0.020, +0.013
@@ -639,9 +672,9 @@ operating point and the MOS mode from the mode change.
      - +128.833, +115.133, +105.053
 
 The bias nets of both bias sources (``nbc``, ``nbp``, and ``pg`` and ``na``
-inside each) and the pump mirror's gates ``pd`` and ``nd`` move by less than
-0.34 mV at the mode change, are within 2 µV from the second period on after
-it, and drift by at most 7 µV from the operating point. The steering nodes
+inside each) and the pump mirror's gates ``pd`` and ``nd`` in ``jc_pump``
+move by less than 0.34 mV at the mode change, are within 2 µV from the second
+period on after it, and drift by at most 7 µV from the operating point. The steering nodes
 ``pu`` and ``pl`` and the comparator's ``tail`` follow the duty cycle, and
 they settle with the period. V1, V2 and ``vref`` take up to 0.53 mV from the
 reference switch's first reversals and are within 0.07 mV after three
@@ -1263,7 +1296,7 @@ crash.
      - Row
      - Faulted figure
    * - charging mirror doubled
-     - ``tests/faults/doubled_mirror.patch`` (XCM0 W = 8 µm)
+     - ``tests/faults/doubled_mirror.patch`` (XCM0 in ``jc_pump`` at W = 8 µm)
      - max_frequency
      - 22.23 MHz at fs_hot_3v0_low, mim = 0.85, over 16 MHz at 12 of 33
        points

@@ -61,8 +61,9 @@ First review
      - The fastest point is placed at 11 MHz to 14 MHz, and the doubled-mirror
        frequency must reach at least 17.6 MHz with the measured delay. Corner
        ff_cold_3v0_low is added.
-     - The doubled-mirror patch run with ``signoff sim`` on the schematic at
-       every corner, then its ``[[fault]]`` entry against spec:max_frequency.
+     - The doubled-mirror patch (XCM0 in ``jc_pump`` at twice its width) run
+       with ``signoff sim`` on the schematic at every corner, then its
+       ``[[fault]]`` entry against spec:max_frequency.
        Run: the first design's fastest point (10.95 MHz) faulted to
        19.74 MHz in the trial with ``signoff sim``; over the ten locked
        corners the present design's fastest point is 14.71 MHz
@@ -290,8 +291,10 @@ lock. No requirement was eased.
        drains on met2, tracks on met3, a channel for each row, and every leaf
        cell listed alone in the oscillator's signoff configuration.
      - drc and lvs of every leaf cell in ``signoff run signoff/calosc.toml``.
-       Not built: the leaf cells and the row builder
-       (``jelcal:calosc_layout``).
+       In the schematic every part of ``calosc`` but the two capacitor arrays
+       is an instance of a leaf cell, the charging mirror, pump sources and
+       steering in ``jc_pump``. Not built: the leaf cells' layouts and the row
+       builder (``jelcal:calosc_layout``).
    * - T2
      - The MOS-reference fault renames the array, which the oscillator's
        signoff cell list does not hold, so signoff would stop on a missing

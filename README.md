@@ -142,7 +142,7 @@ A missing or unreadable cells.toml, an unknown primitive, device or cell, a para
 
 ## Calibration oscillator
 
-The oscillator's schematic is `blocks/calosc/calosc.spice` (subcircuit `calosc vdd vss en sel_mim osc` and the cells it uses). Until its layout is drawn, `signoff run signoff/calosc.toml` holds the schematic to every row of the oscillator's specification at the eleven locked corners and the three MIM points, runs 40 mismatch samples at tt and 40 at ss_hot_3v0_low, and plants both oscillator faults. Its two benches are commands:
+The oscillator's schematic is `blocks/calosc/calosc.spice` (subcircuit `calosc vdd vss en sel_mim osc` and the cells it uses). Every instance in `calosc` but the two capacitor arrays is a leaf cell of that file. The charging mirror, pump sources and steering switches are `jc_pump` (instance XPUMP), so their nets are `xpump.pd`, `xpump.nd`, `xpump.pu` and `xpump.pl` from the top cell. Until its layout is drawn, `signoff run signoff/calosc.toml` holds the schematic to every row of the oscillator's specification at the eleven locked corners and the three MIM points, runs 40 mismatch samples at tt and 40 at ss_hot_3v0_low, and plants both oscillator faults. Its two benches are commands:
 
     python3 -m jelcal.oscbench osc [--cache DIR]
     python3 -m jelcal.oscbench startup
