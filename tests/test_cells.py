@@ -32,6 +32,7 @@ LIBRARY = {
     "jc_comparator": ["inp", "inn", "out", "en", "enb", "vdd", "vss", "nbias"],
     "jc_bias": ["en", "vdd", "vss", "nbias"],
     "jc_thresholds": ["vdd", "vss", "en", "v1", "v2", "vhold"],
+    "jc_pump": ["en", "enb", "nbias", "hi", "lo", "pump", "vdd", "vss"],
 }
 
 
