@@ -13,12 +13,14 @@ GAP_X = 1000
 TAP = 500
 TAP_CLEAR = 600
 CHANNEL_CLEAR = 500
-TRACK = 500
+TRACK = 350
 TRACK_SPACE = 400
 ROW_SPACE = 600
 SPINE = 500
 SPINE_SPACE = 500
 SPINE_CLEAR = 1000
+# a spine's least distance from a device's frame
+SPINE_MARGIN = 250
 STRAP = 180
 WELL_ENCLOSURE = 600
 WELL_SPACE = 2500
@@ -206,15 +208,15 @@ class Builder:
                 by_name[name] = draw_device(self.kit, self.run, canvas, name, device)
             drawn[device] = by_name[name]
 
-        rows = []
+        groups = {}
         for kind in ("nfet", "pfet"):
             devices = [device for device in cell.devices if device.device == kind]
-            if not devices:
-                continue
-            groups = plan_groups(devices, drawn, kind)
-            area = sum(drawn[d].frame.width() * drawn[d].frame.height() for d in cell.devices)
-            target = max(max(group.width for group in groups), int(math.sqrt(ROW_ASPECT * area)))
-            rows += [Row(kind, part) for part in split_rows(groups, target)]
+            if devices:
+                groups[kind] = plan_groups(devices, drawn, kind)
+        area = sum(drawn[d].frame.width() * drawn[d].frame.height() for d in cell.devices)
+        widest = max(group.width for kind in groups for group in groups[kind])
+        target = max(widest, int(math.sqrt(ROW_ASPECT * area)))
+        rows = [Row(kind, part) for kind in groups for part in split_rows(groups[kind], target)]
 
         # rows bottom up, each with its strip below and its channel above
         y = 0
@@ -343,6 +345,55 @@ class Builder:
                 self.place_tap(f"welltap_{self.taps}", kind, strip)
                 self.strap_up(net, strip.right - SPINE, strip.center().y, row.tracks[net])
 
+    def place_spines(self, rows: list[Row], channels: dict[str, list[int]], spined: list[str]) -> dict[str, int]:
+        """Left edge of each spine: in a gap that is free through every row the spine passes, where it
+        adds the least track length, or else left of all rows."""
+        row_of = {track: index for index, row in enumerate(rows) for track in row.tracks.values()}
+        pitch = SPINE + SPINE_SPACE
+        frames, pads = [], []
+        for row in rows:
+            spans = [(placed.frame.left, placed.frame.right) for placed in row.placed]
+            if row.kind == "pfet":
+                spans += [(strip.right - SPINE - VIA2_PAD[0], strip.right - SPINE + VIA2_PAD[0])
+                          for _, strip in row.strips]
+            frames.append(sorted(spans))
+            pads.append(sorted((box.left, box.right) for (_, track), boxes in self.met2_pads.items()
+                               if track in row.tracks.values() for box in boxes))
+        placed: list[tuple[int, int, int]] = []
+        found = {}
+        for net in spined:
+            tracks = sorted(channels[net])
+            first, last = row_of[tracks[0]], row_of[tracks[-1]]
+            crossed = [pads[first]] + [spans for index in range(first + 1, last + 1)
+                                       for spans in (frames[index], pads[index])]
+            candidates = [-SPINE_CLEAR - (index + 1) * pitch for index in range(len(spined))]
+            for spans in crossed:
+                if not spans:
+                    continue
+                edges = [spans[0][0] - SPINE_MARGIN - SPINE] + [right + SPINE_MARGIN for _, right in spans]
+                candidates += edges
+                for (_, right), (left, _) in zip(spans, spans[1:]):
+                    candidates.append((right + left - SPINE) // 2)
+
+            def free(x: int) -> bool:
+                for spans in crossed:
+                    if any(x - SPINE_MARGIN < right and left < x + SPINE + SPINE_MARGIN for left, right in spans):
+                        return False
+                return all(abs(x - other) >= pitch or high < tracks[0] or low > tracks[-1]
+                           for other, low, high in placed)
+
+            def cost(x: int) -> int:
+                extra = 0
+                for track in tracks:
+                    reach = self.track_reach[(net, track)]
+                    extra += max(0, min(reach) - x) + max(0, x + SPINE - max(reach))
+                return extra
+
+            x = min((grid(x) for x in candidates if free(grid(x))), key=lambda x: (cost(x), x))
+            found[net] = x
+            placed.append((x, tracks[0], tracks[-1]))
+        return found
+
     def place_tap(self, name: str, kind: str, box: db.Box) -> None:
         tap = make_tap(self.kit, self.run, self.canvas, f"{self.cell.name}_{name}", kind, box.width(), box.height())
         self.taps += 1
@@ -355,11 +406,10 @@ class Builder:
             for net, track in row.tracks.items():
                 channels.setdefault(net, []).append(track)
         spined = [net for net, tracks in channels.items() if len(tracks) > 1 and net != LEAF_RING]
+        spine_x = self.place_spines(rows, channels, spined)
         content_right = max(max(placed.frame.right for placed in row.placed) for row in rows)
         content_right = max([content_right] + [strip.right for row in rows for _, strip in row.strips]
                             + [well.right for row in rows for well in row.wells])
-        spine_x = {net: -SPINE_CLEAR - (len(spined) - index) * (SPINE + SPINE_SPACE)
-                   for index, net in enumerate(spined)}
         content_left = min([0] + [x for x in spine_x.values()] + [well.left for row in rows for well in row.wells])
         low = min(min(strip.bottom for _, strip in row.strips) for row in rows)
         low = min([low] + [well.bottom for row in rows for well in row.wells])
@@ -397,6 +447,7 @@ class Builder:
                 right = max(reach) + TRACK_END
                 if net in spine_x:
                     left = min(left, spine_x[net])
+                    right = max(right, spine_x[net] + SPINE)
                     self.cut("via2", spine_x[net] + SPINE // 2, track + TRACK // 2, VIA2_CUT)
                 if net == LEAF_RING:
                     left = min(left, outer.left)
