@@ -2643,6 +2643,130 @@ node that must move first. A comparator of the planned topology studied
 before it, with a second stage that tripped 9 mV to 20 mV before balance,
 had 2.3 ns to 3.1 ns of slope-dependent delay on the schematic.
 
+Leaf cell layout
+----------------
+
+Every subcircuit of ``blocks/calosc/calosc.spice`` but the two capacitor
+arrays is a leaf cell, drawn from the schematic file by the row builder of
+the library (``jelcal/layout/rows.py``). A leaf cell is named in cells.toml
+with ``primitive = "leaf"``, the schematic file and the subcircuit, so a
+change to the schematic redraws the cell at the next ``make``, and LVS then
+holds the drawing to the subcircuit. The builder reads the subcircuit through
+``jelcal/netlist.py`` and refuses, with exit status 2 and nothing written, a
+subcircuit that the file does not hold, an instance of anything but the two
+thick-oxide MOS devices, an element that is no subcircuit instance, a W under
+the kit's 0.42 µm, a W or L off the 5 nm grid, more than one finger at
+L = 0.5 µm with fingers of 5 µm or less, a parameter other than W, L and nf
+(``m`` among them), an nfet whose bulk is not ``vss``, a port that reaches no
+device and a line it cannot read. A message about one line names its file and line number.
+
+.. list-table:: Layout of a leaf cell
+   :header-rows: 1
+
+   * - Part
+     - Drawing
+   * - devices
+     - each distinct size drawn once by Magic's generator with its own guard
+       ring off and its gate contact at the top end only; parallel devices
+       of one size stay separate devices side by side
+   * - nfet rows
+     - on a ptap strip below the row, whose metal runs into the cell's ring;
+       a source or drain on ``vss`` goes down to the strip in met1
+   * - pfet rows
+     - one nwell for each bulk net with an ntap strip below its devices; a
+       source or drain on the bulk net goes down to the strip, and the strip
+       is strapped up to the bulk net's track
+   * - tall devices
+     - a tap column on either side of every device whose diffusion reaches
+       more than 13 µm above its strip, so that no diffusion lies 15 µm or
+       more from a tap (LU.2, LU.3)
+   * - tracks
+     - a channel above each row with one met3 track, 0.35 µm wide on a
+       0.75 µm pitch, for each net that the row's gates, sources, drains and
+       well straps need; gates go up on met1
+       and sources and drains up on met2 from a via on their stripes, each to
+       its own track only
+   * - spines
+     - a met2 spine for each net with tracks in more than one channel, in the
+       gap between devices, free through every row and channel that it
+       crosses, that adds the least track length, or else left of the rows;
+       tracks on ``vss`` drop onto the ring instead
+   * - ports
+     - the end of the net's lowest track at the cell's left edge, a met3 pin;
+       ``vss`` without a track takes its pin at the ring's lower left corner
+   * - ring
+     - one ptap ring on ``vss`` around all rows, and a thick-oxide marker
+       over the whole cell
+
+The generator centres each device on its origin and rounds half the gate
+length to its 10 nm grid, so a length on the 5 nm grid alone (4.555, 4.455
+and 18.705 µm in ``jc_thresholds``) came out 5 nm long. The builder trims
+those 5 nm off the gate poly's right edge, and the extraction of
+``jc_thresholds`` gives the schematic's lengths exactly.
+
+``jc_nand2`` of the architecture is not drawn, because the schematic holds no
+such subcircuit: the select logic uses ``jc_nor2``.
+
+.. list-table:: Leaf cells
+   :header-rows: 1
+
+   * - Cell
+     - Ports
+     - Devices
+     - Area (µm²)
+     - Wiring (fF)
+   * - ``jc_inv``
+     - a, y, vdd, vss
+     - 2
+     - 143.9
+     - 8.5
+   * - ``jc_nor2``
+     - a, b, y, vdd, vss
+     - 4
+     - 231.8
+     - 19.3
+   * - ``jc_tgate``
+     - a, b, on, onb, vdd, vss
+     - 2
+     - 182.2
+     - 14.7
+   * - ``jc_comparator``
+     - inp, inn, out, en, enb, vdd, vss, nbias
+     - 21
+     - 1,159.9
+     - 84.8
+   * - ``jc_bias``
+     - en, vdd, vss, nbias
+     - 41
+     - 10,815
+     - 905.3
+   * - ``jc_thresholds``
+     - vdd, vss, en, v1, v2, vhold
+     - 31
+     - 9,246.7
+     - 465.5
+   * - ``jc_pump``
+     - en, enb, nbias, hi, lo, pump, vdd, vss
+     - 16
+     - 1,474.6
+     - 150.9
+
+Area and wiring are signoff's figures ``CELL.area_um2`` (the ring's outline)
+and ``CELL.wiring_fF`` (the extracted capacitance of the wires) from
+``signoff run signoff/calosc.toml --only drc,lvs,pex`` on commit 222240e,
+which passed drc on both decks, lvs and pex on all seven cells. ``python3 -m
+jelcal check`` passes the guard-ring rule on each of them. The oscillator
+holds two ``jc_bias``, ten ``jc_tgate``, eleven ``jc_inv`` and two
+``jc_nor2``, so its leaf cells take 37,400 µm² before the wiring between them,
+and with both arrays 64,700 µm² against the 100,000 µm² limit. ``jc_bias`` is
+the largest, because all fourteen of its pfets share the one ``vdd`` well and
+so lie in one row about 115 µm long.
+
+The first drawing (commit 4ad862e) put every spine left of the rows and split
+the rows of each device kind by its own width, and had 0.5 µm tracks. Its
+cells took 7,200 µm² more in all, with 109.2 fF of wiring in
+``jc_comparator`` against 84.8 fF now.
+
 Leaf cells on extracted netlists
 --------------------------------
 
@@ -2718,4 +2842,121 @@ renamed and reordered, some drains and sources swapped and 85 fF of wiring
 capacitance. At tt it gives the schematic's I_REF, supply, injector current
 and consumer current with ``en`` low, the supply with ``en`` low 0.32 % lower
 (the drain and source areas that it gives) and a start-up 2.4 % shorter. The
-comparison with the extracted netlists follows with the layout.
+comparison with the extracted netlists follows.
+
+Extracted leaf cells
+~~~~~~~~~~~~~~~~~~~~
+
+The tables below hold the schematic's figure first and the extracted
+netlist's second, from ``signoff extract signoff/calosc.toml jc_bias
+jc_comparator`` and the ``--compare`` commands above on commit 222240e. Every
+run exited 0, and the injector current read on the extracted ``jc_bias`` at
+every corner.
+
+.. list-table:: Bias source, schematic against the extracted jc_bias
+   :header-rows: 1
+
+   * - Corner
+     - I_REF (µA)
+     - Start-up (µs)
+     - Supply, en low (nA)
+   * - tt
+     - 10.04, 10.04
+     - 1.717, 1.973
+     - 0.05266, 0.0525
+   * - ss_cold_3v0_high
+     - 8.791, 8.791
+     - 1.609, 1.908
+     - 0.03991, 0.03977
+   * - ss_hot_3v6_low
+     - 11.29, 11.35
+     - 1.826, 2.121
+     - 0.4248, 0.6972
+   * - ff_hot_3v0_low
+     - 11.28, 11.33
+     - 1.8, 2.109
+     - 1.762, 2.229
+   * - ff_cold_3v0_low
+     - 8.61, 8.61
+     - 1.626, 1.843
+     - 0.04013, 0.03999
+   * - ff_cold_3v6_low
+     - 8.667, 8.667
+     - 1.593, 1.786
+     - 0.04836, 0.04822
+   * - ff_hot_3v6_high
+     - 11.33, 11.38
+     - 1.789, 2.043
+     - 2.089, 2.565
+   * - sf_cold_3v0_high
+     - 8.37, 8.37
+     - 1.717, 1.954
+     - 0.04058, 0.04044
+   * - ss_hot_3v0_low
+     - 11.24, 11.29
+     - 1.849, 2.232
+     - 0.3624, 0.6314
+   * - fs_hot_3v0_low
+     - 11.39, 11.44
+     - 1.814, 2.174
+     - 0.1928, 0.4214
+   * - fs_hot_3v6_low
+     - 11.44, 11.49
+     - 1.784, 2.067
+     - 0.2266, 0.4575
+
+The extracted source gives the same I_REF at the cold corners and at tt, and
+0.45 % to 0.5 % more at 125 °C, where the drain and source areas that the
+extraction adds bring junction leakage that the schematic's devices, which
+have none, lack. The supply with ``en`` low rises by 0.2 nA to 0.5 nA at
+125 °C for the same reason. The start-up takes 12 % to 21 % longer (1.79 µs to
+2.23 µs), because the cell's wires add 905 fF to the source's nets. Both stay
+far inside the oscillator's limits (20 µs to start, 250 µA of supply).
+
+.. list-table:: Comparator delay, schematic against the extracted jc_comparator (ns)
+   :header-rows: 1
+
+   * - Corner
+     - Rising, at V2
+     - Falling, at V1
+     - Both cells extracted, rising and falling
+   * - ss_hot_3v0_low
+     - 1.726, 5.420
+     - 1.918, 5.631
+     - 5.398, 5.637
+   * - fs_hot_3v0_low
+     - 2.443, 5.962
+     - 1.088, 4.618
+     - 5.943, 4.621
+
+The extracted comparator decides 3.5 ns to 3.7 ns later than its schematic at
+both corners and both slopes, whichever source biases it. With the wiring
+capacitance taken out of the extracted netlist and its devices' drain and
+source areas kept, it decides 0.23 ns later, so the wires cause nearly all of
+it. Their weight falls on ``y``, the output stage's node, which slews on the
+difference of two mirrored currents of a few microamperes near the decision
+and drives the first inverter. ``y`` carries 11.8 fF of wiring, most of it
+to ``vss``, ``b``, ``z`` and ``en``. Removing single capacitors from an
+earlier extraction, one at a time, moved the delay by 0.35 ns to 0.55 ns for
+each femtofarad on ``y``, most for ``b`` to ``y`` (Miller across XMB) and
+``y`` to ``z`` (Miller across the first inverter). That trial ran with
+scripts outside the repository.
+
+Six drawings of the cell were extracted on the way, from the first builder
+(commit 4ad862e, 6.75 ns) to the committed one, with rows split by device
+kind or for both kinds at once, spines left of the rows or in gaps, tracks of
+0.5 µm or 0.35 µm, and devices sorted by height or chained by shared nets.
+They gave 5.4 ns to 8.0 ns for the rising delay at ss_hot_3v0_low, with
+11.8 fF to 15.4 fF on ``y``, and the committed builder gives the least. No ordering of
+rows brings the wires of a net that joins five devices in two rows under a
+few femtofarads, so the comparator as designed cannot keep its schematic
+delay once laid out.
+
+Fed into the period equation, a comparator 3.6 ns slower raises the loop
+delay per threshold from about 1.57 ns to about 5.2 ns at ss_hot_3v0_low.
+The delay term of the ratio error at k = 0.742, 1.79 % on the schematic
+(Loop delay), would then be about 5.3 %, against the 6 % limit and the 1.8 %
+budget. This is an estimate from the schematic's τ, not a run of the
+oscillator, and it stands open as ``jelcal:comparator_wiring`` for the
+oscillator's layout, whose sign-off on extracted netlists needs a comparator
+whose output node carries a wired load.

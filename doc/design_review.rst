@@ -51,8 +51,11 @@ First review
        1.53 ns at ss_hot_3v0_low and 1.49 ns at fs_hot_3v0_low, 1.78 % and
        1.88 % of ratio error alone, and row ratio_error reads 2.82 % at worst
        over the 33 points (signoff run of ca3dd69; oscillator design
-       document, Loop delay and Results). Open: ``jelcal:loop_delay`` and the
-       rows after layout (``calosc:spec:ratio_error``).
+       document, Loop delay and Results). The extracted ``jc_comparator``
+       decides 3.5 ns to 3.7 ns later than its schematic at both fast
+       corners (commit 222240e, oscillator design document, Extracted leaf
+       cells). Open: ``jelcal:loop_delay``, ``jelcal:comparator_wiring`` and
+       the rows after layout (``calosc:spec:ratio_error``).
    * - R2
      - Doubling the charging mirror halves the ramp time but not the loop
        delay. A design whose fastest point is 8.5 MHz faults only to 15.5 MHz,
@@ -293,8 +296,14 @@ lock. No requirement was eased.
      - drc and lvs of every leaf cell in ``signoff run signoff/calosc.toml``.
        In the schematic every part of ``calosc`` but the two capacitor arrays
        is an instance of a leaf cell, the charging mirror, pump sources and
-       steering in ``jc_pump``. Not built: the leaf cells' layouts and the row
-       builder (``jelcal:calosc_layout``).
+       steering in ``jc_pump``. Met: the row builder draws each gate contact
+       at the top end only, and drc on both decks, lvs and pex passed on all
+       seven leaf cells (``jc_inv``, ``jc_nor2``, ``jc_tgate``,
+       ``jc_comparator``, ``jc_bias``, ``jc_thresholds``, ``jc_pump``) in
+       ``signoff run signoff/calosc.toml --only drc,lvs,pex`` on commit
+       222240e (Leaf cell layout). The extracted ``jc_comparator`` decides
+       3.5 ns to 3.7 ns later than its schematic (``jelcal:comparator_wiring``,
+       Extracted leaf cells).
    * - T2
      - The MOS-reference fault renames the array, which the oscillator's
        signoff cell list does not hold, so signoff would stop on a missing

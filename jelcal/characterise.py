@@ -1,4 +1,5 @@
 import argparse
+import fcntl
 import math
 import re
 import sys
@@ -492,6 +493,19 @@ def chosen(benches: list[str], netlist: Source | None) -> list[str]:
     return benches
 
 
+def hold_build(build: Path):
+    """The build folder for this run alone; a second run at once would rewrite the cells file that the
+    first one's decks include."""
+    build.mkdir(parents=True, exist_ok=True)
+    handle = open(build / ".lock", "w")
+    try:
+        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    except BlockingIOError:
+        handle.close()
+        raise CharacteriseError(f"another run is using {build}; give another --build") from None
+    return handle
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m jelcal.characterise")
     parser.add_argument("benches", nargs="*", help=f"benches (default: all of {', '.join(BENCHES)}, or with "
@@ -508,6 +522,7 @@ def main(argv: list[str] | None = None) -> int:
     try:
         if args.compare and not args.netlist:
             raise CharacteriseError("--compare needs --netlist")
+        lock = hold_build(args.build)
         schematic = schematic_source(args.block)
         netlist = netlist_source(args.netlist, args.block, args.build / "netlist") if args.netlist else None
         benches = chosen(args.benches, netlist)
@@ -530,6 +545,7 @@ def main(argv: list[str] | None = None) -> int:
     except (CharacteriseError, CalibrationError, NgspiceError, OSError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 2
+    lock.close()
     print("\n".join(lines), end="")
     return 0
 

@@ -369,3 +369,13 @@ def test_figure_that_cannot_be_found_is_not_read(schematic_dc, tmp_path):
     assert result.figures["istart_na"] is None
     assert result.figures["iref_ua"] == pytest.approx(schematic_dc["iref_ua"], rel=1e-4)
     assert any(note.startswith("istart_na not read") for note in result.notes)
+
+
+def test_second_run_on_one_build_fails(tmp_path, capsys):
+    held = ch.hold_build(tmp_path)
+    with pytest.raises(CharacteriseError, match="another run is using"):
+        ch.hold_build(tmp_path)
+    assert ch.main(["bias_dc", "--build", str(tmp_path)]) == 2
+    assert "another run is using" in capsys.readouterr().err
+    held.close()
+    ch.hold_build(tmp_path).close()

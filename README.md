@@ -16,10 +16,11 @@ Every primitive exists. Both blocks are planned.
 | mosarray | device (nfet), w, l, rows, columns | gate, bot | in cells.toml |
 | capswitch | w (a finger), l, fingers, pull_up (w, l) | d, s, ctl, vdd, vss | in cells.toml |
 | guardring | type (ptap or ntap), inner (width, height), ring_width | vss (ptap) or vdd (ntap) | in cells.toml |
+| leaf | schematic (a SPICE file), subcircuit | the subcircuit's ports | the oscillator's seven leaf cells in cells.toml |
 
 | Block | Content | State |
 |---|---|---|
-| calosc | MIM calibration oscillator | schematic held to every row; layout planned |
+| calosc | MIM calibration oscillator | schematic held to every row; leaf cells drawn, the block's layout planned |
 | sardac | 6-bit SAR capacitor DAC | planned |
 
 The devices are sky130_fd_pr__nfet_g5v0d10v5, sky130_fd_pr__pfet_g5v0d10v5 and sky130_fd_pr__cap_mim_m3_1. Each array is surrounded by a ring of dummy units one unit wide, so an array of R rows and C columns has 2 (R + C) + 4 dummies. MIM dummies have both plates on `vss`, MOS capacitor dummies have every terminal on `bot`, and mirror and pair dummies every terminal on `s`. A pfet mirror sits in an ntap ring over one nwell, and every other array in a ptap ring.
@@ -39,6 +40,8 @@ A cell outside these limits is refused.
 
 The finger limit is no drawing rule: the kit's model of nfet_g5v0d10v5 stops ngspice with a negative Pclm for more than one finger at l = 0.5 µm with fingers of 5 µm or less.
 
+A leaf cell is drawn by the row builder from the devices that its subcircuit lists, and its SPICE view is that subcircuit as the builder read it. The subcircuit may hold only nfet_g5v0d10v5 and pfet_g5v0d10v5 instances with W, L and nf, every nfet's bulk on `vss` (the cell's ring), and the finger limit above. The builder, its layout and the leaf cells' figures are described in the oscillator's design document (Leaf cell layout).
+
 The units of every group of a mimarray fill the grid exactly and are placed common-centroid. A group with an odd unit count needs the centre position, so at most one group may be odd, and only on a grid whose rows and columns are both odd.
 
 ### Cell names
@@ -53,6 +56,7 @@ A cell name encodes the primitive and its parameters. A decimal point is written
 | mirror | jc_mirror_D_wWlL_fF_REFtoOUT_id, or _cc[_rROWS] | jc_mirror_n_w4l4_f4_1to4_id |
 | pair | jc_pair_D_wWlL_fF_abba or _xq | jc_pair_n_w4l5_f4_abba |
 | capswitch | jc_capswitch_wWlL_fF_pWlL | jc_capswitch_w6l0p5_f8_p0p42l4 |
+| leaf | the subcircuit's name | jc_comparator |
 
 The group suffix appears only for more than one group, and `_cvN` only when top_coverage is not 30.
 
@@ -142,7 +146,7 @@ A missing or unreadable cells.toml, an unknown primitive, device or cell, a para
 
 ## Calibration oscillator
 
-The oscillator's schematic is `blocks/calosc/calosc.spice` (subcircuit `calosc vdd vss en sel_mim osc` and the cells it uses). Every instance in `calosc` but the two capacitor arrays is a leaf cell of that file. The charging mirror, pump sources and steering switches are `jc_pump` (instance XPUMP), so their nets are `xpump.pd`, `xpump.nd`, `xpump.pu` and `xpump.pl` from the top cell. Until its layout is drawn, `signoff run signoff/calosc.toml` holds the schematic to every row of the oscillator's specification at the eleven locked corners and the three MIM points, runs 40 mismatch samples at tt and 40 at ss_hot_3v0_low, and plants both oscillator faults. Its two benches are commands:
+The oscillator's schematic is `blocks/calosc/calosc.spice` (subcircuit `calosc vdd vss en sel_mim osc` and the cells it uses). Every instance in `calosc` but the two capacitor arrays is a leaf cell of that file. The charging mirror, pump sources and steering switches are `jc_pump` (instance XPUMP), so their nets are `xpump.pd`, `xpump.nd`, `xpump.pu` and `xpump.pl` from the top cell. Its leaf cells and both arrays are built by make and judged alone by drc, lvs and pex in `signoff run signoff/calosc.toml`. Until the block's layout is drawn, the same run holds the schematic to every row of the oscillator's specification at the eleven locked corners and the three MIM points, runs 40 mismatch samples at tt and 40 at ss_hot_3v0_low, and plants both oscillator faults. Its two benches are commands:
 
     python3 -m jelcal.oscbench osc [--cache DIR]
     python3 -m jelcal.oscbench startup
@@ -151,7 +155,7 @@ Each reads the variables that signoff sets for a run (`SIGNOFF_HEADER`, `SIGNOFF
 
     python3 -m jelcal.characterise [BENCH ...] [--netlist FILE ...] [--compare] [-j JOBS]
 
-runs the bias source's benches (`bias_dc`, `bias_off`, `bias_startup`) under `blocks/calosc/benches` at every corner of `signoff/calosc.limits.toml` and the comparator's `comparator_delay` at ss_hot_3v0_low and fs_hot_3v0_low. `--netlist` takes every subcircuit of FILE that the schematic also defines (an extracted `jc_bias` or `jc_comparator`, for example) in place of the schematic's, runs the benches whose cell it holds unless benches are named, and prints `not read` with a note for a figure whose inner device or net it cannot find. `--compare` runs the schematic as well and prints both figures with their difference. A netlist that is missing, unreadable or lacks the cell, a failed run and a missing or garbled figure exit 2. The benches on extracted netlists are described in the design document (Leaf cells on extracted netlists), and
+runs the bias source's benches (`bias_dc`, `bias_off`, `bias_startup`) under `blocks/calosc/benches` at every corner of `signoff/calosc.limits.toml` and the comparator's `comparator_delay` at ss_hot_3v0_low and fs_hot_3v0_low. `--netlist` takes every subcircuit of FILE that the schematic also defines (an extracted `jc_bias` or `jc_comparator`, for example) in place of the schematic's, runs the benches whose cell it holds unless benches are named, and prints `not read` with a note for a figure whose inner device or net it cannot find. `--compare` runs the schematic as well and prints both figures with their difference. A netlist that is missing, unreadable or lacks the cell, a failed run, a missing or garbled figure and a second run on the same `--build` (default `build/characterise`) at once exit 2. The benches on extracted netlists are described in the design document (Leaf cells on extracted netlists), and
 
     python3 blocks/calosc/study/loop.py [--run DIR] [--corner CORNER] [-j JOBS] [operating delay period supply nodes spread settle offset]
 
