@@ -297,15 +297,18 @@ def localise(deck: str, source: Source) -> tuple[str, dict[str, str], list[str]]
     return "\n".join(out) + "\n", figures, notes
 
 
-def schematic_source(block: Path) -> Source:
-    path = block / SCHEMATIC
+def cells_of(path: Path) -> dict:
     if not path.is_file():
         raise CharacteriseError(f"{path}: no such file")
     try:
-        cells = read_netlist(path)
+        return read_netlist(path)
     except NetlistError as error:
         raise CharacteriseError(str(error)) from None
-    return Source("the schematic", path.resolve(), cells)
+
+
+def schematic_source(block: Path) -> Source:
+    path = block / SCHEMATIC
+    return Source("the schematic", path.resolve(), cells_of(path))
 
 
 def without(text: str, names: set[str]) -> str:
@@ -329,12 +332,7 @@ def netlist_source(files: list[Path], block: Path, folder: Path) -> Source:
     schematic = schematic_source(block)
     replaced, found = {}, {}
     for path in files:
-        if not path.is_file():
-            raise CharacteriseError(f"{path}: no such file")
-        try:
-            cells = read_netlist(path)
-        except NetlistError as error:
-            raise CharacteriseError(str(error)) from None
+        cells = cells_of(path)
         found.update(cells)
         shared = [name for name in cells if name in schematic.cells]
         if not shared:

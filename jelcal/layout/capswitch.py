@@ -4,8 +4,7 @@ import klayout.db as db
 
 from ..cells import DEVICES, CapSwitch
 from ..kit import Kit
-from ..magic import MagicError
-from .common import Canvas, bbox_of, grid, make_device, make_ring, make_tap, shapes_of
+from .common import Canvas, bbox_of, grid, make_device, make_ring, make_tap, straps
 
 PAD = 400
 BUS = 500
@@ -20,16 +19,6 @@ RING = 500
 RING_CLEAR = 2000
 
 
-def _straps(cell: db.Cell, layout: db.Layout, fingers: int) -> tuple[list[db.Box], db.Box]:
-    diff = bbox_of(cell, layout, "diff")
-    metal = shapes_of(cell, layout, "met1")
-    stripes = sorted((box for box in metal if box.overlaps(diff)), key=lambda box: box.left)
-    pads = sorted((box for box in metal if box.bottom >= diff.top), key=lambda box: box.left)
-    if len(stripes) != fingers + 1 or len(pads) != fingers:
-        raise MagicError(f"{cell.name}: expected {fingers + 1} source and drain straps and {fingers} gate pads in met1")
-    return stripes, db.Box(pads[0].left, pads[0].bottom, pads[-1].right, pads[0].top)
-
-
 def build(cell: CapSwitch, kit: Kit, run: Path, out: Path) -> Path:
     """The multi-finger nfet between d and s, and to its right the pfet that pulls d to vdd, in its own well
     with an ntap strip; buses in met2 below (s, d, vdd) and above (ctl), met3 spines on the left."""
@@ -39,8 +28,8 @@ def build(cell: CapSwitch, kit: Kit, run: Path, out: Path) -> Path:
         "w": cell.w, "l": cell.l, "nf": cell.fingers, "guard": 0, "topc": 1, "botc": 0})
     pull = make_device(kit, run, canvas, f"{cell.name}_pull", DEVICES["pfet"], {
         "w": cell.pull_w, "l": cell.pull_l, "nf": 1, "guard": 0, "topc": 1, "botc": 0})
-    switch_stripes, switch_bar = _straps(switch, layout, cell.fingers)
-    pull_stripes, pull_bar = _straps(pull, layout, 1)
+    _, switch_stripes, switch_bar = straps(switch, layout, cell.fingers)
+    _, pull_stripes, pull_bar = straps(pull, layout, 1)
     switch_frame, pull_frame = switch.bbox(), pull.bbox()
     pull_well = bbox_of(pull, layout, "nwell")
 

@@ -141,3 +141,15 @@ def make_tap(kit: Kit, run: Path, canvas: Canvas, name: str, kind: str, length: 
              reach: int = 0) -> db.Cell:
     run_magic(kit, run, tap_tcl(name, kind, length * DBU, width * DBU, reach * DBU), log_name=name)
     return canvas.import_gds(run / f"{name}.gds", name)
+
+
+def straps(cell: db.Cell, layout: db.Layout, fingers: int) -> tuple[db.Box, list[db.Box], db.Box]:
+    """A generated device's diffusion, its met1 source and drain stripes from the left, and the bar over
+    its gate pads."""
+    diff = bbox_of(cell, layout, "diff")
+    metal = shapes_of(cell, layout, "met1")
+    stripes = sorted((box for box in metal if box.overlaps(diff)), key=lambda box: box.left)
+    pads = sorted((box for box in metal if box.bottom >= diff.top), key=lambda box: box.left)
+    if len(stripes) != fingers + 1 or len(pads) != fingers:
+        raise MagicError(f"{cell.name}: expected {fingers + 1} source and drain stripes and {fingers} gate pads in met1")
+    return diff, stripes, db.Box(pads[0].left, pads[0].bottom, pads[-1].right, pads[0].top)

@@ -3,8 +3,7 @@ from pathlib import Path
 import klayout.db as db
 
 from ..kit import Kit
-from ..magic import MagicError
-from .common import Canvas, bbox_of, grid, make_device, make_ring, make_tap, shapes_of
+from .common import Canvas, grid, make_device, make_ring, make_tap, shapes_of, straps
 
 GAP_X = 1000
 PAD = 400
@@ -27,15 +26,8 @@ def build(cell, kit: Kit, run: Path, out: Path) -> Path:
     unit = make_device(kit, run, canvas, f"{cell.name}_unit", cell.model, {
         "w": cell.w, "l": cell.l, "nf": cell.fingers, "guard": 0, "topc": 1, "botc": 0})
     layout = canvas.layout
-    diff = bbox_of(unit, layout, "diff")
     frame = unit.bbox()
-    metal = shapes_of(unit, layout, "met1")
-    stripes = sorted((box for box in metal if box.overlaps(diff)), key=lambda box: box.left)
-    pads = sorted((box for box in metal if box.bottom >= diff.top), key=lambda box: box.left)
-    if len(stripes) != cell.fingers + 1 or len(pads) != cell.fingers:
-        raise MagicError(f"{unit.name}: expected {cell.fingers + 1} source and drain straps and "
-                         f"{cell.fingers} gate pads in met1")
-    bar = db.Box(pads[0].left, pads[0].bottom, pads[-1].right, pads[0].top)
+    _, stripes, bar = straps(unit, layout, cell.fingers)
 
     placement = cell.placement()
     columns, rows = cell.columns + 2, cell.rows + 2

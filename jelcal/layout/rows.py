@@ -7,7 +7,7 @@ import klayout.db as db
 from ..cells import LEAF_RING, Leaf, LeafDevice, number_tag
 from ..kit import Kit
 from ..magic import MagicError
-from .common import LAYERS, Canvas, bbox_of, grid, make_device, make_ring, make_tap, nm, shapes_of
+from .common import LAYERS, Canvas, bbox_of, grid, make_device, make_ring, make_tap, nm, straps
 
 GAP_X = 1000
 TAP = 500
@@ -107,14 +107,7 @@ def draw_device(kit: Kit, run: Path, canvas: Canvas, name: str, device: LeafDevi
         "w": device.w / device.fingers, "l": device.l, "nf": device.fingers, "guard": 0, "topc": 1, "botc": 0})
     layout = canvas.layout
     trim_length(cell, layout, device)
-    diff = bbox_of(cell, layout, "diff")
-    metal = shapes_of(cell, layout, "met1")
-    stripes = sorted((box for box in metal if box.overlaps(diff)), key=lambda box: box.left)
-    pads = sorted((box for box in metal if box.bottom >= diff.top), key=lambda box: box.left)
-    if len(stripes) != device.fingers + 1 or len(pads) != device.fingers:
-        raise MagicError(f"{name}: expected {device.fingers + 1} source and drain stripes and "
-                         f"{device.fingers} gate pads in met1")
-    bar = db.Box(pads[0].left, pads[0].bottom, pads[-1].right, pads[0].top)
+    diff, stripes, bar = straps(cell, layout, device.fingers)
     well = bbox_of(cell, layout, "nwell") if device.device == "pfet" else None
     return Drawn(cell, cell.bbox(), diff, stripes, bar, well)
 
