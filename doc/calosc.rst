@@ -100,7 +100,11 @@ Every part but the two capacitor arrays, which come from the library, is an
 instance of a leaf cell of the schematic. The charging mirror, the pump
 mirrors and the steering switches form ``jc_pump`` (instance XPUMP), whose
 inner nets are the mirror gates ``pd`` and ``nd`` and the steering nodes
-``pu`` and ``pl`` (``xpump.pd`` and so on from the top cell).
+``pu`` and ``pl`` (``xpump.pd`` and so on from the top cell). The grouping
+changed no device, size or connection (``tests/test_netlist_grouping.py``
+compares the flattened devices with those of the schematic before it), and
+``signoff run signoff/calosc.toml`` on commit 67dba6b wrote a values file
+identical byte for byte to that of the run on 5866bca, before the grouping.
 
 .. list-table:: Ports of jc_pump
    :header-rows: 1
