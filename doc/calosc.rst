@@ -1782,6 +1782,12 @@ Results.
    * - whole run
      - 17 min 23 s
 
+With the seven leaf cells, ``.ci/run`` on a clean clone of commit 67dba6b,
+pinned the same way, passed in 18 min 49 s: 1 min 6 s of build, pytest of 906
+tests in 96 s, and in the oscillator's configuration 19 s to 21 s for each of
+drc, lvs and pex of its nine cells, 11 min 13 s of spec and 3 min 8 s of
+faults.
+
 Bias source
 -----------
 
