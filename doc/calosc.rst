@@ -2847,7 +2847,7 @@ schematic without the compatibility mode, the operating point found the
 running state without any .nodeset at tt, ss_hot_3v0_low and ff_cold_3v0_low.
 
 The options were run on ``tests/cases/characterise_bias_renamed.spice``,
-``jc_bias`` written by hand as a flat extraction gives it, with the devices
+``jc_bias`` rewritten in the form that a flat extraction gives, with the devices
 renamed and reordered, some drains and sources swapped and 85 fF of wiring
 capacitance. At tt it gives the schematic's I_REF, supply, injector current
 and consumer current with ``en`` low, the supply with ``en`` low 0.32 % lower

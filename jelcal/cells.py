@@ -1,3 +1,4 @@
+import math
 import re
 import tomllib
 from dataclasses import dataclass, field
@@ -544,8 +545,8 @@ def _size(text: str, what: str, where: str) -> float:
     try:
         value = float(text)
     except ValueError:
-        raise ParameterError(f"{where}: {what} = {text} is not a number in um") from None
-    if value != value or value in (float("inf"), float("-inf")):
+        value = math.nan
+    if not math.isfinite(value):
         raise ParameterError(f"{where}: {what} = {text} is not a number in um")
     return value
 
@@ -605,8 +606,8 @@ def _leaf(params: dict) -> Leaf:
         raise ParameterError(f"{where}: {schematic} holds no .subckt {name}")
     subcircuit = found[name]
     if subcircuit.elements:
-        line = subcircuit.elements[0]
-        raise ParameterError(f"{where}: {line.split(': ', 1)[0]}: {line.split(': ', 1)[1]!r} is not a kit MOS device")
+        line, card = subcircuit.elements[0]
+        raise ParameterError(f"{where}: {line}: {card!r} is not a kit MOS device")
     devices = []
     for instance in subcircuit.instances:
         devices.append(leaf_device(instance, f"{where}, {instance.where}"))

@@ -29,7 +29,7 @@ class Subcircuit:
     ports: tuple[str, ...]
     instances: list[Instance]
     nets: set[str]
-    elements: list[str] = field(default_factory=list)
+    elements: list[tuple[str, str]] = field(default_factory=list)
 
 
 @dataclass(frozen=True)
@@ -110,7 +110,7 @@ def read_netlist(path: Path) -> dict[str, Subcircuit]:
             current.instances.append(Instance(keyword, nodes, plain[-1], parameters, f"{where.name}:{number}"))
             current.nets.update(nodes)
         else:
-            current.elements.append(f"{where.name}:{number}: {card}")
+            current.elements.append((f"{where.name}:{number}", card))
             count = ELEMENT_NODES.get(keyword[0], 2)
             current.nets.update(word for word in words[1:1 + count] if "=" not in word and "(" not in word)
     return cells

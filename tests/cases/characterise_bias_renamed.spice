@@ -1,4 +1,4 @@
-* jc_bias of blocks/calosc/calosc.spice written by hand the way a flat extraction gives it: devices
+* jc_bias of blocks/calosc/calosc.spice rewritten in the form that a flat extraction gives: devices
 * renamed and reordered, some drains and sources swapped, wiring capacitance added
 
 .subckt jc_bias en vdd vss nbias
