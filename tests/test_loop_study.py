@@ -1,4 +1,5 @@
 import importlib.util
+import re
 import shutil
 from pathlib import Path
 
@@ -23,6 +24,39 @@ def test_fitted_delay_needs_two_points():
         loop.fitted_delay({1.0: 200e-9})
 
 
+# an array of 8 pF at mim 1 with 0.4 pF fixed beside it, (V2' - V1') (1 / I_up + 1 / I_down) = 25 ns/pF and
+# t_d = 3 ns: T = (8 k + 0.4) 25 ns + 12 ns, whose intercept is 22 ns
+FIXED_PERIODS = {k: (8 * k + 0.4) * 25e-9 + 12e-9 for k in (0.85, 1.0, 1.15)}
+
+
+def test_fitted_delay_less_a_fixed_capacitance_by_hand():
+    assert loop.fitted_delay(FIXED_PERIODS) == pytest.approx(5.5e-9, rel=1e-9)
+    assert loop.fitted_delay(FIXED_PERIODS, 0.4 / 8) == pytest.approx(3e-9, rel=1e-9)
+
+
+def test_fitted_delay_with_the_window_by_hand():
+    # the window widens by 0.5 % a point, which alone lowers the plain fit
+    windows = {0.85: 0.199, 1.0: 0.200, 1.15: 0.201}
+    periods = {k: (8 * k + 0.4) * 25e-9 * windows[k] / 0.2 + 12e-9 for k in windows}
+    assert loop.fitted_delay(periods, 0.4 / 8) < 2.5e-9
+    assert loop.fitted_delay(periods, 0.4 / 8, windows) == pytest.approx(3e-9, rel=1e-6)
+    times = {k: 12e-9 for k in windows}
+    assert loop.reconciling_share(periods, times, windows) == pytest.approx(0.4 / 8, rel=1e-6)
+
+
+@pytest.mark.parametrize("share, windows", [(-0.01, None), (float("nan"), None), (0.0, {0.85: 0.2, 1.0: 0.2}),
+                                            (0.0, {0.85: 0.2, 1.0: 0.2, 1.15: 0.0})])
+def test_fitted_delay_of_a_bad_share_or_window(share, windows):
+    with pytest.raises(loop.StudyError):
+        loop.fitted_delay(FIXED_PERIODS, share, windows)
+
+
+def test_negative_fixed_capacitance_exits_2(tmp_path, capsys):
+    assert loop.main(["--run", str(tmp_path), "--build", str(tmp_path), "--corner", "tt", "--fixed-pf", "-0.1",
+                      "delay"]) == 2
+    assert "not a capacitance" in capsys.readouterr().err
+
+
 def triangle(delay: float, vdd: float = 3.3, slope: float = 4e6, lower: float = 1.9, upper: float = 2.1):
     """A relaxation waveform whose ramps reverse delay seconds after crossing each threshold, with osc
     high while charging and sel_mim high for the first half."""
@@ -44,20 +78,139 @@ def triangle(delay: float, vdd: float = 3.3, slope: float = 4e6, lower: float = 
             "v(xdut.sense)": np.array(sense), "v(xdut.v1)": np.full(size, lower), "v(xdut.v2)": np.full(size, upper)}
 
 
-@pytest.mark.parametrize("delay", [2e-9, -1e-9])
-def test_loop_delays_on_a_built_waveform(delay):
-    found = loop.loop_delays(triangle(delay), 3.3)
+def turning(upper: float, lower: float, vdd: float = 3.3, rising: float = 4e6, falling: float = 4.5e6,
+            low: float = 1.9, high: float = 2.1, width: float = 0.5e-9, hold: float = 2.0,
+            settling: tuple[float, float] = (0.0, 0.0), constant: float = 5e-9):
+    """A relaxation waveform whose capacitor turns upper seconds after the line of its ramp crosses the upper
+    threshold and lower seconds after it crosses the lower, its slope changing linearly over width about each
+    turn. After the upper turn the falling slope starts settling[0] above its settled value and decays to it
+    with the time constant, and after the lower turn the rising slope does with settling[1]. osc flips at each
+    turn and is high while charging; sel_mim is high for the first half, and the idle capacitor holds hold."""
+    # each corner's time, voltage, slopes in and out, and the step that the settling adds to the line out
+    corners = [(0.0, low, rising, rising, 0.0)]
+    charging = True
+    while corners[-1][0] < 4e-6:
+        when, value, _, _, step = corners[-1]
+        start = value + step
+        if charging:
+            later = when + (high - start) / rising + upper
+            step = -settling[0] * falling * constant
+            corners.append((later, start + rising * (later - when), rising, -falling, step))
+        else:
+            later = when + (start - low) / falling + lower
+            step = settling[1] * rising * constant
+            corners.append((later, start - falling * (later - when), -falling, rising, step))
+        charging = not charging
+    times, values, slopes_in, slopes_out, steps = (np.array(column) for column in zip(*corners))
+    time = np.arange(0.0, 4e-6, 0.05e-9)
+    last = np.searchsorted(times, time, side="right") - 1
+    since = time - times[last]
+    node = values[last] + steps[last] + slopes_out[last] * since - steps[last] * np.exp(-since / constant)
+    # round each corner into a parabola over width
+    nearest = np.clip(np.searchsorted(times, time - width / 2), 1, len(times) - 1)
+    into = time - (times[nearest] - width / 2)
+    bend = (into >= 0) & (into <= width)
+    change = (slopes_out - slopes_in)[nearest]
+    node += np.where(bend, change * (into ** 2 / (2 * width) - np.maximum(into - width / 2, 0)), 0.0)
+    osc = np.where(last % 2 == 0, vdd, 0.0)
+    select = np.where(time < 2e-6, vdd, 0.0)
+    chosen = select > vdd / 2
+    return {"time": time, "v(osc)": osc, "v(sel_mim)": select, "v(xdut.sense)": node,
+            "v(xdut.cmim)": np.where(chosen, node, hold), "v(xdut.cmos)": np.where(chosen, hold, node),
+            "v(xdut.v1)": np.full(len(time), low), "v(xdut.v2)": np.full(len(time), high)}
+
+
+SETTLING = (0.06, -0.04)
+# where the lines of the settled ramps meet: the settling moves the upper turn 0.06 4.5 5 / 8.5 ns earlier
+# and the lower one 0.04 4 5 / 8.5 ns later
+SHIFTS = (-0.06 * 4.5 * 5e-9 / 8.5, 0.04 * 4 * 5e-9 / 8.5)
+
+
+# two unequal delays either way round, which catches a swap of the thresholds, and a comparator that trips before
+# the lower threshold, where sense turns without crossing it
+@pytest.mark.parametrize("upper, lower", [(2.5e-9, 1.5e-9), (1.5e-9, 2.5e-9), (2.0e-9, -0.5e-9)])
+@pytest.mark.parametrize("settling, shifts", [((0.0, 0.0), (0.0, 0.0)), (SETTLING, SHIFTS)])
+def test_turn_delays_recover_the_delay_at_each_threshold(upper, lower, settling, shifts):
+    found = loop.turn_delays(turning(upper, lower, settling=settling), 3.3)
+    upper, lower = upper + shifts[0], lower + shifts[1]
     for mode in ("MIM", "MOS"):
-        assert found[mode]["upper"] == pytest.approx(delay, abs=0.1e-9)
-        assert found[mode]["lower"] == pytest.approx(delay, abs=0.1e-9)
-        assert found[mode]["upper_slope"] == pytest.approx(4e6, rel=1e-3)
+        values = found[mode]
+        assert values["upper"] == pytest.approx(upper, abs=0.05e-9)
+        assert values["lower"] == pytest.approx(lower, abs=0.05e-9)
+        assert values["upper_count"] >= 10 and values["lower_count"] >= 10
+        assert (values["upper_slope_in"], values["upper_slope_out"]) == pytest.approx((4e6, 4.5e6), rel=1e-3)
+        assert (values["lower_slope_in"], values["lower_slope_out"]) == pytest.approx((4.5e6, 4e6), rel=1e-3)
+        assert (values["upper_level"], values["lower_level"]) == pytest.approx((2.1, 1.9), abs=1e-6)
+        assert values["upper_overshoot"] == pytest.approx(4e6 * upper, abs=0.2e-3)
+        # out past each threshold and back: upper (1 + 4 / 4.5) + lower (1 + 4.5 / 4)
+        period = upper * (1 + 4 / 4.5) + lower * (1 + 4.5 / 4)
+        assert loop.overshoot_time(values) == pytest.approx(period, abs=0.1e-9)
 
 
-def test_loop_delays_without_reversals_fail():
-    wave = triangle(2e-9)
-    wave["v(osc)"] = np.zeros_like(wave["time"])
-    with pytest.raises(loop.StudyError):
-        loop.loop_delays(wave, 3.3)
+def test_lines_inside_the_settling_miss_the_turn(monkeypatch):
+    # from about 3 ns to 15 ns after the turn, as 0.06 to 0.30 of the 50 ns ramps
+    monkeypatch.setattr(loop, "AFTER_TURN", (0.06, 0.30))
+    found = loop.turn_delays(turning(2e-9, 1e-9, settling=SETTLING), 3.3)
+    assert abs(found["MIM"]["upper"] - (2e-9 + SHIFTS[0])) > 0.05e-9
+
+
+def test_turn_delays_take_the_selected_capacitor():
+    # the idle capacitor swapped in for the selected one holds still and has no reversal
+    wave = turning(2e-9, 1e-9)
+    wave["v(xdut.cmim)"], wave["v(xdut.cmos)"] = wave["v(xdut.cmos)"], wave["v(xdut.cmim)"]
+    with pytest.raises(loop.StudyError, match="no reversal"):
+        loop.turn_delays(wave, 3.3)
+
+
+@pytest.mark.parametrize("change", ["flat", "ramp", "no osc"])
+def test_turn_delays_without_a_reversal_fail(change):
+    wave = turning(2e-9, 1e-9)
+    time = wave["time"]
+    if change == "flat":
+        wave["v(xdut.cmim)"] = np.full_like(time, 2.0)
+    elif change == "ramp":
+        wave["v(xdut.cmim)"] = 1.9 + 1e5 * time
+    else:
+        wave["v(osc)"] = np.zeros_like(time)
+    with pytest.raises(loop.StudyError, match="no reversal|no upper reversal"):
+        loop.turn_delays(wave, 3.3)
+
+
+@pytest.mark.parametrize("column", ["time", "v(osc)", "v(sel_mim)", "v(xdut.sense)", "v(xdut.v1)", "v(xdut.v2)",
+                                    "v(xdut.cmim)", "v(xdut.cmos)"])
+def test_turn_delays_need_every_column(column):
+    wave = turning(2e-9, 1e-9)
+    del wave[column]
+    with pytest.raises(loop.StudyError, match=f"no column {re.escape(column)}"):
+        loop.turn_delays(wave, 3.3)
+
+
+@pytest.mark.parametrize("garble", ["nan", "short"])
+def test_turn_delays_of_a_garbled_column(garble):
+    wave = turning(2e-9, 1e-9)
+    if garble == "nan":
+        wave["v(xdut.cmos)"][5000] = np.nan
+    else:
+        wave["v(xdut.sense)"] = wave["v(xdut.sense)"][:-10]
+    with pytest.raises(loop.StudyError, match="not a number|not as long"):
+        loop.turn_delays(wave, 3.3)
+
+
+def test_overshoot_time_by_hand():
+    # 8 mV at 4 mV/ns in and 5 out is 3.6 ns; 6 mV at 3 and 2 is 5 ns
+    figures = {"upper_overshoot": 8e-3, "upper_slope_in": 4e6, "upper_slope_out": 5e6,
+               "lower_overshoot": 6e-3, "lower_slope_in": 3e6, "lower_slope_out": 2e6}
+    assert loop.overshoot_time(figures) == pytest.approx(8.6e-9)
+
+
+def test_measured_ratio_error_with_one_delay_is_the_budget_formula():
+    # ramp 50 ns, t_d 1.5 ns at k = 0.742: T_MIM = 2 (k 50 + 3) ns, T_MOS = 2 (50 + 3) ns
+    k, ramp, delay = 0.742, 50e-9, 1.5e-9
+    found = loop.measured_ratio_error(2 * (k * ramp + 2 * delay), 2 * (ramp + 2 * delay), 4 * delay, 4 * delay)
+    assert found == pytest.approx(loop.cal.delay_ratio_error(k, ramp, delay), rel=1e-9)
+    # a delay that scales with the capacitor leaves the ratio alone
+    scaling = loop.measured_ratio_error(2 * k * (ramp + 3e-9), 2 * (ramp + 3e-9), 6e-9 * k, 6e-9)
+    assert scaling == pytest.approx(0, abs=1e-12)
 
 
 def with_comparator(wave: dict, vdd: float = 3.3, lead: float = 0.4e-9, kick: float = 0.03) -> dict:

@@ -106,37 +106,6 @@ def osc_waveform(run: Path, corner: str, mim: str) -> dict[str, np.ndarray]:
     return waveform(run / "spec" / "osc" / f"{corner}_mim_{mim}" / "osc" / "osc.dat")
 
 
-def loop_delays(wave: dict[str, np.ndarray], vdd: float) -> dict[str, dict[str, float]]:
-    """Delay from the sense node crossing each threshold to the reversal of osc, in each mode, and the
-    ramp slopes. A negative delay is a comparator that trips before its threshold."""
-    time, osc, select = wave["time"], wave["v(osc)"], wave["v(sel_mim)"]
-    sense, lower, upper = wave["v(xdut.sense)"], wave["v(xdut.v1)"], wave["v(xdut.v2)"]
-    result = {}
-    for mode, chosen in (("MIM", select > vdd / 2), ("MOS", select < vdd / 2)):
-        falls = crossings(time, osc, vdd / 2, rising=False)
-        rises = crossings(time, osc, vdd / 2, rising=True)
-        inside = lambda edges: [edge for edge in edges if chosen[np.searchsorted(time, edge) - 1]]
-        figures = {}
-        for name, edges, threshold, rising in (("upper", inside(falls)[1:], upper, True),
-                                               ("lower", inside(rises)[1:], lower, False)):
-            delays, slopes = [], []
-            for edge in edges:
-                # the ramp over the 20 ns before the reversal, extended to the threshold
-                window = (time > edge - 25e-9) & (time < edge - 5e-9)
-                if window.sum() < 4:
-                    continue
-                slope, offset = np.polyfit(time[window], sense[window], 1)
-                level = np.interp(edge, time, threshold)
-                delays.append(edge - (level - offset) / slope)
-                slopes.append(abs(slope))
-            if not delays:
-                raise StudyError(f"no {name} reversal in {mode} mode")
-            figures[name] = float(np.mean(delays))
-            figures[f"{name}_slope"] = float(np.mean(slopes))
-        result[mode] = figures
-    return result
-
-
 # the reference switch kicks a threshold as it turns, which can carry it across sense again
 QUIET = 10e-9
 
@@ -150,19 +119,31 @@ def threshold_crossings(time, sense, level, rising: bool, quiet: float = QUIET) 
                      if not np.any((every < when) & (every > when - quiet))])
 
 
+def wave_column(wave: dict[str, np.ndarray], name: str) -> np.ndarray:
+    if name not in wave:
+        raise StudyError(f"the waveform has no column {name}")
+    values = np.asarray(wave[name], dtype=float)
+    if "time" in wave and values.shape != np.shape(wave["time"]):
+        raise StudyError(f"the waveform's column {name} is not as long as its time")
+    if not np.all(np.isfinite(values)):
+        raise StudyError(f"the waveform's column {name} holds a value that is not a number")
+    return values
+
+
 def edge_delays(wave: dict[str, np.ndarray], vdd: float, quiet: float = QUIET) -> dict[str, dict[str, float]]:
     """Delay from sense crossing each threshold to the comparator's output hi and to osc, in each mode, with
     the threshold taken at the crossing, before the reference switch moves it. The first reversal of each mode
     is left out."""
-    time, select, sense = wave["time"], wave["v(sel_mim)"], wave["v(xdut.sense)"]
+    time, select, sense = (wave_column(wave, name) for name in ("time", "v(sel_mim)", "v(xdut.sense)"))
     result = {}
     for mode, chosen in (("MIM", select > vdd / 2), ("MOS", select < vdd / 2)):
         figures = {}
-        for name, threshold, rising in (("upper", wave["v(xdut.v2)"], True), ("lower", wave["v(xdut.v1)"], False)):
+        for name, threshold, rising in (("upper", wave_column(wave, "v(xdut.v2)"), True),
+                                        ("lower", wave_column(wave, "v(xdut.v1)"), False)):
             starts = [when for when in threshold_crossings(time, sense, threshold, rising, quiet)
                       if chosen[np.searchsorted(time, when) - 1]][1:]
             for node, column, edge_rising in (("hi", "v(xdut.hi)", rising), ("osc", "v(osc)", not rising)):
-                edges = crossings(time, wave[column], vdd / 2, edge_rising)
+                edges = crossings(time, wave_column(wave, column), vdd / 2, edge_rising)
                 delays = [edges[edges > when - quiet][0] - when for when in starts if np.any(edges > when - quiet)]
                 if not delays:
                     raise StudyError(f"no edge of {node} after a crossing of the {name} threshold in {mode} mode")
@@ -171,13 +152,165 @@ def edge_delays(wave: dict[str, np.ndarray], vdd: float, quiet: float = QUIET) -
     return result
 
 
-def fitted_delay(periods: dict[float, float]) -> float:
-    """Loop delay per threshold from T = 2 (k tau + 2 t_d) at three MIM points of one corner."""
-    points = sorted(periods)
-    if len(points) < 2:
+CAPACITOR = {"MIM": "v(xdut.cmim)", "MOS": "v(xdut.cmos)"}
+# stretches of a ramp for its lines, counted from the turn in fractions of the ramp's time from edge to edge
+# of osc. After each turn the pump current settles for some 20 ns with a time constant near 5 ns, and lines
+# fitted from 3 ns to 15 ns each side put the upper turn 0.1 ns to 0.2 ns late at ss_hot_3v0_low and
+# fs_hot_3v0_low. The stretch after the turn starts at 0.45 of the ramp, 18 ns on the shortest ramp of
+# those runs (fs_hot_3v0_low, mim 0.85); the one before it ends 0.10 of the ramp ahead of the turn, before
+# the comparator begins to switch. As fractions the stretches lengthen with slower slopes, whose smaller
+# currents settle more slowly, and the one after the turn ends before the next edge of osc
+BEFORE_TURN = (0.35, 0.10)
+AFTER_TURN = (0.45, 0.80)
+FIT_SAMPLES = 5
+
+
+def fitted_line(time, values, start: float, end: float) -> tuple[float, float]:
+    inside = (time >= start) & (time <= end)
+    if inside.sum() < FIT_SAMPLES:
+        raise StudyError(f"{inside.sum()} samples from {start * 1e9:.2f} ns to {end * 1e9:.2f} ns, too few for a line")
+    slope, offset = np.polyfit(time[inside], values[inside], 1)
+    return float(slope), float(offset)
+
+
+def meeting(first: tuple[float, float], second: tuple[float, float]) -> float:
+    """The time at which two lines, each a slope and an offset, meet."""
+    return (second[1] - first[1]) / (first[0] - second[0])
+
+
+def turn(time, node, sense, threshold, previous: float, edge: float, following: float, rising: bool) -> tuple:
+    """The sense node's crossing of the threshold and the turn of node that follows, at the edge of osc between
+    the edges before and after it: lines fitted to sense and the threshold before the turn meet at the
+    crossing, and lines fitted to node before and after it at the turn. Gives the crossing's time and level, the
+    turn's time and voltage, and the slopes into and out of it."""
+    into, out = edge - previous, following - edge
+    near = (time > edge - into / 4) & (time < edge + out / 4)
+    if not near.any():
+        raise StudyError(f"no sample near the edge of osc at {edge * 1e9:.2f} ns")
+    peak = time[near][np.argmax(node[near]) if rising else np.argmin(node[near])]
+    before = (peak - BEFORE_TURN[0] * into, peak - BEFORE_TURN[1] * into)
+    after = (peak + AFTER_TURN[0] * out, peak + AFTER_TURN[1] * out)
+    line_in, line_out = fitted_line(time, node, *before), fitted_line(time, node, *after)
+    sense_in, sense_out = fitted_line(time, sense, *before), fitted_line(time, sense, *after)
+    sign = 1 if rising else -1
+    if not (sign * sense_in[0] > 0 > sign * sense_out[0]):
+        raise StudyError(f"no reversal of sense at the edge of osc at {edge * 1e9:.2f} ns")
+    # sense reads the capacitor, so their ramps share a slope
+    if not all(0.5 < line[0] / guide[0] < 2 for line, guide in ((line_in, sense_in), (line_out, sense_out))):
+        raise StudyError(f"no reversal of the capacitor with sense at the edge of osc at {edge * 1e9:.2f} ns")
+    if after[1] > following:
+        raise StudyError(f"the turn at {peak * 1e9:.2f} ns lies too late in its ramp to fit the ramp after it")
+    when = meeting(line_in, line_out)
+    if not before[1] < when < after[0]:
+        raise StudyError(f"the lines about the edge of osc at {edge * 1e9:.2f} ns meet at {when * 1e9:.2f} ns, "
+                         "outside the gap between their stretches")
+    level = fitted_line(time, threshold, *before)
+    crossing = meeting(sense_in, level)
+    if not before[0] < crossing < after[0]:
+        raise StudyError(f"sense does not cross the threshold near the edge of osc at {edge * 1e9:.2f} ns")
+    return (crossing, level[0] * crossing + level[1], when, line_in[0] * when + line_in[1], abs(line_in[0]),
+            abs(line_out[0]))
+
+
+def turn_delays(wave: dict[str, np.ndarray], vdd: float) -> dict[str, dict[str, float]]:
+    """Delay from the sense node's crossing of each threshold to the turn of the selected capacitor's voltage, in
+    each mode, with the turn's overshoot past the threshold, the slopes into and out of it, the threshold's level
+    at the crossing, each a mean over the reversals, and their count. The first reversal of each mode is left
+    out, and so is any whose ramps reach the change of sel_mim or that no edge of osc follows."""
+    time, osc, select, sense = (wave_column(wave, name) for name in ("time", "v(osc)", "v(sel_mim)", "v(xdut.sense)"))
+    thresholds = {"upper": (wave_column(wave, "v(xdut.v2)"), True), "lower": (wave_column(wave, "v(xdut.v1)"), False)}
+    # osc falls at the upper reversal and rises at the lower
+    falls, rises = crossings(time, osc, vdd / 2, rising=False), crossings(time, osc, vdd / 2, rising=True)
+    every = np.sort(np.concatenate([falls, rises]))
+    result = {}
+    for mode, chosen in (("MIM", select > vdd / 2), ("MOS", select < vdd / 2)):
+        node = wave_column(wave, CAPACITOR[mode])
+        figures = {}
+        for name, edges in (("upper", falls), ("lower", rises)):
+            threshold, rising = thresholds[name]
+            rows = []
+            for edge in [edge for edge in edges if chosen[np.searchsorted(time, edge) - 1]][1:]:
+                index = int(np.searchsorted(every, edge))
+                if index == 0 or index + 1 >= len(every):
+                    continue
+                previous, following = every[index - 1], every[index + 1]
+                if not chosen[(time >= previous) & (time <= following)].all():
+                    continue
+                crossing, level, when, volts, slope_in, slope_out = turn(time, node, sense, threshold, previous, edge,
+                                                                         following, rising)
+                rows.append((when - crossing, volts - level if rising else level - volts, slope_in, slope_out, level))
+            if not rows:
+                raise StudyError(f"no {name} reversal of {CAPACITOR[mode]} in {mode} mode")
+            means = np.mean(rows, axis=0)
+            figures |= {f"{name}{suffix}": float(value) for suffix, value in
+                        zip(("", "_overshoot", "_slope_in", "_slope_out", "_level"), means)}
+            figures[f"{name}_count"] = len(rows)
+        result[mode] = figures
+    return result
+
+
+def overshoot_time(figures: dict[str, float]) -> float:
+    """Time that the overshoots past both thresholds add to a period, out to each turn and back."""
+    return sum(figures[f"{name}_overshoot"] * (1 / figures[f"{name}_slope_in"] + 1 / figures[f"{name}_slope_out"])
+               for name in ("upper", "lower"))
+
+
+def measured_ratio_error(mim_period: float, mos_period: float, mim_time: float, mos_time: float) -> float:
+    """T_MIM / T_MOS against the same ratio with each mode's overshoot time taken out, as a fraction."""
+    if not (mim_time < mim_period and mos_time < mos_period):
+        raise StudyError("an overshoot time is not shorter than its period")
+    return (mim_period / mos_period) / ((mim_period - mim_time) / (mos_period - mos_time)) - 1
+
+
+def straight_line(points, values) -> tuple[float, float]:
+    if len(points) < 2 or len(set(points)) != len(points):
         raise StudyError("the fit needs at least two MIM points")
-    slope, intercept = np.polyfit(points, [periods[point] for point in points], 1)
-    return float(intercept / 4)
+    slope, intercept = np.polyfit(points, values, 1)
+    return float(slope), float(intercept)
+
+
+def fitted_delay(periods: dict[float, float], fixed_share: float = 0.0,
+                 windows: dict[float, float] | None = None) -> float:
+    """Loop delay per threshold from T = 2 (k tau + 2 t_d) at three MIM points of one corner. Given a capacitance
+    that does not follow the MIM point, as a share of the array at mim 1, and the window between the
+    thresholds at each point, the periods are fitted against (k + share) times the window."""
+    if not (math.isfinite(fixed_share) and fixed_share >= 0):
+        raise StudyError(f"a fixed capacitance of {fixed_share!r} times the array is not a share")
+    points = sorted(periods)
+    scale = window_scale(points, windows)
+    # T = (k C + C_fixed) (V2' - V1') (1 / I_up + 1 / I_down) + 4 t_d is a line in (k + C_fixed / C) (V2' - V1')
+    # whose intercept is four delays; with one window that is (intercept - slope C_fixed / C) / 4
+    _, intercept = straight_line([(point + fixed_share) * scale[point] for point in points],
+                                 [periods[point] for point in points])
+    return intercept / 4
+
+
+def window_scale(points, windows: dict[float, float] | None) -> dict[float, float]:
+    """Each point's window against their mean, or one at every point without windows."""
+    if windows is None:
+        return {point: 1.0 for point in points}
+    if set(windows) != set(points) or not all(math.isfinite(value) and value > 0 for value in windows.values()):
+        raise StudyError("the windows are not positive at the points of the periods")
+    mean = float(np.mean([windows[point] for point in points]))
+    return {point: windows[point] / mean for point in points}
+
+
+def reconciling_share(periods: dict[float, float], times: dict[float, float], windows: dict[float, float]) -> float:
+    """The fixed capacitance, as a share of the array at mim 1, with which the periods less the overshoots'
+    time a period, over the window, run through zero at mim = -share."""
+    points = sorted(periods)
+    scale = window_scale(points, windows)
+    slope, intercept = straight_line(points, [(periods[point] - times[point]) / scale[point] for point in points])
+    return intercept / slope
+
+
+def array_farads(run: Path, corner: str) -> float:
+    """The MIM units with their top plate on cmim at mim 1, as the osc bench read them at the corner."""
+    header = corner_header(run, corner)
+    folder = (run / "spec" / "osc" / f"{corner}_mim_1.0").resolve()
+    _, found = oscbench.prepare(Point(header, run_netlist(run), folder, vdd_of(header), 1.0, f"{corner}, mim 1.0"))
+    units, under_test = oscbench.mim_devices(found)
+    return float(oscbench.mim_farads(folder / "osc", len(units))[np.array(under_test)].sum())
 
 
 def read_figures(log: Path) -> dict[str, float]:
@@ -214,30 +347,63 @@ def fastest_corner(run: Path) -> str:
     return best[1]
 
 
-def delay_study(run: Path, corner: str) -> list[str]:
+DELAY_POINTS = ("0.85", "1.0", "1.15")
+
+
+def delay_study(run: Path, corner: str, fixed: float = 0.0) -> list[str]:
+    if not (math.isfinite(fixed) and fixed >= 0):
+        raise StudyError(f"a fixed capacitance of {fixed!r} F is not a capacitance")
     header = corner_header(run, corner)
     vdd = vdd_of(header)
-    periods = {float(mim): figures(run, corner, mim)["t_mim_ns"] * 1e-9 for mim in ("0.85", "1.0", "1.15")}
-    fitted = fitted_delay(periods)
-    slow = figures(run, corner, "0.85")
-    ramp = slow["t_mos_ns"] * 1e-9 / 2 - 2 * fitted
-    lines = [f"loop delay at {corner}, from the osc bench's waveforms (sense node to the reversal of osc)"]
-    edges = []
-    for mim in ("0.85", "1.15"):
+    logged = {mim: figures(run, corner, mim) for mim in DELAY_POINTS}
+    lines = [f"loop delay at {corner}, from the sense node's crossing of the threshold at its level at that moment "
+             "to the turn of the selected capacitor's voltage, where lines fitted to the ramps each side of it meet"]
+    edges, times, windows = [], {}, {}
+    for mim in DELAY_POINTS:
         wave = osc_waveform(run, corner, mim)
-        delays = loop_delays(wave, vdd)
-        for mode, values in delays.items():
-            lines.append(f"  mim {mim} {mode}: upper {values['upper'] * 1e9:6.2f} ns at {values['upper_slope'] * 1e-6:.2f} mV/ns,"
-                         f" lower {values['lower'] * 1e9:6.2f} ns at {values['lower_slope'] * 1e-6:.2f} mV/ns")
+        for mode, values in turn_delays(wave, vdd).items():
+            times[mim, mode] = overshoot_time(values)
+            if mode == "MIM":
+                windows[float(mim)] = values["upper_level"] - values["lower_level"]
+            lines.append(f"  mim {mim} {mode}: upper {values['upper'] * 1e9:.3f} ns,"
+                         f" lower {values['lower'] * 1e9:.3f} ns over {values['upper_count']} and"
+                         f" {values['lower_count']} reversals; rising {values['upper_slope_in'] * 1e-6:.2f} mV/ns,"
+                         f" falling {values['lower_slope_in'] * 1e-6:.2f} mV/ns; overshoots"
+                         f" {values['upper_overshoot'] * 1e3:.2f} and"
+                         f" {values['lower_overshoot'] * 1e3:.2f} mV, {times[mim, mode] * 1e9:.3f} ns a period;"
+                         f" window {(values['upper_level'] - values['lower_level']) * 1e3:.2f} mV")
         for mode, values in edge_delays(wave, vdd).items():
             edges.append(f"  mim {mim} {mode}: hi upper {values['upper_hi'] * 1e9:.3f} ns,"
-                         f" lower {values['lower_hi'] * 1e9:.3f} ns; osc upper {values['upper_osc'] * 1e9:.3f} ns, lower {values['lower_osc'] * 1e9:.3f} ns")
-    lines.append("  from the crossing at the threshold's level at that moment, to the comparator output hi and to osc")
+                         f" lower {values['lower_hi'] * 1e9:.3f} ns; osc upper {values['upper_osc'] * 1e9:.3f} ns,"
+                         f" lower {values['lower_osc'] * 1e9:.3f} ns")
+    fast = logged[DELAY_POINTS[0]]
+    error = measured_ratio_error(fast["t_mim_ns"] * 1e-9, fast["t_mos_ns"] * 1e-9, times[DELAY_POINTS[0], "MIM"],
+                                 times[DELAY_POINTS[0], "MOS"])
+    lines.append(f"  ratio error from these delays at mim {DELAY_POINTS[0]}: {100 * error:.2f} % (T_MIM / T_MOS against"
+                 " the same with each mode's overshoot time a period taken out)")
+    lines.append("  from the sense node's own crossing of the threshold at its level at that moment to the comparator "
+                 "output hi and to osc")
     lines += edges
-    lines.append(f"  delay from T_MIM at mim 0.85, 1.0, 1.15: {fitted * 1e9:.2f} ns per threshold")
-    lines.append(f"  MOS half period without delay: {ramp * 1e9:.2f} ns")
-    lines.append(f"  ratio error from this delay alone at k = {K_WORST}: "
-                 f"{100 * cal.delay_ratio_error(K_WORST, ramp, fitted):.2f} %")
+
+    periods = {float(mim): logged[mim]["t_mim_ns"] * 1e-9 for mim in DELAY_POINTS}
+    overshoots = {float(mim): times[mim, "MIM"] for mim in DELAY_POINTS}
+    array = array_farads(run, corner)
+    share = fixed / array
+    raw = fitted_delay(periods)
+    points = ", ".join(DELAY_POINTS)
+    shown = ", ".join(f"{windows[mim] * 1e3:.2f}" for mim in windows)
+    lines.append(f"  delay from T_MIM against mim at mim {points}: {raw * 1e9:.3f} ns per threshold")
+    lines.append(f"    less {fixed * 1e12:.4f} pF fixed, against the array's {array * 1e12:.3f} pF at mim 1:"
+                 f" {fitted_delay(periods, share) * 1e9:.3f} ns")
+    lines.append(f"    against (mim + C_fixed / C_array) (V2' - V1'), with the MIM mode's window at the crossings of"
+                 f" {shown} mV: {fitted_delay(periods, share, windows) * 1e9:.3f} ns")
+    lines.append(f"    the MIM mode's overshoot time a period over four, fitted the same way:"
+                 f" {fitted_delay(overshoots, share, windows) * 1e9:.3f} ns; the two agree at"
+                 f" {reconciling_share(periods, overshoots, windows) * array * 1e12:.4f} pF fixed")
+    ramp = fast["t_mos_ns"] * 1e-9 / 2 - 2 * raw
+    lines.append(f"  MOS half period without the fitted delay: {ramp * 1e9:.2f} ns")
+    lines.append(f"  ratio error from the fitted delay alone at k = {K_WORST}: "
+                 f"{100 * cal.delay_ratio_error(K_WORST, ramp, raw):.2f} %")
     return lines
 
 
@@ -330,15 +496,20 @@ def period_check(run: Path, build: Path) -> list[str]:
     data = np.array(rows)
     bias, cap = data[:, names.index("bias")], data[:, names.index("cap")]
     charge = np.trapezoid(cap, bias)
-    delays = loop_delays(osc_waveform(run, corner, "1.0"), vdd)["MOS"]
-    predicted = charge / currents["up"] + charge / currents["down"] + 2 * (delays["upper"] + delays["lower"])
+    delays = turn_delays(osc_waveform(run, corner, "1.0"), vdd)["MOS"]
+    ramps = charge / currents["up"] + charge / currents["down"]
+    predicted = ramps + 2 * (delays["upper"] + delays["lower"])
+    overshoots = ramps + overshoot_time(delays)
     return [
         f"period equation at {corner}, mim 1.0, MOS mode",
         f"  V1 {lower:.4f} V, V2 {upper:.4f} V, mean C {charge / (upper - lower) * 1e12:.4f} pF",
         f"  I_B up {currents['up'] * 1e6:.3f} uA, down {currents['down'] * 1e6:.3f} uA",
-        f"  t_d upper {delays['upper'] * 1e9:.2f} ns, lower {delays['lower'] * 1e9:.2f} ns",
+        f"  t_d upper {delays['upper'] * 1e9:.3f} ns, lower {delays['lower'] * 1e9:.3f} ns, from the sense node's"
+        " crossing to the turn of cmos",
         f"  period from the equation {predicted * 1e9:.2f} ns, from the transient {measured['t_mos_ns']:.2f} ns,"
         f" difference {100 * (predicted / (measured['t_mos_ns'] * 1e-9) - 1):+.2f} %",
+        f"  with the overshoots over the slopes each side of the turns in place of 2 (t_upper + t_lower):"
+        f" {overshoots * 1e9:.2f} ns, difference {100 * (overshoots / (measured['t_mos_ns'] * 1e-9) - 1):+.2f} %",
     ]
 
 
@@ -393,14 +564,14 @@ def supply_table(run: Path, build: Path) -> list[str]:
     return lines
 
 
-def node_deck(header: Path, vdd: float, top: list[str], select: float) -> str:
+def node_deck(header: Path, netlist: Path, vdd: float, top: list[str], select: float) -> str:
     body = [line for line in top if not (line.split() and line.split()[0].upper() in ("XCMIM", "XCMOS"))]
     text = "\n".join(body).replace(".subckt calosc vdd vss en sel_mim osc",
                                    ".subckt calosc_bare vdd vss en sel_mim osc pump", 1)
     text = text.replace(".ends calosc", ".ends calosc_bare")
     return f"""pump node capacitance without the capacitor arrays
 .include {header}
-.include {SCHEMATIC}
+.include {netlist}
 {text}
 x1 vdd 0 en sel osc pump calosc_bare
 vsupply vdd 0 {vdd}
@@ -418,15 +589,17 @@ wrdata node.dat cap
 
 
 def node_table(run: Path, build: Path, fastest: str) -> list[str]:
-    top = top_cell(SCHEMATIC.read_text())
-    lines = ["capacitance on the pump node with both arrays removed, schematic devices only (pF)"]
+    netlist = run_netlist(run)
+    top = top_cell(netlist.read_text())
+    lines = ["capacitance on the pump node and, through the selected gates, the sense node, with both arrays "
+             f"removed, on the run's netlist {netlist} (pF)"]
     for corner in ("tt", fastest):
         header = corner_header(run, corner)
         vdd = vdd_of(header)
         for mode, select in (("MIM", vdd), ("MOS", 0.0)):
             folder = build / f"node_{corner}_{mode}"
             folder.mkdir(parents=True, exist_ok=True)
-            value = single(folder, node_deck(header, vdd, top, select), "node.dat", "cap")[0]
+            value = single(folder, node_deck(header, netlist, vdd, top, select), "node.dat", "cap")[0]
             lines.append(f"  {corner:16s} {mode} selected: {value * 1e12:.4f}")
     return lines
 
@@ -861,13 +1034,16 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--corner", help="corner of the delay study (default: the run's fastest) and of the spread "
                                          f"(default: {SPREAD_CORNER})")
     parser.add_argument("--jobs", "-j", type=int, default=3, help="simulations at once in settle and offset")
+    parser.add_argument("--fixed-pf", type=float, default=0.0,
+                        help="capacitance on the pump and sense nodes that does not follow the MIM point, taken out "
+                             "of the delay study's fit (pF)")
     parser.add_argument("parts", nargs="*", default=["operating", "delay", "period", "supply", "nodes", "spread"],
                         help="also settle, drift, skips and offset, which simulate for minutes")
     args = parser.parse_args(argv)
     # the run's start-up file selects the compatibility mode its decks ran in
     if (args.run / "spice" / ".spiceinit").is_file():
         os.environ["SPICE_USERINIT_DIR"] = str((args.run / "spice").resolve())
-    studies = {"delay": lambda: delay_study(args.run, args.corner or fastest_corner(args.run)),
+    studies = {"delay": lambda: delay_study(args.run, args.corner or fastest_corner(args.run), args.fixed_pf * 1e-12),
                "period": lambda: period_check(args.run, args.build),
                "supply": lambda: supply_table(args.run, args.build),
                "nodes": lambda: node_table(args.run, args.build, fastest_corner(args.run)),
