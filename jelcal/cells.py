@@ -526,6 +526,8 @@ class Leaf:
     schematic: str
     pins: tuple[str, ...]
     devices: tuple[LeafDevice, ...]
+    # (pfet, nfet) instance names of each column, left to right; empty for the row builder
+    columns: tuple[tuple[str, str], ...] = ()
     primitive: str = field(default="leaf", init=False)
 
     @property
@@ -589,7 +591,7 @@ def leaf_device(instance, where: str) -> LeafDevice:
 def _leaf(params: dict) -> Leaf:
     from .netlist import NetlistError, read_netlist
     where = "leaf"
-    _known_keys(params, {"primitive", "schematic", "subcircuit", "about"}, where)
+    _known_keys(params, {"primitive", "schematic", "subcircuit", "columns", "about"}, where)
     schematic, name = params.get("schematic"), params.get("subcircuit")
     if not isinstance(schematic, str) or not schematic:
         raise ParameterError(f"{where}: schematic must name a SPICE file")
@@ -619,7 +621,37 @@ def _leaf(params: dict) -> Leaf:
     unused = [port for port in subcircuit.ports if port not in used]
     if unused:
         raise ParameterError(f"{where}: port {', '.join(unused)} reaches no device")
-    return Leaf(name, schematic, subcircuit.ports, tuple(devices))
+    columns = _columns(params.get("columns"), devices, where) if "columns" in params else ()
+    return Leaf(name, schematic, subcircuit.ports, tuple(devices), columns)
+
+
+def _columns(plan, devices: list[LeafDevice], where: str) -> tuple[tuple[str, str], ...]:
+    """A column plan: pairs of a pfet above an nfet by instance name, either may be empty, that place every
+    device exactly once."""
+    kinds = {device.name: device.device for device in devices}
+    if not isinstance(plan, list) or not plan:
+        raise ParameterError(f"{where}: columns must be a list of [pfet, nfet] instance names")
+    columns, seen = [], []
+    for index, column in enumerate(plan):
+        if not (isinstance(column, list) and len(column) == 2 and all(isinstance(name, str) for name in column)
+                and any(column)):
+            raise ParameterError(f"{where}: column {index + 1} must be [pfet, nfet], with \"\" for none")
+        top, bottom = (name.lower() for name in column)
+        for name, kind in ((top, "pfet"), (bottom, "nfet")):
+            if not name:
+                continue
+            if name not in kinds:
+                raise ParameterError(f"{where}: column {index + 1} names {name}, which the subcircuit lacks")
+            if kinds[name] != kind:
+                raise ParameterError(f"{where}: column {index + 1} puts {kinds[name]} {name} in the {kind} row")
+            if name in seen:
+                raise ParameterError(f"{where}: {name} is placed in more than one column")
+            seen.append(name)
+        columns.append((top, bottom))
+    missing = [name for name in kinds if name not in seen]
+    if missing:
+        raise ParameterError(f"{where}: the columns leave out {', '.join(missing)}")
+    return tuple(columns)
 
 
 BUILDERS = {"mimarray": _mimarray, "mosarray": _mosarray, "guardring": _guardring, "mirror": _mirror,

@@ -277,7 +277,8 @@ def test_spice_device_counts(name):
     cell = CELLS[name]
     raw = RAW[name]
     devices = _devices(subckt(cell))
-    dummies = 2 * (raw.get("rows", 0) + raw.get("columns", 0)) + 4
+    arrays = raw["primitive"] in ("mimarray", "mosarray")
+    dummies = 2 * (raw["rows"] + raw["columns"]) + 4 if arrays else 0
     if raw["primitive"] == "mimarray":
         size = [f"W={raw['unit'][0]:g}", f"L={raw['unit'][1]:g}"]
         for group in raw["groups"]:

@@ -69,3 +69,13 @@ XA a b c c sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1
 .subckt leaf_odd_length g d s vss
 XN d g s vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4.555 nf=1
 .ends leaf_odd_length
+
+* three inverters in a chain, the last one wide, for the column builder
+.subckt leaf_chain a y vdd vss
+XN1 m a vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.84 L=0.5 nf=1
+XP1 m a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1.68 L=0.5 nf=1
+XN2 n m vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.84 L=0.5 nf=1
+XP2 n m vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1.68 L=0.5 nf=1
+XN3 y n vss vss sky130_fd_pr__nfet_g5v0d10v5 W=3 L=0.5 nf=1
+XP3 y n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=6 L=0.5 nf=1
+.ends leaf_chain

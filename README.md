@@ -16,7 +16,7 @@ Every primitive exists. Both blocks are planned.
 | mosarray | device (nfet), w, l, rows, columns | gate, bot | in cells.toml |
 | capswitch | w (a finger), l, fingers, pull_up (w, l) | d, s, ctl, vdd, vss | in cells.toml |
 | guardring | type (ptap or ntap), inner (width, height), ring_width | vss (ptap) or vdd (ntap) | in cells.toml |
-| leaf | schematic (a SPICE file), subcircuit | the subcircuit's ports | the oscillator's seven leaf cells in cells.toml |
+| leaf | schematic (a SPICE file), subcircuit; columns (optional) | the subcircuit's ports | the oscillator's seven leaf cells in cells.toml |
 
 | Block | Content | State |
 |---|---|---|
@@ -40,7 +40,7 @@ A cell outside these limits is refused.
 
 The finger limit is no drawing rule: the kit's model of nfet_g5v0d10v5 stops ngspice with a negative Pclm for more than one finger at l = 0.5 µm with fingers of 5 µm or less.
 
-A leaf cell is drawn by the row builder from the devices that its subcircuit lists, and its SPICE view is that subcircuit as the builder read it. The subcircuit may hold only nfet_g5v0d10v5 and pfet_g5v0d10v5 instances with W, L and nf, every nfet's bulk on `vss` (the cell's ring), and the finger limit above. The builder, its layout and the leaf cells' figures are described in the oscillator's design document (Leaf cell layout).
+A leaf cell is drawn by the row builder from the devices that its subcircuit lists, and its SPICE view is that subcircuit as the builder read it. The subcircuit may hold only nfet_g5v0d10v5 and pfet_g5v0d10v5 instances with W, L and nf, every nfet's bulk on `vss` (the cell's ring), and the finger limit above. With `columns`, a list of `[pfet, nfet]` instance names (`""` for none) that places every device once, the column builder draws the cell instead: each column a pfet above an nfet, the nfets hanging from one line with their `vss` rails down to the tap strip, each pfet just above the highest met3 track that runs under it, one channel of tracks between the rows, and each port led out at the edge nearer its terminals. A plan that names a device twice, leaves one out, names one the subcircuit lacks or puts a device in the other kind's row is refused. The builders, their layouts and the leaf cells' figures are described in the oscillator's design document (Leaf cell layout).
 
 The units of every group of a mimarray fill the grid exactly and are placed common-centroid. A group with an odd unit count needs the centre position, so at most one group may be odd, and only on a grid whose rows and columns are both odd.
 
@@ -146,7 +146,7 @@ A missing or unreadable cells.toml, an unknown primitive, device or cell, a para
 
 ## Calibration oscillator
 
-The oscillator's schematic is `blocks/calosc/calosc.spice` (subcircuit `calosc vdd vss en sel_mim osc` and the cells it uses). Every instance in `calosc` but the two capacitor arrays is a leaf cell of that file. The charging mirror, pump sources and steering switches are `jc_pump` (instance XPUMP), so their nets are `xpump.pd`, `xpump.nd`, `xpump.pu` and `xpump.pl` from the top cell. Its leaf cells and both arrays are built by make and judged alone by drc, lvs and pex in `signoff run signoff/calosc.toml`. Until the block's layout is drawn, the same run holds the schematic to every row of the oscillator's specification at the eleven locked corners and the three MIM points, runs 40 mismatch samples at tt and 40 at ss_hot_3v0_low, and plants both oscillator faults. Its two benches are commands:
+The oscillator's schematic is `blocks/calosc/calosc.spice` (subcircuit `calosc vdd vss en sel_mim osc` and the cells it uses). Every instance in `calosc` but the two capacitor arrays is a leaf cell of that file. The charging mirror, pump sources and steering switches are `jc_pump` (instance XPUMP), so their nets are `xpump.pd`, `xpump.nd`, `xpump.pu` and `xpump.pl` from the top cell. Its leaf cells and both arrays are built by make and judged alone by drc, lvs and pex in `signoff run signoff/calosc.toml`. Until the block's layout is drawn, the same run holds the schematic to every row of the oscillator's specification at the eleven locked corners and the three MIM points, runs 40 mismatch samples at tt and 40 at each fast corner, ss_hot_3v0_low and fs_hot_3v0_low, and plants both oscillator faults. Its two benches are commands:
 
     python3 -m jelcal.oscbench osc [--cache DIR]
     python3 -m jelcal.oscbench startup
@@ -164,6 +164,11 @@ reads the waveforms of a finished `signoff run` or `signoff sim` of the `osc` be
     python3 blocks/calosc/study/grid.py [run | report] [--build DIR] [--corner CORNERS] [-j JOBS]
 
 runs the `osc` bench at mim = 0.85 on a grid of 135 corners (five processes, three passive corners, three supplies and three temperatures) through `signoff sim`, from a configuration that it writes into `--build` (default `build/grid`), and prints every point sorted by ratio error with the worst, fastest and slowest points; `report` reads a finished run again. It runs outside CI and takes about 6 minutes on seven cores.
+
+    python3 blocks/calosc/study/extracted.py netlist [--build DIR] [--patch FILE] [-j JOBS]
+    python3 blocks/calosc/study/extracted.py run [--build DIR] [--out DIR] [--patch FILE] [--corner CORNERS] [--samples N] [--seed S] [--at NAME=VALUES] [-j JOBS] [BENCH ...]
+
+`netlist` writes the oscillator's leaf-extracted netlist, `calosc.spice` in `--build` (default `build/leafext`). It is the top level of `blocks/calosc/calosc.spice`, with every other subcircuit of that file and both capacitor arrays taken from the netlists that `signoff extract signoff/calosc.toml` writes into `extracted` under `--build`. The file defines every cell itself, because `signoff sim --schematic` takes a subcircuit from the block's own schematic before the library's views. Beside it the command writes `calosc.toml`, a copy of `signoff/calosc.toml` whose `calosc` cell takes that netlist as its schematic, with the locked limits included and the `[[fault]]` entries left out. `run` writes both and runs the benches (default `osc`) with `signoff sim --schematic` into `--out` (default `run` under `--build`), passes `--corner`, `--samples`, `--seed`, `--at` and `-j` (default 2) on, prints signoff's output and exits with its status. `loop.py --run` reads that folder. `--patch` plants a fault. The tracked files and `build/gds`, `build/spice`, `build/ext` and `build/sym` are copied with their times into `tree` under `--build`, the patch is applied there with `patch -p1`, make rebuilds the layouts and SPICE views that it touched, and the cells are extracted from that copy. A layout that make would rebuild, a failed extraction, an extracted netlist that is missing, older than its layout, without its subcircuit, with other ports or another port order than the schematic's or without a device, and a run whose netlists lack the `Cw` wiring lines in a leaf cell or array exit 2. A run of the `osc` bench at one corner and one MIM point takes about 15 seconds on two cores, and about 35 seconds with `--patch`.
 
 ## Layout checks
 
