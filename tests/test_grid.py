@@ -176,3 +176,31 @@ def test_signoff_that_leaves_no_point_exits_2(tmp_path, monkeypatch, capsys):
     assert arguments[:2] == ["sim", str(tmp_path / "build/calosc_grid.toml")]
     assert " ".join(arguments[2:]) == (f"osc --samples 0 --at mim=0.85 -j 1 --out {tmp_path / 'build/run'}"
                                        " --corner tt,ss_hot_3v0_low")
+
+
+def test_config_at_another_mim_point_from_another_configuration(tmp_path):
+    other = tmp_path / "calosc.toml"
+    text = (ROOT / "signoff/calosc.toml").read_text().replace('schematic = "blocks/calosc/calosc.spice"',
+                                                              'schematic = "/nowhere/calosc.spice"')
+    other.write_text(text)
+    data = tomllib.loads(grid.config_text(grid.grid(), other, "1.15"))
+    assert data["spec"][0]["at"] == {"mim": 1.15}
+    assert data["cell"][0]["schematic"] == "/nowhere/calosc.spice"
+
+
+def test_points_read_at_their_mim_point(tmp_path, capsys):
+    for corner in TRIAL:
+        folder = tmp_path / "run" / "spec" / "osc" / f"{corner}_mim_1.15"
+        folder.mkdir(parents=True)
+        shutil.copy(CASES / "grid_tt.txt", folder / "command.log")
+    assert grid.main(["report", "--build", str(tmp_path), "--corner", ",".join(TRIAL), "--mim", "1.15"]) == 0
+    assert grid.main(["report", "--build", str(tmp_path), "--corner", ",".join(TRIAL)]) == 2
+    assert "has no point tt at mim 0.85" in capsys.readouterr().err
+
+
+def test_unknown_mim_point_and_missing_configuration_refused(tmp_path, capsys):
+    with pytest.raises(SystemExit):
+        grid.main(["report", "--build", str(tmp_path), "--mim", "0.9"])
+    assert grid.main(["run", "--build", str(tmp_path / "b"), "--corner", "tt", "--config",
+                      str(tmp_path / "nothing.toml")]) == 2
+    assert "nothing.toml" in capsys.readouterr().err
