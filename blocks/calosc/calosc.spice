@@ -47,11 +47,12 @@ XO1 lob osc vdd vss jc_inv
 
 .subckt jc_pump en enb nbias hi lo pump vdd vss
 
-* charging mirror: the pump source's output diode is its input, and this leg sets both pump currents
-XCM0 pd nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=4 nf=1
-XPD pd pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=2 nf=1
-XPC nd pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=2 nf=1
-XND nd nd vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 nf=1
+* charging mirror: the pump source's output diode is its input, and this leg sets both pump currents;
+* both reference legs run at half a unit, each output unit twice their width
+XCM0 pd nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 nf=1
+XPD pd pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=5 L=2 nf=1
+XPC nd pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=5 L=2 nf=1
+XND nd nd vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=2 nf=1
 XPEN pd en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 nf=1
 XNEN nd enb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 nf=1
 * up source and down sink, three units each
@@ -65,9 +66,13 @@ XD2 pl nd vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 nf=1
 * the pump side follows the comparator output one inverter ahead of the dump side, which takes an
 * inverter out of the loop delay
 XSUP pump hi pu vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1
-XSUD vss lo pu vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1
+XSUD du lo pu vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1
 XSDP pump hi pl vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1
-XSDD vdd lo pl vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1
+XSDD dl lo pl vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1
+* dumped currents run through diodes that sit near the pump node's window, so pu and pl swing
+* little when the steering turns and take little charge from the pump node
+XDU du du vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.9 nf=1
+XDL dl dl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=7 L=1 nf=1
 
 .ends jc_pump
 
@@ -143,10 +148,10 @@ XYO y enb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 nf=1
 
 * output: the first inverter is held at its trip point by a long-channel gate to y, so y swings
 * little and the chain restores the edge; four inversions keep the sense
-XI1N z y vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.84 L=0.5 nf=1
-XI1P z y vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1.68 L=0.5 nf=1
-XFN y en z vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=4 nf=1
-XFP y enb z vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 nf=1
+XI1N z y vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.66 L=0.5 nf=1
+XI1P z y vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1.32 L=0.5 nf=1
+XFN y en z vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=6 nf=1
+XFP y enb z vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=6 nf=1
 XI2N z2 z vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.84 L=0.5 nf=1
 XI2P z2 z vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1.68 L=0.5 nf=1
 XI3N z3 z2 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1.68 L=0.5 nf=1
