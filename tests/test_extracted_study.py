@@ -152,3 +152,36 @@ def test_netlist_of_the_project(tmp_path, capsys):
     extracted.check_wires(tmp_path / "calosc.spice", [name for name in cells if name != "calosc"])
     data = tomllib.loads((tmp_path / "calosc.toml").read_text())
     assert [cell["schematic"] for cell in data["cell"]] == [str(tmp_path / "calosc.spice")]
+
+
+def test_compose_keeps_a_schematic_cell(tmp_path):
+    found = parts(tmp_path)
+    kept = {"jc_inv": "\n".join([".subckt jc_inv a y vdd vss",
+                                 "XN y a vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1",
+                                 ".ends jc_inv"])}
+    text = extracted.compose(CASES / "extracted_calosc.spice", found, kept)
+    assert "* jc_inv, its schematic" in text
+    composed = tmp_path / "calosc.spice"
+    composed.write_text(text)
+    cells = extracted.read_cells(composed)
+    assert [instance.name for instance in cells["jc_inv"].instances] == ["xn"]
+    extracted.check_wires(composed, [ARRAY])
+    with pytest.raises(extracted.StudyError, match="jc_inv holds no Cw line"):
+        extracted.check_wires(composed, ["jc_inv", ARRAY])
+
+
+def test_schematic_texts_of_a_leaf_and_an_array():
+    main = tomllib.loads((ROOT / "signoff/calosc.toml").read_text())
+    schematic = ROOT / "blocks/calosc/calosc.spice"
+    names = ["jc_comparator", ARRAY]
+    texts = extracted.schematic_texts(ROOT, main, schematic, names, ["JC_COMPARATOR", ARRAY])
+    assert texts["jc_comparator"].startswith(".subckt jc_comparator inp inn out")
+    assert texts[ARRAY].startswith(f".subckt {ARRAY} gate bot")
+
+
+def test_unknown_schematic_cell_refused(capsys):
+    main = tomllib.loads((ROOT / "signoff/calosc.toml").read_text())
+    with pytest.raises(extracted.StudyError, match="names jc_nokit, which is no cell"):
+        extracted.schematic_texts(ROOT, main, ROOT / "blocks/calosc/calosc.spice", ["jc_inv"], ["jc_nokit"])
+    assert extracted.main(["netlist", "--build", "/tmp/none", "--schematic-cells", " , "]) == 2
+    assert "names no cell" in capsys.readouterr().err
