@@ -11,8 +11,10 @@ so the comparator's output reverses the current at both thresholds and
 thresholds and comparator serve both modes, the ratio of the two periods
 estimates C_MIM / C_MOS, and the comparator's offset moves both thresholds
 alike and leaves the window. The schematic is
-``blocks/calosc/calosc.spice``. The layout is the next build step, so the
-figures below are schematic figures.
+``blocks/calosc/calosc.spice``. The block's layout is the next build step.
+Figures below are schematic figures, except in Loop after leaf extraction and
+Leaf cells on extracted netlists, which run the schematic's top level with
+the leaf cells and arrays taken from their extracted layouts.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -405,6 +407,273 @@ bought 0.16 ns over 22 µA for 50 µA more supply. Larger inverters after
 the comparator made the loop slower, since they load the comparator's output
 node, which is the one node that slews. The present design takes the 22 µA
 tail (two I_REF units) for its current, so the loop delay stays open.
+
+Loop after leaf extraction
+--------------------------
+
+The block's layout adds only the top-level wires to the leaf cells, so the
+loop is designed on the leaf-extracted netlist: the schematic's top level
+with every leaf cell and both arrays taken from ``signoff extract
+signoff/calosc.toml``. ``python3 blocks/calosc/study/extracted.py run``
+writes it into ``build/leafext`` and runs the benches on it with ``signoff
+sim --schematic`` (README). Every figure of this section comes from that
+command on commit c78f18c unless a row names another run:
+
+.. list-table:: Runs on the leaf-extracted netlist, commit c78f18c
+   :header-rows: 1
+
+   * - Run
+     - Command
+   * - locked points and samples
+     - ``extracted.py run -j 3 osc startup`` (33 points, 40 samples at tt,
+       ss_hot_3v0_low and fs_hot_3v0_low with the lock's seed)
+   * - second draw
+     - ``extracted.py run --build build/leafext_seed --corner
+       ss_hot_3v0_low,fs_hot_3v0_low --seed 7 -j 2 osc``
+   * - doubled mirror
+     - ``extracted.py run --build build/leafext_dm --patch
+       tests/faults/doubled_mirror.patch --corner
+       fs_hot_3v0_low,ss_hot_3v0_low --samples 0 --at mim=0.85 -j 2 osc``
+   * - corner grid
+     - ``grid.py run --config build/leafext/calosc.toml --mim 0.85`` and
+       ``--mim 1.15``, each ``-j 3``
+   * - each cell alone
+     - ``extracted.py run --schematic-cells CELLS --corner fs_hot_3v0_low
+       --samples 0 --at mim=0.85 -j 1 osc``, one run for each row below
+   * - loop delay and shared nodes
+     - ``loop.py --run build/leafext/run --corner CORNER delay nodes``, and
+       ``delay --fixed-pf 0.337``
+
+.. list-table:: Targets on the leaf-extracted netlist
+   :header-rows: 1
+
+   * - Target
+     - Found
+   * - loop delay ≤ 2.0 ns per threshold at ss_hot_3v0_low and
+       fs_hot_3v0_low
+     - missed: 2.21 ns and 2.34 ns at ss_hot_3v0_low, 3.29 ns and 1.24 ns
+       at fs_hot_3v0_low (MIM mode, mim = 0.85; upper and lower threshold)
+   * - fastest point between 9.5 MHz and 11.5 MHz
+     - 10.60 MHz (fs_hot_3v0_low, mim = 0.85)
+   * - doubled charging mirror ≥ 17.6 MHz at the fastest point
+     - 19.93 MHz (18.19 MHz at ss_hot_3v0_low)
+   * - ratio error ≤ 4.5 % at the 33 locked points
+     - 4.27 % (fs_hot_3v0_low, mim = 0.85); 4.11 % at ss_hot_3v0_low
+   * - ratio error ≤ 4.5 % on the 135-corner grid at mim = 0.85 and 1.15
+     - 4.27 % at mim = 0.85 (fs_hot_3v0_low; 2 of 135 over 4 %);
+       2.36 % at mim = 1.15 (ss_cold_3v6_high; none over 4 %)
+   * - 40 samples at each fast corner, lock's seed: ratio error ≤ 5 %,
+       frequency ≤ 15 MHz
+     - 4.41 % and 11.29 MHz (fs_hot_3v0_low; 80 samples 3.99 % to 4.41 %)
+   * - the same with seed 7
+     - 4.50 % and 11.36 MHz (80 samples 3.91 % to 4.50 %)
+   * - supply current ≤ 215 µA
+     - 211.5 µA (ff_hot_3v6_high, mim = 0.85); 213.1 µA at worst on the
+       grid (ff_hot_3v6_low)
+   * - start-up ≤ 10 µs
+     - 4.44 µs (fs_hot_3v0_low, mim = 1.15)
+
+Every row of the specification is met on this netlist as well: mos_nonlinearity
+0.0053 %, ratio_error_mc 1.37 % at tt, ratio_error_5pct_yield 40 of 40. All
+but the loop delay meet their targets. The loop delay's figures carry the
+comparator's offset, which moves the upper and lower threshold's times in
+opposite directions by the same voltage and so leaves the window; their mean
+is 2.28 ns at ss_hot_3v0_low and 2.27 ns at fs_hot_3v0_low. That stays open
+as ``jelcal:loop_delay``.
+
+.. list-table:: Ratio error at fs_hot_3v0_low, mim = 0.85, with each cell extracted
+   :header-rows: 1
+
+   * - Netlist
+     - Ratio error (%)
+     - MIM period (ns)
+   * - schematic
+     - 0.68
+     - 86.02
+   * - both arrays extracted
+     - 2.71
+     - 88.78
+   * - arrays and comparator extracted
+     - 4.16
+     - 94.32
+   * - arrays and pump extracted
+     - 2.74
+     - 88.79
+   * - arrays and transmission gate extracted
+     - 2.87
+     - 89.25
+   * - arrays and inverter extracted
+     - 2.72
+     - 88.77
+   * - arrays and bias source, threshold generator and nor2 extracted
+     - 2.73
+     - 88.39
+   * - every leaf cell and both arrays extracted
+     - 4.27 (ss_hot_3v0_low 4.11)
+     - 94.33
+
+On f0cfec4 the same rows read 1.61 %, 3.60 %, 6.77 %, 4.20 %, 3.72 % and
+3.65 % to 3.60 %, and 7.37 % with everything extracted. The comparator now
+adds 1.45 points to the arrays, against 3.17 before, and the pump 0.03,
+against 0.60. The schematic reads lower than before (0.68 % against 1.61 %)
+because its comparator is faster on the schematic too. The arrays add about
+2 points, through the MIM array's top-plate wiring (0.248 pF on ``cmim``,
+which does not follow the MIM point) and the MOS array's (0.119 pF on
+``cmos``); that is the R12 term of the ratio budget.
+
+Pump
+~~~~
+
+The pump's changes come from the leaf-extracted netlist. Its dumped currents
+went to the rails, so each reversal swung the steering nodes ``pu`` and
+``pl`` by over a volt, and their junctions and wiring took that charge from
+the pump node. They now run through an nfet diode (0.42 µm by 0.9 µm) and a
+pfet diode (7 µm by 1 µm), which sit near the window, and the ratio error at
+fs_hot_3v0_low fell by 0.30 points. Both reference legs run at half a unit
+(XCM0 2 µm by 4 µm, XPD and XPC 5 µm, XND 2 µm), each output unit twice
+their width, which saves one I_REF unit of supply. The row builder had put
+the track of ``hi`` beside the pump node's, 7.33 fF between them, and ``hi``
+swings the full supply at each reversal: taking that capacitance out of the
+netlist lowered the ratio error by 0.41 points. The pump is now drawn by the
+column builder with the steering switches in the last column next to the
+right edge.
+
+.. list-table:: Pump and shared nodes on the leaf-extracted netlist
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Target
+   * - wiring on ``pump`` inside ``jc_pump``
+     - 2.09 fF (16.53 fF drawn by the row builder)
+     - ≤ 50 fF (V2)
+   * - ``hi`` to ``pump``, ``lo`` to ``pump``
+     - 0.36 fF, 0.36 fF
+     -
+   * - pump and sense nodes with both arrays removed, tt and
+       fs_hot_3v0_low
+     - 0.0913 pF, 0.0890 pF (either mode)
+     - ≤ 0.15 pF (R10)
+   * - top-plate wiring of the MIM array on ``cmim``
+     - 0.248 pF
+     -
+
+The shared-node figure is ``loop.py nodes`` on the run's own netlist: an AC
+source at 0.625 vdd on the pump node of a copy of the top cell without its
+arrays, which sees the sense node through the selected gates. A second
+figure comes from the loop itself: the period fit and the overshoot times
+(below) agree when 0.373 pF is taken as fixed, against 0.248 pF + 0.089 pF
+= 0.337 pF summed here, 0.036 pF apart.
+
+Loop delay and pump current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``loop.py delay`` measures each threshold's delay from the sense node's
+crossing of the threshold, at its level at that moment, to the turn of the
+selected capacitor's voltage, where lines fitted to the ramps on each side
+meet; the turn of that voltage is the reversal of the pump current.
+
+.. list-table:: Loop delay per threshold on the leaf-extracted netlist, mim = 0.85 (ns)
+   :header-rows: 1
+
+   * - Corner
+     - Mode
+     - Upper
+     - Lower
+     - Crossing to ``hi``, upper and lower
+   * - ss_hot_3v0_low
+     - MIM
+     - 2.214
+     - 2.336
+     - 1.956, 2.664
+   * - ss_hot_3v0_low
+     - MOS
+     - 2.226
+     - 2.414
+     - 1.934, 2.788
+   * - fs_hot_3v0_low
+     - MIM
+     - 3.291
+     - 1.241
+     - 3.007, 1.582
+   * - fs_hot_3v0_low
+     - MOS
+     - 3.592
+     - 1.031
+     - 3.273, 1.416
+
+From these delays alone the ratio error at mim = 0.85 would be 2.27 % at
+ss_hot_3v0_low and 2.42 % at fs_hot_3v0_low. The fit of T_MIM against the
+MIM point gives 3.005 ns and 2.922 ns per threshold, because the top-plate
+wiring and the shared nodes do not follow the MIM point. With those
+0.337 pF taken out (``--fixed-pf 0.337``) and the window's growth with the
+MIM point counted, the fit gives 2.402 ns and 2.350 ns, against 2.299 ns and
+2.252 ns from the overshoot times and 2.275 ns and 2.266 ns as the mean of
+the measured upper and lower delays: the two methods agree within 0.13 ns
+once the wiring term is out (V3).
+
+The pump current and the delay were set together (V1). With the first
+comparator drawing, a pump 10 % weaker (XCM0 3.6 µm wide) moved the fastest
+point from 11.06 MHz to 9.85 MHz but raised the ratio error at
+fs_hot_3v0_low from 4.68 % to 4.76 % and at ss_hot_3v0_low from 4.53 % to
+4.60 %: the slower ramps lengthen the comparator's decision by more than the
+longer period hides. The present pump's reference legs run a little weaker
+than before (10.60 MHz against 11.10 MHz with the same comparator), which
+keeps the fastest point inside 9.5 MHz to 11.5 MHz and the doubled mirror at
+19.93 MHz.
+
+.. list-table:: Design steps on the leaf-extracted netlist, mim = 0.85
+   :header-rows: 1
+
+   * - Loop
+     - Ratio error, fs_hot_3v0_low (%)
+     - Supply, ff_hot_3v6_high (µA)
+     - Fastest point (MHz)
+   * - f0cfec4: the first comparator, drawn by the row builder
+     - 7.37
+     - not read
+     - 9.60
+   * - c7bbfe0: transimpedance first inverter (0.84 µm, feedback gate
+       4 µm), drawn by the column builder
+     - 4.68 (ss_hot_3v0_low 4.53)
+     - 252.2, over the limit
+     - 11.06
+   * - the same with the pump 10 % weaker
+     - 4.76 (4.60)
+     -
+     - 9.85
+   * - feedback gate 6 µm
+     - 4.77 (4.58)
+     - 233.5
+     - 11.10
+   * - feedback gate 7 µm
+     - 4.98
+     - 227.9
+     - 11.10
+   * - feedback gate 6 µm, reference legs at half a unit
+     - 4.58
+     - 218.5
+     - 10.47
+   * - and the dumped currents through diodes
+     - 4.28 (4.09)
+     - 218.2
+     - 10.59
+   * - and a first inverter of 0.66 µm
+     - 4.38
+     - 212.6
+     - 10.55
+   * - drawn, with the pump from the row builder
+     - 4.70 (4.53)
+     - 212.3
+     - 10.41
+   * - c78f18c: drawn, the pump by the column builder
+     - 4.27 (4.11)
+     - 211.5
+     - 10.60
+
+The rows between the drawn ones are copies of the extracted netlist with
+sizes changed by hand, run through the ``osc`` bench with scripts outside
+the repository; they are not rerun.
 
 Period equation
 ---------------
@@ -2474,15 +2743,20 @@ Comparator
 ----------
 
 ``jc_comparator inp inn out en enb vdd vss nbias`` is an nfet input pair
-with diode-connected pfet loads, an output stage that mirrors both load
-currents twofold onto one node, and two inverters. The pfet on the ``inp``
-side drives the output node ``y`` up, and the pfet on the ``inn`` side drives
-it down through an nfet mirror. The diode loads hold both first-stage nodes
-within a few hundred millivolts of their balance, so ``y`` is the only node
-that slews, and it is driven as hard in either direction. That matters here,
-because the one comparator meets a rising ramp at V2 and a falling ramp at V1.
-With ``en`` low the tail is cut, both loads are pulled to vdd and ``y`` to
-vss, so ``out`` (``hi`` in the oscillator) is low.
+with diode-connected pfet loads, a second stage that mirrors both load
+currents twofold onto one node ``y``, a first inverter held at its trip
+point by a long-channel gate between ``y`` and its output ``z``, and three
+restoring inverters. The pfet on the ``inp`` side drives current into ``y``
+and the pfet on the ``inn`` side draws it out through an nfet mirror. The
+feedback gate (an nfet and a pfet, 0.42 µm by 6 µm, on ``en`` and ``enb``)
+makes the first inverter a transimpedance stage: near the decision ``y``
+moves only a few tens of millivolts, the difference current turns into a
+swing of ``z``, and the wiring on ``y`` costs little (Comparator wiring).
+The three inverters after ``z``, each about twice the last, restore the edge
+and drive ``hi`` with its wiring; four inversions keep the sense. With ``en``
+low the tail is cut, both loads are pulled to vdd, the feedback gate opens
+and ``y`` is pulled to vss, so ``out`` (``hi`` in the oscillator) is low and
+nothing draws current.
 
 .. list-table:: Devices of jc_comparator
    :header-rows: 1
@@ -2512,12 +2786,12 @@ vss, so ``out`` (``hi`` in the oscillator) is low.
      - 6
      - 0.5
      - 1
-   * - output mirrors
+   * - second-stage mirrors
      - pfet
      - 1
      - 0.5
      - 2
-   * - output stage nfet mirror
+   * - second-stage nfet mirror
      - nfet
      - 0.5
      - 0.5
@@ -2527,20 +2801,118 @@ vss, so ``out`` (``hi`` in the oscillator) is low.
      - 0.42
      - 0.5
      - 3
-   * - output inverters
+   * - first inverter
      - nfet, pfet
-     - 0.42 and 0.84
+     - 0.66 and 1.32
      - 0.5
-     - 4
+     - 2
+   * - feedback gate
+     - nfet, pfet
+     - 0.42
+     - 6
+     - 2
+   * - restoring inverters
+     - nfet, pfet
+     - 0.84 and 1.68, 1.68 and 3.36, 3 and 6
+     - 0.5
+     - 6
 
-It draws 43.2 µA to 61.9 µA in the oscillator (Charge pump and frequency), against the
-75 µA of the plan. In the loop its delay and the inverters' give the loop
-delay of 1.52 ns to 1.57 ns per threshold at the fastest corners (Loop
-delay). The trials that led to it are in the Loop delay section. The
-comparator's own offset is the same at both thresholds but for the change of
-its common mode by the 0.2 V of the window, so it moves the window little:
-the window's spread over 40 samples at ss_hot_3v0_low is 0.42 % (Mismatch at
-the fastest corner).
+The first inverter draws its trip-point current for as long as ``en`` is
+high, and that current grows with the supply: with its first sizes (0.84 µm
+and 1.68 µm, feedback gate 4 µm long) the oscillator drew 252.2 µA at
+ff_hot_3v6_high on the leaf-extracted netlist, over the 250 µA limit. The
+longer feedback gate lets ``y`` swing further from the trip point once the
+decision is made, which turns the inverter off sooner, and the smaller
+inverter draws less; together they bring that point to 211.5 µA (Loop after
+leaf extraction). The comparator's share of the supply by branch is in
+Charge pump and frequency. Its offset is the same at both thresholds but for
+the change of its common mode by the window, so it moves the window little;
+its effect on each threshold's delay is in Loop after leaf extraction.
+
+Comparator wiring
+~~~~~~~~~~~~~~~~~
+
+The comparator is drawn by the column builder (Leaf cell layout) in the
+order of its signal: the tail, the input pair with its loads and off-state
+pull-ups, the second stage, then the first inverter, the feedback gate and
+the three inverters, so that ``y``, ``z`` and the inverters' nets stay
+inside the last six columns. ``out`` leaves at the right edge, the inputs
+and bias at the left. The wiring of the built cell comes from ``signoff
+extract signoff/calosc.toml`` on commit c78f18c (the extraction of
+``python3 blocks/calosc/study/extracted.py run`` in Loop after leaf
+extraction). The cost of each part was measured on the ``comparator_delay``
+bench at both ramps and at half their slope, whose delays give the part of
+the delay that does not follow the slope (lag = 2 d(s) − d(s / 2)), with
+capacitors added to or taken from a copy of the extracted netlist; that
+study ran with scripts outside the repository.
+
+.. list-table:: Wiring on the comparator's inner nodes, commit c78f18c
+   :header-rows: 1
+
+   * - Net
+     - Wiring (fF)
+     - Cost (ns per fF, ss_hot_3v0_low and fs_hot_3v0_low)
+   * - ``y``, to every net but ``z``
+     - 5.45
+     - 0.063 and 0.055
+   * - ``z``, to every net but ``y``
+     - 3.73
+     - 0.052 and 0.037
+   * - between ``y`` and ``z``
+     - 0.67
+     - 0.61 and 0.45
+   * - ``a``, ``b``, ``c``
+     - 6.24, 4.74, 2.41
+     -
+
+Both nodes cost under 0.1 ns a femtofarad to ground, but ``y`` carries
+6.12 fF of wiring in all and ``z`` 4.40 fF, over the 4 fF that the
+architecture sets (Calibration oscillator, Loop delay after extraction), and the capacitance between them is multiplied by the first
+inverter's gain, so it costs 0.45 ns to 0.61 ns a femtofarad. Most of
+``y``'s wiring goes to ``vss``, ``en`` and ``enb``, whose tracks and the
+feedback gates' poly run beside it. This stays open as
+``jelcal:comparator_wiring``.
+
+The drawings tried on the way, each extracted and measured the same way,
+gave these lags on the bench (mean of both ramps):
+
+.. list-table:: Comparator drawings and their lag at ss_hot_3v0_low and fs_hot_3v0_low (ns)
+   :header-rows: 1
+
+   * - Drawing
+     - Lag
+     - ``y``, ``z``, ``y`` to ``z`` (fF)
+   * - schematic of the first sizes (first inverter 0.84 µm, feedback gate
+       4 µm), no wiring
+     - 1.14, 0.91
+     -
+   * - the row builder's comparator of commit f0cfec4 (two inverters)
+     - 4.94, 4.74
+     - 11.8, not read, 4 to 9
+   * - column builder, nfets standing on their strip, ports at the left
+     - 2.68, 2.58
+     - 8.62, 6.80, 1.79
+   * - nfets hanging from the channel, vias at the channel end
+     - 2.37, 2.29
+     - 6.62, 5.35, 1.44
+   * - ports at the nearer edge
+     - 2.26, 2.20
+     - 6.17, 4.88, 1.35
+   * - each pfet above its own tracks
+     - 2.16, 2.10
+     - 5.61, 4.32, 1.21
+   * - tail and pair first, second stage before the inverters
+     - 1.99, 1.95
+     - 5.79, 4.24, 0.66
+   * - present sizes (first inverter 0.66 µm, feedback gate 6 µm)
+     - 2.12, 2.12
+     - 6.12, 4.40, 0.67
+
+A feedback gate 1 µm to 3 µm long, a tail of four units and a class-A first
+stage from a local pfet bias were slower or drew more at 3.6 V, and a first
+inverter starved to two I_REF units with a 1 pF bypass gate on its source
+drew 15 µA less but gave the comparator 6 mV to 25 mV of offset; none is
+built.
 
 Comparator delay
 ~~~~~~~~~~~~~~~~
@@ -2777,6 +3149,48 @@ the rows of each device kind by its own width, and had 0.5 µm tracks. Its
 cells took 7,200 µm² more in all, with 109.2 fF of wiring in
 ``jc_comparator`` against 84.8 fF now.
 
+Column builder
+~~~~~~~~~~~~~~
+
+``jc_comparator`` and ``jc_pump`` carry a ``columns`` plan in cells.toml and
+are drawn by the column builder (``jelcal/layout/columns.py``) instead,
+because the row builder's track for every net across its row lengthens the
+nets that must stay short. The plan lists each column as a pfet above an
+nfet (either may be empty) and places every device once; a plan that names
+a device twice, leaves one out, names one that the subcircuit lacks or puts a
+device in the other kind's row is refused.
+
+.. list-table:: Layout of a leaf cell by the column builder
+   :header-rows: 1
+
+   * - Part
+     - Drawing
+   * - devices
+     - as in the row builder, one column each, left to right in the plan's
+       order, 1 µm apart
+   * - nfets
+     - hanging from one line under the channel, their gate pads up; a source
+       or drain on ``vss`` goes down to the ptap strip in met1
+   * - pfets
+     - mirrored, their gate pads down, each just above the highest track
+       that runs under it and at least 2.6 µm above the nfets' diffusion; a
+       source or drain on the bulk net goes up to the ntap strip above, in
+       one nwell
+   * - channel
+     - one channel of met3 tracks between the rows, 0.35 µm on a 0.75 µm
+       pitch, packed by the left-edge rule under the order that facing
+       terminals set; a net whose only two terminals face each other in one
+       column is joined straight across without a track
+   * - verticals
+     - gates on met1 and sources and drains on met2 from a via at the
+       stripe's channel end, each to its net's track
+   * - ports
+     - at the edge nearer the middle of the net's terminals, a met3 pin; the
+       pfet bulk net from the left end of its strip and ``vss`` at the ring's
+       lower left corner
+   * - ring
+     - one ptap ring around the cell and a thick-oxide marker over it
+
 Leaf cells on extracted netlists
 --------------------------------
 
@@ -2923,7 +3337,7 @@ have none, lack. The supply with ``en`` low rises by 0.2 nA to 0.5 nA at
 2.23 µs), because the cell's wires add 905 fF to the source's nets. Both stay
 far inside the oscillator's limits (20 µs to start, 250 µA of supply).
 
-.. list-table:: Comparator delay, schematic against the extracted jc_comparator (ns)
+.. list-table:: Comparator delay, schematic against the extracted jc_comparator of c78f18c (ns)
    :header-rows: 1
 
    * - Corner
@@ -2931,42 +3345,23 @@ far inside the oscillator's limits (20 µs to start, 250 µA of supply).
      - Falling, at V1
      - Both cells extracted, rising and falling
    * - ss_hot_3v0_low
-     - 1.726, 5.420
-     - 1.918, 5.631
-     - 5.398, 5.637
+     - 0.798, 1.971
+     - 1.317, 2.572
+     - 1.954, 2.584
    * - fs_hot_3v0_low
-     - 2.443, 5.962
-     - 1.088, 4.618
-     - 5.943, 4.621
+     - 1.433, 2.886
+     - 0.293, 1.555
+     - 2.872, 1.565
 
-The extracted comparator decides 3.5 ns to 3.7 ns later than its schematic at
-both corners and both slopes, whichever source biases it. With the wiring
-capacitance taken out of the extracted netlist and its devices' drain and
-source areas kept, it decides 0.23 ns later, so the wires cause nearly all of
-it. Their weight falls on ``y``, the output stage's node, which slews on the
-difference of two mirrored currents of a few microamperes near the decision
-and drives the first inverter. ``y`` carries 11.8 fF of wiring, most of it
-to ``vss``, ``b``, ``z`` and ``en``. Removing single capacitors from an
-earlier extraction, one at a time, moved the delay by 0.35 ns to 0.55 ns for
-each femtofarad on ``y``, most for ``b`` to ``y`` (Miller across XMB) and
-``y`` to ``z`` (Miller across the first inverter). That trial ran with
-scripts outside the repository.
-
-Six drawings of the cell were extracted on the way, from the first builder
-(commit 4ad862e, 6.75 ns) to the committed one, with rows split by device
-kind or for both kinds at once, spines left of the rows or in gaps, tracks of
-0.5 µm or 0.35 µm, and devices sorted by height or chained by shared nets.
-They gave 5.4 ns to 8.0 ns for the rising delay at ss_hot_3v0_low, with
-11.8 fF to 15.4 fF on ``y``, and the committed builder gives the least. No ordering of
-rows brings the wires of a net that joins five devices in two rows under a
-few femtofarads, so the comparator as designed cannot keep its schematic
-delay once laid out.
-
-Fed into the period equation, a comparator 3.6 ns slower raises the loop
-delay per threshold from about 1.57 ns to about 5.2 ns at ss_hot_3v0_low.
-The delay term of the ratio error at k = 0.742, 1.79 % on the schematic
-(Loop delay), would then be about 5.3 %, against the 6 % limit and the 1.8 %
-budget. This is an estimate from the schematic's τ, not a run of the
-oscillator, and it stands open as ``jelcal:comparator_wiring`` for the
-oscillator's layout, whose sign-off on extracted netlists needs a comparator
-whose output node carries a wired load.
+These come from ``python3 -m jelcal.characterise comparator_delay
+--netlist build/leafext/extracted/jc_comparator.spice --compare`` and the
+same with ``jc_bias`` added, on the extraction of Loop after leaf
+extraction. The extracted comparator decides 1.17 ns to 1.45 ns later than
+its schematic, against 3.5 ns to 3.7 ns for the comparator of commit 222240e
+(5.42 ns and 5.63 ns at ss_hot_3v0_low, 5.96 ns and 4.62 ns at
+fs_hot_3v0_low). Most of the rest is the capacitance between ``y`` and
+``z`` and the wiring of the first stage's nodes (Comparator wiring). The
+bench's ramps are the slopes of the schematic run of Comparator delay; in the
+leaf-extracted loop the ramps are 7 % to 13 % slower, and the crossing to
+``hi`` reads 1.956 ns and 2.664 ns at ss_hot_3v0_low and 3.007 ns and
+1.582 ns at fs_hot_3v0_low (Loop after leaf extraction).

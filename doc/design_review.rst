@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed twice before design work began, its changed parts
-once more before the oscillator's layout, and once more after a mismatch draw
-at the fastest corner. The first review had
+once more before the oscillator's layout, once more after a mismatch draw
+at the fastest corner, and once more after the oscillator's leaf cells were
+extracted. The first review had
 three reviewers, who hunted faults of ordinary operation, of limits and mode
 changes, and of budgets. Their findings are R1 to R11, and R12 was found
 afterwards by a trial extraction. The second review read the plan and the
@@ -462,3 +463,84 @@ document).
        6.3 s to 6.4 s and one ``startup`` run 11.9 s to 12.7 s of one core at
        tt on 50a4cec, and the oscillator's configuration took 14 min 3 s of
        a 17 min 23 s clean-clone CI run on two cores (ebca425; Run time).
+
+Review of the oscillator's extracted leaf cells
+-----------------------------------------------
+
+The leaf cells of f0cfec4 were extracted and put in place of their schematic
+subcircuits under the schematic's top level, with both arrays extracted, and
+the ``osc`` bench was run on that netlist at the fast corners (W1). The
+changed plan was reviewed once by a reviewer who saw only the requirements
+and the plan. No requirement was eased. The runs below are on the
+leaf-extracted netlist of c78f18c, written and run by
+``blocks/calosc/study/extracted.py`` (oscillator design document, Loop after
+leaf extraction).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - W1
+     - At fs_hot_3v0_low, mim = 0.85, the ratio error read 1.61 % on the
+       schematic, 3.60 % with both arrays extracted and 7.37 % with every
+       leaf cell extracted (ss_hot_3v0_low 7.23 %); the comparator alone
+       added 3.17 points and the pump 0.60, and the doubled charging mirror
+       reached only 16.21 MHz.
+     - high
+     - The leaf-extracted netlist is the design view of the loop. The
+       comparator is redesigned for its extracted form and drawn by a
+       column builder; the pump is drawn by it too, with its dumped currents
+       through diodes near the window.
+     - Run: 4.27 % at worst over the 33 locked points (fs_hot_3v0_low,
+       mim = 0.85), 4.27 % and 2.36 % at worst on the 135-corner grid at
+       mim = 0.85 and 1.15, 4.41 % and 11.29 MHz at worst over the locked
+       draws at both fast corners, 4.50 % and 11.36 MHz over seed 7, and
+       the doubled mirror at 19.93 MHz. The comparator now adds 1.45 points
+       and the pump 0.03. The loop delay stays over its target:
+       ``jelcal:loop_delay``, ``jelcal:comparator_wiring``.
+   * - V1
+     - A 2.0 ns delay gives more ratio error at a higher frequency, so the
+       fastest point must stay between 9.5 MHz and 11.5 MHz with the
+       doubled mirror over 17.6 MHz.
+     - medium
+     - The pump current and the delay are set together on the
+       leaf-extracted netlist.
+     - Run: fastest point 10.60 MHz, doubled mirror 19.93 MHz
+       (fs_hot_3v0_low) and 18.19 MHz (ss_hot_3v0_low). A pump 10 % weaker
+       raised the ratio error (4.68 % to 4.76 %), so the current was kept
+       but for the reference legs' small change.
+   * - V2
+     - Extracting the pump alone added 0.60 points, more than the shared
+       nodes' whole 0.15 pF line.
+     - medium
+     - At most 50 fF of extracted wiring on the pump node inside
+       ``jc_pump``; the pump and sense nodes' capacitance reported (R10).
+     - Run: 2.09 fF on ``pump`` inside ``jc_pump`` (16.53 fF when drawn by
+       the row builder, 7.33 fF of it to ``hi``); the pump and sense nodes
+       with both arrays removed 0.0913 pF at tt and 0.0890 pF at
+       fs_hot_3v0_low, against 0.15 pF. The block's wires are issue 16's
+       (``jelcal:calosc_layout``).
+   * - V3
+     - A delay fitted from the periods holds the MIM array's top-plate
+       wiring, which does not follow the MIM point.
+     - low
+     - The loop delay is measured from the sense node's crossing to the
+       turn of the pump current, and checked once against the period fit
+       less the wiring.
+     - Run: 2.21 ns and 2.34 ns per threshold at ss_hot_3v0_low, 3.29 ns
+       and 1.24 ns at fs_hot_3v0_low (MIM, mim = 0.85). The fit gives
+       3.005 ns and 2.922 ns with the wiring in and 2.402 ns and 2.350 ns
+       with 0.337 pF taken out, against 2.275 ns and 2.266 ns measured
+       (mean of both thresholds).
+   * - V5
+     - The CI table used per-run times of two designs ago and had no room
+       for the 40 samples at fs_hot_3v0_low.
+     - medium
+     - The CI section carries the measured figures of the present benches,
+       with the 40 new samples counted.
+     - CI5

@@ -159,16 +159,16 @@ runs the bias source's benches (`bias_dc`, `bias_off`, `bias_startup`) under `bl
 
     python3 blocks/calosc/study/loop.py [--run DIR] [--corner CORNER] [-j JOBS] [operating delay period supply nodes spread settle offset]
 
-reads the waveforms of a finished `signoff run` or `signoff sim` of the `osc` bench (default `build/signoff/calosc`) and prints the operating point, the loop delay (at `--corner`, by default the corner of the run's highest freq_max_mhz), the period equation against the transient, the supply by branch, the pump node's capacitance and the spread of the periods over the run's mismatch samples (at `--corner`, by default ss_hot_3v0_low) of the design document. `settle`, `drift`, `skips` and `offset` simulate for a minute or more and are left out unless named. `settle` runs the `osc` deck with 40 periods skipped in each mode and prints how many periods each mode needs to settle. `drift` runs it with 20 skipped at tt and ss_hot_3v0_low and prints each bias, pump and threshold net's mean over each period against its settled level, and how fast `vhold` returns after the mode change. `skips` runs the `osc` bench at tt, ss_hot_3v0_low (mim 0.85) and sf_cold_3v0_high (mim 1.15) with 1, 2, 3, 5 and 10 periods skipped and prints each run's ratio error and frequency against a run that skips 30, with its time. `offset` runs both benches on copies of the netlist with a ±45 mV source in series with the comparator's reference input.
+reads the waveforms of a finished `signoff run` or `signoff sim` of the `osc` bench (default `build/signoff/calosc`) and prints the operating point, the loop delay (at `--corner`, by default the corner of the run's highest freq_max_mhz), the period equation against the transient, the supply by branch, the capacitance of the pump and sense nodes with both arrays removed, on the run's own netlist, and the spread of the periods over the run's mismatch samples (at `--corner`, by default ss_hot_3v0_low) of the design document. `settle`, `drift`, `skips` and `offset` simulate for a minute or more and are left out unless named. `settle` runs the `osc` deck with 40 periods skipped in each mode and prints how many periods each mode needs to settle. `drift` runs it with 20 skipped at tt and ss_hot_3v0_low and prints each bias, pump and threshold net's mean over each period against its settled level, and how fast `vhold` returns after the mode change. `skips` runs the `osc` bench at tt, ss_hot_3v0_low (mim 0.85) and sf_cold_3v0_high (mim 1.15) with 1, 2, 3, 5 and 10 periods skipped and prints each run's ratio error and frequency against a run that skips 30, with its time. `offset` runs both benches on copies of the netlist with a ±45 mV source in series with the comparator's reference input.
 
-    python3 blocks/calosc/study/grid.py [run | report] [--build DIR] [--corner CORNERS] [-j JOBS]
+    python3 blocks/calosc/study/grid.py [run | report] [--build DIR] [--config FILE] [--mim 0.85 | 1.0 | 1.15] [--corner CORNERS] [-j JOBS]
 
-runs the `osc` bench at mim = 0.85 on a grid of 135 corners (five processes, three passive corners, three supplies and three temperatures) through `signoff sim`, from a configuration that it writes into `--build` (default `build/grid`), and prints every point sorted by ratio error with the worst, fastest and slowest points; `report` reads a finished run again. It runs outside CI and takes about 6 minutes on seven cores.
+runs the `osc` bench at one MIM point (`--mim`, default 0.85) on a grid of 135 corners (five processes, three passive corners, three supplies and three temperatures) through `signoff sim`, from a configuration that it writes into `--build` (default `build/grid`) with the `osc` bench and `calosc` cell of `--config` (default `signoff/calosc.toml`; the leaf-extracted one that `extracted.py` writes runs the grid after extraction), and prints every point sorted by ratio error with the worst, fastest and slowest points; `report` reads a finished run again. It runs outside CI and takes about 6 minutes on seven cores.
 
-    python3 blocks/calosc/study/extracted.py netlist [--build DIR] [--patch FILE] [-j JOBS]
-    python3 blocks/calosc/study/extracted.py run [--build DIR] [--out DIR] [--patch FILE] [--corner CORNERS] [--samples N] [--seed S] [--at NAME=VALUES] [-j JOBS] [BENCH ...]
+    python3 blocks/calosc/study/extracted.py netlist [--build DIR] [--patch FILE] [--schematic-cells CELLS] [-j JOBS]
+    python3 blocks/calosc/study/extracted.py run [--build DIR] [--out DIR] [--patch FILE] [--schematic-cells CELLS] [--corner CORNERS] [--samples N] [--seed S] [--at NAME=VALUES] [-j JOBS] [BENCH ...]
 
-`netlist` writes the oscillator's leaf-extracted netlist, `calosc.spice` in `--build` (default `build/leafext`). It is the top level of `blocks/calosc/calosc.spice`, with every other subcircuit of that file and both capacitor arrays taken from the netlists that `signoff extract signoff/calosc.toml` writes into `extracted` under `--build`. The file defines every cell itself, because `signoff sim --schematic` takes a subcircuit from the block's own schematic before the library's views. Beside it the command writes `calosc.toml`, a copy of `signoff/calosc.toml` whose `calosc` cell takes that netlist as its schematic, with the locked limits included and the `[[fault]]` entries left out. `run` writes both and runs the benches (default `osc`) with `signoff sim --schematic` into `--out` (default `run` under `--build`), passes `--corner`, `--samples`, `--seed`, `--at` and `-j` (default 2) on, prints signoff's output and exits with its status. `loop.py --run` reads that folder. `--patch` plants a fault. The tracked files and `build/gds`, `build/spice`, `build/ext` and `build/sym` are copied with their times into `tree` under `--build`, the patch is applied there with `patch -p1`, make rebuilds the layouts and SPICE views that it touched, and the cells are extracted from that copy. A layout that make would rebuild, a failed extraction, an extracted netlist that is missing, older than its layout, without its subcircuit, with other ports or another port order than the schematic's or without a device, and a run whose netlists lack the `Cw` wiring lines in a leaf cell or array exit 2. A run of the `osc` bench at one corner and one MIM point takes about 15 seconds on two cores, and about 35 seconds with `--patch`.
+`netlist` writes the oscillator's leaf-extracted netlist, `calosc.spice` in `--build` (default `build/leafext`). It is the top level of `blocks/calosc/calosc.spice`, with every other subcircuit of that file and both capacitor arrays taken from the netlists that `signoff extract signoff/calosc.toml` writes into `extracted` under `--build`. The file defines every cell itself, because `signoff sim --schematic` takes a subcircuit from the block's own schematic before the library's views. Beside it the command writes `calosc.toml`, a copy of `signoff/calosc.toml` whose `calosc` cell takes that netlist as its schematic, with the locked limits included and the `[[fault]]` entries left out. `run` writes both and runs the benches (default `osc`) with `signoff sim --schematic` into `--out` (default `run` under `--build`), passes `--corner`, `--samples`, `--seed`, `--at` and `-j` (default 2) on, prints signoff's output and exits with its status. `loop.py --run` reads that folder. `--patch` plants a fault. `--schematic-cells` keeps the named cells, with commas between them, in their schematic form (a leaf cell from the block's schematic, an array from its view), to see what each extracted cell adds; the wiring check then leaves them out, and a name that is no cell of the configuration exits 2. The tracked files and `build/gds`, `build/spice`, `build/ext` and `build/sym` are copied with their times into `tree` under `--build`, the patch is applied there with `patch -p1`, make rebuilds the layouts and SPICE views that it touched, and the cells are extracted from that copy. A layout that make would rebuild, a failed extraction, an extracted netlist that is missing, older than its layout, without its subcircuit, with other ports or another port order than the schematic's or without a device, and a run whose netlists lack the `Cw` wiring lines in an extracted cell exit 2. A run of the `osc` bench at one corner and one MIM point takes about 15 seconds on two cores, and about 35 seconds with `--patch`.
 
 ## Layout checks
 
