@@ -58,19 +58,21 @@ Circuit
        source, below); I_REF = 10.04 µA at tt
    * - charging mirror
      - XCM0 in XPUMP
-     - nfet W = 4 µm, L = 4 µm on the pump source's output diode (the same
-       unit), so it carries I_REF; the one leg that sets both pump currents
+     - nfet W = 2 µm, L = 4 µm on the pump source's output diode (half of
+       that unit), so it carries I_REF / 2; the one leg that sets both pump
+       currents
    * - pump mirrors
      - XPD, XPC, XU0 to XU2; XND, XD0 to XD2, in XPUMP
-     - pfet diode and copy W = 10 µm, L = 2 µm; three pfet units as the up
-       source; nfet diode W = 4 µm, L = 2 µm and three units as the down sink,
-       so I_B = 3 I_REF (30.0 µA up and 31.5 µA down at tt)
+     - pfet diode and copy W = 5 µm, L = 2 µm; three pfet units of 10 µm as
+       the up source; nfet diode W = 2 µm, L = 2 µm and three units of 4 µm as
+       the down sink, so I_B = 3 I_REF (27.0 µA up and 30.3 µA down at tt)
    * - pump steering
-     - XSUP, XSUD (pfet W = 2 µm, L = 0.5 µm); XSDP, XSDD (nfet W = 1 µm, L = 0.5 µm), in XPUMP
-     - both sources run all the time; the up current goes to ``pump`` or to
-       vss, the down current comes from ``pump`` or from vdd. The switches to
-       ``pump`` take ``hi`` and the dump switches take ``lo``, one inverter
-       later
+     - XSUP, XSUD (pfet W = 2 µm, L = 0.5 µm); XSDP, XSDD (nfet W = 1 µm, L = 0.5 µm); XDU, XDL, in XPUMP
+     - both sources run all the time; the up current goes to ``pump`` or
+       through an nfet diode (XDU, 0.42 µm by 0.9 µm) to vss, the down current
+       comes from ``pump`` or through a pfet diode (XDL, 7 µm by 1 µm) from
+       vdd. The switches to ``pump`` take ``hi`` and the dump switches take
+       ``lo``, one inverter later
    * - capacitors
      - XCMIM, XCMOS
      - ``jc_mimarray_u9x9_r6c10_cc`` (top plate on ``cmim``, bottom plate on
@@ -196,18 +198,14 @@ Charge pump and frequency
 
 The pump current and the window set the fastest frequency, which must stay
 at or under 16 MHz and must pass 16 MHz when the charging mirror is doubled.
-The pump is unchanged from the design with two comparators: one whole I_REF
-unit as the charging mirror and three units in each pump source. With two
-comparators the swept window at ss_hot_3v0_low was 0.147 V of the ladder's
-0.191 V, because each comparator tripped some 20 mV before its threshold, and
-the fastest point ran at 14.71 MHz. With one comparator its trip offset moves
-both thresholds alike, so the swept window is the ladder's own window plus the
-overshoot of the loop delay, 0.203 V there, and the fastest point fell to
-11.82 MHz (fs_hot_3v0_low, mim = 0.85, MIM mode) with a loop delay of 1.52 ns
-per threshold. That lies inside the 11 MHz to 13.6 MHz of the plan
-(architecture, Budgets), so the pump current was not lowered. The charging
-mirror doubled gives 22.23 MHz at that point (Planted faults). The slowest
-mode runs at 5.56 MHz (ff_cold_3v6_low, MOS mode).
+The pump has three I_REF units in each source, set by a charging mirror of
+half a unit. On the schematic the fastest point runs at 11.63 MHz
+(fs_hot_3v0_low, mim = 0.85, MIM mode) and the doubled charging mirror
+reaches 23.08 MHz there (Planted faults). The slowest mode runs at 5.24 MHz
+(sf_cold_3v0_high, mim = 1.15, MIM mode). The pump current was set on the leaf-extracted
+netlist, where the loop delay lengthens each period: 10.60 MHz at the fastest
+point, inside the 9.5 MHz to 11.5 MHz of that design's targets (Loop after
+leaf extraction).
 
 .. list-table:: Operating point at tt, 3.3 V, with the sense node held at 0.625 vdd
    :header-rows: 1
@@ -217,17 +215,17 @@ mode runs at 5.56 MHz (ff_cold_3v6_low, MOS mode).
    * - nbc, nbp (bias outputs)
      - 1.2482
    * - xpump.pd (pump pfet diode)
-     - 1.9676
+     - 1.9848
    * - xpump.nd (pump nfet diode)
-     - 1.1114
+     - 1.1052
    * - v1, v2
      - 1.9246, 2.1325
    * - vhold
      - 1.9232
    * - comparator tail
-     - 1.0334
+     - 1.0339
    * - comparator first-stage nodes a (``vref`` side), b (``sense`` side)
-     - 1.8269, 1.8004
+     - 1.8275, 1.7998
    * - pump source mirror gate (XBP)
      - 1.7824
    * - pump source start-up node (XBP)
@@ -236,9 +234,9 @@ mode runs at 5.56 MHz (ff_cold_3v6_low, MOS mode).
 The operating point comes from ``python3 blocks/calosc/study/loop.py
 operating`` and the pump currents from its ``period`` part, which holds the
 pump node at the middle of the window with the steering gates driven from
-sources. The comparator's output node is left out of the table: with the
-sense node held, the DC solution of the loop puts it at its balance point
-(1.51 V), which the running oscillator only passes through.
+sources. The comparator's second-stage node ``y`` is left out of the table:
+with the sense node held, the DC solution of the loop puts it at its balance
+point (1.52 V), which the running oscillator only passes through.
 
 .. list-table:: Supply current by branch, MIM mode, mim = 1.0 (µA)
    :header-rows: 1
@@ -251,48 +249,57 @@ sense node held, the DC solution of the loop puts it at its balance point
    * - pump bias source and its start-up
      - 30
      - 14.02
-     - 15.81
+     - 15.82
      - 12.28
    * - charging mirror and pump
      - 50
-     - 66.73
-     - 76.41
-     - 57.80
+     - 52.70
+     - 61.26
+     - 44.90
    * - comparator bias source
      - 20
      - 14.02
-     - 15.81
+     - 15.82
      - 12.28
    * - comparator
      - 75
-     - 50.78
-     - 61.91
-     - 43.21
+     - 76.39
+     - 103.23
+     - 59.29
    * - threshold generator with hold ladder
      - 20
-     - 10.93
-     - 10.97
+     - 10.94
+     - 10.96
      - 9.72
    * - reference switch, select gates and output
      - 20
-     - 0.73
-     - 0.96
-     - 0.55
+     - 0.66
+     - 0.77
+     - 0.52
    * - total
      - 215
-     - 157.21
-     - 181.88
-     - 135.83
+     - 168.73
+     - 207.86
+     - 138.99
 
 Each branch has its own 0 V source in a copy of the top cell made by
 ``python3 blocks/calosc/study/loop.py supply``, and its current is averaged
 over three whole periods after 1 µs, on the headers of the run named in
-Results and in its compatibility mode. The charging mirror and pump draw 76.4 µA at ff_hot_3v6_high against
-the 50 µA of the plan's table, because both pump currents run all the time and
-one of them is dumped to a rail (``jelcal:supply_branches``). The comparator
-draws 61.9 µA there against 75 µA, and the total, 181.9 µA, is under the
-215 µA budget. The supply_current row (at most 250 µA) reads 182.6 µA at worst
-over the eleven locked corners (Results).
+Results and in its compatibility mode. Two branches draw more than the
+plan's table gives them at ff_hot_3v6_high (``jelcal:supply_branches``). The
+charging mirror and pump draw 61.3 µA against 50 µA, because both pump
+currents run all the time and one of them is dumped through its diode. The
+comparator draws 103.2 µA against 75 µA, and 76.4 µA at tt: its first
+inverter sits at its trip point and draws a current that no bias sets
+(Comparator), so the architecture's bounded current for every stage does not
+hold there. That branch grows by 1.35 times from tt to ff_hot_3v6_high, far
+from the fifteenfold of an inverter at a first stage's resting level, because
+the feedback gate sets the inverter's input at the inverter's own trip point
+and not at another stage's level. The
+total, 207.9 µA, is under the 215 µA budget, and the supply_current row (at
+most 250 µA) reads 208.8 µA at worst over the eleven locked corners
+(Results); on the leaf-extracted netlist it reads 211.5 µA (Loop after leaf
+extraction).
 
 Loop delay
 ----------
@@ -301,13 +308,15 @@ The ratio error from the loop delay comes from the part of the delay that
 does not scale with the capacitor. The oscillator's own periods give it: at
 one corner, T_MIM = 2 (mim · τ + 2 t_d) is a straight line in mim, and its
 intercept is four loop delays. The waveforms also give, for each reversal,
-the time from the sense node crossing the threshold to the edge of ``osc``.
-That time includes the comparator's trip offset, which is the same in both
-modes and cancels in the ratio, so only its change with the slope counts.
-Both figures come from ``python3 blocks/calosc/study/loop.py --corner CORNER
-delay`` on the ``osc`` waveforms of the run named in Results.
+the time from the sense node's crossing of the threshold, at the threshold's
+level at that moment, to the turn of the selected capacitor's voltage, where
+lines fitted to the ramps each side of it meet. That time includes the
+comparator's trip offset, which is the same in both modes and cancels in the
+ratio, so only its change with the slope counts. Both figures come from
+``python3 blocks/calosc/study/loop.py --corner CORNER delay`` on the ``osc``
+waveforms of the run named in Results.
 
-.. list-table:: Loop delay per threshold from T_MIM at the three MIM points
+.. list-table:: Loop delay per threshold from T_MIM at the three MIM points, schematic
    :header-rows: 1
 
    * - Corner
@@ -315,98 +324,49 @@ delay`` on the ``osc`` waveforms of the run named in Results.
      - MOS half period without delay (ns)
      - Ratio error from the delay alone at k = 0.742 (%)
    * - ss_hot_3v0_low
-     - 1.57
-     - 57.86
-     - 1.79
+     - 0.758
+     - 62.09
+     - 0.83
    * - fs_hot_3v0_low
-     - 1.52
-     - 53.19
-     - 1.88
+     - 0.797
+     - 56.11
+     - 0.96
 
-.. list-table:: Delay from the sense node's crossing to the edge of osc at ss_hot_3v0_low
+.. list-table:: Delay from the sense node's crossing to the turn of the capacitor's voltage, schematic (ns)
    :header-rows: 1
 
    * - Point
      - Mode
-     - Slope (mV/ns)
-     - Upper threshold (ns)
-     - Lower threshold (ns)
+     - ss_hot_3v0_low, upper and lower
+     - fs_hot_3v0_low, upper and lower
    * - mim 0.85
      - MIM
-     - 4.37 and 4.69
-     - 2.27
-     - 2.77
+     - 1.133, 1.165
+     - 1.711, 0.118
    * - mim 0.85
      - MOS
-     - 3.23 and 3.47
-     - 2.38
-     - 3.07
+     - 1.370, 1.200
+     - 2.037, -0.153
    * - mim 1.15
      - MIM
-     - 3.23 and 3.47
-     - 2.37
-     - 3.07
+     - 1.350, 1.223
+     - 2.020, -0.132
 
-These delays take the threshold at the edge of ``osc``, after the reference
-switch has kicked it by a few millivolts, which puts the lower threshold's
-figures 0.37 ns to 0.50 ns late and the upper threshold's 0.08 ns to 0.12 ns
-(Comparator delay). The same part of the study now also takes the threshold
-at the crossing, and the fitted delay below comes from the periods alone.
+At fs_hot_3v0_low the comparator trips about 3 mV above both thresholds,
+which adds about 1.1 ns at the upper threshold and takes about 1 ns from the
+lower one; the offset moves both alike and cancels in the ratio. The delays of the two
+modes differ by at most 0.33 ns, and from them alone the study puts the ratio
+error at mim = 0.85 at 0.97 % (ss_hot_3v0_low) and 1.12 % (fs_hot_3v0_low).
 
-The delay is 1.26 times the 1.25 ns budget of findings R1 and U2, and alone
-gives 1.79 % to 1.88 % of ratio error at k = 0.742, against the 1.8 % line of
-the budget (``jelcal:loop_delay``). It read 1.53 ns at ss_hot_3v0_low and
-1.49 ns at fs_hot_3v0_low in the run of ca3dd69. At ss_hot_3v0_low the same
-fit on the present tree gives 1.552 ns with the ``osc`` deck's former trtol
-and 1.566 ns with trtol = 3 (``osc`` bench at the three MIM points, run beside
-this document), so the tighter step control adds 0.014 ns and the new threshold
-ladders the rest. With two comparators and the NAND latch it
-was 2.75 ns at ss_hot_3v0_low and gave 4.39 % (CI run of 5e8ebb7).
-
-The loop was changed in steps, each run through the ``osc`` bench at
-ss_hot_3v0_low with mim = 0.85 and 1.15 on the working tree, with the fit
-above taken from the two MIM periods. These trials are not in the repository
-and were not rerun. A ramp bench of the loop without its capacitors (the
-sense node driven at 4 mV/ns and 6 mV/ns, the pump node held by a source)
-served to find where the delay lies; with an ideal comparator its logic and
-steering gave 0.4 ns to 0.6 ns of effective delay.
-
-.. list-table:: Loop delay trials at ss_hot_3v0_low
-   :header-rows: 1
-
-   * - Loop
-     - t_d (ns)
-     - Supply at ss_hot_3v0_low, mim 0.85 (µA)
-   * - two comparators and the NAND latch (0a9f216)
-     - 2.75
-     - 184.0
-   * - one comparator of the old design (armed current) with a switched
-       reference and four inverters
-     - 2.47 (1.88 upper, 3.41 lower)
-     - 143.5
-   * - diode-loaded input pair and a twofold to fourfold mirrored output
-       stage, 22 µA to 33 µA of tail current, four inverters
-     - 1.49 to 1.72
-     - 185.7 to 246.7
-   * - the same with a diode-loaded preamplifier ahead
-     - no gain on the ramp bench (1.88 ns to 1.95 ns against 1.83 ns)
-     -
-   * - larger inverters after the comparator (1 µm to 3 µm nfets)
-     - 1.75 to 2.06, slower than the smallest
-     -
-   * - two inverters after the comparator, reference switch on the first
-     - chatter at about 1 ns after each decision
-     -
-   * - steering on the comparator output, dump switches one inverter later
-       (present)
-     - 1.36 with 44 µA of tail, 1.45 to 1.48 with 33 µA, 1.52 with 22 µA
-     - 172.8 to 222.8
-
-The delay does not fall much with the comparator's current: 44 µA of tail
-bought 0.16 ns over 22 µA for 50 µA more supply. Larger inverters after
-the comparator made the loop slower, since they load the comparator's output
-node, which is the one node that slews. The present design takes the 22 µA
-tail (two I_REF units) for its current, so the loop delay stays open.
+On the schematic the fitted delay is 0.76 ns to 0.80 ns, inside the 1.25 ns
+budget of findings R1 and U2. After leaf extraction it is 2.2 ns to 2.3 ns,
+over the 2.0 ns target of that netlist (Loop after leaf extraction), so
+``jelcal:loop_delay`` stays open. The comparator's output stage drives the
+reference switch from ``lo``, one inverter after ``hi``: driven from the
+comparator's first inverter, which reverses the order in which the switch's
+gates turn, the loop chattered at about 1 ns after each decision in an
+earlier trial of two inverters. Earlier loops and their delays are in the
+repository's history.
 
 Loop after leaf extraction
 --------------------------
@@ -697,19 +657,21 @@ the window, C(v) from an AC sweep of the reference and the delays from the
    * - mean C over the window
      - 10.1689 pF
    * - I_up, I_down
-     - 29.883 µA, 31.392 µA
+     - 27.004 µA, 30.279 µA
    * - t_upper, t_lower
-     - 4.37 ns, 0.84 ns
+     - 2.695 ns, -0.999 ns
    * - period from the equation
-     - 148.51 ns
+     - 151.50 ns
    * - period from the transient
-     - 146.15 ns (+1.61 %)
+     - 152.12 ns (equation -0.41 %)
 
-The delays here are the whole time from the crossing of the threshold to the
-edge of ``osc``, the comparator's trip offset included, so they widen the
-window alike in both modes. The equation leaves out the 0.039 pF on the pump
-and sense nodes (0.39 %) and the charge that the steering switches move at
-each reversal.
+The delays here run from the sense node's crossing of each threshold to the
+turn of ``cmos``, the comparator's trip offset included, so they move the
+window alike in both modes. The equation leaves out the 0.041 pF on the pump
+and sense nodes (0.41 %) and the charge that the steering switches move at
+each reversal. With the overshoots past each threshold over the slopes each
+side of the turn in place of 2 (t_upper + t_lower), it gives 151.26 ns
+(-0.57 %).
 
 Ratio budget
 ------------
@@ -723,8 +685,9 @@ Ratio budget
      - Source
    * - loop delay, both thresholds
      - 1.8
-     - 1.88 at fs_hot_3v0_low (1.79 at ss_hot_3v0_low)
-     - Loop delay
+     - 0.96 at fs_hot_3v0_low (0.83 at ss_hot_3v0_low) on the schematic;
+       about 2.8 after leaf extraction, scaled from its fitted 2.35 ns
+     - Loop delay; Loop after leaf extraction
    * - MOS reference over the window
      - 0.9
      - -0.87 to +0.68
@@ -732,19 +695,20 @@ Ratio budget
        locked; inside the schematic figures
    * - parasitic on the shared nodes
      - 0.5
-     - 0.14 (0.039 pF)
-     - ``loop.py nodes``, schematic devices only
-   * - mismatch, 40 samples at the fastest corner
+     - 0.14 (0.041 pF) on the schematic, 0.31 (0.091 pF) with the leaf
+       cells extracted
+     - ``loop.py nodes``
+   * - mismatch, 40 samples at the fastest corners
      - 1.0
-     - 0.18 (3 sigma of 0.059 at ss_hot_3v0_low; 0.041 at tt)
-     - ratio_error_mc_fastest and ratio_error_mc, mim = 0.85
+     - 0.69 (3 sigma of 0.23 at ss_hot_3v0_low; 0.03 at fs_hot_3v0_low)
+     - ratio_error_mc_fastest, mim = 0.85
    * - count quantization
      - 0.3
-     - 0.076 at the fastest point, 0.125 at the slowest
+     - 0.079 at the fastest point, 0.133 at the slowest
      - ratio_error_pct
    * - residual offset at tt
      - 0.3
-     - 1.15 on the schematic, of which 1.26 is the reference's sizing on
+     - 1.16 on the schematic, of which 1.26 is the reference's sizing on
        extracted values (-0.02 extracted, Circuit)
      - tt, mim = 1.0, less its quantization term
    * - top-plate wiring of the MIM array
@@ -753,28 +717,31 @@ Ratio budget
      - primitives run; not in the schematic
    * - total
      - 5.55
-     - 2.76 simulated (sf_cold_3v0_high, mim = 1.15); about 3.6 at
-       fs_hot_3v0_low, mim = 0.85, without the sizing offset and with the
-       wiring term
+     - 2.83 on the schematic (ss_cold_3v0_high, mim = 1.15); 4.27 with the
+       leaf cells and arrays extracted (fs_hot_3v0_low, mim = 0.85)
      - ratio_error
 
 The shared-node capacitance is measured with both arrays taken out of a copy
-of the top cell, by an AC source on the pump node at 0.625 vdd. It has not been
-compared with a second simulation or a hand sum of the devices on those
-nodes. The extracted value follows with the layout.
+of the top cell, by an AC source on the pump node at 0.625 vdd. On the
+leaf-extracted netlist it is checked against the loop itself (Pump). Its
+share of the ratio error is C_p (1 / k - 1) / C_MOS, with C_MOS = 10.17 pF.
+
+The mismatch part counts the fast corners of the budget. At tt the 40 locked
+samples spread more: 0.23 % to 2.26 %, with a standard deviation of 0.59 %
+(Mismatch at the fastest corner).
 
 The wiring term of finding R12 is 2.2 % of the MIM device in the extracted
 array, against 1.6 % estimated. Because the reference is sized to the
 extracted array at tt, it adds w (1 - k) / (k (1 + w)) with w = 0.022, that
 is 0.75 % at k = 0.742, in the same direction as the delay term. On the
-schematic fs_hot_3v0_low at mim = 0.85 reads 1.61 %, because the reference's
-sizing offset of 1.26 % lowers the estimate there, which reads high. With
-the offset gone and the wiring term added, as in the extracted arrays, that
-point would reach about 3.6 % before the layout's shared-node capacitance and
-extra loop delay, which leaves 2.4 % of the 6 % limit for them. The plan
-holds the schematic to 4 % at every locked point and at every point of the
-grid (finding T5), and it reads 2.76 % and 1.81 % at worst (Results, Corner
-grid).
+schematic fs_hot_3v0_low at mim = 0.85 reads 0.68 %, because the reference's
+sizing offset of 1.26 % lowers the estimate there, which reads high. The
+leaf-extracted netlist holds the extracted arrays, so it has neither that
+offset nor a missing wiring term, and the same point reads 4.27 % there
+before the block's own wires, which leaves 1.7 points of the 6 % limit for
+them. The plan holds the schematic to 4 % at every locked point and at every
+point of the grid (finding T5), and it reads 2.83 % at the locked points and 20.50 % on the grid at worst
+(Results, Corner grid), but for one grid point.
 
 Mode change
 -----------
@@ -1020,13 +987,15 @@ bench skips three periods in each mode (Benches).
 Results
 -------
 
-Every figure of this section comes from ``signoff run signoff/calosc.toml -j
-7`` on the schematic of commit 50a4cec (the ten locked corners and
-fs_hot_3v0_low, MIM points 0.85, 1.0 and 1.15, 40 mismatch samples at tt and
-at ss_hot_3v0_low, and both faults), with the 3 × 3 MOS reference, the
-threshold ladders of 31 devices and the ``osc`` bench that skips three
-periods with trtol = 3. The MOS window drift is the only figure taken from
-another run (calibration arithmetic).
+Every figure of this section comes from ``signoff run signoff/calosc.toml``
+on the schematic of commit 9a13cec, whose design is that of c78f18c (the ten
+locked corners and fs_hot_3v0_low, MIM points 0.85, 1.0 and 1.15, 40
+mismatch samples at tt, ss_hot_3v0_low and fs_hot_3v0_low, and both faults),
+with the comparator of the column builder and the pump with half-unit
+reference legs. The MOS window drift is the only figure taken from another
+run (calibration arithmetic). The tables of the 33 points and of the
+doubled-mirror fault are written by ``python3 blocks/calosc/study/points.py
+points`` and ``points.py fault`` from that run's folder.
 
 .. list-table:: Rows on the schematic
    :header-rows: 1
@@ -1037,40 +1006,42 @@ another run (calibration arithmetic).
      - Where
    * - ratio_error
      - ≤ 6 %
-     - 2.76 %
-     - sf_cold_3v0_high, mim = 1.15
+     - 2.83 %
+     - ss_cold_3v0_high, mim = 1.15
    * - ratio_error_mc (40 samples)
      - ≤ 6 %
-     - 0.61 % (0.45 % to 0.61 %)
+     - 2.26 % (0.23 % to 2.26 %)
      - tt, mim = 0.85
-   * - ratio_error_mc_fastest (40 samples)
+   * - ratio_error_mc_fastest (40 samples at each corner)
      - ≤ 6 %
-     - 1.67 % (1.42 % to 1.67 %)
+     - 0.92 % (0.16 % to 0.92 % at ss_hot_3v0_low, 0.61 % to 0.75 % at
+       fs_hot_3v0_low)
      - ss_hot_3v0_low, mim = 0.85
-   * - max_frequency_mc_fastest (40 samples)
+   * - max_frequency_mc_fastest (40 samples at each corner)
      - ≤ 16 MHz
-     - 11.77 MHz (9.75 MHz to 11.77 MHz)
-     - ss_hot_3v0_low, mim = 0.85
+     - 12.63 MHz (10.14 MHz to 12.63 MHz at fs_hot_3v0_low, 9.22 MHz to
+       11.50 MHz at ss_hot_3v0_low)
+     - fs_hot_3v0_low, mim = 0.85
    * - mos_nonlinearity
      - ≤ 1 %
-     - 0.0051 %
+     - 0.0049 %
      - ss_hot_3v0_low, mim = 1.15
    * - max_frequency
      - ≤ 16 MHz
-     - 11.82 MHz
+     - 11.63 MHz
      - fs_hot_3v0_low, mim = 0.85
    * - startup
      - ≤ 20 µs
-     - 4.23 µs
-     - fs_hot_3v0_low, mim = 1.0
+     - 4.31 µs
+     - fs_hot_3v0_low, mim = 0.85
    * - supply_current
      - ≤ 250 µA
-     - 182.6 µA
-     - fs_hot_3v6_low, mim = 0.85
+     - 208.8 µA
+     - ff_hot_3v6_high, mim = 0.85
    * - ratio_error_5pct (stretch)
      - ≤ 5 %
-     - 2.76 %
-     - sf_cold_3v0_high, mim = 1.15
+     - 2.83 %
+     - ss_cold_3v0_high, mim = 1.15
    * - ratio_error_5pct_yield (stretch)
      - ≥ 0.96
      - 1.00 (40 of 40)
@@ -1080,43 +1051,45 @@ another run (calibration arithmetic).
      - no layout
      -
 
-Every row is met on the schematic, the stretch rows too. The targets of the
-plan for this design (architecture, Budgets; findings U1 to U3) are met as
-well, but for the loop delay. The worst point is now sf_cold_3v0_high at
-mim = 1.15, where the estimate reads low, rather than the fast hot corners at
-mim = 0.85, where it reads high. The 3 × 3 MOS reference is sized on
-extracted values and so stands 1.26 % above the MIM array on the schematic,
-which lowers every estimate by about that much (Circuit).
+Every row is met on the schematic, the stretch rows too, and both faults are
+caught (Planted faults). The worst point is ss_cold_3v0_high at mim = 1.15,
+where the estimate reads low: the 3 × 3 MOS reference is sized on extracted
+values and so stands 1.26 % above the MIM array on the schematic, which
+lowers every estimate by about that much (Circuit). The design's targets were
+set on the leaf-extracted netlist, where they are judged (Loop after leaf
+extraction); on the schematic the run reads:
 
-.. list-table:: Targets of the switched-reference design on the schematic
+.. list-table:: Targets of the present design, on the schematic
    :header-rows: 1
 
    * - Target
      - Found
    * - ratio error ≤ 4.0 % at the 33 locked points and the 135 grid corners
-       (mim = 0.85)
-     - 2.76 % (sf_cold_3v0_high, mim = 1.15) and 1.81 % (sf_cold_3v6_high)
-   * - fastest point between 11 MHz and 13.6 MHz
-     - 11.82 MHz (fs_hot_3v0_low, mim = 0.85)
+       (mim = 0.85 and 1.15)
+     - 2.83 % (ss_cold_3v0_high, mim = 1.15); grid 20.50 % at mim = 0.85
+       (ss_room_3v0_high, a chatter), missed, and 3.37 % next; 2.88 % at
+       mim = 1.15 (Corner grid)
+   * - loop delay ≤ 1.25 ns at ss_hot_3v0_low and fs_hot_3v0_low (findings
+       R1 and U2)
+     - 0.76 ns and 0.80 ns
    * - charging mirror doubled ≥ 17.6 MHz at the fastest point
-     - 22.23 MHz
-   * - loop delay ≤ 1.25 ns at ss_hot_3v0_low and fs_hot_3v0_low
-     - 1.57 ns and 1.52 ns, missed (``jelcal:loop_delay``)
+     - 23.08 MHz
    * - period's standard deviation ≤ 4.5 % over the 40 samples at
-       ss_hot_3v0_low
-     - 4.26 % (MIM) and 4.31 % (MOS) (Mismatch at the fastest corner)
-   * - frequency ≤ 15 MHz over those samples
-     - 11.77 MHz
+       ss_hot_3v0_low (finding U3)
+     - 5.07 % (MIM) and 4.89 % (MOS), missed (Mismatch at the fastest
+       corner)
+   * - frequency ≤ 15 MHz over the samples at both fast corners
+     - 12.63 MHz
    * - ratio error ≤ 4.5 % over those samples
-     - 1.67 %
+     - 0.92 %
    * - ratio error ≤ 3 % over the 40 samples at tt
-     - 0.61 %
+     - 2.26 %
    * - supply current ≤ 215 µA
-     - 182.6 µA
+     - 208.8 µA
    * - start-up ≤ 10 µs
-     - 4.23 µs
+     - 4.31 µs
 
-.. list-table:: The 33 points on the schematic
+.. list-table:: The 33 locked points
    :header-rows: 1
 
    * - Corner
@@ -1131,434 +1104,456 @@ which lowers every estimate by about that much (Circuit).
      - Start-up (µs)
    * - tt
      - 0.85
-     - 8.08
-     - 6.84
-     - 0.8465
+     - 7.76
+     - 6.57
+     - 0.8475
      - 0.8500
-     - 0.52
-     - 1.925 to 2.143
-     - 157.5
-     - 1.80
+     - 0.40
+     - 1.927 to 2.140
+     - 169.0
+     - 1.76
    * - tt
      - 1.0
-     - 6.92
-     - 6.84
-     - 0.9885
+     - 6.65
+     - 6.57
+     - 0.9884
      - 1.0000
-     - 1.27
-     - 1.925 to 2.143
-     - 157.3
-     - 1.83
+     - 1.28
+     - 1.927 to 2.139
+     - 168.7
+     - 1.78
    * - tt
      - 1.15
-     - 6.05
-     - 6.84
-     - 1.1303
+     - 5.74
+     - 6.57
+     - 1.1459
      - 1.1500
-     - 1.83
-     - 1.925 to 2.143
-     - 157.1
-     - 1.73
+     - 0.48
+     - 1.927 to 2.140
+     - 169.3
+     - 1.78
    * - ss_cold_3v0_high
      - 0.85
-     - 7.63
-     - 7.29
-     - 0.9557
+     - 7.14
+     - 6.82
+     - 0.9553
      - 0.9675
-     - 1.33
-     - 1.900 to 2.075
-     - 136.0
-     - 1.58
-   * - ss_cold_3v0_high
-     - 1.0
-     - 6.53
-     - 7.29
-     - 1.1158
-     - 1.1383
-     - 2.09
-     - 1.900 to 2.075
-     - 135.8
-     - 1.63
-   * - ss_cold_3v0_high
-     - 1.15
-     - 5.71
-     - 7.29
-     - 1.2757
-     - 1.3090
-     - 2.67
-     - 1.900 to 2.075
-     - 135.7
-     - 1.57
-   * - ss_hot_3v6_low
-     - 0.85
-     - 9.55
-     - 7.13
-     - 0.7466
-     - 0.7409
-     - 0.87
-     - 2.036 to 2.280
-     - 182.4
-     - 3.00
-   * - ss_hot_3v6_low
-     - 1.0
-     - 8.19
-     - 7.13
-     - 0.8707
-     - 0.8716
-     - 0.21
-     - 2.036 to 2.280
-     - 182.1
-     - 3.01
-   * - ss_hot_3v6_low
-     - 1.15
-     - 7.17
-     - 7.13
-     - 0.9946
-     - 1.0024
-     - 0.89
-     - 2.036 to 2.280
-     - 181.8
-     - 3.13
-   * - ff_hot_3v0_low
-     - 0.85
-     - 11.17
-     - 8.37
-     - 0.7493
-     - 0.7409
-     - 1.22
-     - 1.727 to 1.928
-     - 173.8
-     - 3.58
-   * - ff_hot_3v0_low
-     - 1.0
-     - 9.58
-     - 8.37
-     - 0.8736
-     - 0.8716
-     - 0.31
-     - 1.728 to 1.928
-     - 173.5
-     - 3.62
-   * - ff_hot_3v0_low
-     - 1.15
-     - 8.39
-     - 8.37
-     - 0.9976
-     - 1.0024
-     - 0.57
-     - 1.728 to 1.928
-     - 173.3
-     - 3.65
-   * - ff_cold_3v0_low
-     - 0.85
-     - 9.39
-     - 6.95
-     - 0.7407
-     - 0.7409
-     - 0.12
-     - 1.854 to 2.035
-     - 134.4
-     - 1.57
-   * - ff_cold_3v0_low
-     - 1.0
-     - 8.05
-     - 6.95
-     - 0.8642
-     - 0.8716
-     - 0.96
-     - 1.854 to 2.035
-     - 134.2
-     - 1.64
-   * - ff_cold_3v0_low
-     - 1.15
-     - 7.04
-     - 6.95
-     - 0.9874
-     - 1.0024
-     - 1.60
-     - 1.854 to 2.035
-     - 134.0
-     - 1.62
-   * - ff_cold_3v6_low
-     - 0.85
-     - 7.55
-     - 5.56
-     - 0.7367
-     - 0.7409
-     - 0.69
-     - 2.092 to 2.326
-     - 145.4
-     - 1.51
-   * - ff_cold_3v6_low
-     - 1.0
-     - 6.46
-     - 5.56
-     - 0.8607
-     - 0.8716
-     - 1.38
-     - 2.092 to 2.326
-     - 145.2
-     - 1.57
-   * - ff_cold_3v6_low
-     - 1.15
-     - 5.65
-     - 5.56
-     - 0.9846
-     - 1.0024
-     - 1.91
-     - 2.092 to 2.326
-     - 144.9
-     - 1.60
-   * - ff_hot_3v6_high
-     - 0.85
-     - 7.53
-     - 7.22
-     - 0.9601
-     - 0.9675
-     - 0.88
-     - 2.044 to 2.281
-     - 182.5
-     - 3.08
-   * - ff_hot_3v6_high
-     - 1.0
-     - 6.44
-     - 7.22
-     - 1.1218
-     - 1.1383
+     - 1.37
+     - 1.902 to 2.074
+     - 139.3
      - 1.56
-     - 2.044 to 2.281
-     - 182.1
-     - 3.07
+   * - ss_cold_3v0_high
+     - 1.0
+     - 6.10
+     - 6.82
+     - 1.1169
+     - 1.1383
+     - 2.00
+     - 1.902 to 2.074
+     - 139.0
+     - 1.64
+   * - ss_cold_3v0_high
+     - 1.15
+     - 5.35
+     - 6.82
+     - 1.2737
+     - 1.3090
+     - 2.83
+     - 1.902 to 2.074
+     - 139.0
+     - 1.52
+   * - ss_hot_3v6_low
+     - 0.85
+     - 9.19
+     - 6.83
+     - 0.7430
+     - 0.7409
+     - 0.38
+     - 2.039 to 2.277
+     - 190.3
+     - 3.12
+   * - ss_hot_3v6_low
+     - 1.0
+     - 7.86
+     - 6.83
+     - 0.8686
+     - 0.8716
+     - 0.46
+     - 2.039 to 2.277
+     - 189.8
+     - 3.06
+   * - ss_hot_3v6_low
+     - 1.15
+     - 6.87
+     - 6.83
+     - 0.9944
+     - 1.0024
+     - 0.91
+     - 2.039 to 2.277
+     - 189.4
+     - 3.05
+   * - ff_hot_3v0_low
+     - 0.85
+     - 10.84
+     - 8.09
+     - 0.7461
+     - 0.7409
+     - 0.79
+     - 1.730 to 1.926
+     - 180.6
+     - 3.61
+   * - ff_hot_3v0_low
+     - 1.0
+     - 9.27
+     - 8.09
+     - 0.8719
+     - 0.8716
+     - 0.13
+     - 1.730 to 1.926
+     - 180.0
+     - 3.63
+   * - ff_hot_3v0_low
+     - 1.15
+     - 8.11
+     - 8.09
+     - 0.9975
+     - 1.0024
+     - 0.58
+     - 1.730 to 1.926
+     - 179.6
+     - 3.68
+   * - ff_cold_3v0_low
+     - 0.85
+     - 9.04
+     - 6.69
+     - 0.7397
+     - 0.7409
+     - 0.26
+     - 1.856 to 2.032
+     - 148.6
+     - 1.60
+   * - ff_cold_3v0_low
+     - 1.0
+     - 7.74
+     - 6.68
+     - 0.8631
+     - 0.8716
+     - 1.08
+     - 1.856 to 2.032
+     - 148.2
+     - 1.66
+   * - ff_cold_3v0_low
+     - 1.15
+     - 6.77
+     - 6.68
+     - 0.9871
+     - 1.0024
+     - 1.64
+     - 1.856 to 2.032
+     - 148.0
+     - 1.65
+   * - ff_cold_3v6_low
+     - 0.85
+     - 7.18
+     - 5.27
+     - 0.7332
+     - 0.7409
+     - 1.16
+     - 2.094 to 2.324
+     - 191.8
+     - 1.60
+   * - ff_cold_3v6_low
+     - 1.0
+     - 6.13
+     - 5.27
+     - 0.8591
+     - 0.8716
+     - 1.57
+     - 2.094 to 2.324
+     - 191.3
+     - 1.63
+   * - ff_cold_3v6_low
+     - 1.15
+     - 5.35
+     - 5.27
+     - 0.9845
+     - 1.0024
+     - 1.93
+     - 2.094 to 2.324
+     - 190.8
+     - 1.53
+   * - ff_hot_3v6_high
+     - 0.85
+     - 7.26
+     - 6.97
+     - 0.9594
+     - 0.9675
+     - 0.95
+     - 2.046 to 2.280
+     - 208.8
+     - 3.05
+   * - ff_hot_3v6_high
+     - 1.0
+     - 6.20
+     - 6.97
+     - 1.1239
+     - 1.1383
+     - 1.38
+     - 2.046 to 2.280
+     - 208.2
+     - 3.03
    * - ff_hot_3v6_high
      - 1.15
-     - 5.63
-     - 7.22
-     - 1.2833
+     - 5.41
+     - 6.97
+     - 1.2882
      - 1.3090
-     - 2.09
-     - 2.044 to 2.281
-     - 182.0
-     - 3.06
+     - 1.71
+     - 2.046 to 2.280
+     - 208.2
+     - 3.00
    * - sf_cold_3v0_high
      - 0.85
-     - 7.43
-     - 7.09
-     - 0.9543
+     - 7.03
+     - 6.70
+     - 0.9534
      - 0.9675
-     - 1.48
-     - 1.927 to 2.098
-     - 131.3
+     - 1.58
+     - 1.928 to 2.097
+     - 143.1
      - 1.67
    * - sf_cold_3v0_high
      - 1.0
-     - 6.36
-     - 7.09
-     - 1.1145
+     - 6.00
+     - 6.70
+     - 1.1160
      - 1.1383
-     - 2.21
-     - 1.927 to 2.098
-     - 131.1
-     - 1.63
+     - 2.08
+     - 1.928 to 2.097
+     - 142.8
+     - 1.70
    * - sf_cold_3v0_high
      - 1.15
-     - 5.56
-     - 7.09
-     - 1.2746
+     - 5.24
+     - 6.70
+     - 1.2787
      - 1.3090
-     - 2.76
-     - 1.927 to 2.098
-     - 131.0
-     - 1.64
+     - 2.45
+     - 1.928 to 2.097
+     - 142.8
+     - 1.70
    * - ss_hot_3v0_low
      - 0.85
-     - 10.91
-     - 8.20
-     - 0.7517
+     - 10.56
+     - 7.86
+     - 0.7445
      - 0.7409
-     - 1.55
-     - 1.734 to 1.938
-     - 172.4
-     - 3.38
+     - 0.57
+     - 1.737 to 1.936
+     - 169.9
+     - 3.45
    * - ss_hot_3v0_low
      - 1.0
-     - 9.36
-     - 8.20
-     - 0.8755
+     - 9.01
+     - 7.86
+     - 0.8727
      - 0.8716
-     - 0.54
-     - 1.734 to 1.938
-     - 172.2
-     - 3.34
+     - 0.21
+     - 1.737 to 1.936
+     - 169.3
+     - 3.47
    * - ss_hot_3v0_low
      - 1.15
-     - 8.21
-     - 8.20
-     - 0.9990
-     - 1.0024
-     - 0.43
-     - 1.734 to 1.938
-     - 172.0
-     - 3.46
-   * - fs_hot_3v0_low
-     - 0.85
-     - 11.82
-     - 8.89
-     - 0.7522
-     - 0.7409
-     - 1.61
-     - 1.764 to 1.953
-     - 173.5
-     - 4.21
-   * - fs_hot_3v0_low
-     - 1.0
-     - 10.16
-     - 8.89
-     - 0.8756
-     - 0.8716
-     - 0.54
-     - 1.764 to 1.953
-     - 173.2
-     - 4.23
-   * - fs_hot_3v0_low
-     - 1.15
-     - 8.90
-     - 8.89
-     - 0.9987
+     - 7.87
+     - 7.86
+     - 0.9989
      - 1.0024
      - 0.45
-     - 1.764 to 1.954
-     - 173.0
-     - 4.22
+     - 1.737 to 1.936
+     - 168.9
+     - 3.47
+   * - fs_hot_3v0_low
+     - 0.85
+     - 11.62
+     - 8.66
+     - 0.7453
+     - 0.7409
+     - 0.68
+     - 1.767 to 1.950
+     - 172.9
+     - 4.31
+   * - fs_hot_3v0_low
+     - 1.0
+     - 9.93
+     - 8.66
+     - 0.8722
+     - 0.8716
+     - 0.15
+     - 1.767 to 1.950
+     - 172.4
+     - 4.30
+   * - fs_hot_3v0_low
+     - 1.15
+     - 8.68
+     - 8.66
+     - 0.9986
+     - 1.0024
+     - 0.46
+     - 1.767 to 1.950
+     - 172.1
+     - 4.30
    * - fs_hot_3v6_low
      - 0.85
-     - 10.21
-     - 7.63
-     - 0.7468
+     - 9.91
+     - 7.33
+     - 0.7400
      - 0.7409
-     - 0.89
-     - 2.084 to 2.310
-     - 182.6
-     - 3.23
+     - 0.21
+     - 2.086 to 2.308
+     - 197.1
+     - 3.28
    * - fs_hot_3v6_low
      - 1.0
-     - 8.76
-     - 7.63
-     - 0.8705
+     - 8.46
+     - 7.33
+     - 0.8673
      - 0.8716
-     - 0.22
-     - 2.084 to 2.310
-     - 182.3
-     - 3.24
+     - 0.59
+     - 2.086 to 2.308
+     - 196.4
+     - 3.26
    * - fs_hot_3v6_low
      - 1.15
-     - 7.67
-     - 7.63
-     - 0.9940
+     - 7.38
+     - 7.33
+     - 0.9939
      - 1.0024
-     - 0.93
-     - 2.084 to 2.310
-     - 182.0
-     - 3.32
+     - 0.95
+     - 2.086 to 2.308
+     - 195.8
+     - 3.29
 
 The start-up time is the time from ``en`` rising to the first edge after
 which every period lies within 2 % of the settled period. The threshold
-ladders settle slowest at 125 °C, which gives the 3.0 µs to 4.2 µs of the hot
+ladders settle slowest at 125 °C, which gives the 3.0 µs to 4.3 µs of the hot
 corners, against 1.5 µs to 1.8 µs elsewhere.
 
 Mismatch at the fastest corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With two comparators the window's spread at ss_hot_3v0_low was the two
-comparators' offsets, 21 mV or 14.7 % over 40 samples of a new seed (finding
-U1). With one comparator the window comes from the ladder alone, and
-``python3 blocks/calosc/study/loop.py spread`` on the 40 locked samples of
-the run named in Results gives:
+With one comparator the window comes from the ladder alone, and ``python3
+blocks/calosc/study/loop.py --corner CORNER spread`` on the 40 locked samples
+of the run named in Results gives:
 
-.. list-table:: Spread over the 40 locked samples at ss_hot_3v0_low, mim = 0.85
+.. list-table:: Spread over the 40 locked samples, mim = 0.85 (standard deviation, % of the mean)
    :header-rows: 1
 
    * - Figure
-     - Standard deviation (% of the mean)
+     - ss_hot_3v0_low
+     - fs_hot_3v0_low
    * - MIM period
-     - 4.26
+     - 5.07
+     - 4.98
    * - MOS period
-     - 4.31
+     - 4.89
+     - 4.99
    * - window on ``cmos`` (high less low)
-     - 0.42
+     - 0.37
+     - 0.31
    * - the rest, sqrt(sd_T² - sd_window²), taken as the pump current's share
-     - 4.24 (MIM), 4.29 (MOS)
+     - 5.06 (MIM), 4.87 (MOS)
+     - 4.97 (MIM), 4.98 (MOS)
 
-The period's spread meets the 4.5 % of finding U3 and is now almost all pump
-current, which is common to both modes and leaves the ratio. It comes from
-the pump's bias source and its mirrors; the bias source's own study, which was
-not rerun, gave 4.1 % of I_REF at tt.
+The period's spread is almost all pump current, which is common to both
+modes and leaves the ratio. It is over the 4.5 % of finding U3
+(``jelcal:period_spread``): the pump's reference legs run at half a unit
+(Pump), which saves an I_REF unit of supply and raises the mirrors' share of
+the spread. The frequency it guards stays far from its limit, 12.63 MHz at
+most over the 40 samples at fs_hot_3v0_low against the 15 MHz target and the
+16 MHz row.
 
-Two further draws were run with ``signoff sim signoff/calosc.toml osc
---samples 40 --at mim=0.85`` on the schematic of 50a4cec: a new seed at ss_hot_3v0_low
-(``--corner ss_hot_3v0_low --seed 11``) and the locked draw at
-fs_hot_3v0_low (``--corner fs_hot_3v0_low``), the fastest locked corner of
-this design (Corner grid). Every sample of the three draws meets every row.
-
-.. list-table:: 40-sample draws at mim = 0.85
+.. list-table:: 40-sample draws at mim = 0.85, schematic
    :header-rows: 1
 
    * - Draw
      - Ratio error (%)
      - freq_max_mhz
    * - locked, ss_hot_3v0_low
-     - 1.42 to 1.67
-     - 9.75 to 11.77
-   * - seed 11, ss_hot_3v0_low
-     - 1.44 to 1.65
-     - 10.47 to 11.82
+     - 0.16 to 0.92
+     - 9.22 to 11.50
    * - locked, fs_hot_3v0_low
-     - 1.49 to 1.73
-     - 10.54 to 12.77
+     - 0.61 to 0.75
+     - 10.14 to 12.63
    * - locked, tt
-     - 0.45 to 0.61
-     - 6.91 to 9.04
+     - 0.23 to 2.26
+     - 6.45 to 8.67
+
+At tt the ratio error spreads more than at the fast corners, with a standard
+deviation of 0.59 %, and six samples read 1.5 % to 2.26 % where the rest read
+0.23 % to 0.94 %. The turn delays of each sample, read with ``loop.py``'s
+functions outside its commands, follow each sample's comparator offset and
+do not set those six apart, and their windows differ by at most 3 mV from
+the rest. The cause is not found. The comparator before c7bbfe0 gave 0.45 % to 0.61 % on the same draw,
+so it comes with the transimpedance comparator or the half-unit pump legs.
+Draws on the leaf-extracted netlist are in Loop after leaf extraction.
 
 Corner grid
 ~~~~~~~~~~~
 
-``python3 blocks/calosc/study/grid.py -j 7`` writes a signoff configuration
-of 135 corners (five processes, three passive corners, 3.0 V, 3.3 V and 3.6 V,
--40 °C, 27 °C and 125 °C) into ``build/grid``, runs the ``osc`` bench at
-mim = 0.85 on each with ``signoff sim``, and prints each point sorted by ratio
-error with the worst, fastest and slowest points. It is run outside CI. On the
-schematic of 50a4cec it took about 4 min on seven cores.
+``python3 blocks/calosc/study/grid.py -j 6 --mim MIM --build FOLDER run``
+writes a signoff configuration of 135 corners (five processes, three passive
+corners, 3.0 V, 3.3 V and 3.6 V, -40 °C, 27 °C and 125 °C), runs the ``osc``
+bench at one MIM point on each with ``signoff sim``, and prints each point
+sorted by ratio error with the worst, fastest and slowest points. It is run
+outside CI. On the schematic of 9a13cec each MIM point took about 4 min on
+six cores.
 
-.. list-table:: Grid at mim = 0.85, schematic of 50a4cec
+.. list-table:: Grid on the schematic of 9a13cec
    :header-rows: 1
 
    * - Figure
-     - Value
+     - mim = 0.85
+     - mim = 1.15
    * - worst ratio error
-     - 1.81 % (sf_cold_3v6_high)
+     - 20.50 % (ss_room_3v0_high)
+     - 2.88 % (tt_cold_3v0_high)
    * - next
-     - 1.78 % (ff_cold_3v6_high), 1.72 % (tt_cold_3v6_high), 1.66 %
-       (ss_cold_3v6_high and sf_cold_3v3_high), 1.63 % (fs_cold_3v6_high
-       and ff_cold_3v3_high), 1.61 % (fs_hot_3v0_low)
+     - 3.37 % (ss_cold_3v0_low), 2.76 % (ss_cold_3v6_typ), 2.72 %
+       (ss_room_3v0_typ)
+     - 2.83 % (ss_cold_3v0_high), 2.78 % (ss_cold_3v6_high), 2.68 %
+       (ss_cold_3v3_high)
    * - points over 4 %
+     - 1 of 135
      - none
    * - points within 5 %
+     - 134 of 135
      - 135 of 135
    * - fastest point
-     - 11.82 MHz (fs_hot_3v0_low)
+     - 11.62 MHz (fs_hot_3v0_low)
+     - 8.68 MHz (fs_hot_3v0_low)
    * - slowest point
-     - 5.85 MHz (ff_cold_3v6_high)
+     - 5.54 MHz (ff_cold_3v6_high)
+     - 5.27 MHz (ff_cold_3v6_typ)
 
-At mim = 0.85 the worst points are now cold and at the high passive corner,
-where the estimate reads low, since the MOS reference stands 1.26 % above the
-MIM array on the schematic (Circuit). The grid runs at mim = 0.85 only, and
-the locked points show that mim = 1.15 is worse at these corners (2.76 % at
-sf_cold_3v0_high), so the grid at mim = 1.0 and 1.15 stays open
-(``jelcal:full_grid``). The fastest point of the grid is still the locked
-corner fs_hot_3v0_low, ahead of ss_hot_3v0_low (10.91 MHz), because its
-ladder window is narrower. Finding U5 gives the Monte Carlo rows to the
-fastest corner, so they belong at fs_hot_3v0_low; the lock holds them at
-ss_hot_3v0_low, and its 40 samples at fs_hot_3v0_low meet both rows with
-margin (above).
+The schematic misses the plan's 4 % (finding T5) at one point of the grid
+at mim = 0.85, and the next point is also slow at 3.0 V (``jelcal:schematic_grid``); the
+leaf-extracted netlist holds 4.5 % at every grid point at both MIM points
+(Loop after leaf extraction). At ss_room_3v0_high the comparator chatters at
+one upper reversal in MIM mode: ``hi`` rises 1 mV past V2, and before ``lo``
+has moved the reference to V1 the sense node falls 7 mV in 0.2 ns, below V2,
+so ``hi`` falls back and the loop turns twice more within 2 ns. The extra
+edges shorten the measured MIM period by a fifth. The fall is charge sharing
+with the steering node ``pl``, which the dump switch XSDD, an nfet with its
+gate at vdd, cannot bring up to the window at 3.0 V and a slow process; at
+ss_cold_3v0_low the same step shortens every MIM period without a chatter,
+and the estimate reads 3.37 % low. A pfet dump switch on ``lob`` (a copy of
+the schematic, run with ``grid.py --corner``) read 1.84 % at
+ss_room_3v0_high but read 4.09 % at ss_cold_3v0_low, so it is not built;
+steering nodes held at the pump node's own level are the next design step.
+
+The fastest point of the grid is the locked corner fs_hot_3v0_low at both
+MIM points. Finding U5 gives the Monte Carlo rows to the fastest corner, and
+the lock holds them at ss_hot_3v0_low and fs_hot_3v0_low.
 
 Planted faults
 --------------
@@ -1597,49 +1592,49 @@ for it. With two comparators the same fault read 25.37 MHz at ss_hot_3v0_low
      - mim 1.0
      - mim 1.15
    * - tt
-     - 15.84
-     - 13.62
-     - 13.47
-   * - ss_cold_3v0_high
-     - 15.07
-     - 14.42
-     - 14.42
-   * - ss_hot_3v6_low
-     - 18.39
-     - 15.85
-     - 13.93
-   * - ff_hot_3v0_low
-     - 21.14
-     - 18.22
-     - 16.02
-   * - ff_cold_3v0_low
-     - 18.27
      - 15.73
-     - 13.81
+     - 13.50
+     - 13.34
+   * - ss_cold_3v0_high
+     - 15.23
+     - 14.57
+     - 14.57
+   * - ss_hot_3v6_low
+     - 19.16
+     - 16.22
+     - 13.96
+   * - ff_hot_3v0_low
+     - 22.00
+     - 18.66
+     - 16.05
+   * - ff_cold_3v0_low
+     - 18.03
+     - 15.47
+     - 13.56
    * - ff_cold_3v6_low
-     - 14.83
-     - 12.73
-     - 11.16
+     - 14.69
+     - 12.49
+     - 10.89
    * - ff_hot_3v6_high
-     - 14.60
-     - 14.03
-     - 14.03
+     - 14.62
+     - 14.04
+     - 14.04
    * - sf_cold_3v0_high
-     - 14.53
-     - 13.89
-     - 13.89
+     - 14.38
+     - 13.71
+     - 13.71
    * - ss_hot_3v0_low
-     - 20.15
-     - 17.39
-     - 15.30
+     - 21.04
+     - 18.09
+     - 15.84
    * - fs_hot_3v0_low
-     - 22.23
-     - 19.21
-     - 16.92
+     - 23.08
+     - 19.87
+     - 17.43
    * - fs_hot_3v6_low
-     - 19.78
-     - 17.06
-     - 15.00
+     - 20.61
+     - 17.62
+     - 15.37
 
 Benches
 -------
@@ -2953,7 +2948,8 @@ not returned from the previous decision when a ramp begins.
 
 The thresholds are the taps of ``jc_thresholds`` (Threshold generator). The
 slopes are those of the ``sense`` node that ``loop.py delay`` reads off the
-``osc`` waveforms of the run below, in MIM mode at mim = 0.85. By hand, I_B / C
+``osc`` waveforms of the run of commit 567fcd0, in MIM mode at
+mim = 0.85, and the bench keeps them. By hand, I_B / C
 is 3 I_REF over the MIM array at mim = 0.85 plus the 0.039 pF of the shared
 nodes. These corners take the kit's low passive corner, where the osc deck
 reads 0.14595 pF for each of the 60 units, so C = 0.85 · 8.757 pF + 0.039 pF
@@ -2970,60 +2966,28 @@ currents lie 0.8 % below and 4.2 % above 3 I_REF at tt (Period equation).
      - Falling, at V1
      - In the loop, to hi, at V2 and V1
    * - ss_hot_3v0_low
-     - 1.726
-     - 1.918
-     - 1.753, 1.944
+     - 0.798
+     - 1.317
+     - 0.972, 1.364
    * - fs_hot_3v0_low
-     - 2.443
-     - 1.088
-     - 2.475, 1.103
+     - 1.433
+     - 0.293
+     - 1.526, 0.320
 
-The bench figures come from ``python3 -m jelcal.characterise -j 2`` on commit
-567fcd0 (Bias source), at a step of 20 ps. Steps of 5 ps and 10 ps agree
-within 0.5 ps, and 80 mV past each threshold in place of 50 mV moves a delay
-by 1 ps at most.
-
-The second figure is the comparator inside the running oscillator. ``python3
-blocks/calosc/study/loop.py --run build/signoff/loopcheck --corner CORNER
-delay`` reads it from the ``osc`` waveforms of ``signoff sim
-signoff/calosc.toml osc --samples 0 --corner ss_hot_3v0_low,fs_hot_3v0_low -j
-2 --out build/signoff/loopcheck`` on commit 567fcd0, from the crossing of
-``sense`` through the threshold at that moment to the edge of ``hi``. The
-bench reads 0.015 ns to 0.032 ns less at all four points. In the loop the
-reference reaches the comparator through the reference switch and still
-carries the ripple of the previous reversal, where the bench's ``inn`` is a
-source. With the MOS mode's slopes in its ramps (3.23 and 3.47 mV/ns at
-ss_hot_3v0_low, 3.31 and 3.47 mV/ns at fs_hot_3v0_low) the bench gives 1.793,
-2.076, 2.794 and 0.966 ns against 1.819, 2.103, 2.829 and 0.976 ns in the
-loop, so it follows the slope as the loop does.
-
-To the edge of ``osc`` the loop adds the three inverters XC1, XC2 and XO1,
-0.39 ns to 0.46 ns, which gives 2.186 ns and 2.399 ns at ss_hot_3v0_low and
-2.900 ns and 1.495 ns at fs_hot_3v0_low. The first lines of ``loop.py delay``
-(table in Loop delay) read 2.27, 2.77, 2.91 and 1.93 ns, because they take
-the threshold at the edge of ``osc``, after the reference switch has kicked
-it. That puts the lower threshold 0.37 ns and 0.44 ns late and the upper one
-0.08 ns and 0.01 ns. The period equation's t_upper and t_lower come from the
-same lines. The fitted loop delay (1.57 ns and 1.52 ns) comes from the
-periods alone.
-
-Comparators of the design with two comparators
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-Until commit ca3dd69 the oscillator had two comparators, one at each
-threshold, and a reset-dominant NAND latch. Each comparator was an nfet pair
-with a pfet mirror load, a pfet common-source second stage against a bias
-sink, and extra tail and sink current switched in while it waited for its
-crossing. Their loop delay was 2.1 ns to 2.75 ns, and their offsets, which
-moved the two window edges independently, spread the window by 14.7 % over
-40 samples at ss_hot_3v0_low (finding U1). A helper's ramp-bench study outside
-the repository, not rerun, found no sizing of that structure under about
-1.2 ns of effective delay within 35 µA, and found cross-coupled loads with
-hysteresis, a current-starved latch and positive feedback from the first
-inverter slower (1.6 ns to 3.9 ns), because they raise the impedance of the
-node that must move first. A comparator of the planned topology studied
-before it, with a second stage that tripped 9 mV to 20 mV before balance,
-had 2.3 ns to 3.1 ns of slope-dependent delay on the schematic.
+The bench figures come from ``python3 -m jelcal.characterise
+comparator_delay -j 2`` on commit 9a13cec, at a step of 20 ps; on the bench
+of commit 567fcd0 steps of 5 ps and 10 ps agreed within 0.5 ps, and 80 mV past
+each threshold in place of 50 mV moved a delay by 1 ps at most. The figures
+in the loop come from ``loop.py delay`` on the run named in Results, in MIM
+mode at mim = 0.85, from the crossing of ``sense`` through the threshold at
+that moment to the edge of ``hi``. The loop reads 0.03 ns to 0.17 ns more
+than the bench. Its ramps are 3 % to 11 % slower than the bench's (3.94 and
+4.54 mV/ns at ss_hot_3v0_low, 4.04 and 4.55 mV/ns at fs_hot_3v0_low),
+because the present pump's up current lies 10 % under 3 I_REF at tt (Period
+equation), and the reference reaches the comparator through the reference
+switch with the ripple of the previous reversal, where the bench's ``inn`` is
+a source. To the edge of ``osc`` the loop adds the three inverters XC1, XC2
+and XO1, 0.31 ns to 0.35 ns.
 
 Leaf cell layout
 ----------------

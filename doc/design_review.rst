@@ -364,7 +364,12 @@ lock. No requirement was eased.
        33 locked points read 2.82 % at worst, and the grid of 135 corners at
        mim = 0.85 (``blocks/calosc/study/grid.py``) reads 2.82 % at worst,
        none over 4 % (oscillator design document, Results and Corner grid).
-       The grid at mim = 1.0 and 1.15 is open (``jelcal:full_grid``).
+       On the schematic of 9a13cec the 33 points read 2.83 % at worst; the
+       grid reads 20.50 % at ss_room_3v0_high at mim = 0.85, where the
+       comparator chatters once, and 2.88 % at worst at mim = 1.15, so the
+       schematic misses 4 % at one grid point (``jelcal:schematic_grid``).
+       The leaf-extracted netlist of c78f18c reads 4.27 % at worst on both
+       grids. The grid at mim = 1.0 is open (``jelcal:full_grid``).
 
 Review of the oscillator under mismatch
 ---------------------------------------
@@ -414,8 +419,11 @@ document).
        ratio error from it. The swept window widened to the ladder's own, so
        the fastest point fell to 11.91 MHz without a change of the pump
        current, and the doubled mirror reads 22.41 MHz there. Row
-       ratio_error: 2.82 % at worst. Open: ``jelcal:loop_delay``, with seven
-       recorded loops (oscillator design document, Loop delay).
+       ratio_error: 2.82 % at worst. With the comparator of c78f18c the fit
+       gives 0.76 ns and 0.80 ns on the schematic of 9a13cec, inside 1.25 ns,
+       and 2.2 ns to 2.3 ns on the leaf-extracted netlist, where the target is
+       2.0 ns (W1, V1). Open: ``jelcal:loop_delay`` (oscillator design
+       document, Loop delay and Loop after leaf extraction).
    * - U3
      - The pump current's spread, 3.35 %, common to both modes, was not in the
        budget; with the window at 3 % the period spread 4.5 %, and the
@@ -425,7 +433,12 @@ document).
        and the 40-sample frequency at 15 MHz.
      - ``loop.py spread`` on the locked draw at ss_hot_3v0_low: 4.17 % (MIM)
        and 4.21 % (MOS), of which 0.48 % is the window and 4.14 % the rest,
-       taken as the pump current; the highest frequency is 11.84 MHz.
+       taken as the pump current; the highest frequency is 11.84 MHz. With
+       the pump's reference legs at half a unit (c78f18c), the schematic of
+       9a13cec reads 5.07 % (MIM) and 4.89 % (MOS) at ss_hot_3v0_low and
+       4.98 % and 4.99 % at fs_hot_3v0_low, over 4.5 %
+       (``jelcal:period_spread``); the highest frequency over both draws is
+       12.63 MHz.
    * - U4
      - V1 and V2 come from one ladder with one device between them, so the
        window's spread was the two comparators' offsets, and halving the
@@ -436,7 +449,10 @@ document).
      - Built in ca3dd69: the comparator draws 62.0 µA at ff_hot_3v6_high, the
        total 181.9 µA by branch and 182.7 µA at worst over the 33 points. The
        latch is the comparator with its reference switch (oscillator design
-       document, Circuit).
+       document, Circuit). The comparator of c78f18c draws 103.2 µA there
+       on the schematic of 9a13cec, over its 75 µA, with 207.9 µA in all
+       (``jelcal:supply_branches``); its first inverter's current is set by
+       no bias (``jelcal:comparator_bounded_current``).
    * - U5
      - One draw holds each Monte Carlo row, and fs_hot_3v0_low, then
        unlocked, could overtake ss_hot_3v0_low as the fastest corner.
@@ -523,8 +539,8 @@ leaf extraction).
      - Run: 2.09 fF on ``pump`` inside ``jc_pump`` (16.53 fF when drawn by
        the row builder, 7.33 fF of it to ``hi``); the pump and sense nodes
        with both arrays removed 0.0913 pF at tt and 0.0890 pF at
-       fs_hot_3v0_low, against 0.15 pF. The block's wires are issue 16's
-       (``jelcal:calosc_layout``).
+       fs_hot_3v0_low, against 0.15 pF. The block's wires come with its
+       layout (``jelcal:calosc_layout``).
    * - V3
      - A delay fitted from the periods holds the MIM array's top-plate
        wiring, which does not follow the MIM point.

@@ -165,6 +165,10 @@ reads the waveforms of a finished `signoff run` or `signoff sim` of the `osc` be
 
 runs the `osc` bench at one MIM point (`--mim`, default 0.85) on a grid of 135 corners (five processes, three passive corners, three supplies and three temperatures) through `signoff sim`, from a configuration that it writes into `--build` (default `build/grid`) with the `osc` bench and `calosc` cell of `--config` (default `signoff/calosc.toml`; the leaf-extracted one that `extracted.py` writes runs the grid after extraction), and prints every point sorted by ratio error with the worst, fastest and slowest points; `report` reads a finished run again. It runs outside CI and takes about 6 minutes on seven cores.
 
+    python3 blocks/calosc/study/points.py points | fault [--run DIR]
+
+prints, as reStructuredText tables for the design document, each locked point's frequencies, ratio estimate, ratio error, swept window, supply and start-up, or the highest frequency of the doubled-mirror fault at each locked point, read from the command logs of a finished `signoff run` (default `build/signoff/calosc`). A missing log or a missing, garbled or non-finite figure exits 2.
+
     python3 blocks/calosc/study/extracted.py netlist [--build DIR] [--patch FILE] [--schematic-cells CELLS] [-j JOBS]
     python3 blocks/calosc/study/extracted.py run [--build DIR] [--out DIR] [--patch FILE] [--schematic-cells CELLS] [--corner CORNERS] [--samples N] [--seed S] [--at NAME=VALUES] [-j JOBS] [BENCH ...]
 
