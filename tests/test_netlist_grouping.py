@@ -32,14 +32,14 @@ def differences(path: Path) -> tuple[list, list]:
 
 def test_pump_grouping_keeps_the_flat_netlist():
     before = flat(BEFORE)
-    assert len(before) == 306
+    assert len(before) == 314
     assert flat(SCHEMATIC, ("XPUMP",)) == before
 
 
 def test_pump_nets_keep_their_names_inside_jc_pump():
     rows = flat(SCHEMATIC)
     inner = {node for *_, nodes in rows for node in nodes if node.startswith("xpump.")}
-    assert inner == {"xpump.pd", "xpump.nd", "xpump.pu", "xpump.pl"}
+    assert inner == {"xpump.pd", "xpump.nd", "xpump.pu", "xpump.pl", "xpump.du", "xpump.dl"}
 
 
 def test_calosc_holds_only_cells_and_the_arrays():
@@ -56,14 +56,14 @@ def test_calosc_holds_only_cells_and_the_arrays():
 
 def test_a_changed_width_is_found():
     added, removed = differences(CASES / "calosc_pump_wide.spice")
-    assert added == [("sky130_fd_pr__nfet_g5v0d10v5", "8", "4", "1", ("pd", "nbp", "vss", "vss"))]
-    assert removed == [("sky130_fd_pr__nfet_g5v0d10v5", "4", "4", "1", ("pd", "nbp", "vss", "vss"))]
+    assert added == [("sky130_fd_pr__nfet_g5v0d10v5", "4", "4", "1", ("pd", "nbp", "vss", "vss"))]
+    assert removed == [("sky130_fd_pr__nfet_g5v0d10v5", "2", "4", "1", ("pd", "nbp", "vss", "vss"))]
 
 
 def test_swapped_nets_are_found():
     added, removed = differences(CASES / "calosc_pump_swapped.spice")
-    assert added == [("sky130_fd_pr__pfet_g5v0d10v5", "10", "2", "1", ("pd", "nd", "vdd", "vdd"))]
-    assert removed == [("sky130_fd_pr__pfet_g5v0d10v5", "10", "2", "1", ("nd", "pd", "vdd", "vdd"))]
+    assert added == [("sky130_fd_pr__pfet_g5v0d10v5", "5", "2", "1", ("pd", "nd", "vdd", "vdd"))]
+    assert removed == [("sky130_fd_pr__pfet_g5v0d10v5", "5", "2", "1", ("nd", "pd", "vdd", "vdd"))]
 
 
 def test_without_merging_the_pump_nets_differ():
