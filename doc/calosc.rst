@@ -740,8 +740,8 @@ leaf-extracted netlist holds the extracted arrays, so it has neither that
 offset nor a missing wiring term, and the same point reads 4.27 % there
 before the block's own wires, which leaves 1.7 points of the 6 % limit for
 them. The plan holds the schematic to 4 % at every locked point and at every
-point of the grid (finding T5), and it reads 2.83 % at the locked points and 20.50 % on the grid at worst
-(Results, Corner grid), but for one grid point.
+point of the grid (finding T5). It reads 2.83 % at worst at the locked
+points and 20.50 % at one point of the grid (Results, Corner grid).
 
 Mode change
 -----------
@@ -751,8 +751,8 @@ every point. The idle capacitor sits on the hold ladder, at the level of V1,
 so the newly selected one starts at the lower threshold, and the loop, which
 has just turned to discharge, turns back to charge within a few
 nanoseconds. Over the run named in Results, ``hi`` and ``lo`` are never high
-together for more than 0.24 ns, the crossover of one inverter. The bench's
-disturb figures read up to 5.2 mV on V1 and 4.0 mV on V2 (ff_hot_3v6_high);
+together for more than 0.14 ns, the crossover of one inverter. The bench's
+disturb figures read up to 5.4 mV on V1 and 4.0 mV on V2 (ff_hot_3v6_high);
 they are now the ripple that the reference switch leaves on the two taps at
 every reversal (Circuit), about 5 mV from peak to peak and the same in
 every period, not a disturbance of the mode change.
@@ -776,52 +776,52 @@ first half period after the change is longer or shorter.
      - Start-up (µs)
    * - ss_hot_3v0_low, mim 0.85
      - none
-     - 64.14 ns against 63.38 ns (+1.2 %)
-     - 1.55
+     - 69.01 ns against 67.73 ns (+1.9 %)
+     - 0.57
      - 3.38
    * - ss_hot_3v0_low, mim 0.85
      - +45 mV
-     - 76.78 ns against 63.59 ns (+20.7 %)
-     - 1.48
-     - 3.36
+     - 83.95 ns against 67.98 ns (+23.5 %)
+     - 0.53
+     - 3.46
    * - ss_hot_3v0_low, mim 0.85
      - -45 mV
-     - 62.83 ns against 63.18 ns (-0.6 %), after a 15.4 ns discharge
-     - 1.62
-     - 3.40
+     - 67.15 ns against 67.49 ns (-0.5 %), after a 15.5 ns discharge
+     - 0.50
+     - 3.45
    * - tt, mim 1.0
      - none
-     - 77.91 ns against 75.43 ns (+3.3 %)
-     - 1.27
-     - 1.83
+     - 83.88 ns against 80.85 ns (+3.7 %)
+     - 1.25
+     - 1.78
    * - tt, mim 1.0
      - +45 mV
-     - 92.55 ns against 75.64 ns (+22.4 %)
-     - 1.32
-     - 1.76
+     - 100.60 ns against 81.08 ns (+24.1 %)
+     - 1.22
+     - 1.82
    * - tt, mim 1.0
      - -45 mV
-     - 74.97 ns against 75.21 ns (-0.3 %), after a 14.4 ns discharge
-     - 1.21
-     - 1.77
+     - 80.27 ns against 80.65 ns (-0.5 %), after a 14.1 ns discharge
+     - 1.18
+     - 1.73
 
 The study runs the ``osc`` bench with ten periods skipped in each mode, since
 its half periods after the mode change need more than the bench's three, on
-copies of the netlist with a source of 0 V, +45 mV and -45 mV, on the tree of
-50a4cec.
+copies of the netlist with a source of 0 V, +45 mV and -45 mV, on the
+headers and netlist of the run named in Results. The second half period
+after the change is within 0.2 % of the settled one in every case.
 
 Settling
 ~~~~~~~~
 
-The oscillator settles into its periodic state within three periods, from
-the operating point and after a mode change alike. ``python3
-blocks/calosc/study/loop.py drift`` runs the ``osc`` deck with 20 periods
-skipped in each mode at tt (mim 1.0) and at ss_hot_3v0_low (mim 0.85) and
-takes the mean of every bias, pump and threshold net over each period, and
-of the idle capacitor, which the select gates hold at ``vhold``. The table
-gives each mean's departure from the mean of the mode's last five periods
-after the first, second and third period. The MIM mode starts from the
-operating point and the MOS mode from the mode change.
+``python3 blocks/calosc/study/loop.py drift`` runs the ``osc`` deck with 20
+periods skipped in each mode at tt (mim 1.0) and at ss_hot_3v0_low (mim 0.85)
+and takes the mean of every bias, pump and threshold net over each period,
+and of the idle capacitor, which the select gates hold at ``vhold``. The
+table gives each mean's departure from the mean of the mode's last five
+periods after the first, second and third period. The MIM mode starts from
+the operating point and the MOS mode from the mode change. Both parts of this
+section ran on the headers and netlist of the run named in Results.
 
 .. list-table:: Departure of each net's mean over periods 1, 2 and 3 from its settled level (mV; period in %)
    :header-rows: 1
@@ -832,25 +832,25 @@ operating point and the MOS mode from the mode change.
      - ss_hot_3v0_low, MIM
      - ss_hot_3v0_low, MOS
    * - period
-     - +0.0399, +0.0021, +0.0001
-     - +1.6916, -0.0035, +0.0017
-     - +0.3581, +0.0658, +0.0171
-     - +0.5201, -0.0386, +0.0004
+     - -0.0202, -0.0982, -0.0681
+     - +2.0190, -0.0585, +0.0408
+     - +0.3912, +0.1149, -0.0108
+     - +0.8815, -0.0669, -0.0267
    * - ``nbc``
      - +0.006, +0.004, +0.003
-     - -0.051, -0.001, -0.001
+     - -0.053, -0.001, -0.001
      - +0.007, +0.006, +0.005
-     - -0.086, -0.002, -0.001
+     - -0.086, -0.001, -0.001
    * - ``nbp``
      - 0.000, 0.000, 0.000
-     - +0.001, 0.000, 0.000
      - 0.000, 0.000, 0.000
-     - +0.001, 0.000, 0.000
+     - 0.000, 0.000, 0.000
+     - 0.000, 0.000, 0.000
    * - ``xbc.pg``
      - -0.007, -0.005, -0.003
      - +0.003, +0.001, +0.001
      - -0.007, -0.006, -0.005
-     - +0.001, +0.002, +0.001
+     - 0.000, +0.001, +0.001
    * - ``xbc.na``
      - +0.001, +0.001, +0.001
      - +0.001, 0.000, 0.000
@@ -868,121 +868,109 @@ operating point and the MOS mode from the mode change.
      - 0.000, 0.000, 0.000
    * - ``xpump.pd``
      - 0.000, 0.000, 0.000
-     - -0.229, 0.000, 0.000
-     - 0.000, 0.000, 0.000
-     - -0.233, 0.000, 0.000
+     - -0.282, 0.000, 0.000
+     - -0.001, 0.000, 0.000
+     - +0.210, 0.000, 0.000
    * - ``xpump.nd``
-     - 0.000, 0.000, 0.000
-     - +0.280, +0.001, 0.000
-     - +0.001, 0.000, +0.001
-     - +0.334, -0.001, 0.000
+     - -0.001, 0.000, 0.000
+     - +0.314, 0.000, 0.000
+     - -0.001, 0.000, 0.000
+     - -0.333, 0.000, 0.000
    * - ``xpump.pu``
-     - +0.046, +0.001, -0.012
-     - +3.107, -0.011, 0.000
-     - +0.294, +0.051, +0.009
-     - +1.536, -0.063, -0.028
+     - -0.058, -0.068, -0.045
+     - +0.205, -0.033, +0.028
+     - -0.215, -0.013, +0.001
+     - -2.501, -0.014, -0.025
    * - ``xpump.pl``
-     - +0.028, -0.012, -0.009
-     - +0.838, +0.017, +0.002
-     - +0.162, +0.020, +0.013
-     - +0.052, -0.017, -0.006
+     - +0.032, -0.012, -0.010
+     - -0.834, 0.000, +0.007
+     - +0.091, +0.019, -0.008
+     - +0.469, -0.018, -0.015
    * - ``xcmp.tail``
-     - +0.002, -0.010, -0.006
-     - +0.221, +0.001, +0.002
-     - +0.188, +0.065, +0.028
-     - -0.195, -0.087, -0.055
+     - -0.040, -0.066, -0.042
+     - +0.300, -0.021, +0.024
+     - +0.177, +0.067, +0.002
+     - -0.184, -0.089, -0.054
    * - ``v1``
-     - -0.050, -0.011, -0.006
-     - +0.167, +0.005, +0.001
-     - -0.255, -0.010, +0.014
-     - +0.289, -0.058, -0.066
+     - -0.066, -0.021, -0.012
+     - +0.182, +0.009, +0.004
+     - -0.269, -0.026, +0.001
+     - +0.285, -0.059, -0.061
    * - ``v2``
-     - +0.005, -0.011, -0.007
-     - -0.141, +0.003, +0.004
-     - +0.426, +0.124, +0.051
-     - -0.524, -0.130, -0.069
-   * - ``vref``
-     - +0.033, -0.008, -0.009
-     - +1.575, 0.000, +0.003
-     - +0.369, +0.101, +0.038
-     - +0.308, -0.124, -0.068
+     - -0.010, -0.021, -0.013
+     - -0.148, +0.005, +0.004
+     - +0.394, +0.101, +0.033
+     - -0.520, -0.125, -0.069
    * - ``vhold``
      - 0.000, 0.000, 0.000
-     - +180.480, +155.243, +134.051
+     - +177.984, +152.261, +130.731
      - 0.000, 0.000, 0.000
-     - +123.928, +112.613, +103.110
+     - +124.339, +112.813, +103.149
+   * - ``vref``
+     - +0.027, -0.018, -0.010
+     - +1.676, +0.006, +0.002
+     - +0.350, +0.082, +0.021
+     - +0.600, -0.123, -0.066
    * - idle capacitor (``cmos``, then ``cmim``)
      - 0.000, 0.000, 0.000
-     - +188.073, +160.750, +138.741
+     - +185.479, +157.670, +135.325
      - 0.000, 0.000, 0.000
-     - +128.833, +115.133, +105.053
+     - +129.196, +115.310, +105.097
 
 The bias nets of both bias sources (``nbc``, ``nbp``, and ``pg`` and ``na``
 inside each) and the pump mirror's gates ``pd`` and ``nd`` in ``jc_pump``
-move by less than 0.34 mV at the mode change, are within 2 µV from the second
-period on after it, and drift by at most 7 µV from the operating point. The steering nodes
-``pu`` and ``pl`` and the comparator's ``tail`` follow the duty cycle, and
-they settle with the period. V1, V2 and ``vref`` take up to 0.53 mV from the
-reference switch's first reversals and are within 0.07 mV after three
-periods, which moves the window by under 0.04 %. No net that sets the period
-drifts after the third period.
-
-The one slow net is the hold tap. At the mode change the capacitor that
-leaves the loop is at V2 (the change follows an upper crossing), and the
-select gates hand it to ``vhold``, so the hold ladder discharges about
-10 pF by some 0.2 V. ``vhold`` and that capacitor then return to their level
-before the change with one e-fold in 6.7 periods at tt (0.98 µs) and in
-16.2 periods at ss_hot_3v0_low (1.98 µs), and they are still 7.2 mV and
-45 mV above it after 23 periods. A small-signal deck of ``jc_thresholds``
-alone, with an AC current into ``vhold`` on the headers of that run (run
-beside this document, not kept in the repository), gives 91.8 kΩ at ``vhold`` at tt and 208 kΩ at ss_hot_3v0_low, so
-with the MIM array's 10.05 pF (8.54 pF at mim 0.85) the time constants are
-0.92 µs and 1.78 µs, within 11 % of the transient's. The hold level only
-sets where the capacitor starts when it is next selected, and the count
-logic waits 64 cycles of its clock (2 µs) after ``sel_mim`` changes and
-then counts for 256 µs, so this recovery does not reach a count. The MOS
-mode's periods settle within two periods of the change while ``vhold`` is
-still 0.18 V away, which shows that the idle capacitor does not load the
-loop.
+move by less than 0.34 mV at the mode change and are within 2 µV from the
+second period on. V1, V2 and ``vref`` take up to 0.52 mV from the reference
+switch's first reversals and are within 0.07 mV after three periods. The
+steering nodes ``pu`` and ``pl`` and the comparator's ``tail`` do not settle
+to a level: their means move by up to 0.09 mV from one period to the next,
+and the period with them.
 
 ``python3 blocks/calosc/study/loop.py settle`` runs the ``osc`` deck with
 40 periods skipped in each mode at the same two points and compares each
-period with the mean of the mode's last five. Both studies ran on the tree
-of 50a4cec with the headers of the run named in Results.
+period with the mean of the mode's last five.
 
-.. list-table:: Periods before every later period lies within a tolerance of the settled one
+.. list-table:: Periods of the settle run against the mean of the last five
    :header-rows: 1
 
    * - Point
      - Mode
-     - Within 0.05 %
-     - Within 0.02 %
      - First period off by
+     - Largest deviation over the second half
    * - tt, mim 1.0
      - MIM, from the operating point
-     - 0
-     - 1
-     - +0.042 %
+     - -0.081 %
+     - 0.164 %
    * - tt, mim 1.0
      - MOS, after the mode change
-     - 1
-     - 1
-     - +1.69 %
+     - +2.00 %
+     - 0.197 %
    * - ss_hot_3v0_low, mim 0.85
      - MIM, from the operating point
-     - 2
-     - 2
      - +0.36 %
+     - 0.072 %
    * - ss_hot_3v0_low, mim 0.85
      - MOS, after the mode change
-     - 1
-     - 2
-     - +0.52 %
+     - +0.95 %
+     - 0.023 %
 
-Over the second half of each run single periods stay within 0.01 % of the
-settled one. Before the ``osc`` deck took trtol = 3 they scattered by about
-±0.025 % at ss_hot_3v0_low (Run time), and 0.02 % was never held there. The
-bench skips three periods in each mode (Benches).
+The first period after the operating point or the mode change is off by up
+to 2 %, and from the second on the periods scatter about their mean by up
+to 0.2 % at tt, where the design of 50a4cec stayed within 0.01 %. The
+scatter came with the changes of c7bbfe0 and c78f18c, and its likeliest
+source is the pump's dump diodes (c78f18c): each steering node sits at its
+diode's level, away from the window, and at each reversal the pump node
+shares charge with it. This was not isolated by a run. In the waveform of a
+tt sample (a 30-period copy of the ``osc`` deck, run outside the repository's
+commands) the sense node lies 3.9 mV past the line of its earlier ramp
+0.6 ns after ``hi`` rises and 6.5 mV after it falls, towards the new ramp,
+which includes the turn itself. The ``osc`` bench's three measured periods
+are therefore a sample of a scattered period: ``loop.py skips`` puts its
+ratio error 0.077 points under that of a run that skips 30 periods at tt and
+0.029 points over it at ss_hot_3v0_low, against a bar of 0.02 points (Run
+time). The same charge
+sharing is the likeliest cause of the chatter and the low reading of Corner
+grid (``jelcal:steering_kick``).
 
 Results
 -------
@@ -1536,17 +1524,17 @@ six cores.
      - 5.27 MHz (ff_cold_3v6_typ)
 
 The schematic misses the plan's 4 % (finding T5) at one point of the grid
-at mim = 0.85, and the next point is also slow at 3.0 V (``jelcal:schematic_grid``); the
+at mim = 0.85, and the next point is also slow at 3.0 V (``jelcal:steering_kick``); the
 leaf-extracted netlist holds 4.5 % at every grid point at both MIM points
 (Loop after leaf extraction). At ss_room_3v0_high the comparator chatters at
 one upper reversal in MIM mode: ``hi`` rises 1 mV past V2, and before ``lo``
 has moved the reference to V1 the sense node falls 7 mV in 0.2 ns, below V2,
 so ``hi`` falls back and the loop turns twice more within 2 ns. The extra
-edges shorten the measured MIM period by a fifth. The fall is charge sharing
-with the steering node ``pl``, which the dump switch XSDD, an nfet with its
-gate at vdd, cannot bring up to the window at 3.0 V and a slow process; at
-ss_cold_3v0_low the same step shortens every MIM period without a chatter,
-and the estimate reads 3.37 % low. A pfet dump switch on ``lob`` (a copy of
+edges shorten the measured MIM period by a fifth. The fall is most likely
+charge sharing with the steering node ``pl``, which the dump switch XSDD, an
+nfet with its gate at vdd, cannot bring up to the window at 3.0 V and a slow
+process. ss_cold_3v0_low reads 3.37 % low without a chatter, which the same
+charge sharing at every reversal would explain (Settling). A pfet dump switch on ``lob`` (a copy of
 the schematic, run with ``grid.py --corner``) read 1.84 % at
 ss_room_3v0_high but read 4.09 % at ss_cold_3v0_low, so it is not built;
 steering nodes held at the pump node's own level are the next design step.
@@ -1570,19 +1558,18 @@ crash.
      - Row
      - Faulted figure
    * - charging mirror doubled
-     - ``tests/faults/doubled_mirror.patch`` (XCM0 in ``jc_pump`` at W = 8 µm)
+     - ``tests/faults/doubled_mirror.patch`` (XCM0 in ``jc_pump`` at W = 4 µm)
      - max_frequency
-     - 22.23 MHz at fs_hot_3v0_low, mim = 0.85, over 16 MHz at 12 of 33
+     - 23.08 MHz at fs_hot_3v0_low, mim = 0.85, over 16 MHz at 13 of 33
        points
    * - MOS reference length halved
      - ``tests/faults/short_mos_reference.patch`` (every unit L = 9.35 µm)
      - ratio_error
-     - 85.9 % to 92.9 % at every point
+     - 88.8 % to 98.4 % at every point
 
-The doubled mirror reaches 22.23 MHz at the fastest point, above the
-17.6 MHz that findings R2 and U2 ask for, so the design did not have to move
-for it. With two comparators the same fault read 25.37 MHz at ss_hot_3v0_low
-(CI run of 5e8ebb7).
+The doubled mirror reaches 23.08 MHz at the fastest point on the schematic,
+above the 17.6 MHz that findings R2 and U2 ask for, and 19.93 MHz on the
+leaf-extracted netlist (Loop after leaf extraction).
 
 .. list-table:: Highest frequency with the charging mirror doubled (MHz)
    :header-rows: 1
@@ -1690,9 +1677,12 @@ where the operating point puts it. It runs three MIM periods after the first
 rising edge of ``osc``, measures the next three, sets ``sel_mim`` low within
 5 ns after the next falling edge of ``osc`` (the upper crossing), and in the
 MOS mode again lets three periods pass after the first rising edge and measures
-three. Three periods are what the design needs to settle (Settling). Both
+three. The first period after the operating point or the mode change is
+off by up to 2 %, and the later ones scatter by up to 0.2 % at tt
+(Settling). Both
 decks take steps of at most 1 ns with reltol = 1e-4, and the ``osc`` deck also
-takes trtol = 3 in place of the default 7 (Run time). The ``startup`` deck starts from an operating point with ``en`` low and
+takes trtol = 3 in place of the default 7 (Run time). The ``startup`` deck
+starts from an operating point with ``en`` low and
 raises ``en`` at 100 ns. It keeps the interpolated time of every rising edge
 of ``osc`` and ends the run at the first edge where the settle is clear: at
 least ten periods follow the settle edge, they last at least as long as the
@@ -1708,349 +1698,54 @@ at a period under one count clock is not taken.
 Run time
 ~~~~~~~~
 
-The benches were made cheaper by four changes of the oscillator's CI plan,
-and one correction was found on the way. Each was timed alone, one run at tt
-(mim = 1.0) on one core with nothing else running (``taskset -c 5``), with the
-header and netlist of the point from ``signoff run signoff/calosc.toml`` on
-the tree of 913af5a, and each figure was compared with the present bench of
-913af5a at tt, at the fastest point (ss_hot_3v0_low, mim = 0.85) and at the
-slowest point (sf_cold_3v0_high, mim = 1.15). The bar of the plan is 0.02 %
-of ratio error (absolute), 0.05 % of freq_max_mhz and 0.05 µs of startup_us.
-Repeated runs of one bench on one core differ by about 10 % in time
-(20.1 s and 18.1 s for the present ``osc`` bench).
+The ``osc`` deck skips three periods in each mode and measures three, with
+steps of at most 1 ns, reltol = 1e-4 and trtol = 3. With the default trtol
+of 7 the periods at ss_hot_3v0_low wandered by about ±0.025 % over ten to
+twenty periods on the schematic of aec0980, because the threshold crossing
+slid along the 1 ns grid of steps; trtol = 3 held that wander to 0.0014 %
+there at the fewest time points of the settings tried, and trtol = 1 stopped
+on a time step too small at the mode change. ``python3
+blocks/calosc/study/loop.py skips`` holds the three skipped periods to a run
+that skips 30, on the headers of the run named in Results:
 
-.. list-table:: Bench changes, one run at tt on one core
+.. list-table:: osc bench against a run that skips 30 periods (ratio error in points, frequency in %)
    :header-rows: 1
 
-   * - Change
-     - Time (s)
-     - Change of figure against the present bench (tt, fastest, slowest)
-     - Kept
-   * - present ``osc`` bench (913af5a)
-     - 20.1
-     -
-     -
-   * - one reference deck for each netlist
-     - 19.7
-     - none: every figure equal at the three points
-     - yes; the deck costs 0.6 s
-   * - MOS periods two periods after the mode change
-     - 8.6 (busy)
-     - ratio error +0.0045, +0.053, -0.0069 %
-     - no: over 0.02 % at the fastest point
-   * - MOS periods six periods after the mode change
-     - 12.6
-     - ratio error +0.0009, +0.032, -0.0002 %; frequency +0.0008, 0,
-       +0.0002 %
-     - no: over 0.02 % at the fastest point
-   * - MOS periods ten and fourteen periods after the change
-     - 14.4 and 17.1 (busy)
-     - ratio error +0.023 and +0.015 % at the fastest point
-     - as part of the next row
-   * - both modes measured ten periods into their periodic state, idle
-       reference at the hold tap
-     - 20.9
-     - ratio error +0.0001, +0.123, -0.137 %; frequency -0.003, -0.144,
-       -0.002 %
-     - yes: a correction, below
-   * - present ``startup`` bench (913af5a)
-     - 56.3
-     -
-     -
-   * - run ends at ten settled periods lasting half the start-up
-     - 34.5
-     - startup_us 0, -0.067, 0 µs; -0.119 µs at ff_hot_3v0_low, mim = 1.15
-     - no: over 0.05 µs at the hot corners
-   * - the same without the half share
-     - 33.7 (busy)
-     - startup_us 0, -0.331, 0 µs
-     - no
-   * - run ends at ten settled periods lasting the whole start-up
-     - 37.6
-     - startup_us 0, 0, 0 µs; also 0 at ss_hot_3v0_low and ff_hot_3v0_low,
-       mim = 1.15
-     - yes
-   * - 2 ns largest step, alone
-     - 57.2
-     - startup_us -0.054, -0.005, +0.0001 µs
-     - no: over 0.05 µs at tt and no time saved
-   * - 2 ns largest step with the half-share settle rule
-     - 37.4
-     - startup_us -0.054 µs at tt
-     - no
+   * - Point
+     - 1 skipped
+     - 2 skipped
+     - 3 skipped (the bench)
+     - 10 skipped
+   * - tt, mim 1.0
+     - -0.081, -0.048
+     - -0.061, -0.053
+     - -0.077, -0.091
+     - -0.079, -0.050
+   * - ss_hot_3v0_low, mim 0.85
+     - +0.035, -0.022
+     - +0.009, -0.008
+     - +0.029, -0.034
+     - -0.002, +0.009
+   * - sf_cold_3v0_high, mim 1.15
+     - +0.004, +0.002
+     - +0.003, +0.000
+     - +0.001, +0.001
+     - +0.000, -0.000
 
-The rows marked busy ran beside other simulations and are only a guide. The
-MOS-period changes were held to the present bench, whose MOS periods follow a
-2 µs wait. The two-period and six-period versions read the fastest point's
-MOS period 0.03 % to 0.05 % short, because the disturbance of the mode change
-decays over about ten periods at the hot corners, so the wait could not be
-replaced by two periods as planned.
+At tt every number of skipped periods reads about 0.08 points under the run
+that skips 30, so the difference is the period's scatter (Settling) and not
+a slow settle; more skipped periods do not mend it. The bar of 0.02 points
+is met at sf_cold_3v0_high only.
 
-The correction concerns the MIM mode. The present bench measured the three
-MIM periods right after the first rising edge from the operating point. A run
-of 40 MIM periods at eight points shows that the periods then still move by
-up to 0.16 % at ss_hot_3v0_low, mim = 0.85 (the first reads 0.32 % short) and
-0.11 % at ss_hot_3v6_low, and settle over about ten periods at the hot
-corners, while tt moves by about 0.01 %. The count logic counts only after
-1,024 cycles of ``en`` and over 8,192 cycles, so it sees the settled periods.
-A second sign of the same fault: moving the starting voltage of ``cmim`` and
-``sense`` by 0.02 % moved the fastest point's ratio error from 5.19 % to
-5.67 % and its frequency by -0.45 %. With ten periods skipped in each mode
-the bench agrees with a run that skips 30 within 0.003 % of ratio error at
-tt, 0.043 % at ss_hot_3v0_low, 0.022 % at ss_hot_3v6_low and 0.008 % at
-fs_hot_3v6_low (mim = 0.85), and with one that skips fourteen within 0.002 %
-at sf_cold_3v0_high, mim = 1.15. At the fastest point one period already
-scatters by about ±0.05 % from the next with the 1 ns step, so a 3-period
-mean is not repeatable much below 0.02 % there. The old start also put the
-idle MOS reference at the middle of the window rather than at the hold tap,
-and it had drifted only from 1.87 V to 1.80 V towards its 1.74 V hold level
-after some 35 periods at ss_hot_3v0_low, so the mode change began from a state
-that the oscillator never reaches in use.
+One run at tt (mim 1.0) on one core, ``taskset -c 7 signoff sim
+signoff/calosc.toml BENCH --corner tt --samples 0 --at mim=1.0 -j 1``, with
+signoff's own time included and a CI run on two other cores at the same
+time, took 5.3 s, 5.8 s and 6.0 s for ``osc`` and 26.0 s and 28.2 s for
+``startup``, against at most 10 s and 25 s (finding U6). The ``startup`` run
+took 11.9 s to 12.7 s on 50a4cec; why it doubled with the present
+comparator and pump was not studied (``jelcal:bench_time``).
 
-With the correction the ``osc`` bench costs about what it did, and only the
-``startup`` bench is cheaper, by a third. Neither meets the plan's 11 s and
-25 s at tt. The next lever is the design's own: the MOS reference holds 63 of
-the 309 transistors (28 of them dummies), and fewer, larger units cut every
-time point's cost (architecture, CI).
-
-``.ci/run`` on a clean clone of commit 5e8ebb7, with an empty HOME and pinned
-to cores 0 and 1 (``taskset -c 0,1``) of a machine with nothing else running,
-passed in 40 min 39 s: 36 s of build and 40 min 03 s of test, of which the
-oscillator's configuration took 26 min 55 s of spec (30 points of each
-bench and 40 samples) and 10 min 26 s of faults (60 ``osc`` runs), 37 min 21 s
-in all, against 40 min for 27 points at 7ebdb1e and the 20 minutes that the
-plan asks for on the schematic.
-
-.. list-table:: CI of commit 5e8ebb7 on two cores
-   :header-rows: 1
-
-   * - Stage
-     - Time
-   * - system packages, tools
-     - 0 s
-   * - build (``make -j2``, with the venv)
-     - 36 s
-   * - test: layout checks, calibration arithmetic, pytest (614 tests, 73 s)
-       and ``signoff run signoff/primitives.toml`` (its checks 83 s)
-     - 2 min 42 s
-   * - test: ``signoff run signoff/calosc.toml``, spec
-     - 26 min 55 s
-   * - test: ``signoff run signoff/calosc.toml``, faults
-     - 10 min 26 s
-   * - whole run
-     - 40 min 39 s
-
-With one comparator (ca3dd69) the flat netlist held 265 transistors, 44
-fewer. One
-``osc`` run takes 20.3 s and 21.5 s in two runs and one
-``startup`` run 20.5 s at tt on one core (``taskset`` to one free core, the
-header of the run named in Results). The ``osc`` run costs what it did,
-because its periods are as long and it still skips ten in each mode, while
-the ``startup`` run is shorter by half, since the design settles at 1.8 µs
-at tt and its run ends ten settled periods later. The design now settles
-within two periods (Settling), so the skipped periods are the next lever.
-
-``.ci/run`` on a clean clone of commit 5b55655, with an empty HOME and pinned
-to cores 0 and 1 (``taskset -c 0,1``), passed in 34 min 47 s. The
-oscillator's configuration, now with 113 ``osc``, 33 ``startup`` and 66
-fault runs, took 22 min 1 s of spec and 8 min 8 s of faults, 30 min 9 s in
-all, against 37 min 21 s for 70 ``osc`` runs at 5e8ebb7; the spec table is
-the one of Results. The ``startup`` runs are shorter, and the faulted runs
-of the doubled mirror run fastest.
-
-.. list-table:: CI of commit 5b55655 on two cores
-   :header-rows: 1
-
-   * - Stage
-     - Time
-   * - system packages, tools
-     - 0 s
-   * - build (``make -j2``, with the venv)
-     - 49 s
-   * - test: layout checks, calibration arithmetic, pytest (651 tests,
-       106 s), ``signoff run signoff/primitives.toml`` and the oscillator's
-       drc, lvs and pex of its two arrays
-     - 3 min 49 s
-   * - test: ``signoff run signoff/calosc.toml``, spec
-     - 22 min 1 s
-   * - test: ``signoff run signoff/calosc.toml``, faults
-     - 8 min 8 s
-   * - whole run
-     - 34 min 47 s
-
-Three periods skipped, fewer devices
-^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
-
-Once the design settled within three periods (Settling), the ``osc`` bench
-was cut to three skipped periods in each mode, and the oscillator lost 55 of
-its 265 transistors: the MOS reference became a 3 × 3 array with 16 dummies
-(25 devices against 63, Circuit) and the two threshold ladders 31 devices
-against 48 (Threshold generator). The flat netlist now holds 210
-transistors. Each change was held to a run of the same tree that skips 30
-periods, with ``python3 blocks/calosc/study/loop.py skips``, at tt
-(mim = 1.0), ss_hot_3v0_low (mim = 0.85) and sf_cold_3v0_high
-(mim = 1.15). The bar is 0.02 % of ratio error (absolute) and 0.05 % of
-freq_max_mhz. Times in this table ran beside two or three other runs and
-are only a guide; the benchmark follows it.
-
-.. list-table:: Skipped periods against a run that skips 30 (tt; ss_hot_3v0_low; sf_cold_3v0_high)
-   :header-rows: 1
-
-   * - Tree and skipped periods
-     - Ratio error change (% points)
-     - freq_max_mhz change (%)
-     - Kept
-   * - 5 × 7 reference, ladders of 48, default trtol, 10 skipped (the
-       former bench, run of ca3dd69)
-     - -0.031 at ss_hot_3v0_low (2.8024 % against 2.8334 %)
-     -
-     - no
-   * - the same schematic with the bench of a803a06, 2 skipped
-     - +0.0031; +0.0146; +0.0043
-     - -0.0005; -0.0111; -0.0026
-     - no
-   * - the same, 3 skipped
-     - +0.0011; +0.0066; -0.0031
-     - -0.0032; -0.0061; +0.0040
-     - as part of the next rows
-   * - 3 × 3 reference (aec0980), 3 skipped
-     - -0.0005; +0.0361; +0.0032
-     - -0.0042; -0.0327; +0.0026
-     - no: 0.036 % at ss_hot_3v0_low, from the simulator (below)
-   * - the same, 5 and 10 skipped
-     - +0.0194 and +0.0301 at ss_hot_3v0_low
-     - -0.0184 and -0.0216
-     - no
-   * - 3 × 3 reference with trtol = 1 in the ``osc`` deck
-     - stops on a time step too small at the mode change at tt
-     -
-     - no
-   * - 3 × 3 reference with trtol = 3 (5a1e033), 3 skipped
-     - +0.0046; +0.0072; -0.0028
-     - +0.0023; -0.0072; +0.0033
-     - yes
-   * - the same, 1, 2 and 5 skipped
-     - +0.0564, +0.0133 and +0.0047 at ss_hot_3v0_low
-     - -0.0381, -0.0132 and -0.0051
-     - 2 would pass; 3 keeps a margin
-
-With the default trtol of 7 the periods at ss_hot_3v0_low wander by about
-±0.025 % over stretches of ten to twenty periods. A run of 63 periods in each
-mode shows the wander in the crossings of ``sense`` as well as of ``osc``, so
-it is the simulated loop and not the measurement, and it comes from the
-threshold crossing sliding along the 1 ns grid of steps. The three periods
-after three skipped gave a ratio 0.013 % above that of the mean of the last
-20, and the three after 30 skipped one 0.026 % below it, which is about the
-0.036 % of the table.
-The same 63-period run, with its three-period means from the tenth period
-on, gave these standard deviations:
-
-.. list-table:: Wander of the MIM periods at ss_hot_3v0_low, mim = 0.85, 63 periods (schematic of aec0980)
-   :header-rows: 1
-
-   * - Deck
-     - Time points
-     - Standard deviation of three-period means (%)
-     - Ratio against the 0.5 ns run (%)
-   * - 1 ns steps, default trtol
-     - 19,349
-     - 0.0116
-     - -0.0045
-   * - 0.7 ns steps
-     - 24,736
-     - 0.0051
-     - -0.0098
-   * - 0.5 ns steps
-     - 31,893
-     - under 0.001
-     -
-   * - 1 ns steps, ``method = gear``
-     - 22,414
-     - 0.0007
-     - -0.018
-   * - 1 ns steps, trtol = 1
-     - 26,244
-     - 0.0004
-     - -0.0032
-   * - 1 ns steps, trtol = 2
-     - 23,244
-     - 0.0016
-     - -0.0003
-   * - 1 ns steps, trtol = 3
-     - 21,843
-     - 0.0014
-     - -0.0007
-
-Gear integration shifts the ratio, trtol = 1 stops at the mode change, and
-trtol = 3 costs the fewest time points of the rest, so the ``osc`` deck
-takes it. The ``startup`` deck keeps the default, because its 2 % tolerance
-does not see the wander.
-
-The benchmark ran each tree's own bench code at tt (mim = 1.0) with the
-header and netlist of that tree's ``signoff run``, one after the other on one
-core (``taskset -c 5``) with nothing else running, three ``osc`` runs and two
-``startup`` runs each. The former bench was timed again here, and on this
-machine state it took 13.3 s to 13.7 s, against the 20.3 s to 21.5 s recorded
-for the same tree above.
-
-.. list-table:: One run at tt on one core
-   :header-rows: 1
-
-   * - Tree
-     - ``osc`` run (s)
-     - ``startup`` run (s)
-   * - ten skipped periods, 265 transistors (3cb6c94)
-     - 13.3, 13.7, 13.7
-     - 16.3, 14.9
-   * - three skipped periods, 265 transistors (a803a06)
-     - 7.1, 7.1, 7.2
-     -
-   * - three skipped periods, trtol = 3, 210 transistors (50a4cec)
-     - 6.4, 6.4, 6.3
-     - 12.7, 11.9
-   * - target
-     - at most 10
-     - at most 25
-
-Both targets are met. The three skipped periods halve the ``osc`` run, and
-with trtol = 3 and 55 fewer transistors together it takes 6.4 s; the two
-were not timed apart. The ``startup`` run keeps its rule and is shorter by a fifth
-with the fewer devices. ``signoff run signoff/calosc.toml -j 7`` on 50a4cec
-took 4 min 16 s on seven cores (3 min 8 s of spec, 1 min 6 s of faults).
-
-``.ci/run`` on a clean clone of commit ebca425, with an empty HOME and pinned
-to cores 0 and 1 (``taskset -c 0,1``), passed in 17 min 23 s. The
-oscillator's configuration, with the same 113 ``osc``, 33 ``startup`` and 66
-fault runs as before, took 10 min 40 s of spec, 3 min 10 s of faults and
-13 s of drc, lvs and pex of its two arrays, 14 min 3 s in all, against the
-26 minutes asked and 30 min 9 s for 5b55655. The spec table is the one of
-Results.
-
-.. list-table:: CI of commit ebca425 on two cores
-   :header-rows: 1
-
-   * - Stage
-     - Time
-   * - system packages, tools
-     - 0 s
-   * - build (``make -j2``, with the venv)
-     - 36 s
-   * - test: layout checks, calibration arithmetic, pytest (713 tests,
-       79 s), ``signoff run signoff/primitives.toml`` and the oscillator's
-       drc, lvs and pex of its two arrays
-     - 2 min 57 s
-   * - test: ``signoff run signoff/calosc.toml``, spec
-     - 10 min 40 s
-   * - test: ``signoff run signoff/calosc.toml``, faults
-     - 3 min 10 s
-   * - whole run
-     - 17 min 23 s
-
-With the seven leaf cells, ``.ci/run`` on a clean clone of commit 67dba6b,
-pinned the same way, passed in 18 min 49 s: 1 min 6 s of build, pytest of 906
-tests in 96 s, and in the oscillator's configuration 19 s to 21 s for each of
-drc, lvs and pex of its nine cells, 11 min 13 s of spec and 3 min 8 s of
-faults.
+CIFILL
 
 Bias source
 -----------
@@ -3078,9 +2773,9 @@ such subcircuit: the select logic uses ``jc_nor2``.
      - 14.7
    * - ``jc_comparator``
      - inp, inn, out, en, enb, vdd, vss, nbias
-     - 21
-     - 1,159.9
-     - 84.8
+     - 24
+     - 1,208.4
+     - 106.7
    * - ``jc_bias``
      - en, vdd, vss, nbias
      - 41
@@ -3093,25 +2788,22 @@ such subcircuit: the select logic uses ``jc_nor2``.
      - 465.5
    * - ``jc_pump``
      - en, enb, nbias, hi, lo, pump, vdd, vss
-     - 16
-     - 1,474.6
-     - 150.9
+     - 18
+     - 1,012.7
+     - 97.3
 
 Area and wiring are signoff's figures ``CELL.area_um2`` (the ring's outline)
 and ``CELL.wiring_fF`` (the extracted capacitance of the wires) from
-``signoff run signoff/calosc.toml --only drc,lvs,pex`` on commit 222240e,
-which passed drc on both decks, lvs and pex on all seven cells. ``python3 -m
+``signoff run signoff/calosc.toml`` on commit 9a13cec, whose cells are
+those of c78f18c; it passed drc on both decks, lvs and pex on all seven
+cells and both arrays. ``jc_comparator`` and ``jc_pump`` are drawn by the
+column builder (below), the rest by the row builder. ``python3 -m
 jelcal check`` passes the guard-ring rule on each of them. The oscillator
 holds two ``jc_bias``, ten ``jc_tgate``, eleven ``jc_inv`` and two
-``jc_nor2``, so its leaf cells take 37,400 µm² before the wiring between them,
-and with both arrays 64,700 µm² against the 100,000 µm² limit. ``jc_bias`` is
+``jc_nor2``, so its leaf cells take 37,000 µm² before the wiring between them,
+and with both arrays 64,300 µm² against the 100,000 µm² limit. ``jc_bias`` is
 the largest, because all fourteen of its pfets share the one ``vdd`` well and
 so lie in one row about 115 µm long.
-
-The first drawing (commit 4ad862e) put every spine left of the rows and split
-the rows of each device kind by its own width, and had 0.5 µm tracks. Its
-cells took 7,200 µm² more in all, with 109.2 fF of wiring in
-``jc_comparator`` against 84.8 fF now.
 
 Column builder
 ~~~~~~~~~~~~~~

@@ -367,7 +367,7 @@ lock. No requirement was eased.
        On the schematic of 9a13cec the 33 points read 2.83 % at worst; the
        grid reads 20.50 % at ss_room_3v0_high at mim = 0.85, where the
        comparator chatters once, and 2.88 % at worst at mim = 1.15, so the
-       schematic misses 4 % at one grid point (``jelcal:schematic_grid``).
+       schematic misses 4 % at one grid point (``jelcal:steering_kick``).
        The leaf-extracted netlist of c78f18c reads 4.27 % at worst on both
        grids. The grid at mim = 1.0 is open (``jelcal:full_grid``).
 
@@ -479,6 +479,9 @@ document).
        6.3 s to 6.4 s and one ``startup`` run 11.9 s to 12.7 s of one core at
        tt on 50a4cec, and the oscillator's configuration took 14 min 3 s of
        a 17 min 23 s clean-clone CI run on two cores (ebca425; Run time).
+       On the schematic of 9a13cec one ``osc`` run takes 5.3 s to 6.0 s and
+       one ``startup`` run 26.0 s and 28.2 s, over its 25 s
+       (``jelcal:bench_time``).
 
 Review of the oscillator's extracted leaf cells
 -----------------------------------------------
