@@ -961,9 +961,10 @@ scatter came with the changes of c7bbfe0 and c78f18c, and its likeliest
 source is the pump's dump diodes (c78f18c): each steering node sits at its
 diode's level, away from the window, and at each reversal the pump node
 shares charge with it. This was not isolated by a run. In the waveform of a
-tt sample (a 30-period copy of the ``osc`` deck, run outside the repository's
-commands) the sense node lies 3.9 mV past the line of its earlier ramp
-0.6 ns after ``hi`` rises and 6.5 mV after it falls, towards the new ramp,
+tt sample (a 30-period copy of the ``osc`` deck of sample 2, run outside the
+repository's commands; Mismatch at the fastest corner) the sense node lies
+3.8 mV past the line of its earlier ramp 0.6 ns after ``hi`` rises and
+6.3 mV after it falls, towards the new ramp,
 which includes the turn itself. The ``osc`` bench's three measured periods
 are therefore a sample of a scattered period: ``loop.py skips`` puts its
 ratio error 0.077 points under that of a run that skips 30 periods at tt and
@@ -1478,12 +1479,19 @@ most over the 40 samples at fs_hot_3v0_low against the 15 MHz target and the
 
 At tt the ratio error spreads more than at the fast corners, with a standard
 deviation of 0.59 %, and six samples read 1.5 % to 2.26 % where the rest read
-0.23 % to 0.94 %. The turn delays of each sample, read with ``loop.py``'s
-functions outside its commands, follow each sample's comparator offset and
-do not set those six apart, and their windows differ by at most 3 mV from
-the rest. The cause is not found. The comparator before c7bbfe0 gave 0.45 % to 0.61 % on the same draw,
-so it comes with the transimpedance comparator or the half-unit pump legs.
-Draws on the leaf-extracted netlist are in Loop after leaf extraction.
+0.23 % to 0.94 %. The spread is not the bench's three-period sample: a copy
+of the ``osc`` deck of samples 2 and 7 with 30 periods in each mode, run by
+ngspice outside the repository's commands with signoff's compatibility mode
+(``ngbehavior=hsa``), repeats the
+bench's periods and gives R_est 0.8331 and 0.8483 over the last 15 periods
+of each mode (about 2.0 % and 0.2 % of error). In sample 2 one MOS period of
+the 30 reads 1.5 % short of the others. The cause is not found. A likely one
+is the level of the steering nodes (Settling): the up current's dump diode
+XDU is the smallest device of the pump (0.42 µm by 0.9 µm), its mismatch
+moves ``pu`` and so the charge that the pump node shares at each reversal,
+and a fixed charge at each reversal acts as a fixed time that does not scale
+with the capacitor. The comparator before c7bbfe0 and the pump before
+c78f18c gave 0.45 % to 0.61 % on the same draw. Draws on the leaf-extracted netlist are in Loop after leaf extraction.
 
 Corner grid
 ~~~~~~~~~~~
@@ -1745,7 +1753,34 @@ time, took 5.3 s, 5.8 s and 6.0 s for ``osc`` and 26.0 s and 28.2 s for
 took 11.9 s to 12.7 s on 50a4cec; why it doubled with the present
 comparator and pump was not studied (``jelcal:bench_time``).
 
-CIFILL
+``.ci/run`` on a clean clone of commit d4ac84a, with an empty HOME and pinned
+to cores 0 and 1 (``taskset -c 0,1``), passed in 19 min 58 s. The
+oscillator's configuration ran 153 ``osc`` runs (33 points and 40 samples at
+each of tt, ss_hot_3v0_low and fs_hot_3v0_low, the last 40 new with the
+lock), 33 ``startup`` runs and 66 fault runs: 13 min 15 s of spec, 2 min
+40 s of faults and 65 s of drc, lvs and pex of its nine cells, against 60
+minutes for the whole run.
+
+.. list-table:: CI of commit d4ac84a on two cores
+   :header-rows: 1
+
+   * - Stage
+     - Time
+   * - system packages, tools
+     - 0 s
+   * - build (``make -j2``, with the venv)
+     - 1 min 3 s
+   * - test: layout checks, calibration arithmetic, pytest (981 tests,
+       99 s) and ``signoff run signoff/primitives.toml``
+     - about 1 min 55 s
+   * - test: ``signoff run signoff/calosc.toml``, drc, lvs and pex
+     - 1 min 5 s
+   * - test: ``signoff run signoff/calosc.toml``, spec
+     - 13 min 15 s
+   * - test: ``signoff run signoff/calosc.toml``, faults
+     - 2 min 40 s
+   * - whole run
+     - 19 min 58 s
 
 Bias source
 -----------

@@ -562,4 +562,10 @@ leaf extraction).
      - medium
      - The CI section carries the measured figures of the present benches,
        with the 40 new samples counted.
-     - CI5
+     - Run (oscillator design document, Run time): ``.ci/run`` on a clean
+       clone of d4ac84a, pinned to two cores with an empty HOME, passed in
+       19 min 58 s, of which the oscillator's configuration took 17 min
+       (153 ``osc`` runs with the 40 new samples at fs_hot_3v0_low, 33
+       ``startup`` and 66 fault runs). One ``osc`` run takes 5.3 s to 6.0 s
+       and one ``startup`` run 26.0 s and 28.2 s at tt on one core, over
+       its 25 s (``jelcal:bench_time``).
