@@ -159,12 +159,12 @@ def simulate(config: Path, out: Path, log: Path, names: list[str], everything: b
         raise GridError(f"signoff sim exited {process.returncode} ({last}); see {log}")
 
 
-def read_figures(log: Path) -> dict[str, float]:
+def read_figures(log: Path, names: tuple[str, ...] = tuple(FIGURES)) -> dict[str, float]:
     if not log.is_file():
         raise GridError(f"{log} is missing")
     found = dict(re.findall(r"^(\w+) = (.*?)\s*$", log.read_text(), re.M))
     figures = {}
-    for name in FIGURES:
+    for name in names:
         if name not in found:
             raise GridError(f"{log} holds no {name}")
         try:

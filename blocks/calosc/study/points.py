@@ -1,9 +1,10 @@
 import argparse
-import math
-import re
 import sys
 import tomllib
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import grid  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[3]
 LIMITS = ROOT / "signoff/calosc.limits.toml"
@@ -33,21 +34,10 @@ def locked_corners(limits: Path = LIMITS) -> list[str]:
 
 
 def read_figures(log: Path, names: tuple[str, ...]) -> dict[str, float]:
-    if not log.is_file():
-        raise PointsError(f"{log} is missing")
-    found = dict(re.findall(r"^(\w+) = (.*?)\s*$", log.read_text(), re.M))
-    figures = {}
-    for name in names:
-        if name not in found:
-            raise PointsError(f"{log} holds no {name}")
-        try:
-            value = float(found[name])
-        except ValueError:
-            raise PointsError(f"{log}: {name} = {found[name]} is not a number") from None
-        if not math.isfinite(value):
-            raise PointsError(f"{log}: {name} = {found[name]} is not a finite number")
-        figures[name] = value
-    return figures
+    try:
+        return grid.read_figures(log, names)
+    except grid.GridError as error:
+        raise PointsError(str(error)) from None
 
 
 def point(run: Path, corner: str, mim: str) -> dict[str, float]:
