@@ -957,21 +957,19 @@ period with the mean of the mode's last five.
 The first period after the operating point or the mode change is off by up
 to 2 %, and from the second on the periods scatter about their mean by up
 to 0.2 % at tt, where the design of 50a4cec stayed within 0.01 %. The
-scatter came with the changes of c7bbfe0 and c78f18c, and its likeliest
-source is the pump's dump diodes (c78f18c): each steering node sits at its
-diode's level, away from the window, and at each reversal the pump node
-shares charge with it. This was not isolated by a run. In the waveform of a
-tt sample (a 30-period copy of the ``osc`` deck of sample 2, run outside the
+scatter came with the changes of c7bbfe0 and c78f18c. In the waveform of a tt
+sample (a 30-period copy of the ``osc`` deck of sample 2, run outside the
 repository's commands; Mismatch at the fastest corner) the sense node lies
 3.8 mV past the line of its earlier ramp 0.6 ns after ``hi`` rises and
-6.3 mV after it falls, towards the new ramp,
-which includes the turn itself. The ``osc`` bench's three measured periods
-are therefore a sample of a scattered period: ``loop.py skips`` puts its
-ratio error 0.077 points under that of a run that skips 30 periods at tt and
-0.029 points over it at ss_hot_3v0_low, against a bar of 0.02 points (Run
-time). The same charge
-sharing is the likeliest cause of the chatter and the low reading of Corner
-grid (``jelcal:steering_kick``).
+6.3 mV after it falls, towards the new ramp, which includes the turn
+itself. The study of Corner grid, which held the steering nodes' dump paths
+at the pump node with ideal sources, changed the spread of the MOS periods
+at tt from 0.18 ns to 0.03 ns over six periods, so the dump path takes part
+in the scatter. The ``osc`` bench's three measured periods are therefore a
+sample of a scattered period: ``loop.py skips`` puts its ratio error 0.077
+points under that of a run that skips 30 periods at tt and 0.029 points over
+it at ss_hot_3v0_low, against a bar of 0.02 points (Run time;
+``jelcal:schematic_chatter``).
 
 Results
 -------
@@ -1485,13 +1483,15 @@ ngspice outside the repository's commands with signoff's compatibility mode
 (``ngbehavior=hsa``), repeats the
 bench's periods and gives R_est 0.8331 and 0.8483 over the last 15 periods
 of each mode (about 2.0 % and 0.2 % of error). In sample 2 one MOS period of
-the 30 reads 1.5 % short of the others. The cause is not found. A likely one
-is the level of the steering nodes (Settling): the up current's dump diode
-XDU is the smallest device of the pump (0.42 µm by 0.9 µm), its mismatch
-moves ``pu`` and so the charge that the pump node shares at each reversal,
-and a fixed charge at each reversal acts as a fixed time that does not scale
-with the capacitor. The comparator before c7bbfe0 and the pump before
-c78f18c gave 0.45 % to 0.61 % on the same draw. Draws on the leaf-extracted netlist are in Loop after leaf extraction.
+the 30 reads 1.5 % short of the others. The cause is not found. In the study
+of Corner grid, samples 1 to 12 of the same draw read 0.23 % to 2.26 % on
+the present schematic, 0.29 % to 2.06 % with the dump paths held at the pump
+node by ideal sources, 0.33 % to 2.11 % with a dump diode XDU four times
+larger in area, and 0.28 % to 0.89 % with the down current's dump switch
+XSDD a pfet on ``lob``. So neither the dump diodes' levels nor XDU's
+mismatch sets the spread, while the kind of dump switch does. The
+comparator before c7bbfe0 and the pump before c78f18c gave 0.45 % to 0.61 %
+on the 40 samples. Draws on the leaf-extracted netlist are in Loop after leaf extraction.
 
 Corner grid
 ~~~~~~~~~~~
@@ -1532,20 +1532,77 @@ six cores.
      - 5.27 MHz (ff_cold_3v6_typ)
 
 The schematic misses the plan's 4 % (finding T5) at one point of the grid
-at mim = 0.85, and the next point is also slow at 3.0 V (``jelcal:steering_kick``); the
-leaf-extracted netlist holds 4.5 % at every grid point at both MIM points
-(Loop after leaf extraction). At ss_room_3v0_high the comparator chatters at
-one upper reversal in MIM mode: ``hi`` rises 1 mV past V2, and before ``lo``
-has moved the reference to V1 the sense node falls 7 mV in 0.2 ns, below V2,
-so ``hi`` falls back and the loop turns twice more within 2 ns. The extra
-edges shorten the measured MIM period by a fifth. The fall is most likely
-charge sharing with the steering node ``pl``, which the dump switch XSDD, an
-nfet with its gate at vdd, cannot bring up to the window at 3.0 V and a slow
-process. ss_cold_3v0_low reads 3.37 % low without a chatter, which the same
-charge sharing at every reversal would explain (Settling). A pfet dump switch on ``lob`` (a copy of
-the schematic, run with ``grid.py --corner``) read 1.84 % at
-ss_room_3v0_high but read 4.09 % at ss_cold_3v0_low, so it is not built;
-steering nodes held at the pump node's own level are the next design step.
+at mim = 0.85 (``jelcal:schematic_chatter``); the leaf-extracted netlist
+holds 4.5 % at every grid point at both MIM points (Loop after leaf
+extraction). At ss_room_3v0_high the comparator chatters at one upper
+reversal in MIM mode: ``hi`` rises 1 mV past V2, and before ``lo`` has moved
+the reference to V1 the sense node falls 7 mV in 0.2 ns, below V2, so ``hi``
+falls back and the loop turns twice more within 2 ns. The extra edges
+shorten the measured MIM period by a fifth.
+
+A study on copies of the schematic, run with ``grid.py --corner`` and
+``signoff sim`` by scripts outside the repository on the tree of c9c702a,
+looked for the cause in the pump's dump path. Each entry is the ratio error
+at mim = 0.85.
+
+.. list-table:: Dump path of jc_pump on copies of the schematic, mim = 0.85 (ratio error, %)
+   :header-rows: 1
+
+   * - Copy
+     - ss_room_3v0_high
+     - ss_cold_3v0_low
+     - fs_hot_3v0_low
+     - ss_hot_3v0_low
+     - tt
+   * - present
+     - 20.50 (chatters)
+     - 3.37
+     - 0.68
+     - 0.57
+     - 0.40
+   * - dump nodes ``du`` and ``dl`` held at ``pump`` by ideal sources
+     - 2.08 (chatters three times outside the measured periods)
+     - 3.30
+     - 0.78
+     - not run
+     - 0.39
+   * - ``dl`` alone held at ``pump``
+     - 49.37 (chatters)
+     - 3.31
+     - 0.68
+     - not run
+     - 0.50
+   * - comparator input fed from ``sense`` by an ideal unity buffer
+     - 3.11 (chatters three times)
+     - 3.40
+     - 0.63
+     - not run
+     - 0.40
+   * - XDU 2 µm by 4.3 µm
+     - 2.54
+     - 3.39
+     - 0.65
+     - 0.48
+     - 0.51
+   * - XSDD a pfet (2 µm by 0.5 µm) on ``lob``
+     - 1.84
+     - 4.09
+     - 0.70
+     - 0.12
+     - 0.42
+
+With ideal dump levels the chatter stays, so it is a marginal decision of
+the comparator and the reference switch at slow corners at 3.0 V, which the
+pump only moves in time; the larger XDU removes it at ss_room_3v0_high and
+brings one at ss_cold_3v6_high (52.41 % on its grid). ss_cold_3v0_low reads
+3.3 % with ideal dump levels as well, so its error does not come from the
+dump path. The pfet dump switch on ``lob`` showed no chatter at any of the
+135 points at mim = 0.85 and cut the spread of the tt samples (Mismatch at
+the fastest corner), but reads 4.09 % at ss_cold_3v0_low, over 4 %, and was
+not run at mim = 1.15 or on the leaf-extracted netlist, so it is not built.
+The supply at ff_hot_3v6_high stayed within 0.2 µA of 208.8 µA in every
+copy. A margin for the comparator's decision, for example by moving the
+reference before the pump turns, is the next design step.
 
 The fastest point of the grid is the locked corner fs_hot_3v0_low at both
 MIM points. Finding U5 gives the Monte Carlo rows to the fastest corner, and

@@ -367,7 +367,7 @@ lock. No requirement was eased.
        On the schematic of 9a13cec the 33 points read 2.83 % at worst; the
        grid reads 20.50 % at ss_room_3v0_high at mim = 0.85, where the
        comparator chatters once, and 2.88 % at worst at mim = 1.15, so the
-       schematic misses 4 % at one grid point (``jelcal:steering_kick``).
+       schematic misses 4 % at one grid point (``jelcal:schematic_chatter``).
        The leaf-extracted netlist of c78f18c reads 4.27 % at worst on both
        grids. The grid at mim = 1.0 is open (``jelcal:full_grid``).
 
