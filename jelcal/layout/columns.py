@@ -229,24 +229,22 @@ class ColumnBuilder:
     def via_stack(self, net: str, x: int, y: int, from_met1: bool) -> None:
         canvas = self.canvas
         if from_met1:
-            self.cut("via1", x, y, VIA1_CUT)
+            canvas.square("via1", x, y, VIA1_CUT)
             canvas.box("met1", x - VIA1_PAD[0], y - VIA1_PAD[1], x + VIA1_PAD[0], y + VIA1_PAD[1])
         # one via2 where stacks of a net crowd on a track, their met2 pads bridged
         others = self.stacks.setdefault((net, y), [])
         if all(abs(x - other) >= VIA2_PITCH for other in others):
-            self.cut("via2", x, y, VIA2_CUT)
+            canvas.square("via2", x, y, VIA2_CUT)
         canvas.box("met2", x - VIA2_PAD[0], y - VIA2_PAD[1], x + VIA2_PAD[0], y + VIA2_PAD[1])
         for other in others:
             if abs(x - other) < BRIDGE:
                 canvas.box("met2", min(x, other), y - VIA2_PAD[1], max(x, other), y + VIA2_PAD[1])
         others.append(x)
 
-    def cut(self, layer: str, x: int, y: int, half: int) -> None:
-        self.canvas.box(layer, x - half, y - half, x + half, y + half)
 
     def stripe_via(self, terminal: Terminal) -> None:
         canvas = self.canvas
-        self.cut("via1", terminal.x, terminal.end, VIA1_CUT)
+        self.canvas.square("via1", terminal.x, terminal.end, VIA1_CUT)
         for layer in ("met1", "met2"):
             canvas.box(layer, terminal.x - VIA1_PAD[0], terminal.end - VIA1_PAD[1], terminal.x + VIA1_PAD[0],
                        terminal.end + VIA1_PAD[1])
@@ -355,8 +353,8 @@ class ColumnBuilder:
         if tops and rail in cell.ports:
             strip = self.pfet_strip
             x, y = strip.left + VIA2_PAD[0], strip.center().y
-            self.cut("via1", x, y, VIA1_CUT)
-            self.cut("via2", x, y, VIA2_CUT)
+            self.canvas.square("via1", x, y, VIA1_CUT)
+            self.canvas.square("via2", x, y, VIA2_CUT)
             canvas.box("met2", x - VIA2_PAD[0], y - VIA2_PAD[1], x + VIA2_PAD[0], y + VIA2_PAD[1])
             canvas.box("met3", edge, y - TRACK // 2, x + VIA2_PAD[0] + 40, y + TRACK // 2)
             canvas.pin("met3", rail, db.Box(edge, y - TRACK // 2, edge + TRACK, y + TRACK // 2))
@@ -364,8 +362,8 @@ class ColumnBuilder:
         # the ring's port at its lower left corner
         if LEAF_RING in cell.ports:
             x, y = outer.left + RING // 2, outer.bottom + RING // 2
-            self.cut("via1", x, y, VIA1_CUT)
-            self.cut("via2", x, y, VIA2_CUT)
+            self.canvas.square("via1", x, y, VIA1_CUT)
+            self.canvas.square("via2", x, y, VIA2_CUT)
             canvas.box("met2", outer.left, outer.bottom, outer.left + RING, outer.bottom + RING)
             canvas.pin("met3", LEAF_RING, db.Box(edge, outer.bottom, outer.left + RING, outer.bottom + RING))
 

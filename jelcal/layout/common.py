@@ -55,6 +55,9 @@ class Canvas:
         self.top.shapes(self.layer(name)).insert(box)
         return box
 
+    def square(self, name: str, x: int, y: int, half: int) -> db.Box:
+        return self.box(name, x - half, y - half, x + half, y + half)
+
     def via(self, kind: str, box: db.Box) -> None:
         """Fill box (the overlap of the two metals) with cuts, and cover it in both metals."""
         lower, upper, cut, space, enc_low, enc_high = VIAS[kind]

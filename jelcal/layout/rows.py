@@ -288,22 +288,20 @@ class Builder:
         canvas = self.canvas
         cy = track + TRACK // 2
         if from_met1:
-            self.cut("via1", x, cy, VIA1_CUT)
+            canvas.square("via1", x, cy, VIA1_CUT)
             canvas.box("met1", x - VIA1_PAD[0], cy - VIA1_PAD[1], x + VIA1_PAD[0], cy + VIA1_PAD[1])
         cuts = self.track_reach.setdefault((net, track), [])
         if all(abs(x - other) >= VIA2_PITCH for other in cuts):
-            self.cut("via2", x, cy, VIA2_CUT)
+            canvas.square("via2", x, cy, VIA2_CUT)
         pad = db.Box(x - VIA2_PAD[0], cy - VIA2_PAD[1], x + VIA2_PAD[0], cy + VIA2_PAD[1])
         self.met2_pads.setdefault((net, track), []).append(pad)
         cuts.append(x)
 
-    def cut(self, layer: str, x: int, y: int, half: int) -> None:
-        self.canvas.box(layer, x - half, y - half, x + half, y + half)
 
     def strap_up(self, net: str, x: int, y: int, track: int) -> None:
         """via1 onto met1 at (x, y) and a met2 strap from there to the net's track."""
         canvas = self.canvas
-        self.cut("via1", x, y, VIA1_CUT)
+        self.canvas.square("via1", x, y, VIA1_CUT)
         for layer in ("met1", "met2"):
             canvas.box(layer, x - VIA1_PAD[0], y - VIA1_PAD[1], x + VIA1_PAD[0], y + VIA1_PAD[1])
         canvas.box("met2", x - STRAP // 2, y, x + STRAP // 2, track + TRACK // 2)
@@ -441,12 +439,12 @@ class Builder:
                 if net in spine_x:
                     left = min(left, spine_x[net])
                     right = max(right, spine_x[net] + SPINE)
-                    self.cut("via2", spine_x[net] + SPINE // 2, track + TRACK // 2, VIA2_CUT)
+                    self.canvas.square("via2", spine_x[net] + SPINE // 2, track + TRACK // 2, VIA2_CUT)
                 if net == LEAF_RING:
                     left = min(left, outer.left)
                     x = outer.left + RING // 2
-                    self.cut("via1", x, track + TRACK // 2, VIA1_CUT)
-                    self.cut("via2", x, track + TRACK // 2, VIA2_CUT)
+                    self.canvas.square("via1", x, track + TRACK // 2, VIA1_CUT)
+                    self.canvas.square("via2", x, track + TRACK // 2, VIA2_CUT)
                     canvas.box("met1", outer.left, track, inner.left, track + TRACK)
                     canvas.box("met2", outer.left, track, inner.left, track + TRACK)
                 if net in cell.ports and net not in labelled:
@@ -460,8 +458,8 @@ class Builder:
         # the ring's net takes its port at the lower left corner when no track carries it
         if LEAF_RING in cell.ports and LEAF_RING not in labelled:
             x, y = outer.left + RING // 2, outer.bottom + RING // 2
-            self.cut("via1", x, y, VIA1_CUT)
-            self.cut("via2", x, y, VIA2_CUT)
+            self.canvas.square("via1", x, y, VIA1_CUT)
+            self.canvas.square("via2", x, y, VIA2_CUT)
             canvas.box("met2", outer.left, outer.bottom, outer.left + RING, outer.bottom + RING)
             canvas.pin("met3", LEAF_RING, db.Box(edge, outer.bottom, outer.left + RING, outer.bottom + RING))
 
