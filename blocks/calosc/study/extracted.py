@@ -1,7 +1,5 @@
 import argparse
-import json
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -13,6 +11,8 @@ ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
 
 from jelcal.netlist import NetlistError, Subcircuit, read_netlist  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from tomltext import TomlError, table, toml_key, toml_value  # noqa: E402
 
 GENERATOR = "blocks/calosc/study/extracted.py"
 CONFIG = "signoff/calosc.toml"
@@ -180,28 +180,6 @@ def check_wires(netlist: Path, names: list[str]) -> None:
              if not any(card.split()[0].lower().startswith(WIRE_PREFIX) for _, card in cells[name.lower()].elements)]
     if plain:
         raise StudyError(f"{where}: {', '.join(plain)} holds no Cw line, so the run took a schematic")
-
-
-def toml_key(key: str) -> str:
-    return key if re.fullmatch(r"[A-Za-z0-9_-]+", key) else json.dumps(key)
-
-
-def toml_value(value) -> str:
-    if isinstance(value, bool):
-        return "true" if value else "false"
-    if isinstance(value, (int, float)):
-        return repr(value)
-    if isinstance(value, str):
-        return json.dumps(value)
-    if isinstance(value, list):
-        return "[" + ", ".join(toml_value(item) for item in value) + "]"
-    if isinstance(value, dict):
-        return "{" + ", ".join(f"{toml_key(key)} = {toml_value(item)}" for key, item in value.items()) + "}"
-    raise StudyError(f"{value!r} has no TOML form here")
-
-
-def table(header: str, entries: dict) -> list[str]:
-    return [header, *(f"{toml_key(key)} = {toml_value(value)}" for key, value in entries.items()), ""]
 
 
 def tables(value) -> bool:
@@ -503,7 +481,7 @@ def main(argv: list[str] | None = None) -> int:
         print(f"Cw wiring in each of the {len(names)} extracted cells of {shown(netlists[0])} and of {count} "
               f"{'run netlist' if count == 1 else 'run netlists'}")
         return status
-    except (StudyError, OSError) as error:
+    except (StudyError, TomlError, OSError) as error:
         print(f"extracted study: {' '.join(str(error).split())}", file=sys.stderr)
         return 2
 

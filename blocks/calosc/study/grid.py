@@ -1,5 +1,4 @@
 import argparse
-import json
 import math
 import os
 import re
@@ -9,6 +8,9 @@ import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from tomltext import TomlError, table, toml_value  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[3]
 CONFIG = ROOT / "signoff/calosc.toml"
@@ -73,24 +75,6 @@ def grid() -> list[Corner]:
                     name = locked.get(key, f"{process}_{heat}_{supply}_{passive_name}")
                     corners.append(Corner(name, process, vdd, temp, passive))
     return corners
-
-
-def toml_value(value) -> str:
-    if isinstance(value, bool):
-        return "true" if value else "false"
-    if isinstance(value, (int, float)):
-        return repr(value)
-    if isinstance(value, str):
-        return json.dumps(value)
-    if isinstance(value, list):
-        return "[" + ", ".join(toml_value(item) for item in value) + "]"
-    if isinstance(value, dict):
-        return "{" + ", ".join(f"{key} = {toml_value(item)}" for key, item in value.items()) + "}"
-    raise GridError(f"{value!r} has no TOML form here")
-
-
-def table(header: str, entries: dict) -> list[str]:
-    return [header, *(f"{key} = {toml_value(value)}" for key, value in entries.items()), ""]
 
 
 def config_text(corners: list[Corner], source: Path = CONFIG, mim: str = MIM) -> str:
@@ -253,7 +237,7 @@ def main(argv: list[str] | None = None) -> int:
             config.write_text(config_text(corners, args.config.resolve(), args.mim))
             simulate(config, out, log, names, not args.corner, args.jobs, args.mim)
         print("\n".join(report(read_points(out, names, args.mim))))
-    except (GridError, OSError) as error:
+    except (GridError, TomlError, OSError) as error:
         print(f"grid: {' '.join(str(error).split())}", file=sys.stderr)
         return 2
     return 0
