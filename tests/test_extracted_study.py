@@ -179,9 +179,9 @@ def test_schematic_texts_of_a_leaf_and_an_array():
     assert texts[ARRAY].startswith(f".subckt {ARRAY} gate bot")
 
 
-def test_unknown_schematic_cell_refused(capsys):
+def test_unknown_schematic_cell_refused(tmp_path, capsys):
     main = tomllib.loads((ROOT / "signoff/calosc.toml").read_text())
     with pytest.raises(extracted.StudyError, match="names jc_nokit, which is no cell"):
         extracted.schematic_texts(ROOT, main, ROOT / "blocks/calosc/calosc.spice", ["jc_inv"], ["jc_nokit"])
-    assert extracted.main(["netlist", "--build", "/tmp/none", "--schematic-cells", " , "]) == 2
+    assert extracted.main(["netlist", "--build", str(tmp_path / "none"), "--schematic-cells", " , "]) == 2
     assert "names no cell" in capsys.readouterr().err

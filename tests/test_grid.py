@@ -180,12 +180,13 @@ def test_signoff_that_leaves_no_point_exits_2(tmp_path, monkeypatch, capsys):
 
 def test_config_at_another_mim_point_from_another_configuration(tmp_path):
     other = tmp_path / "calosc.toml"
+    elsewhere = tmp_path / "elsewhere/calosc.spice"
     text = (ROOT / "signoff/calosc.toml").read_text().replace('schematic = "blocks/calosc/calosc.spice"',
-                                                              'schematic = "/nowhere/calosc.spice"')
+                                                              f'schematic = "{elsewhere}"')
     other.write_text(text)
     data = tomllib.loads(grid.config_text(grid.grid(), other, "1.15"))
     assert data["spec"][0]["at"] == {"mim": 1.15}
-    assert data["cell"][0]["schematic"] == "/nowhere/calosc.spice"
+    assert data["cell"][0]["schematic"] == str(elsewhere)
 
 
 def test_points_read_at_their_mim_point(tmp_path, capsys):
