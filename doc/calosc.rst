@@ -632,8 +632,8 @@ keeps the fastest point inside 9.5 MHz to 11.5 MHz and the doubled mirror at
      - 10.60
 
 The rows between the drawn ones are copies of the extracted netlist with
-sizes changed by hand, run through the ``osc`` bench with scripts outside
-the repository; they are not rerun.
+their sizes edited in the copy, run through the ``osc`` bench with scripts
+outside the repository; they are not rerun.
 
 Period equation
 ---------------
@@ -2837,8 +2837,8 @@ and 18.705 µm in ``jc_thresholds``) came out 5 nm long. The builder trims
 those 5 nm off the gate poly's right edge, and the extraction of
 ``jc_thresholds`` gives the schematic's lengths exactly.
 
-``jc_nand2`` of the architecture is not drawn, because the schematic holds no
-such subcircuit: the select logic uses ``jc_nor2``.
+The select logic uses ``jc_nor2``; the architecture's list of leaf cells
+holds no NAND gate.
 
 .. list-table:: Leaf cells
    :header-rows: 1
