@@ -24,7 +24,10 @@ the leaf cells and arrays taken from their extracted layouts.
      - Description
    * - vdd
      - supply
-     - 3.0 V to 3.6 V
+     - 3.0 V to 3.6 V, held at one value through both count windows of a
+       calibration: the period grows with vdd by 0.27 % to 0.40 % for each
+       10 mV (fs_hot and ff_cold locked points, 3.0 V against 3.6 V, both
+       modes, Results)
    * - vss
      - supply
      - ground and substrate

@@ -569,3 +569,9 @@ leaf extraction).
        ``startup`` and 66 fault runs). One ``osc`` run takes 5.3 s to 6.0 s
        and one ``startup`` run 26.0 s and 28.2 s at tt on one core, over
        its 25 s (``jelcal:bench_time``).
+   * - V6
+     - No document asked for one supply through both count windows; 10 mV
+       between them moves the estimate by 0.27 % to 0.40 %.
+     - medium
+     - The vdd port row asks for it.
+     - Document only.
